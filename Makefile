@@ -1,0 +1,30 @@
+PYTHON ?= python3
+VENV := .venv
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+SOURCES := $(wildcard kazprim/*.py kazprim/primitives/*.py)
+
+.PHONY: all test clean
+
+all: $(VENV)/ready build/netlist/.done build/gds/.done
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+build/netlist/.done: $(VENV)/ready $(SOURCES)
+	$(VENV)/bin/python -m kazprim.make_netlists build/netlist
+	touch $@
+
+build/gds/.done: $(SOURCES)
+	$(KLAYOUT) -r kazprim/make_layouts.py -rd out=build/gds
+	touch $@
+
+test: all
+	$(VENV)/bin/python -m pytest -q tests
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf build

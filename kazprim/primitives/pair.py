@@ -1,0 +1,168 @@
+from dataclasses import dataclass
+
+from .device import ParameterError, Unit, check_mos, spice_number
+from .guard import GuardRing
+
+PORTS = ("DA", "DB", "GA", "GB", "S", "B")
+SIDES = {"A": ("DA", "GA"), "B": ("DB", "GB")}
+
+
+@dataclass(frozen=True)
+class PairAbba:
+    model: str = "sg13_lv_nmos"
+    width: float = 2.0
+    length: float = 0.26
+    fingers: int = 2
+    units: int = 2
+    ring: bool = True
+
+
+def check(params):
+    check_mos(params.model, params.width, params.length, params.fingers, supported={"sg13_lv_nmos": "nmos"})
+    if not isinstance(params.units, int) or params.units < 2 or params.units % 2:
+        raise ParameterError(f"units per side must be even and at least 2 to make ABBA, not {params.units!r}")
+
+
+def pattern(params):
+    return "ABBA" * (params.units // 2)
+
+
+def units(params):
+    check(params)
+    found = []
+
+    def unit(name, column, drain, gate, source, dummy=False):
+        found.append(Unit(name, params.model, params.width, params.length, params.fingers,
+                          drain, gate, source, "B", row=0, column=column, dummy=dummy))
+
+    unit("dummy0", 0, "B", "B", "B", dummy=True)
+    count = {"A": 0, "B": 0}
+    for column, side in enumerate(pattern(params), start=1):
+        drain, gate = SIDES[side]
+        unit(f"{side.lower()}{count[side]}", column, drain, gate, "S")
+        count[side] += 1
+    unit("dummy1", len(found), "B", "B", "B", dummy=True)
+    return found
+
+
+def netlist(params, name="pair_abba"):
+    import hdl21 as h
+    from ihp_hdl21 import IhpMosParams
+    from ihp_hdl21.primitives import LV_NMOS
+    from hdl21.prefix import Prefixed, MICRO
+    from decimal import Decimal
+
+    def micro(value):
+        return Prefixed(number=Decimal(str(round(value, 4))), prefix=MICRO)
+
+    module = h.Module(name=name)
+    nets = {port: module.add(h.Port(name=port)) for port in PORTS}
+    for u in units(params):
+        device = LV_NMOS(IhpMosParams(w=micro(u.total_width), l=micro(u.length), ng=u.fingers))
+        module.add(device(d=nets[u.drain], g=nets[u.gate], s=nets[u.source], b=nets[u.bulk]), name=u.name)
+    return module
+
+
+# LAYOUT, in nm
+UNIT_GAP = 600
+TRACK_PITCH = 600
+RING_MARGIN = 600
+GATE_STRAP = 300
+STRAP_OVERHANG = 100
+RING_WIDTH = 400
+
+
+def layout(params, cell):
+    import klayout.db as db
+    from . import draw, guard
+
+    found = units(params)
+    layout_ = cell.layout()
+    device = draw.pcell(layout_, "nmos", params.width, params.length, params.fingers)
+    activ = device.bbox_per_layer(draw.layer(device, "Activ"))
+    columns = [b.center().x for b in draw.shapes_of(device, "Metal1")]
+    poly = draw.shapes_of(device, "GatPoly")
+    height = activ.height()
+    pitch = activ.width() + UNIT_GAP
+
+    # TRACK HEIGHTS
+    below = {"S": -TRACK_PITCH, "DA": -2 * TRACK_PITCH, "DB": -3 * TRACK_PITCH}
+    above = {"GB": height + 1000 + TRACK_PITCH, "GA": height + 1000 + 2 * TRACK_PITCH}
+    shields = (height + 1000, above["GA"] + TRACK_PITCH, below["DB"] - TRACK_PITCH)
+    gate_end = above["GA"]
+    drain_end = below["DB"]
+
+    strap_bottom = poly[0].top
+    strap_top = strap_bottom + GATE_STRAP
+    contact_y = (strap_bottom + strap_top) // 2
+    bar = (contact_y - draw.CONT // 2 - draw.CONT_METAL1_END, contact_y + draw.CONT // 2 + draw.CONT_METAL1_END)
+
+    for u in found:
+        x = u.column * pitch
+        cell.insert(db.CellInstArray(device.cell_index(), db.Trans(x, 0)))
+
+        # GATE STRAP
+        draw.box(cell, "GatPoly", x + poly[0].left - STRAP_OVERHANG, strap_bottom,
+                 x + poly[-1].right + STRAP_OVERHANG, strap_top)
+        for finger in poly:
+            draw.square(cell, "Cont", x + finger.center().x, contact_y, draw.CONT)
+        draw.box(cell, "Metal1", x + poly[0].center().x - draw.CONT // 2 - draw.CONT_METAL1_END, bar[0],
+                 x + poly[-1].center().x + draw.CONT // 2 + draw.CONT_METAL1_END, bar[1])
+
+        if u.dummy:
+            dummy(cell, x, columns, height, bar, u.column == 0, activ)
+            continue
+
+        # GATE TO TRACK
+        centre = x + activ.center().x
+        draw.box(cell, "Metal1", centre - 80, bar[0], centre + 80, gate_end)
+        draw.square(cell, "Metal1", centre, gate_end, draw.VIA1_PAD)
+        draw.via1(cell, centre, above[u.gate])
+
+        # SOURCE AND DRAIN TO TRACKS
+        for index, column in enumerate(columns):
+            net = u.source if index % 2 == 0 else u.drain
+            end = below[net] if net == u.source else drain_end
+            draw.box(cell, "Metal1", x + column - 80, end, x + column + 80, 0)
+            draw.square(cell, "Metal1", x + column, end, draw.VIA1_PAD)
+            draw.via1(cell, x + column, below[net])
+
+    # TRACKS
+    left = 1 * pitch + activ.left
+    right = (len(found) - 2) * pitch + activ.right
+    middle = (left + right) // 2
+    for net, y in {**below, **above}.items():
+        draw.box(cell, "Metal2", left, y - draw.TRACK // 2, right, y + draw.TRACK // 2)
+        draw.pin(cell, "Metal2", net, middle, y)
+
+    # SHIELDS
+    # Bulk tracks outside the outer tracks give each differential track the same neighbours.
+    inner_left = activ.left - RING_MARGIN
+    inner_right = (len(found) - 1) * pitch + activ.right + RING_MARGIN
+    ring_middle = RING_WIDTH // 2
+    for y in shields:
+        draw.box(cell, "Metal2", inner_left - RING_WIDTH, y - draw.TRACK // 2, inner_right + RING_WIDTH, y + draw.TRACK // 2)
+        if params.ring:
+            draw.via1(cell, inner_left - ring_middle, y)
+            draw.via1(cell, inner_right + ring_middle, y)
+
+    if params.ring:
+        box = (inner_left, shields[2] - draw.TRACK // 2 - RING_MARGIN,
+               inner_right, shields[1] + draw.TRACK // 2 + RING_MARGIN)
+        guard.layout(GuardRing(box=tuple(v / 1000 for v in box), width=RING_WIDTH / 1000), cell)
+    return cell
+
+
+def dummy(cell, x, columns, height, bar, left_end, activ):
+    from . import draw
+
+    # every terminal of a dummy goes to the ring through Metal1 on the outer side
+    bottom = height - bar[1]
+    draw.box(cell, "Metal1", x + columns[0] - 80, bar[0], x + columns[-1] + 80, bar[1])
+    draw.box(cell, "Metal1", x + columns[0] - 80, bottom, x + columns[-1] + 80, bottom + bar[1] - bar[0])
+    for column in columns:
+        draw.box(cell, "Metal1", x + column - 80, bottom, x + column + 80, height)
+    if left_end:
+        draw.box(cell, "Metal1", x + activ.left - RING_MARGIN - 100, bottom, x + columns[0] + 80, bar[1])
+    else:
+        draw.box(cell, "Metal1", x + columns[-1] - 80, bottom, x + activ.right + RING_MARGIN + 100, bar[1])

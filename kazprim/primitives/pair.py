@@ -64,7 +64,7 @@ def netlist(params, name="pair_abba"):
 
 
 # LAYOUT, in nm
-UNIT_GAP = 600
+UNIT_GAP = 700
 TRACK_PITCH = 600
 RING_MARGIN = 600
 GATE_STRAP = 300
@@ -88,7 +88,8 @@ def layout(params, cell):
     # TRACK HEIGHTS
     below = {"S": -TRACK_PITCH, "DA": -2 * TRACK_PITCH, "DB": -3 * TRACK_PITCH}
     above = {"GB": height + 1000 + TRACK_PITCH, "GA": height + 1000 + 2 * TRACK_PITCH}
-    shields = (height + 1000, above["GA"] + TRACK_PITCH, below["DB"] - TRACK_PITCH)
+    shields = (height + 1000, above["GA"] + TRACK_PITCH)
+    source_outer = below["DB"] - TRACK_PITCH
     gate_end = above["GA"]
     drain_end = below["DB"]
 
@@ -135,8 +136,15 @@ def layout(params, cell):
         draw.box(cell, "Metal2", left, y - draw.TRACK // 2, right, y + draw.TRACK // 2)
         draw.pin(cell, "Metal2", net, middle, y)
 
+    # OUTER SOURCE TRACK
+    # The drain tracks lie between two S tracks and the gate tracks between two bulk tracks,
+    # so that A and B see the same neighbours. One strap on the axis joins the S tracks.
+    draw.box(cell, "Metal2", left, source_outer - draw.TRACK // 2, right, source_outer + draw.TRACK // 2)
+    draw.box(cell, "Metal1", middle - 80, source_outer, middle + 80, below["S"])
+    for y in (below["S"], source_outer):
+        draw.via1(cell, middle, y)
+
     # SHIELDS
-    # Bulk tracks outside the outer tracks give each differential track the same neighbours.
     inner_left = activ.left - RING_MARGIN
     inner_right = (len(found) - 1) * pitch + activ.right + RING_MARGIN
     ring_middle = RING_WIDTH // 2
@@ -147,7 +155,7 @@ def layout(params, cell):
             draw.via1(cell, inner_right + ring_middle, y)
 
     if params.ring:
-        box = (inner_left, shields[2] - draw.TRACK // 2 - RING_MARGIN,
+        box = (inner_left, source_outer - draw.TRACK // 2 - RING_MARGIN,
                inner_right, shields[1] + draw.TRACK // 2 + RING_MARGIN)
         guard.layout(GuardRing(box=tuple(v / 1000 for v in box), width=RING_WIDTH / 1000), cell)
     return cell

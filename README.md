@@ -1,0 +1,37 @@
+# kazprim
+
+Matched layout primitives for IHP SG13G2, written in Python. Each primitive is one generator. Its frozen parameter object gives the unit devices, and the same unit list makes both the hdl21 netlist and the KLayout layout. The primitives are proved on a boosted-latch double-tail comparator at VDD = 0.9 V.
+
+## Commands
+
+On a fresh machine, from the repository root:
+
+```
+make
+make test
+```
+
+`make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. `make test` runs `make`, the unit tests, the kit's KLayout LVS with finger count, and `signoff run signoff/primitives.toml`.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: the kit's DRC, Magic and netgen LVS, extraction and the specification's benches |
+| KLayout with the kit's SG13_dev PCells | layouts, under `klayout -zz -r` |
+| ngspice | benches, with `PDK=ihp-sg13g2` and the kit's `.spiceinit` |
+| Magic and netgen | called by `signoff` |
+| the IHP SG13G2 kit under `PDK_ROOT` | models, PCells, DRC and LVS decks |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the one list of what is not built or not met.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `kazprim/primitives` | the generators and their parameter objects |
+| `kazprim/benches` | ngspice benches |
+| `kazprim/checks` | the project's own checks |
+| `signoff` | sign-off configurations, the locked limits and the pending list |
+| `tests` | unit tests, `cases` written here, `fixtures` from elsewhere and `faults` patches |
+| `doc` | the design review table and reports |

@@ -23,6 +23,7 @@ build/gds/.done: $(SOURCES)
 	touch $@
 
 test: all
+	signoff extract signoff/primitives.toml pair_abba
 	$(VENV)/bin/python -m pytest -q tests
 	signoff run signoff/primitives.toml
 

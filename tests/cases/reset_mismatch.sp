@@ -1,0 +1,30 @@
+reset_mismatch: does a mismatch draw survive alter and reset in plain ngspice
+
+xpair da db g g 0 0 pair_abba
+vda da 0 0.45
+vdb db 0 0.45
+vg g 0 0.4
+
+.control
+setseed 7
+
+op
+let first = -i(vda)
+print first
+
+op
+let repeated = -i(vda)
+print repeated
+
+alter vg dc=0.4
+op
+let altered = -i(vda)
+print altered
+
+reset
+op
+let after_reset = -i(vda)
+print after_reset
+.endc
+
+.end

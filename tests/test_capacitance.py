@@ -65,3 +65,28 @@ def test_missing_net_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         coupling(tmp_path / "absent.spice")
+
+
+# SECOND SIMULATION
+
+def test_total_matches_ac_simulation(tmp_path):
+    from pathlib import Path
+    from kazprim.benches.spice import simulate
+    from kazprim.checks.capacitance import totals
+
+    extracted = Path(__file__).resolve().parents[1] / "build" / "extracted" / "pair_abba.spice"
+    wires = tmp_path / "wires.spice"
+    wires.write_text("".join(line for line in extracted.read_text().splitlines(keepends=True)
+                             if not line[:1] in ("X", "x", "M", "m")))
+    deck = """net capacitance of DA by AC current at 1 MHz
+xdut da 0 0 0 0 0 pair_abba
+vda da 0 dc 0 ac 1
+.control
+ac lin 1 1meg 1meg
+let c_da = -imag(i(vda)) / (2 * pi * 1e6)
+print c_da
+.endc
+.end
+"""
+    simulated = simulate(deck, wires, tmp_path / "run", ["c_da"])["c_da"]
+    assert simulated == pytest.approx(totals(coupling(extracted))["DA"], rel=0.01)

@@ -25,6 +25,8 @@ build/gds/.done: $(SOURCES)
 test: all
 	signoff extract signoff/primitives.toml pair_abba
 	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python -m kazprim.checks.kit_lvs pair_abba
+	$(VENV)/bin/python -m kazprim.checks.ring build/gds/guard_ring.gds guard_ring
 	signoff run signoff/primitives.toml
 
 clean:

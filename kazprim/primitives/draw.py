@@ -58,7 +58,7 @@ def pin(cell, metal, name, x, y, size=VIA1_PAD):
 def contact_row(cell, start, stop, fixed, horizontal):
     """Contacts centred along [start, stop] at the given cross coordinate."""
     pitch = CONT + CONT_SPACE
-    count = max(1, (stop - start - CONT) // pitch + 1)
+    count = (stop - start - CONT) // pitch + 1
     first = (start + stop) // 2 - ((count - 1) * pitch) // 2
     for index in range(count):
         along = first + index * pitch

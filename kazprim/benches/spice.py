@@ -27,7 +27,7 @@ def kit_ngspice():
 
 # DECK ASSEMBLY
 
-def assemble(deck_text, cell_netlist, process, temp):
+def assemble(deck_text, cell_netlist, process, temp, seed=None):
     """The bench deck with the kit's MOS corner, the cell netlist and the temperature after its title line."""
     lines = deck_text.splitlines()
     if not lines or not lines[0].strip():
@@ -38,6 +38,9 @@ def assemble(deck_text, cell_netlist, process, temp):
         f".include {Path(cell_netlist).resolve()}",
         f".temp {temp}",
     ]
+    # mismatch is drawn while the deck is parsed, so a setseed in the control section comes too late
+    if seed is not None:
+        added.append(f".option seed={seed}")
     return "\n".join([lines[0], *added, *lines[1:]]) + "\n"
 
 
@@ -74,7 +77,7 @@ def read_figures(output, names):
 
 # RUN
 
-def simulate(deck_text, cell_netlist, folder, names, process="tt", temp=27):
+def simulate(deck_text, cell_netlist, folder, names, process="tt", temp=27, seed=None):
     """Run one deck in batch ngspice, one thread, in a fresh folder, and return the named figures."""
     cell_netlist = Path(cell_netlist)
     if not cell_netlist.is_file():
@@ -88,7 +91,7 @@ def simulate(deck_text, cell_netlist, folder, names, process="tt", temp=27):
     # ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says; only its own option holds it to one
     spiceinit = (kit_ngspice() / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-    (folder / "deck.sp").write_text(assemble(deck_text, cell_netlist, process, temp))
+    (folder / "deck.sp").write_text(assemble(deck_text, cell_netlist, process, temp, seed))
 
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()))
     try:

@@ -6,7 +6,9 @@ vdb db 0 0.45
 vg g 0 0.4
 
 .control
+* without .option seed the parse-time draw follows the process id, so start from a seeded reset
 setseed 7
+reset
 
 op
 let first = -i(vda)

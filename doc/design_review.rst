@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan of kazprim was reviewed before any design work, and a second review of the plan followed. This table holds every finding of both, in our own words, with the fix and the test or run that covers it. A row whose covering test is not built yet says so, and the part it needs stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the first sizes the latch decides on its own imbalance. The 4 um tail pulls DIP and DIN to VDD/2 before CLKD arrives, so the latch devices set the offset. Sigma was about 110 mV at Vicm 0.6 V over 40 seeds, and 3 of 40 samples resolved at 0.81 V.
+     - High
+     - An offset budget is the comparator's first design step. Each device's sensitivity times its mismatch sigma is summed to at most 6.7 mV at both Vicm values, with the offset per 0.1 fF on each differential node. The tail, the first-stage load, the CLKD delay, the M7 and M8 to M1 and M2 ratio and the latch areas are set from it, and energy is checked again at each step.
+     - Not built yet. The budget report, the 40-seed Monte Carlo at both Vicm values, the 0.81 V yield run and the 0.1 fF asymmetry run are all pending with the comparator.
+   * - R2
+     - One of Mi+'s four fingers at half width moves the offset by about 15 mV but the random sigma by under 5 %. Sigma is taken about the sample mean, so the ``offset`` row cannot catch it.
+     - High
+     - The specification holds ``offset_mean`` and ``offset_systematic``, which must catch the fault. The entry against ``offset`` stays as a listed miss with this arithmetic. The patch halves a finger that is already its own instance, since splitting an instance shifts the offset by itself.
+     - Not built yet. The three fault entries wait for the comparator.
+   * - R3
+     - The kit's KLayout LVS reads only W, L and M from a schematic, and by default it merges parallel fingers. A layout of two 4 um fingers matched schematics with one, two and four fingers.
+     - High
+     - The kit's LVS runs with ``--no_simplify`` against a netlist written from ``units``, one instance per finger with the dummies included.
+     - ``tests/test_kit_lvs.py`` and ``make test``, on ``pair_abba``. The 2-finger layout against a 4-finger netlist of the same total width fails, and so do a finger 1 % or one 5 nm step narrow and one finger a unit. The correct pair passes with 8 devices. The kit's deck removes every device whose terminals share one net, even under ``--no_simplify``, so the dummies are left out of this netlist and cannot be compared here. The netlist with dummies included fails on the correct pair and a netlist without dummies passes. Both stay as listed misses, and the pending row of the kit LVS says so.
+   * - R4
+     - A pending row under which nothing fails makes the whole run fail, so stretch rows and unplanted faults on the list gave SIGNOFF FAIL from the first run.
+     - Medium
+     - Unbuilt stretch benches and unplanted faults are listed under the project's own name ``kazprim``. A ``primitives:faults:`` or ``comparator:faults:`` row is kept only from the landing that adds its entry.
+     - Every whole ``signoff run`` in CI. The primitives configuration runs from this landing on, and its two ``primitives:faults:`` rows were dropped because no entry exists yet. The comparator configuration is not written yet.
+   * - R5
+     - Counted from the benches at a 1 ps step, the comparator's CI run would take about 48 minutes on 2 cores before parasitics slow it by 2 to 3 times.
+     - Medium
+     - The transient step is at most 10 ps, each offset search step is one decision of about 4 ns, and the run counts are held to the budget table of the architecture.
+     - The delay run at 1 ps against 10 ps is not built yet. The wall time of ``make test`` is given in each closing note.
+   * - R6
+     - Noise sources at the input pair alone leave out the latch, whose kT/C noise alone is 0.91 mV rms on 5 fF.
+     - Medium
+     - The noise bench also drives M7, M8 and every latch device, and prints the total beside the first stage's share.
+     - Not built yet. The erf fit and its synthetic record wait for the stretch noise bench.
+   * - R7
+     - A decision of the wrong sign makes the delay measure fail, ngspice prints nothing, and the row passes on the other decision. Ms1 at three times its width decided +1 mV the wrong way and still passed.
+     - High
+     - Every decision prints a number. With no crossing in the input's sign before CLK falls, the delay is printed as the compare phase of 2.0 ns, and the resolve bench prints 0.
+     - Not built yet. The Ms1 fault entry and the resolve run with 50 mV in series with one input wait for the comparator.
+   * - R8
+     - An ABBA group on the block's axis maps onto itself under the mirror, so the strap that joins the outer A units is longer than the one that joins the inner B units. About 0.22 fF of extra wire alone costs 1 mV to 2.4 mV of systematic offset.
+     - High
+     - In ``pair_abba`` every track spans the same length. Every gate stub runs to the outer gate track and every drain stub to the outer drain track, with the via on its own net's track. The drain tracks lie between two S tracks and the gate tracks between two bulk tracks, so that A and B see the same neighbours.
+     - The capacitance balance check against a bound from the offset budget is not built yet. We extracted the reference pair at commit d012d36 with ``signoff extract signoff/primitives.toml pair_abba`` and summed the capacitors per net with ``python3 -m kazprim.checks.capacitance build/extracted/pair_abba.spice DA:DB GA:GB``. DA carries 4.190 fF and DB 4.200 fF, and GA carries 4.339 fF and GB 4.257 fF. An AC run of the same netlist without its devices gave 4.190 fF on DA (``tests/test_capacitance.py``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Status
+   * - 1
+     - The offset search resets the deck at every step. In plain ngspice ``reset`` draws the mismatch again, so each step of the search tests another chip and the reported sigma reads low.
+     - Vin is stepped with ``alter`` on its source and no ``reset``, so one mismatch draw serves the whole search. A device's threshold must be the same at the first and the last step.
+     - Held in plain ngspice without ``.option seed``. There the first draw follows the process id, and each ``reset`` draws again. On side A of the reference pair at tt the drain current went from 35.12 uA to 32.18 uA across one ``reset``, while a repeated ``op`` and an ``alter`` kept it. With ``.option seed=7`` the draw repeats after ``reset`` (``tests/test_reset_mismatch.py``). The offset bench is not built yet. Its search steps Vin with ``alter`` and no ``reset``, which holds in both forms, and the first-and-last step test comes with it. The rule stands in the pending row of the offset row.
+   * - 2
+     - OUTP and OUTN are the latch nodes themselves. At the review's 0.35 mV per 0.1 fF on OUTP with the 0.5 um tail, a user's load imbalance of 1 fF gives about 3.5 mV of offset against the 1 mV limit, and an SR latch behind the outputs adds hysteresis.
+     - Matched two-inverter buffers inside the block drive OUTP and OUTN. The systematic offset is checked with 5 fF and 6 fF loads, both ways round.
+     - Not built yet. The rule stands in the pending row of the boosted comparator.
+   * - 3
+     - A transmission gate cell holds one switch, so Ms3 and Ms4 (and Ms1 and Ms2) land in two cells on either side of the axis, with their centroids micrometres apart. The simulator has no gradient, and the centroid check has no A and B inside one gate.
+     - The transmission gate primitive draws the two gates of a pair as one cell, with the NMOS halves and the PMOS halves each placed as ABBA with end dummies, and the centroid check runs on both groups.
+     - Not built yet. The rule stands in the pending row of the transmission gate.

@@ -1,4 +1,4 @@
-PYTHON ?= python3
+PYTHON ?= python3.11
 VENV := .venv
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2

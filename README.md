@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. `make test` runs `make`, the unit tests, the kit's KLayout LVS with finger count, and `signoff run signoff/primitives.toml`.
+`make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. `make test` runs `make`, extracts `pair_abba` with `signoff extract`, then runs the unit tests, the kit's KLayout LVS with finger count, the guard ring check and `signoff run signoff/primitives.toml`.
 
 ## Tools the project needs
 

@@ -27,6 +27,7 @@ test: all
 	$(VENV)/bin/python -m pytest -q tests
 	$(VENV)/bin/python -m kazprim.checks.kit_lvs pair_abba
 	$(VENV)/bin/python -m kazprim.checks.ring build/gds/guard_ring.gds guard_ring
+	$(VENV)/bin/python -m kazprim.checks.ring build/gds/pair_abba.gds pair_abba --shared
 	signoff run signoff/primitives.toml
 
 clean:

@@ -42,6 +42,12 @@ def test_larger_in_both_orders(tmp_path):
     assert second[4] == pytest.approx(-0.5e-16) and second[5] == "DA"
 
 
+@pytest.mark.parametrize("text", ["2fF", "2x", "f", ""])
+def test_unreadable_number_fails(text):
+    with pytest.raises(NetlistError):
+        farads(text)
+
+
 def test_garbled_value_fails(tmp_path):
     with pytest.raises(NetlistError):
         coupling(write(tmp_path, NETLIST.replace("2e-16", "2e-16x")))

@@ -7,11 +7,12 @@ import pytest
 from kazprim.checks import ring
 from kazprim.primitives import guard
 from kazprim.primitives.device import ParameterError
+from kazprim.primitives.draw import LAYERS
 from kazprim.primitives.guard import GuardRing
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = GuardRing()
-LAYERS = {"Activ": (1, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "pSD": (14, 0)}
+LAYERS = {name: LAYERS[name] for name in ("Activ", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "pSD")}
 
 # kit rules Cnt.a, Cnt.b, Cnt.c, Cnt.g2 and pSD.c1, in nm
 CONT = 160

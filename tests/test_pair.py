@@ -10,7 +10,8 @@ import klayout.db as db
 import pytest
 
 from kazprim.primitives import pair
-from kazprim.primitives.device import ParameterError
+from kazprim.primitives.device import ParameterError, kit_path, si_number
+from kazprim.primitives.draw import LAYERS
 from kazprim.primitives.pair import PairAbba
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,7 +19,6 @@ BUILD = ROOT / "build"
 REFERENCE = PairAbba()
 SMALL = PairAbba(width=1.5, length=0.13, fingers=3)
 NARROW = PairAbba(width=0.15, length=0.13, fingers=1)
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def nm(value_um):
@@ -88,8 +88,7 @@ def instances(text):
 
 
 def micrometres(value):
-    number, suffix = re.fullmatch(r"([0-9.eE+-]+)([a-z]?)", value.lower()).groups()
-    return float(number) * SCALE[suffix] * 1e6
+    return si_number(value.lower()) * 1e6
 
 
 @pytest.mark.parametrize("params, source", [(REFERENCE, reference_netlist), (SMALL, fresh_netlist)],
@@ -121,7 +120,7 @@ def gates_by_island(path, cell_name):
     def region(layer):
         return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
 
-    activ, poly = region((1, 0)), region((5, 0))
+    activ, poly = region(LAYERS["Activ"]), region(LAYERS["GatPoly"])
     gates = poly & activ
     diffusion = (activ - poly).edges()
     islands = []
@@ -149,18 +148,13 @@ def fresh_layouts(tmp_path_factory):
     script.write_text(
         "import sys\n"
         f"sys.path.insert(0, {str(ROOT)!r})\n"
-        "import klayout.db as db\n"
         "from kazprim.primitives import pair\n"
+        "from kazprim.primitives.draw import write_cell\n"
         "from kazprim.primitives.pair import PairAbba\n"
         f"for name, params in {{'small': {SMALL!r}, 'narrow': {NARROW!r}}}.items():\n"
-        "    layout = db.Layout()\n"
-        "    layout.dbu = 0.001\n"
-        "    layout.technology_name = 'sg13g2'\n"
-        "    cell = layout.create_cell(name)\n"
-        "    pair.layout(params, cell)\n"
-        "    layout.write(f'{out}/{name}.gds')\n"
+        "    write_cell(pair, params, name, f'{out}/{name}.gds')\n"
     )
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    kit = kit_path("libs.tech", "klayout")
     subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"out={folder}"],
                    env={**os.environ, "KLAYOUT_PATH": str(kit)}, check=True, timeout=120)
     return folder

@@ -6,11 +6,12 @@ import klayout.db as db
 import pytest
 
 from kazprim.checks import ring
+from kazprim.primitives.draw import LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
 GUARD = ROOT / "build" / "gds" / "guard_ring.gds"
 PAIR = ROOT / "build" / "gds" / "pair_abba.gds"
-ACTIV, CONT, METAL1, PIN, TEXT, PSD = (1, 0), (6, 0), (8, 0), (8, 2), (8, 25), (14, 0)
+ACTIV, CONT, METAL1, PIN, TEXT, PSD = (LAYERS[name] for name in ("Activ", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "pSD"))
 
 # The reference ring surrounds the box (0, 0) to (8, 5) um with a 0.4 um loop.
 RIGHT_SIDE_GAP = db.Box(7900, 2000, 8500, 3000)

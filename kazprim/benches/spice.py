@@ -5,7 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from ..primitives.device import KIT, kit_path, pdk_root
+
 TIMEOUT_S = 120
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=(.*)$")
@@ -17,12 +18,8 @@ class SimulationError(RuntimeError):
     pass
 
 
-def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
 def kit_ngspice():
-    return pdk_root() / KIT / "libs.tech" / "ngspice"
+    return kit_path("libs.tech", "ngspice")
 
 
 # DECK ASSEMBLY

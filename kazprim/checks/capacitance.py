@@ -1,9 +1,7 @@
-import re
 import sys
 from collections import defaultdict
 
-SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)[fF]?$")
+from ..primitives.device import si_number
 
 
 class NetlistError(ValueError):
@@ -11,10 +9,10 @@ class NetlistError(ValueError):
 
 
 def farads(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise NetlistError(f"unreadable capacitance {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2)]
+    try:
+        return si_number(text)
+    except ValueError as error:
+        raise NetlistError(f"unreadable capacitance {text!r}") from error
 
 
 def net(node):

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..cells import REFERENCE
-from ..primitives.device import spice_number
+from ..primitives.device import kit_path, spice_number
 
 TIME_LIMIT_S = 300
 MATCHED = "Congratulations! Netlists match."
@@ -23,8 +23,7 @@ class Verdict:
 
 
 def kit_lvs():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return root / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+    return kit_path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
 
 
 # LVS NETLIST

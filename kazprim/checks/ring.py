@@ -4,12 +4,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-PSD = (14, 0)
+from ..primitives.draw import LAYERS
+
+ACTIV, CONT, PSD = LAYERS["Activ"], LAYERS["Cont"], LAYERS["pSD"]
+METAL1, METAL1_PIN, METAL1_TEXT = LAYERS["Metal1"], LAYERS["Metal1.pin"], LAYERS["Metal1.text"]
 LABEL_LAYERS = (METAL1, METAL1_PIN, METAL1_TEXT)
 
 

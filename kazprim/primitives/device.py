@@ -1,4 +1,7 @@
+import os
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 KIT = "ihp-sg13g2"
 KIT_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -12,6 +15,14 @@ GRID = 0.005
 # The kit's PCell draws no contacts on a finger under 0.3 um that is off the 10 nm grid.
 CONTACT_WIDTH = 0.3
 CONTACT_GRID = 0.01
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def kit_path(*parts):
+    return pdk_root().joinpath(KIT, *parts)
 
 
 class ParameterError(ValueError):
@@ -60,6 +71,17 @@ def check_mos(model, width, length, fingers, supported=PCELLS):
         raise ParameterError(f"length {length} um is under the kit's minimum of {MIN_LENGTH} um")
     if not on_grid(length, GRID):
         raise ParameterError(f"length {length} um is off the {GRID * 1000:.0f} nm grid")
+
+
+SI_SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SI_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)$")
+
+
+def si_number(text):
+    match = SI_NUMBER.match(text)
+    if not match:
+        raise ValueError(f"unreadable number {text!r}")
+    return float(match.group(1)) * SI_SCALE[match.group(2)]
 
 
 def spice_number(value_um):

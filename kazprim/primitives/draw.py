@@ -68,6 +68,14 @@ def contact_row(cell, start, stop, fixed, horizontal):
             square(cell, "Cont", fixed, along, CONT)
 
 
+def write_cell(module, params, name, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    module.layout(params, layout.create_cell(name))
+    layout.write(str(path))
+
+
 def pcell(layout, model_cell, width, length, fingers):
     cell = layout.create_cell(model_cell, "SG13_dev", {
         "w": f"{round(width * fingers, 4):g}u",

@@ -1,28 +1,36 @@
-import io
 import os
 import re
 import subprocess
 from dataclasses import replace
 from pathlib import Path
 
-import hdl21 as h
 import klayout.db as db
 import pytest
 
+from kazprim.cells import NETLIST_ONLY
 from kazprim.primitives import pair
-from kazprim.primitives.device import ParameterError, kit_path, si_number
+from kazprim.primitives.device import ParameterError, kit_path
 from kazprim.primitives.draw import LAYERS
 from kazprim.primitives.pair import PairAbba
+
+from primitive_checks import (check_centroids, check_end_dummies, check_netlist, instances, micrometres, nm,
+                              subcircuit_ports, written)
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 REFERENCE = PairAbba()
 SMALL = PairAbba(width=1.5, length=0.13, fingers=3)
 NARROW = PairAbba(width=0.15, length=0.13, fingers=1)
-
-
-def nm(value_um):
-    return round(value_um * 1000)
+PMOS = NETLIST_ONLY["pair_abba_pmos"][1]
+SHARED = NETLIST_ONLY["pair_abba_shared"][1]
+PMOS_SHARED = PairAbba(model="sg13_lv_pmos", width=0.5, length=0.15, fingers=4, units=4, shared_gate=True)
+FORMS = {
+    "nmos": REFERENCE,
+    "nmos-4-units": replace(REFERENCE, units=4),
+    "pmos": PMOS,
+    "shared": SHARED,
+    "pmos-shared-4-units": PMOS_SHARED,
+}
 
 
 # UNIT LIST
@@ -56,39 +64,7 @@ def reference_netlist(params):
 
 
 def fresh_netlist(params):
-    out = io.StringIO()
-    h.netlist(pair.netlist(params, "pair_small"), out, fmt="spice")
-    return out.getvalue()
-
-
-def statements(text):
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            joined.append(line)
-    return joined
-
-
-def instances(text):
-    found = {}
-    for statement in statements(text):
-        words = statement.split()
-        if not words[0].lower().startswith("x"):
-            continue
-        settings = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-        terminals = [word for word in words[1:] if "=" not in word]
-        found[words[0]] = {
-            "model": terminals[-1],
-            "nets": terminals[:-1],
-            **{key.lower(): value.strip("'") for key, value in settings.items()},
-        }
-    return found
-
-
-def micrometres(value):
-    return si_number(value.lower()) * 1e6
+    return written(pair, params, "pair_small")
 
 
 @pytest.mark.parametrize("params, source", [(REFERENCE, reference_netlist), (SMALL, fresh_netlist)],
@@ -202,3 +178,106 @@ def test_accepted(change):
 def test_netlist_refuses_bad_parameters():
     with pytest.raises(ParameterError):
         pair.netlist(replace(REFERENCE, units=3))
+
+
+# PMOS AND SHARED GATE
+
+def sizes(params):
+    return {params.model: (params.width, params.length, params.fingers)}
+
+
+def test_reference_forms_are_the_reference_sizes():
+    assert PMOS == replace(REFERENCE, model="sg13_lv_pmos")
+    assert SHARED == replace(REFERENCE, shared_gate=True)
+
+
+@pytest.mark.parametrize("params", FORMS.values(), ids=FORMS)
+def test_every_form_matched(params):
+    found = pair.units(params)
+    check_centroids(found)
+    check_end_dummies(found, {0: "B"})
+
+
+@pytest.mark.parametrize("params", FORMS.values(), ids=FORMS)
+def test_every_form_terminals(params):
+    gates = {"A": "G", "B": "G"} if params.shared_gate else {"A": "GA", "B": "GB"}
+    for u in pair.units(params):
+        assert u.model == params.model
+        if not u.dummy:
+            side = u.name[0].upper()
+            assert (u.drain, u.gate, u.source, u.bulk) == (f"D{side}", gates[side], "S", "B"), u.name
+
+
+@pytest.mark.parametrize("name, ports", [
+    ("pair_abba", ("DA", "DB", "GA", "GB", "S", "B")),
+    ("pair_abba_pmos", ("DA", "DB", "GA", "GB", "S", "B")),
+    ("pair_abba_shared", ("DA", "DB", "G", "S", "B")),
+])
+def test_written_ports(name, ports):
+    assert subcircuit_ports((BUILD / "netlist" / f"{name}.spice").read_text(), name) == ports
+
+
+def test_fresh_shared_ports():
+    assert subcircuit_ports(written(pair, PMOS_SHARED, "pair_fresh"), "pair_fresh") == ("DA", "DB", "G", "S", "B")
+
+
+@pytest.mark.parametrize("name", ["pair_abba_pmos", "pair_abba_shared"])
+def test_written_sizes(name):
+    params = NETLIST_ONLY[name][1]
+    check_netlist((BUILD / "netlist" / f"{name}.spice").read_text(), pair.units(params), sizes(params))
+
+
+def test_fresh_pmos_shared_sizes():
+    check_netlist(written(pair, PMOS_SHARED, "pair_fresh"), pair.units(PMOS_SHARED), sizes(PMOS_SHARED))
+
+
+@pytest.mark.parametrize("params, words", [
+    (PMOS, "layout of a PMOS pair_abba is not drawn yet"),
+    (SHARED, "layout of a shared-gate pair_abba is not drawn yet"),
+    (PMOS_SHARED, "not drawn yet"),
+], ids=["pmos", "shared", "pmos-shared"])
+def test_layout_not_drawn(params, words):
+    with pytest.raises(ParameterError, match=words):
+        pair.layout(params, None)
+
+
+@pytest.mark.parametrize("base", [REFERENCE, PMOS, SHARED], ids=["nmos", "pmos", "shared"])
+@pytest.mark.parametrize("change, words", [
+    ({"model": "nokit_pmos"}, "nokit_pmos is not a device"),
+    ({"model": "sg13_hv_nmos"}, "sg13_hv_nmos has no layout generator"),
+    ({"model": "sg13_hv_pmos"}, "sg13_hv_pmos has no layout generator"),
+    ({"fingers": 0}, "at least 1"),
+    ({"units": 0}, "ABBA"),
+    ({"units": 3}, "ABBA"),
+    ({"width": 0.145}, "minimum"),
+    ({"width": 2.001}, "5 nm grid"),
+    ({"width": 0.155}, "10 nm grid"),
+    ({"length": 0.125}, "minimum"),
+    ({"length": 0.131}, "5 nm grid"),
+    ({"shared_gate": 1}, "shared_gate"),
+])
+def test_every_form_refused(base, change, words):
+    with pytest.raises(ParameterError, match=words):
+        pair.units(replace(base, **change))
+    with pytest.raises(ParameterError, match=words):
+        pair.netlist(replace(base, **change))
+
+
+@pytest.mark.parametrize("base", [REFERENCE, PMOS, SHARED], ids=["nmos", "pmos", "shared"])
+@pytest.mark.parametrize("change", [
+    {"model": "sg13_lv_nmos"},
+    {"model": "sg13_lv_pmos"},
+    {"fingers": 1},
+    {"units": 2},
+    {"units": 4},
+    {"width": 0.15},
+    {"width": 0.16},
+    {"width": 0.305},
+    {"length": 0.13},
+    {"length": 0.135},
+    {"shared_gate": False},
+    {"shared_gate": True},
+])
+def test_every_form_accepted(base, change):
+    params = replace(base, **change)
+    assert len(pair.units(params)) == 2 * params.units + 2

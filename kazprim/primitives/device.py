@@ -54,23 +54,85 @@ def on_grid(value, grid):
     return abs(steps - round(steps)) < 1e-6
 
 
-def check_mos(model, width, length, fingers, supported=PCELLS):
+def check_mos(model, width, length, fingers, supported=PCELLS, part=""):
+    part = f"{part} " if part else ""
     if model not in KIT_MODELS:
         raise ParameterError(f"model {model} is not a device of {KIT}")
     if model not in supported:
         raise ParameterError(f"model {model} has no layout generator here; use one of {', '.join(supported)}")
-    if not isinstance(fingers, int) or fingers < 1:
-        raise ParameterError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise ParameterError(f"{part}fingers must be a whole number of at least 1, not {fingers!r}")
     if width < MIN_WIDTH - 1e-9:
-        raise ParameterError(f"finger width {width} um is under the kit's minimum of {MIN_WIDTH} um")
+        raise ParameterError(f"{part}finger width {width} um is under the kit's minimum of {MIN_WIDTH} um")
     if not on_grid(width, GRID):
-        raise ParameterError(f"finger width {width} um is off the {GRID * 1000:.0f} nm grid")
+        raise ParameterError(f"{part}finger width {width} um is off the {GRID * 1000:.0f} nm grid")
     if width < CONTACT_WIDTH and not on_grid(width, CONTACT_GRID):
-        raise ParameterError(f"finger width {width} um under {CONTACT_WIDTH} um must be on the 10 nm grid")
+        raise ParameterError(f"{part}finger width {width} um under {CONTACT_WIDTH} um must be on the 10 nm grid")
     if length < MIN_LENGTH - 1e-9:
-        raise ParameterError(f"length {length} um is under the kit's minimum of {MIN_LENGTH} um")
+        raise ParameterError(f"{part}length {length} um is under the kit's minimum of {MIN_LENGTH} um")
     if not on_grid(length, GRID):
-        raise ParameterError(f"length {length} um is off the {GRID * 1000:.0f} nm grid")
+        raise ParameterError(f"{part}length {length} um is off the {GRID * 1000:.0f} nm grid")
+
+
+def check_abba(name, count):
+    if not isinstance(count, int) or isinstance(count, bool) or count < 2 or count % 2:
+        raise ParameterError(f"{name} must be even and at least 2 to make ABBA, not {count!r}")
+
+
+def check_flag(name, value):
+    if not isinstance(value, bool):
+        raise ParameterError(f"{name} must be True or False, not {value!r}")
+
+
+def not_drawn(form):
+    return ParameterError(f"the layout of {form} is not drawn yet; only its netlist is written")
+
+
+# MATCHED ROWS
+
+def abba_row(model, width, length, fingers, count, sides, bulk, row=0, prefix=""):
+    """An ABBA row of count units a side between two dummies; sides maps A and B to (drain, gate, source)."""
+    found = []
+
+    def unit(name, column, drain, gate, source, dummy=False):
+        found.append(Unit(f"{prefix}{name}", model, width, length, fingers,
+                          drain, gate, source, bulk, row=row, column=column, dummy=dummy))
+
+    unit("dummy0", 0, bulk, bulk, bulk, dummy=True)
+    numbers = {"A": 0, "B": 0}
+    for column, side in enumerate("ABBA" * (count // 2), start=1):
+        unit(f"{side.lower()}{numbers[side]}", column, *sides[side])
+        numbers[side] += 1
+    unit("dummy1", len(found), bulk, bulk, bulk, dummy=True)
+    return found
+
+
+# NETLIST
+
+def module(name, ports, units):
+    import hdl21 as h
+    from decimal import Decimal
+    from hdl21.prefix import MICRO, Prefixed
+    from ihp_hdl21 import IhpMosParams
+    from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
+
+    devices = {"sg13_lv_nmos": LV_NMOS, "sg13_lv_pmos": LV_PMOS}
+
+    def micro(value):
+        return Prefixed(number=Decimal(str(round(value, 4))), prefix=MICRO)
+
+    # Every terminal must be a port, since no primitive has an inner net.
+    for u in units:
+        stray = {u.drain, u.gate, u.source, u.bulk} - set(ports)
+        if stray:
+            raise ValueError(f"unit {u.name} of {name} has nets {', '.join(sorted(stray))} that are not ports")
+
+    cell = h.Module(name=name)
+    nets = {port: cell.add(h.Port(name=port)) for port in ports}
+    for u in units:
+        device = devices[u.model](IhpMosParams(w=micro(u.total_width), l=micro(u.length), ng=u.fingers))
+        cell.add(device(d=nets[u.drain], g=nets[u.gate], s=nets[u.source], b=nets[u.bulk]), name=u.name)
+    return cell
 
 
 SI_SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

@@ -1,10 +1,10 @@
 from dataclasses import dataclass
 
-from .device import ParameterError, Unit, check_mos, spice_number
+from .device import abba_row, check_abba, check_flag, check_mos, module, not_drawn
 from .guard import GuardRing
 
 PORTS = ("DA", "DB", "GA", "GB", "S", "B")
-SIDES = {"A": ("DA", "GA"), "B": ("DB", "GB")}
+SHARED_GATE_PORTS = ("DA", "DB", "G", "S", "B")
 
 
 @dataclass(frozen=True)
@@ -15,52 +15,28 @@ class PairAbba:
     fingers: int = 2
     units: int = 2
     ring: bool = True
+    shared_gate: bool = False
 
 
 def check(params):
-    check_mos(params.model, params.width, params.length, params.fingers, supported={"sg13_lv_nmos": "nmos"})
-    if not isinstance(params.units, int) or params.units < 2 or params.units % 2:
-        raise ParameterError(f"units per side must be even and at least 2 to make ABBA, not {params.units!r}")
+    check_mos(params.model, params.width, params.length, params.fingers)
+    check_abba("units per side", params.units)
+    check_flag("shared_gate", params.shared_gate)
 
 
-def pattern(params):
-    return "ABBA" * (params.units // 2)
+def ports(params):
+    return SHARED_GATE_PORTS if params.shared_gate else PORTS
 
 
 def units(params):
     check(params)
-    found = []
-
-    def unit(name, column, drain, gate, source, dummy=False):
-        found.append(Unit(name, params.model, params.width, params.length, params.fingers,
-                          drain, gate, source, "B", row=0, column=column, dummy=dummy))
-
-    unit("dummy0", 0, "B", "B", "B", dummy=True)
-    count = {"A": 0, "B": 0}
-    for column, side in enumerate(pattern(params), start=1):
-        drain, gate = SIDES[side]
-        unit(f"{side.lower()}{count[side]}", column, drain, gate, "S")
-        count[side] += 1
-    unit("dummy1", len(found), "B", "B", "B", dummy=True)
-    return found
+    gates = ("G", "G") if params.shared_gate else ("GA", "GB")
+    sides = {"A": ("DA", gates[0], "S"), "B": ("DB", gates[1], "S")}
+    return abba_row(params.model, params.width, params.length, params.fingers, params.units, sides, "B")
 
 
 def netlist(params, name="pair_abba"):
-    import hdl21 as h
-    from ihp_hdl21 import IhpMosParams
-    from ihp_hdl21.primitives import LV_NMOS
-    from hdl21.prefix import Prefixed, MICRO
-    from decimal import Decimal
-
-    def micro(value):
-        return Prefixed(number=Decimal(str(round(value, 4))), prefix=MICRO)
-
-    module = h.Module(name=name)
-    nets = {port: module.add(h.Port(name=port)) for port in PORTS}
-    for u in units(params):
-        device = LV_NMOS(IhpMosParams(w=micro(u.total_width), l=micro(u.length), ng=u.fingers))
-        module.add(device(d=nets[u.drain], g=nets[u.gate], s=nets[u.source], b=nets[u.bulk]), name=u.name)
-    return module
+    return module(name, ports(params), units(params))
 
 
 # LAYOUT, in nm
@@ -73,10 +49,15 @@ RING_WIDTH = 400
 
 
 def layout(params, cell):
+    found = units(params)
+    if params.model != "sg13_lv_nmos":
+        raise not_drawn("a PMOS pair_abba")
+    if params.shared_gate:
+        raise not_drawn("a shared-gate pair_abba")
+
     import klayout.db as db
     from . import draw, guard
 
-    found = units(params)
     layout_ = cell.layout()
     device = draw.pcell(layout_, "nmos", params.width, params.length, params.fingers)
     activ = device.bbox_per_layer(draw.layer(device, "Activ"))

@@ -1,0 +1,59 @@
+from dataclasses import dataclass
+
+from .device import abba_row, check_abba, check_flag, check_mos, module, not_drawn
+
+PORTS = ("XA", "YA", "XB", "YB", "GN", "GPA", "GPB", "VDD", "VSS")
+SHARED_PMOS_GATE_PORTS = ("XA", "YA", "XB", "YB", "GN", "GP", "VDD", "VSS")
+
+NMOS_ROW = 0
+PMOS_ROW = 1
+
+
+@dataclass(frozen=True)
+class TgatePair:
+    nmos_width: float = 1.0
+    nmos_length: float = 0.13
+    nmos_fingers: int = 1
+    nmos_units: int = 2
+    pmos_width: float = 0.3
+    pmos_length: float = 0.13
+    pmos_fingers: int = 1
+    pmos_units: int = 2
+    shared_pmos_gate: bool = False
+
+
+def check(params):
+    check_mos("sg13_lv_nmos", params.nmos_width, params.nmos_length, params.nmos_fingers, part="NMOS")
+    check_mos("sg13_lv_pmos", params.pmos_width, params.pmos_length, params.pmos_fingers, part="PMOS")
+    check_abba("NMOS units per side", params.nmos_units)
+    check_abba("PMOS units per side", params.pmos_units)
+    check_flag("shared_pmos_gate", params.shared_pmos_gate)
+
+
+def ports(params):
+    return SHARED_PMOS_GATE_PORTS if params.shared_pmos_gate else PORTS
+
+
+def units(params):
+    check(params)
+
+    # NMOS ROW
+    nmos_sides = {"A": ("XA", "GN", "YA"), "B": ("XB", "GN", "YB")}
+    found = abba_row("sg13_lv_nmos", params.nmos_width, params.nmos_length, params.nmos_fingers,
+                     params.nmos_units, nmos_sides, "VSS", row=NMOS_ROW, prefix="n")
+
+    # PMOS ROW
+    gates = ("GP", "GP") if params.shared_pmos_gate else ("GPA", "GPB")
+    pmos_sides = {"A": ("XA", gates[0], "YA"), "B": ("XB", gates[1], "YB")}
+    found += abba_row("sg13_lv_pmos", params.pmos_width, params.pmos_length, params.pmos_fingers,
+                      params.pmos_units, pmos_sides, "VDD", row=PMOS_ROW, prefix="p")
+    return found
+
+
+def netlist(params, name="tgate_pair"):
+    return module(name, ports(params), units(params))
+
+
+def layout(params, cell):
+    units(params)
+    raise not_drawn("tgate_pair")

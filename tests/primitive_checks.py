@@ -1,0 +1,112 @@
+import io
+import re
+
+from kazprim.primitives.device import si_number
+
+
+def nm(value_um):
+    return round(value_um * 1000)
+
+
+# SPICE TEXT
+
+def written(module, params, name):
+    import hdl21 as h
+
+    out = io.StringIO()
+    h.netlist(module.netlist(params, name), out, fmt="spice")
+    return out.getvalue()
+
+
+def statements(text):
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    return joined
+
+
+def instances(text):
+    found = {}
+    for statement in statements(text):
+        words = statement.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        settings = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        terminals = [word for word in words[1:] if "=" not in word]
+        found[words[0]] = {
+            "model": terminals[-1],
+            "nets": terminals[:-1],
+            **{key.lower(): value.strip("'") for key, value in settings.items()},
+        }
+    return found
+
+
+def subcircuit_ports(text, name):
+    for statement in statements(text):
+        words = statement.split()
+        if words[0].upper() == ".SUBCKT" and words[1] == name:
+            return tuple(words[2:])
+    raise AssertionError(f"no subcircuit {name} in the netlist")
+
+
+def micrometres(value):
+    return si_number(value.lower()) * 1e6
+
+
+def check_netlist(text, expected, sizes):
+    """Every unit written once with its nets, and W, L and ng of its model as sizes gives them."""
+    found = instances(text)
+
+    assert sorted(found) == sorted(f"x{u.name}" for u in expected)
+    for u in expected:
+        device = found[f"x{u.name}"]
+        width, length, fingers = sizes[device["model"]]
+        assert device["model"] == u.model
+        assert device["nets"] == [u.drain, u.gate, u.source, u.bulk]
+        assert nm(micrometres(device["w"])) == nm(width * fingers), u.name
+        assert nm(micrometres(device["l"])) == nm(length), u.name
+        assert device["ng"] == str(fingers), u.name
+    assert set(re.findall(r"\bm\s*=\s*'?([^'\s]+)", text)) == {"1"}
+
+
+# MATCHED ROWS
+
+def rows(found):
+    return {row: sorted((u for u in found if u.row == row), key=lambda u: u.column)
+            for row in sorted({u.row for u in found})}
+
+
+def side(unit):
+    # the drain net of every matched unit ends in its side letter
+    return unit.drain[-1]
+
+
+def check_centroids(found):
+    for row, line in rows(found).items():
+        columns = {}
+        for u in line:
+            if not u.dummy:
+                columns.setdefault(side(u), []).append(u.column)
+
+        assert sorted(columns) == ["A", "B"], f"row {row}"
+        assert len(columns["A"]) == len(columns["B"]), f"row {row}"
+        assert sum(columns["A"]) / len(columns["A"]) == sum(columns["B"]) / len(columns["B"]), f"row {row}"
+
+
+def check_end_dummies(found, bulks):
+    """Each row contiguous, a dummy at each end and none inside, the dummies on the row's bulk net."""
+    assert sorted(rows(found)) == sorted(bulks)
+    for row, line in rows(found).items():
+        assert [u.column for u in line] == list(range(line[0].column, line[0].column + len(line))), f"row {row}"
+        assert line[0].dummy and line[-1].dummy, f"row {row}"
+        assert not any(u.dummy for u in line[1:-1]), f"row {row}"
+
+        active = line[1]
+        for end in (line[0], line[-1]):
+            assert (end.drain, end.gate, end.source, end.bulk) == (bulks[row],) * 4, end.name
+            assert (end.model, end.width, end.length, end.fingers) == \
+                (active.model, active.width, active.length, active.fingers), end.name
+        assert {u.bulk for u in line} == {bulks[row]}, f"row {row}"

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. `make test` runs `make`, extracts `pair_abba` with `signoff extract`, then runs the unit tests, the kit's KLayout LVS with finger count, the guard ring check and `signoff run signoff/primitives.toml`.
+`make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. The cells in `NETLIST_ONLY` of `kazprim/cells.py` (the PMOS and shared-gate pairs, `tgate_pair` and the two inverters) have a netlist but no drawn layout yet, and their `layout()` refuses with a `ParameterError`. `make test` runs `make`, extracts `pair_abba` with `signoff extract`, then runs the unit tests, the kit's KLayout LVS with finger count, the guard ring check and `signoff run signoff/primitives.toml`.
 
 ## Tools the project needs
 

@@ -3,7 +3,7 @@ VENV := .venv
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-SOURCES := $(wildcard kazprim/*.py kazprim/primitives/*.py)
+SOURCES := $(wildcard kazprim/*.py kazprim/primitives/*.py kazprim/blocks/*.py)
 
 .PHONY: all test clean
 

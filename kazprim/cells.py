@@ -1,3 +1,4 @@
+from .blocks import comparator
 from .primitives import guard, inverter, pair, tgate
 
 REFERENCE = {
@@ -12,4 +13,8 @@ NETLIST_ONLY = {
     "tgate_pair": (tgate, tgate.TgatePair()),
     "inverter": (inverter, inverter.Inverter()),
     "inverter_matched": (inverter, inverter.Inverter(matched=True)),
+}
+
+BLOCKS = {
+    "boosted_comparator": (comparator, comparator.BoostedComparator()),
 }

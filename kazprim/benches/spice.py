@@ -43,8 +43,9 @@ def assemble(deck_text, cell_netlist, process, temp, seed=None):
 
 # OUTPUT PARSING
 
-def read_figures(output, names):
-    """Each named figure, printed exactly once as "name = number"; anything else raises SimulationError."""
+def read_figures(output, names, counts=None):
+    """Each named figure printed as "name = number", once or as often as counts gives (then a list)."""
+    counts = counts or {}
     errors = [line.strip() for line in output.splitlines() if ERROR_LINE.match(line)]
     if errors:
         raise SimulationError("ngspice reported: " + "; ".join(errors))
@@ -58,23 +59,30 @@ def read_figures(output, names):
     figures = {}
     for name in names:
         texts = printed.get(name, [])
-        if len(texts) != 1:
-            raise SimulationError(f"{name} printed {len(texts)} times, expected once")
-        fields = texts[0].split()
-        if not fields:
-            raise SimulationError(f"{name} has no value")
-        if not NUMBER.fullmatch(fields[0]):
-            raise SimulationError(f"{name} = {fields[0]!r} is not a number")
-        value = float(fields[0])
-        if not math.isfinite(value):
-            raise SimulationError(f"{name} = {fields[0]!r} is not finite")
-        figures[name] = value
+        expected = counts.get(name, 1)
+        if len(texts) != expected:
+            times = "once" if expected == 1 else f"{expected} times"
+            raise SimulationError(f"{name} printed {len(texts)} times, expected {times}")
+        values = [number(name, text) for text in texts]
+        figures[name] = values[0] if expected == 1 else values
     return figures
+
+
+def number(name, text):
+    fields = text.split()
+    if not fields:
+        raise SimulationError(f"{name} has no value")
+    if not NUMBER.fullmatch(fields[0]):
+        raise SimulationError(f"{name} = {fields[0]!r} is not a number")
+    value = float(fields[0])
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} = {fields[0]!r} is not finite")
+    return value
 
 
 # RUN
 
-def simulate(deck_text, cell_netlist, folder, names, process="tt", temp=27, seed=None):
+def simulate(deck_text, cell_netlist, folder, names, process="tt", temp=27, seed=None, counts=None):
     """Run one deck in batch ngspice, one thread, in a fresh folder, and return the named figures."""
     cell_netlist = Path(cell_netlist)
     if not cell_netlist.is_file():
@@ -101,4 +109,4 @@ def simulate(deck_text, cell_netlist, folder, names, process="tt", temp=27, seed
     (folder / "run.log").write_text(output)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
-    return read_figures(output, names)
+    return read_figures(output, names, counts)

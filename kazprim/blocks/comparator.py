@@ -18,14 +18,15 @@ class Tail:
 
 @dataclass(frozen=True)
 class BoostedComparator:
-    tail: Tail = Tail()
+    tail: Tail = Tail(width=0.7)
     input_pair: PairAbba = PairAbba(width=2.0, length=0.26, fingers=1, units=4, ring=False)
     reset_pair: PairAbba = PairAbba(model="sg13_lv_pmos", width=0.5, length=0.13, fingers=1, units=2,
                                     ring=False, shared_gate=True)
-    latch_input: PairAbba = PairAbba(width=1.5, length=0.13, fingers=1, units=2, ring=False)
-    latch_nmos: PairAbba = PairAbba(width=1.0, length=0.13, fingers=1, units=2, ring=False)
-    latch_pmos: PairAbba = PairAbba(model="sg13_lv_pmos", width=1.5, length=0.2, fingers=1, units=2, ring=False)
-    switches: TgatePair = TgatePair(nmos_width=0.75, nmos_length=0.2, pmos_width=0.15, pmos_length=0.13)
+    latch_input: PairAbba = PairAbba(width=0.75, length=0.13, fingers=2, units=2, ring=False)
+    latch_nmos: PairAbba = PairAbba(width=0.5, length=0.13, fingers=2, units=2, ring=False)
+    latch_pmos: PairAbba = PairAbba(model="sg13_lv_pmos", width=0.75, length=0.2, fingers=2, units=2, ring=False)
+    switches: TgatePair = TgatePair(nmos_width=0.375, nmos_length=0.2, nmos_fingers=2,
+                                    pmos_width=0.15, pmos_length=0.13)
     switch_gate: str = "first_stage"
     clock_inverter: Inverter = Inverter(nmos_width=1.5, pmos_width=0.5)
     delay_inverter: Inverter = Inverter(nmos_width=0.5, pmos_width=3.0)

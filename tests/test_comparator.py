@@ -1,0 +1,202 @@
+import io
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from kazprim.blocks import comparator
+from kazprim.blocks.comparator import BoostedComparator
+from kazprim.primitives.device import ParameterError
+from primitive_checks import micrometres, nm, statements, written
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILT = ROOT / "build" / "netlist" / "boosted_comparator.spice"
+CLKB = replace(BoostedComparator(), switch_gate="clkb",
+               switches=replace(BoostedComparator().switches, shared_pmos_gate=True))
+
+# The device table of the architecture: gate, drain, source of each thesis device.
+TABLE = {
+    "Mt": ("CLK", "TAIL", "VSS"),
+    "Mi+": ("INP", "DIN", "TAIL"),
+    "Mi-": ("INN", "DIP", "TAIL"),
+    "Mr+": ("CLK", "DIP", "VDD"),
+    "Mr-": ("CLK", "DIN", "VDD"),
+    "M7": ("DIN", "OUTP1", "VSS"),
+    "M8": ("DIP", "OUTN1", "VSS"),
+    "M1": ("LN", "OUTP1", "VSS"),
+    "M2": ("LP", "OUTN1", "VSS"),
+    "M3": ("OUTN1", "LP", "VDD"),
+    "M4": ("OUTP1", "LN", "VDD"),
+    "Ms3": ("CLKD", "LP", "OUTP1"),
+    "Ms4": ("CLKD", "LN", "OUTN1"),
+    "Ms1": ("DIN", "LP", "OUTP1"),
+    "Ms2": ("DIP", "LN", "OUTN1"),
+}
+PLACES = {
+    "Mt": ("xmt", "xm"), "Mi+": ("xmi", "xa"), "Mi-": ("xmi", "xb"), "Mr+": ("xmr", "xa"), "Mr-": ("xmr", "xb"),
+    "M7": ("xm78", "xa"), "M8": ("xm78", "xb"), "M1": ("xm12", "xa"), "M2": ("xm12", "xb"),
+    "M3": ("xm34", "xa"), "M4": ("xm34", "xb"), "Ms3": ("xms", "xna"), "Ms4": ("xms", "xnb"),
+    "Ms1": ("xms", "xpa"), "Ms2": ("xms", "xpb"),
+}
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+# FLAT NETLIST
+
+def flatten(text, top="boosted_comparator"):
+    """Every MOS of the written hierarchy as (path, model, {d, g, s, b: top net}, settings)."""
+    cells, current = {}, None
+    for statement in statements(text):
+        words = statement.split()
+        if words[0].upper() == ".SUBCKT":
+            current = cells[words[1]] = {"ports": words[2:], "instances": []}
+        elif words[0].upper() == ".ENDS":
+            current = None
+        elif current is not None:
+            current["instances"].append(words)
+        else:
+            raise AssertionError(f"statement outside a subcircuit: {statement}")
+
+    found = []
+
+    def walk(cell, nets, path):
+        for words in cells[cell]["instances"]:
+            assert words[0].lower().startswith("x"), f"{words[0]} in {cell} is not a subcircuit instance"
+            terminals = [word for word in words[1:] if "=" not in word]
+            model, pins = terminals[-1], terminals[:-1]
+            mapped = [nets.get(pin, f"{path}.{pin}".lstrip(".")) for pin in pins]
+            if model in cells:
+                assert len(pins) == len(cells[model]["ports"]), f"{words[0]} of {cell} has the wrong pin count"
+                walk(model, dict(zip(cells[model]["ports"], mapped)), f"{path}.{words[0]}")
+            else:
+                assert model in MODELS, f"{words[0]} of {cell} is a {model}, not a kit MOS"
+                settings = {key.lower(): value.strip("'") for key, value in
+                            (word.split("=", 1) for word in words[1:] if "=" in word)}
+                found.append((f"{path}.{words[0]}".lstrip("."), model, dict(zip("dgsb", mapped)), settings))
+
+    walk(top, {port: port for port in cells[top]["ports"]}, "")
+    return found
+
+
+def devices(flat, name):
+    instance, prefix = PLACES[name]
+    return [device for device in flat
+            if device[0].split(".")[0] == instance and device[0].split(".")[1][len(prefix):].isdigit()
+            and device[0].split(".")[1].startswith(prefix)]
+
+
+@pytest.fixture(scope="module")
+def built():
+    return flatten(BUILT.read_text())
+
+
+# CONNECTIONS
+
+def test_ports():
+    header = next(s for s in statements(BUILT.read_text()) if s.split()[:2] == [".SUBCKT", "boosted_comparator"])
+    assert tuple(header.split()[2:]) == comparator.PORTS == ("INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS")
+
+
+def wrong_terminals(flat):
+    wrong = []
+    for name, expected in TABLE.items():
+        found = devices(flat, name)
+        if not found:
+            wrong.append(f"{name} not found")
+        for path, model, nets, _ in found:
+            bulk = "VDD" if model == "sg13_lv_pmos" else "VSS"
+            if (nets["g"], nets["d"], nets["s"], nets["b"]) != (*expected, bulk):
+                wrong.append(f"{name} ({path}) has g, d, s, b {nets['g']} {nets['d']} {nets['s']} {nets['b']}")
+    return wrong
+
+
+def test_device_terminals(built):
+    assert wrong_terminals(built) == []
+
+
+@pytest.mark.parametrize("instance, ports", [
+    # M1 and M2 as a cross_pair would wire them: each gate on the other side's drain
+    ("xm12", "OUTP1 OUTN1 OUTN1 OUTP1 VSS VSS"),
+    # M3 and M4 with their gates on the latch nodes
+    ("xm34", "LP LN LN LP VDD VDD"),
+])
+def test_cross_pair_wiring_is_caught(instance, ports):
+    lines = statements(BUILT.read_text())
+    index = next(i for i, line in enumerate(lines) if line.split()[0] == instance)
+    words = lines[index].split()
+    lines[index] = " ".join([words[0], ports, words[-1]])
+    assert wrong_terminals(flatten("\n".join(lines)))
+
+
+def test_latch_nodes_are_four_nets(built):
+    nets = {net for _, _, terminals, _ in built for net in terminals.values()}
+    assert {"LP", "LN", "OUTP1", "OUTN1"} <= nets
+    gates = {name: devices(built, name)[0][2]["g"] for name in ("M1", "M2", "M3", "M4")}
+    drains = {name: devices(built, name)[0][2]["d"] for name in ("M1", "M2", "M3", "M4")}
+    # no gate of the latch pairs sits on the other side's drain of its own pair, as a cross_pair would put it
+    assert gates["M1"] != drains["M2"] and gates["M2"] != drains["M1"]
+    assert gates["M3"] != drains["M4"] and gates["M4"] != drains["M3"]
+
+
+def test_clkb_variant_gates():
+    flat = flatten(written(comparator, CLKB, "boosted_comparator"))
+    for name in ("Ms1", "Ms2"):
+        assert {nets["g"] for _, _, nets, _ in devices(flat, name)} == {"CLKB"}
+
+
+def test_clock_and_buffers(built):
+    inputs = {}
+    for path, model, nets, _ in built:
+        if path.startswith(("xclk", "xbuffer")) and len(set(nets.values())) > 1:
+            inputs.setdefault(nets["d"], set()).add((nets["g"], model))
+
+    def inverted(net):
+        return {(net, "sg13_lv_nmos"), (net, "sg13_lv_pmos")}
+
+    assert inputs["CLKB"] == inverted("CLK")
+    assert inputs["CLKD"] == inverted("CLKB")
+    for node, port in (("LP", "OUTP"), ("LN", "OUTN")):
+        middle = [net for net, gates in inputs.items() if gates == inverted(node)]
+        assert len(middle) == 1
+        assert inputs[port] == inverted(middle[0])
+
+
+# SIZES
+
+def test_sizes_follow_parameters(built):
+    expected = comparator.flat_devices(BoostedComparator())
+    assert len(built) == len(expected)
+    for path, model, _, settings in built:
+        instance, unit = path.split(".")
+        u = expected[(instance[1:], unit[1:])][0]
+        assert model == u.model
+        assert nm(micrometres(settings["w"])) == nm(u.total_width)
+        assert nm(micrometres(settings["l"])) == nm(u.length)
+        assert settings["ng"] == str(u.fingers)
+        assert settings["m"] == "1"
+
+
+def test_input_pair_area():
+    pair = BoostedComparator().input_pair
+    assert pair.width * pair.fingers * pair.units * pair.length >= 2.0
+
+
+# PARAMETER CHECKS
+
+@pytest.mark.parametrize("change, words", [
+    ({"switch_gate": "nokit"}, "switch_gate"),
+    ({"switch_gate": "clkb"}, "share their PMOS gate"),
+    ({"reset_pair": replace(BoostedComparator().reset_pair, shared_gate=False)}, "shared gate"),
+    ({"latch_pmos": replace(BoostedComparator().latch_pmos, model="sg13_lv_nmos")}, "PMOS pair"),
+    ({"input_pair": replace(BoostedComparator().input_pair, shared_gate=True)}, "two gates"),
+    ({"buffer_first": replace(BoostedComparator().buffer_first, matched=False)}, "matched"),
+    ({"clock_inverter": replace(BoostedComparator().clock_inverter, matched=True)}, "single"),
+    ({"tail": comparator.Tail(width=0.145)}, "minimum"),
+])
+def test_refused(change, words):
+    with pytest.raises(ParameterError, match=words):
+        comparator.netlist(replace(BoostedComparator(), **change))
+
+
+def test_clkb_variant_accepted():
+    assert comparator.groups(CLKB)["ms"][2]["GP"] == "CLKB"

@@ -1,0 +1,153 @@
+import math
+
+import pytest
+
+from kazprim.blocks.comparator import BoostedComparator
+from kazprim.study import netlist_edit, offset_budget
+from kazprim.study.netlist_edit import EditError
+from kazprim.study.offset_budget import RESOLUTION_MV, StudyError
+
+CELL = """* two units
+.SUBCKT block_pair
++ DA DB GA GB S B
+xa0
++ DA GA S B
++ sg13_lv_nmos
++ w='4u' l='0.26u' ng='2' m='1'
+xb0
++ DB GB S B
++ sg13_lv_nmos
++ w='4u' l='0.26u' ng='2' m='1'
+xdummy0
++ B B B B
++ sg13_lv_nmos
++ w='4u' l='0.26u' ng='2' m='1'
+.ENDS
+"""
+
+
+# NETLIST EDITS
+
+def test_gate_source_on_one_side():
+    lines = netlist_edit.statements(netlist_edit.shift_gate(CELL, "block_pair", "a", 1e-3))
+    assert "xa0 DA GA_SHIFTED_A S B sg13_lv_nmos w='4u' l='0.26u' ng='2' m='1'" in lines
+    assert "xb0 DB GB S B sg13_lv_nmos w='4u' l='0.26u' ng='2' m='1'" in lines
+    assert lines[lines.index(".ENDS") - 1] == "vshift_a GA_SHIFTED_A GA dc 0.001"
+
+
+def test_scale_one_side():
+    lines = netlist_edit.statements(netlist_edit.scale(CELL, "block_pair", "b", "w", 1.01))
+    assert "xb0 DB GB S B sg13_lv_nmos w=4.040000e-06 l='0.26u' ng='2' m='1'" in lines
+    assert "xa0 DA GA S B sg13_lv_nmos w='4u' l='0.26u' ng='2' m='1'" in lines
+
+
+def test_capacitor_on_a_port():
+    lines = netlist_edit.statements(netlist_edit.add_capacitor(CELL, "block_pair", "DA", "B", 1e-16))
+    assert "cextra_da DA B 1e-16" in lines
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda: netlist_edit.shift_gate(CELL, "nokit_pair", "a", 1e-3), "defined 0 times"),
+    (lambda: netlist_edit.shift_gate(CELL, "block_pair", "c", 1e-3), "no unit xcN"),
+    (lambda: netlist_edit.scale(CELL.replace(" w='4u'", "", 1), "block_pair", "a", "w", 1.01), "has no w"),
+    (lambda: netlist_edit.scale(CELL.replace("w='4u'", "w='4x'", 1), "block_pair", "a", "w", 1.01), "unreadable"),
+    (lambda: netlist_edit.add_capacitor(CELL, "block_pair", "DIP", "B", 1e-16), "no net DIP"),
+    (lambda: netlist_edit.shift_gate(CELL.replace(".ENDS", ""), "block_pair", "a", 1e-3), "no .ENDS"),
+    (lambda: netlist_edit.statements("+ DA GA S B\n"), "continuation"),
+])
+def test_bad_edits_fail(edit, words):
+    with pytest.raises((EditError, ValueError), match=words):
+        edit()
+
+
+def test_gate_source_needs_one_gate():
+    text = CELL.replace("xb0\n+ DB GB", "xa1\n+ DB GB")
+    with pytest.raises(EditError, match="not one"):
+        netlist_edit.shift_gate(text, "block_pair", "a", 1e-3)
+
+
+# SIGMAS
+
+def test_kit_mismatch_figures():
+    found = offset_budget.kit_mismatch()
+    assert found["sg13_lv_nmos"]["delvto"] == pytest.approx(0.0039)
+    assert found["sg13_lv_pmos"]["delvto"] == pytest.approx(0.0022)
+    assert found["sg13_lv_nmos"]["dl"] == pytest.approx(2e-9)
+
+
+def test_kit_mismatch_missing_figure(tmp_path, monkeypatch):
+    library = tmp_path / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
+    library.parent.mkdir(parents=True)
+    library.write_text(".param sg13g2_lv_nmos_delvto_mm = 0.0039\n")
+    monkeypatch.setattr(offset_budget, "kit_path", lambda *parts: tmp_path.joinpath(*parts))
+    with pytest.raises(StudyError, match="factuo"):
+        offset_budget.kit_mismatch()
+
+
+def test_kit_mismatch_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(offset_budget, "kit_path", lambda *parts: tmp_path.joinpath(*parts))
+    with pytest.raises(OSError):
+        offset_budget.kit_mismatch()
+
+
+def test_input_pair_sigma_by_hand():
+    _, _, units = offset_budget.side(BoostedComparator(), "Mi+")
+    sigma = offset_budget.side_sigmas(units, offset_budget.kit_mismatch())
+    # four units of 2 um at 0.26 um: 3.9 mV um over sqrt(8 x 0.26)
+    assert sigma["threshold_mv"] == pytest.approx(3.9 / math.sqrt(8 * 0.26))
+    assert sigma["factor"] == pytest.approx(0.005 / math.sqrt(8 * 0.26))
+    assert sigma["width"] == pytest.approx(0.004 * 2 / 8)
+    assert sigma["length"] == pytest.approx(0.002 / (0.26 * 2))
+
+
+# SENSITIVITY
+
+@pytest.mark.parametrize("shift, expected", [
+    (RESOLUTION_MV * 0.99, None),
+    (-RESOLUTION_MV * 0.99, None),
+    (RESOLUTION_MV * 1.01, RESOLUTION_MV * 1.01),
+    (-RESOLUTION_MV * 1.01, -RESOLUTION_MV * 1.01),
+])
+def test_sensitivity_below_resolution(shift, expected):
+    assert offset_budget.sensitivity(shift, 1.0) == expected
+
+
+def final(total_06, total_09, energy_06, energy_09):
+    return {"total": {0.6: total_06, 0.9: total_09}, "energy": {0.6: energy_06, 0.9: energy_09}}
+
+
+@pytest.mark.parametrize("order", [("first_stage", "clkb"), ("clkb", "first_stage")])
+def test_better_by_total_in_both_orders(order):
+    finals = {order[0]: final(5.0, 5.5, 120, 130), order[1]: final(5.0, 5.7, 100, 100)}
+    assert offset_budget.better(finals)[0] == order[0]
+    assert offset_budget.better(dict(reversed(list(finals.items()))))[0] == order[0]
+
+
+@pytest.mark.parametrize("order", [("first_stage", "clkb"), ("clkb", "first_stage")])
+def test_better_by_energy_within_two_percent(order):
+    finals = {order[0]: final(5.0, 5.55, 100, 110), order[1]: final(5.0, 5.5, 100, 112)}
+    assert offset_budget.better(finals)[0] == order[0]
+    assert offset_budget.better(dict(reversed(list(finals.items()))))[0] == order[0]
+
+
+# STEPS
+
+def test_last_step_is_the_block_default():
+    assert offset_budget.step_sizes(len(offset_budget.STEPS) - 1, "first_stage") == BoostedComparator()
+
+
+def test_first_step_is_the_architecture_probe():
+    params = offset_budget.step_sizes(0, "first_stage")
+    assert params.tail.width == 4.0
+    totals = {name: getattr(params, name).width * getattr(params, name).fingers * getattr(params, name).units
+              for name in ("input_pair", "latch_input", "latch_nmos", "latch_pmos")}
+    assert totals == {"input_pair": 8.0, "latch_input": 1.0, "latch_nmos": 2.0, "latch_pmos": 2.0}
+    assert params.switches.nmos_width * params.switches.nmos_units == 1.0
+    assert params.switches.pmos_width * params.switches.pmos_units == pytest.approx(0.3)
+
+
+def test_search_deck_needs_its_lines(tmp_path, monkeypatch):
+    (tmp_path / "offset.sp").write_text("offset\n.control\nlet steps = 10\n.endc\n.end\n")
+    monkeypatch.setattr(offset_budget, "BENCHES", tmp_path)
+    with pytest.raises(StudyError, match="span_mv"):
+        offset_budget.search_deck(0.6)

@@ -37,7 +37,7 @@ class BoostedComparator:
 # DEVICE TABLE
 # Each thesis device is one side of a group: the group's instance and the prefix of its units.
 DEVICES = {
-    "Mt": ("mt", ""),
+    "Mt": ("mt", "m"),
     "Mi+": ("mi", "a"),
     "Mi-": ("mi", "b"),
     "Mr+": ("mr", "a"),
@@ -128,11 +128,16 @@ def group_ports(kind, params):
     return ("D", "G", "S", "B") if kind == "tail" else primitive(kind).ports(params)
 
 
+def instance_units(params, instance):
+    kind, group, _ = groups(params)[instance]
+    return group_units(kind, group)
+
+
 def flat_devices(params):
     """Every unit of the block with its terminals on block nets, keyed by instance and unit name."""
     found = {}
     for instance, (kind, group, nets) in groups(params).items():
-        for u in group_units(kind, group):
+        for u in instance_units(params, instance):
             found[(instance, u.name)] = (u, {terminal: nets[getattr(u, terminal)]
                                              for terminal in ("drain", "gate", "source", "bulk")})
     return found
@@ -149,6 +154,6 @@ def netlist(params, name="boosted_comparator"):
         for net in connections.values():
             if net not in nets:
                 nets[net] = block.add(h.Signal(name=net))
-        cell = module(f"{name}_{instance}", group_ports(kind, group), group_units(kind, group))
+        cell = module(f"{name}_{instance}", group_ports(kind, group), instance_units(params, instance))
         block.add(cell(**{port: nets[net] for port, net in connections.items()}), name=instance)
     return block

@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SOURCES := $(wildcard kazprim/*.py kazprim/primitives/*.py kazprim/blocks/*.py)
 
-.PHONY: all test clean
+.PHONY: all test study clean
 
 all: $(VENV)/ready build/netlist/.done build/gds/.done
 
@@ -29,6 +29,11 @@ test: all
 	$(VENV)/bin/python -m kazprim.checks.ring build/gds/guard_ring.gds guard_ring
 	$(VENV)/bin/python -m kazprim.checks.ring build/gds/pair_abba.gds pair_abba --shared
 	signoff run signoff/primitives.toml
+	signoff run signoff/comparator.toml
+
+# The offset budget takes about half an hour on 8 cores, so it is not part of make test.
+study: all
+	$(VENV)/bin/python -m kazprim.study.offset_budget doc/offset_budget.md
 
 clean:
 	rm -rf build

@@ -11,7 +11,11 @@ make
 make test
 ```
 
-`make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. The cells in `NETLIST_ONLY` of `kazprim/cells.py` (the PMOS and shared-gate pairs, `tgate_pair` and the two inverters) have a netlist but no drawn layout yet, and their `layout()` refuses with a `ParameterError`. `make test` runs `make`, extracts `pair_abba` with `signoff extract`, then runs the unit tests, the kit's KLayout LVS with finger count, the guard ring check and `signoff run signoff/primitives.toml`.
+`make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. The netlists include the block `boosted_comparator`, which has no layout yet. The cells in `NETLIST_ONLY` of `kazprim/cells.py` (the PMOS and shared-gate pairs, `tgate_pair` and the two inverters) have a netlist but no drawn layout yet, and their `layout()` refuses with a `ParameterError`.
+
+`make test` runs `make`, extracts `pair_abba` with `signoff extract`, then runs the unit tests, the kit's KLayout LVS with finger count, the guard ring check, `signoff run signoff/primitives.toml` and `signoff run signoff/comparator.toml`.
+
+`make study` runs the comparator's offset budget and writes `doc/offset_budget.md`. It takes about half an hour on 8 cores and is not part of `make test`.
 
 ## Tools the project needs
 
@@ -30,7 +34,9 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | folder | holds |
 |---|---|
 | `kazprim/primitives` | the generators and their parameter objects |
+| `kazprim/blocks` | blocks built from the primitives, each with its own parameter object |
 | `kazprim/benches` | ngspice benches |
+| `kazprim/study` | design studies whose reports are committed in `doc` |
 | `kazprim/checks` | the project's own checks |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
 | `tests` | unit tests, `cases` written here, `fixtures` from elsewhere and `faults` patches |

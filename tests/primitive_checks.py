@@ -10,6 +10,14 @@ def nm(value_um):
 
 # SPICE TEXT
 
+def mos_sizes(params):
+    return {
+        "sg13_lv_nmos": (params.nmos_width, params.nmos_length, params.nmos_fingers),
+        "sg13_lv_pmos": (params.pmos_width, params.pmos_length, params.pmos_fingers),
+    }
+
+
+
 def written(module, params, name):
     import hdl21 as h
 

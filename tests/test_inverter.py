@@ -9,7 +9,8 @@ from kazprim.primitives import inverter
 from kazprim.primitives.device import ParameterError
 from kazprim.primitives.inverter import Inverter
 
-from primitive_checks import check_centroids, check_end_dummies, check_netlist, subcircuit_ports, written
+from primitive_checks import (check_centroids, check_end_dummies, check_netlist, mos_sizes, subcircuit_ports,
+                              written)
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -17,13 +18,6 @@ SINGLE = NETLIST_ONLY["inverter"][1]
 MATCHED = NETLIST_ONLY["inverter_matched"][1]
 WIDE = Inverter(nmos_width=0.8, nmos_length=0.15, nmos_fingers=2, pmos_width=1.2, pmos_length=0.13, pmos_fingers=3)
 BULKS = {inverter.NMOS_ROW: "VSS", inverter.PMOS_ROW: "VDD"}
-
-
-def sizes(params):
-    return {
-        "sg13_lv_nmos": (params.nmos_width, params.nmos_length, params.nmos_fingers),
-        "sg13_lv_pmos": (params.pmos_width, params.pmos_length, params.pmos_fingers),
-    }
 
 
 # UNIT LIST
@@ -79,12 +73,12 @@ def test_written_ports(name, ports):
 @pytest.mark.parametrize("name", ["inverter", "inverter_matched"])
 def test_written_sizes(name):
     params = NETLIST_ONLY[name][1]
-    check_netlist((BUILD / "netlist" / f"{name}.spice").read_text(), inverter.units(params), sizes(params))
+    check_netlist((BUILD / "netlist" / f"{name}.spice").read_text(), inverter.units(params), mos_sizes(params))
 
 
 @pytest.mark.parametrize("params", [WIDE, replace(WIDE, matched=True)], ids=["single", "matched"])
 def test_fresh_sizes(params):
-    check_netlist(written(inverter, params, "inverter_fresh"), inverter.units(params), sizes(params))
+    check_netlist(written(inverter, params, "inverter_fresh"), inverter.units(params), mos_sizes(params))
 
 
 # LEVELS

@@ -8,7 +8,8 @@ from kazprim.primitives import tgate
 from kazprim.primitives.device import ParameterError
 from kazprim.primitives.tgate import TgatePair
 
-from primitive_checks import check_centroids, check_end_dummies, check_netlist, subcircuit_ports, written
+from primitive_checks import (check_centroids, check_end_dummies, check_netlist, mos_sizes, subcircuit_ports,
+                              written)
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -18,13 +19,6 @@ UNEVEN = TgatePair(nmos_width=1.5, nmos_length=0.15, nmos_fingers=3, nmos_units=
                    pmos_width=0.5, pmos_length=0.2, pmos_fingers=2, pmos_units=2, shared_pmos_gate=True)
 FORMS = {"reference": REFERENCE, "shared": SHARED, "uneven": UNEVEN, "pmos-4-units": replace(REFERENCE, pmos_units=4)}
 BULKS = {tgate.NMOS_ROW: "VSS", tgate.PMOS_ROW: "VDD"}
-
-
-def sizes(params):
-    return {
-        "sg13_lv_nmos": (params.nmos_width, params.nmos_length, params.nmos_fingers),
-        "sg13_lv_pmos": (params.pmos_width, params.pmos_length, params.pmos_fingers),
-    }
 
 
 # UNIT LIST
@@ -82,12 +76,12 @@ def test_shared_pmos_gate_ports():
 
 def test_written_sizes():
     text = (BUILD / "netlist" / "tgate_pair.spice").read_text()
-    check_netlist(text, tgate.units(REFERENCE), sizes(REFERENCE))
+    check_netlist(text, tgate.units(REFERENCE), mos_sizes(REFERENCE))
 
 
 @pytest.mark.parametrize("params", [SHARED, UNEVEN], ids=["shared", "uneven"])
 def test_fresh_sizes(params):
-    check_netlist(written(tgate, params, "tgate_fresh"), tgate.units(params), sizes(params))
+    check_netlist(written(tgate, params, "tgate_fresh"), tgate.units(params), mos_sizes(params))
 
 
 # LAYOUT

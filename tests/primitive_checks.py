@@ -8,8 +8,6 @@ def nm(value_um):
     return round(value_um * 1000)
 
 
-# SPICE TEXT
-
 def mos_sizes(params):
     return {
         "sg13_lv_nmos": (params.nmos_width, params.nmos_length, params.nmos_fingers),
@@ -17,6 +15,7 @@ def mos_sizes(params):
     }
 
 
+# SPICE TEXT
 
 def written(module, params, name):
     import hdl21 as h

@@ -200,3 +200,40 @@ def test_refused(change, words):
 
 def test_clkb_variant_accepted():
     assert comparator.groups(CLKB)["ms"][2]["GP"] == "CLKB"
+
+
+# CLOCK CELLS
+
+CLOCK_DECK = """clock: CLK to CLKD delay of the block's clock cells
+xdut inp inn clk outp outn vdd 0 boosted_comparator
+cp outp 0 5f
+cn outn 0 5f
+vsupply vdd 0 0.9
+vclk clk 0 pulse(0 0.9 1n 30p 30p 1.97n 4n)
+vp inp 0 0.6005
+vn inn 0 0.5995
+.tran 1p 3.5n
+.control
+run
+meas tran clock_rise when v(clk)=0.45 rise=1
+meas tran delayed_rise when v(xdut.clkd)=0.45 rise=1
+meas tran clock_fall when v(clk)=0.45 fall=1
+meas tran delayed_fall when v(xdut.clkd)=0.45 fall=1
+let rise_ps = (delayed_rise - clock_rise) * 1e12
+let fall_ps = (delayed_fall - clock_fall) * 1e12
+print rise_ps fall_ps
+.endc
+.end
+"""
+
+
+def test_clock_delay(tmp_path):
+    from kazprim.benches.spice import simulate
+
+    found = simulate(CLOCK_DECK, BUILT, tmp_path / "run", ["rise_ps", "fall_ps"], process="tt", temp=27)
+    # the architecture asks for CLKD 40 ps to 80 ps after CLK at tt; the thesis sets 60 ps
+    assert 40 <= found["rise_ps"] <= 80, found
+
+    # the small NMOS of the delay inverter makes the falling edge slow, which only has to
+    # open the switches within the first quarter of the 2 ns reset phase
+    assert 0 < found["fall_ps"] < 500, found

@@ -19,12 +19,12 @@ First review
      - With the first sizes the latch decides on its own imbalance. The 4 um tail pulls DIP and DIN to VDD/2 before CLKD arrives, so the latch devices set the offset. Sigma was about 110 mV at Vicm 0.6 V over 40 seeds, and 3 of 40 samples resolved at 0.81 V.
      - High
      - An offset budget is the comparator's first design step. Each device's sensitivity times its mismatch sigma is summed to at most 6.7 mV at both Vicm values, with the offset per 0.1 fF on each differential node. The tail, the first-stage load, the CLKD delay, the M7 and M8 to M1 and M2 ratio and the latch areas are set from it, and energy is checked again at each step.
-     - Not built yet. The budget report, the 40-seed Monte Carlo at both Vicm values, the 0.81 V yield run and the 0.1 fF asymmetry run are all pending with the comparator.
+     - On the schematic. The report *Offset budget of the boosted comparator* (``make study``) gives each sizing step from the first sizes, the per-device budget at both Vicm values, the offset per 0.1 fF on each differential node and a 40-sample Monte Carlo cross-check. ``signoff run signoff/comparator.toml`` at commit 8bb537b gave an offset sigma of 5.17 mV at Vicm 0.6 V and 5.33 mV at 0.9 V over 40 samples, and 40 of 40 samples resolved ±30 mV at 0.81 V. The runs after extraction wait for the layout.
    * - R2
      - One of Mi+'s four fingers at half width moves the offset by about 15 mV but the random sigma by under 5 %. Sigma is taken about the sample mean, so the ``offset`` row cannot catch it.
      - High
      - The specification holds ``offset_mean`` and ``offset_systematic``, which must catch the fault. The entry against ``offset`` stays as a listed miss with this arithmetic. The patch halves a finger that is already its own instance, since splitting an instance shifts the offset by itself.
-     - Not built yet. The three fault entries wait for the comparator.
+     - The three entries of ``signoff/comparator.toml``, run by ``signoff run`` at commit 8bb537b on the schematic. The patch halves unit a0 of the input pair, a 2 um finger that is its own instance. It moved the mean of 40 samples from +0.53 mV to +6.53 mV at Vicm 0.6 V and from +0.60 mV to +6.97 mV at 0.9 V, so ``offset_mean`` and ``offset_systematic`` caught it. The sigma moved only from 5.17 mV to 5.38 mV and from 5.33 mV to 5.50 mV, so the entry against ``offset`` is the listed miss, and its pending row gives these figures.
    * - R3
      - The kit's KLayout LVS reads only W, L and M from a schematic, and by default it merges parallel fingers. A layout of two 4 um fingers matched schematics with one, two and four fingers.
      - High
@@ -34,12 +34,12 @@ First review
      - A pending row under which nothing fails makes the whole run fail, so stretch rows and unplanted faults on the list gave SIGNOFF FAIL from the first run.
      - Medium
      - Unbuilt stretch benches and unplanted faults are listed under the project's own name ``kazprim``. A ``primitives:faults:`` or ``comparator:faults:`` row is kept only from the landing that adds its entry.
-     - Every whole ``signoff run`` in CI. The primitives configuration runs from this landing on, and its two ``primitives:faults:`` rows were dropped because no entry exists yet. The comparator configuration is not written yet.
+     - Every whole ``signoff run`` in CI. Both configurations run in ``make test``. The two ``primitives:faults:`` rows were dropped because no entry exists yet, and the three ``comparator:faults:`` rows whose entries now catch were dropped with the landing that added the entries.
    * - R5
      - Counted from the benches at a 1 ps step, the comparator's CI run would take about 48 minutes on 2 cores before parasitics slow it by 2 to 3 times.
      - Medium
      - The transient step is at most 10 ps, each offset search step is one decision of about 4 ns, and the run counts are held to the budget table of the architecture.
-     - The delay run at 1 ps against 10 ps is not built yet. The wall time of ``make test`` is given in each closing note.
+     - ``tests/test_second_checks.py`` runs the delay bench at 1 ps and at 10 ps at tt and Vicm 0.6 V. The two gave 0.7292 ns and 0.7283 ns, 0.92 ps apart, against the 2 ps allowed. The wall time of ``make test`` is given in each closing note.
    * - R6
      - Noise sources at the input pair alone leave out the latch, whose kT/C noise alone is 0.91 mV rms on 5 fF.
      - Medium
@@ -49,13 +49,23 @@ First review
      - A decision of the wrong sign makes the delay measure fail, ngspice prints nothing, and the row passes on the other decision. Ms1 at three times its width decided +1 mV the wrong way and still passed.
      - High
      - Every decision prints a number. With no crossing in the input's sign before CLK falls, the delay is printed as the compare phase of 2.0 ns, and the resolve bench prints 0.
-     - Not built yet. The Ms1 fault entry and the resolve run with 50 mV in series with one input wait for the comparator.
+     - The delay bench finds the first crossing in the input's sign by a loop over the vectors and prints the compare phase when there is none. ``tests/test_benches.py`` puts 20 mV in series with INP, and the +1 mV decision then prints 2.0 ns. The ``ms1_wide`` fault entry was caught by ``spec:delay`` with 2.0 ns printed for +1 mV at every corner and Vicm (``signoff run`` at commit 8bb537b). The resolve bench prints ``resolved = 0`` with 50 mV in series against the input, in ``tests/test_benches.py``.
    * - R8
      - An ABBA group on the block's axis maps onto itself under the mirror, so the strap that joins the outer A units is longer than the one that joins the inner B units. About 0.22 fF of extra wire alone costs 1 mV to 2.4 mV of systematic offset.
      - High
      - In ``pair_abba`` every track spans the same length. Every gate stub runs to the outer gate track and every drain stub to the outer drain track, with the via on its own net's track. The drain tracks lie between two S tracks and the gate tracks between two bulk tracks, so that A and B see the same neighbours.
      - The capacitance balance check against a bound from the offset budget is not built yet. We extracted the reference pair at commit d012d36 with ``signoff extract signoff/primitives.toml pair_abba`` and summed the capacitors per net with ``python3 -m kazprim.checks.capacitance build/extracted/pair_abba.spice DA:DB GA:GB``. DA carries 4.190 fF and DB 4.200 fF, and GA carries 4.339 fF and GB 4.257 fF. An AC run of the same netlist without its devices gave 4.190 fF on DA (``tests/test_capacitance.py``).
 
+   * - R9
+     - The buffered ports OUTP and OUTN sit at VDD until the latch decides, so 0.1 fF there moves the offset by less than the search's resolution and gives no capacitance bound. LP and LN, the nodes that regenerate, were left out of the budget and of the balance check.
+     - Medium
+     - LP and LN take the place of OUTP and OUTN in the offset budget, with the buffers as their load, and in the capacitance balance. The ports take part only in the 5 fF and 6 fF check. A sensitivity below the search's resolution gives no bound.
+     - The budget report's table of offset per 0.1 fF on DIP, DIN, LP, LN, OUTP1 and OUTN1, with the buffers in the block. The capacitance balance check, which takes its bounds from that table, waits for the extracted layout.
+   * - R10
+     - A ``cross_pair`` for M1 and M2 would put M1's gate on OUTN1 instead of LN and lose the boost. On M3 and M4 it would remove the only reset path of LP and LN, and the pattern bench would score 8 of 16. LVS passes in both cases.
+     - Medium
+     - M1 and M2 are an NMOS ``pair_abba`` and M3 and M4 a PMOS ``pair_abba``, each with its gates on named nets, and the crossings run through ``tgate_pair``.
+     - ``tests/test_comparator.py`` flattens the written netlist and holds the gate, drain, source and bulk of every device to the architecture's device table. It keeps LP, LN, OUTP1 and OUTN1 four nets, and it fails on copies wired as a ``cross_pair`` would wire M1 and M2 or M3 and M4. The pattern bench gave 16 of 16 at every corner and Vicm (``signoff run`` at commit 8bb537b).
 Second review
 -------------
 
@@ -70,12 +80,12 @@ Second review
    * - 1
      - The offset search resets the deck at every step. In plain ngspice ``reset`` draws the mismatch again, so each step of the search tests another chip and the reported sigma reads low.
      - Vin is stepped with ``alter`` on its source and no ``reset``, so one mismatch draw serves the whole search. A device's threshold must be the same at the first and the last step.
-     - Held in plain ngspice without ``.option seed``. There the first draw follows the process id, and each ``reset`` draws again. On side A of the reference pair at tt the drain current went from 35.12 uA to 32.18 uA across one ``reset``, while a repeated ``op`` and an ``alter`` kept it. With ``.option seed=7`` the draw repeats after ``reset`` (``tests/test_reset_mismatch.py``). The offset bench is not built yet. Its search steps Vin with ``alter`` and no ``reset``, which holds in both forms, and the first-and-last step test comes with it. The rule stands in the pending row of the offset row.
+     - Held in plain ngspice without ``.option seed``. There the first draw follows the process id, and each ``reset`` draws again. On side A of the reference pair at tt the drain current went from 35.12 uA to 32.18 uA across one ``reset``, while a repeated ``op`` and an ``alter`` kept it. With ``.option seed=7`` the draw repeats after ``reset`` (``tests/test_reset_mismatch.py``). The offset bench steps Vin with ``alter`` and never calls ``reset``. ``tests/test_montecarlo_seeds.py`` runs a copy of the bench that prints the PSP threshold ``vto`` of one input unit after the first and the last step. It is equal at both steps for seeds 1 and 2 and differs between them, and it is equal without ``.option seed`` too, where a ``reset`` placed in the loop moves it. Seeds 1 and 2 gave offsets of +9.56 mV and -1.06 mV, and seed 1 gave +9.56 mV again in a fresh process.
    * - 2
      - OUTP and OUTN are the latch nodes themselves. At the review's 0.35 mV per 0.1 fF on OUTP with the 0.5 um tail, a user's load imbalance of 1 fF gives about 3.5 mV of offset against the 1 mV limit, and an SR latch behind the outputs adds hysteresis.
      - Matched two-inverter buffers inside the block drive OUTP and OUTN. The systematic offset is checked with 5 fF and 6 fF loads, both ways round.
-     - Not built yet. The rule stands in the pending row of the boosted comparator.
+     - Built on the schematic. Two matched inverter pairs in the block drive OUTP and OUTN from LP and LN. The project's row ``offset_load`` in ``signoff/comparator.toml`` runs the offset bench with 5 fF on one port and 6 fF on the other, both ways round, and a goal binds it to ±1 mV. ``signoff run`` at commit 8bb537b read within ±0.0625 mV, the search's resolution, at every corner and Vicm.
    * - 3
      - A transmission gate cell holds one switch, so Ms3 and Ms4 (and Ms1 and Ms2) land in two cells on either side of the axis, with their centroids micrometres apart. The simulator has no gradient, and the centroid check has no A and B inside one gate.
      - The transmission gate primitive draws the two gates of a pair as one cell, with the NMOS halves and the PMOS halves each placed as ABBA with end dummies, and the centroid check runs on both groups.
-     - Not built yet. The rule stands in the pending row of the transmission gate.
+     - The netlist side is built: ``tgate_pair`` holds Ms1 to Ms4 in one cell, each half as A B B A with end dummies, and its tests hold both centroids. The layout and the centroid check on the GDS are not built yet, and the pending row of the transmission gate says so.

@@ -80,7 +80,7 @@ Second review
    * - 1
      - The offset search resets the deck at every step. In plain ngspice ``reset`` draws the mismatch again, so each step of the search tests another chip and the reported sigma reads low.
      - Vin is stepped with ``alter`` on its source and no ``reset``, so one mismatch draw serves the whole search. A device's threshold must be the same at the first and the last step.
-     - Held in plain ngspice without ``.option seed``. There the first draw follows the process id, and each ``reset`` draws again. On side A of the reference pair at tt the drain current went from 35.12 uA to 32.18 uA across one ``reset``, while a repeated ``op`` and an ``alter`` kept it. With ``.option seed=7`` the draw repeats after ``reset`` (``tests/test_reset_mismatch.py``). The offset bench steps Vin with ``alter`` and never calls ``reset``. ``tests/test_montecarlo_seeds.py`` runs a copy of the bench that prints the PSP threshold ``vto`` of one input unit after the first and the last step. It is equal at both steps for seeds 1 and 2 and differs between them, and it is equal without ``.option seed`` too, where a ``reset`` placed in the loop moves it. Seeds 1 and 2 gave offsets of +9.56 mV and -1.06 mV, and seed 1 gave +9.56 mV again in a fresh process.
+     - Held in plain ngspice without ``.option seed``. There the first draw follows the process id, and each ``reset`` draws again. On side A of the reference pair at tt the drain current went from 35.12 uA to 32.18 uA across one ``reset``, while a repeated ``op`` and an ``alter`` kept it. With ``.option seed=7`` the draw repeats after ``reset`` (``tests/test_reset_mismatch.py``). The offset bench steps Vin with ``alter`` and never calls ``reset``. ``tests/test_montecarlo_seeds.py`` runs a copy of the bench that prints the PSP threshold ``vto`` of one input unit after the first and the last step. It is equal at both steps for seeds 1 and 2 and differs between them, and it is equal without ``.option seed`` too, where a ``reset`` placed in the loop moves it. At commit 3bbf81c seeds 1 and 2 gave offsets of +9.56 mV and -1.06 mV, and seed 1 gave +9.56 mV again in a fresh process.
    * - 2
      - OUTP and OUTN are the latch nodes themselves. At the review's 0.35 mV per 0.1 fF on OUTP with the 0.5 um tail, a user's load imbalance of 1 fF gives about 3.5 mV of offset against the 1 mV limit, and an SR latch behind the outputs adds hysteresis.
      - Matched two-inverter buffers inside the block drive OUTP and OUTN. The systematic offset is checked with 5 fF and 6 fF loads, both ways round.

@@ -151,3 +151,35 @@ def test_search_deck_needs_its_lines(tmp_path, monkeypatch):
     monkeypatch.setattr(offset_budget, "BENCHES", tmp_path)
     with pytest.raises(StudyError, match="span_mv"):
         offset_budget.search_deck(0.6)
+
+
+# SECOND CHECKS
+
+@pytest.fixture(scope="module")
+def searches(tmp_path_factory):
+    params = BoostedComparator()
+    text = offset_budget.netlist_text(params)
+    runner = offset_budget.Runner(tmp_path_factory.mktemp("searches"), workers=4)
+    instance, prefix, _ = offset_budget.side(params, "Mi+")
+    block = offset_budget.BLOCK
+    decks = {
+        "nominal": text,
+        "source": netlist_edit.shift_gate(text, f"{block}_{instance}", prefix, 1e-3),
+        "single": netlist_edit.add_capacitor(text, block, "DIP", "VSS", 0.1e-15),
+        "double": netlist_edit.add_capacitor(text, block, "DIP", "VSS", 0.2e-15),
+    }
+    jobs = [lambda key=key: (key, offset_budget.run_search(runner, decks[key], 0.6, key)) for key in decks]
+    return dict(runner.all(jobs))
+
+
+def test_source_in_series_with_an_input_gate_is_an_input(searches):
+    # 1 mV in series with Mi+'s gate is 1 mV more on INP, so the offset moves by -1 mV
+    shift = searches["source"] - searches["nominal"]
+    assert shift == pytest.approx(-1.0, abs=2 * RESOLUTION_MV)
+
+
+def test_offset_per_capacitance_is_linear(searches):
+    single = searches["single"] - searches["nominal"]
+    double = searches["double"] - searches["nominal"]
+    assert abs(single) > 10 * RESOLUTION_MV
+    assert double == pytest.approx(2 * single, rel=0.15)

@@ -1,6 +1,6 @@
 # Primitives
 
-Each primitive is one generator in `kazprim/primitives`. Its frozen parameter object gives `units`, the list of unit devices, and the same list makes the hdl21 netlist and the KLayout layout. Two primitives are built so far.
+Each primitive is one generator in `kazprim/primitives`. Its frozen parameter object gives `units`, the list of unit devices, and the same list makes the hdl21 netlist and the KLayout layout. Two primitives are drawn and signed off so far. Two more, and the PMOS and shared-gate forms of the pair, have their netlist side only.
 
 ## Common-centroid pair
 
@@ -15,16 +15,36 @@ Each primitive is one generator in `kazprim/primitives`. Its frozen parameter ob
 
 | parameter | reference value | meaning |
 |---|---|---|
-| `model` | `sg13_lv_nmos` | the only model with a layout generator so far |
+| `model` | `sg13_lv_nmos` | `sg13_lv_nmos`, or `sg13_lv_pmos` with no layout yet |
 | `width` | 2.0 um | width of one finger |
 | `length` | 0.26 um | gate length |
 | `fingers` | 2 | fingers of one unit |
 | `units` | 2 | units a side, even, repeated as ABBA |
 | `ring` | on | draws the guard ring |
+| `shared_gate` | off | one gate port G for both sides, with no layout yet |
 
 The reference size is the comparator's planned input pair, 8 um in 4 fingers a side.
 
 The routing is mirror-symmetric about the row's centre. Gates leave upwards on Metal1 to two Metal2 tracks, and sources and drains leave downwards to three. Every track has one length, and every gate and drain stub runs to the outer track of its group, so that A and B carry the same wire. The drain tracks lie between two S tracks, joined by one strap on the axis, and the gate tracks lie between two bulk tracks tied to the ring.
+
+A PMOS pair has the same ports, with B as its NWell tie. With `shared_gate`, GA and GB become one port G, as the comparator's reset pair Mr+ and Mr- needs. `layout()` refuses both forms until they are drawn.
+
+## Transmission gate pair
+
+`tgate_pair` holds the two switches of a matched pair in one cell, side A between XA and YA and side B between XB and YB. The NMOS halves form one row as A B B A and the PMOS halves a second row, each with a dummy at both ends. NMOS and PMOS are sized apart, because the latch needs a small PMOS half. In every unit the drain is on the X side.
+
+| port | description |
+|---|---|
+| XA, YA, XB, YB | the two switches |
+| GN | gates of both NMOS halves |
+| GPA, GPB | gates of the PMOS halves, or one port GP with `shared_pmos_gate` |
+| VDD, VSS | PMOS and NMOS bulk, and the dummies |
+
+The reference cell has NMOS units of 1 um at 0.13 um and PMOS units of 0.3 um at 0.13 um, two units a side. Only the netlist side is built.
+
+## Inverter
+
+`inverter` is one inverter with ports A, Y, VDD and VSS, with the NMOS and the PMOS sized apart. With `matched` it is two equal inverters interleaved as a matched pair, with ports AA, YA, AB, YB, VDD and VSS. Each of its rows is A B B A with a dummy at both ends, so each inverter of the pair has two units. The comparator uses single inverters for its clock cells and matched pairs for its output buffers. Only the netlist side is built.
 
 ## Guard ring
 

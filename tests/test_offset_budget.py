@@ -183,3 +183,54 @@ def test_offset_per_capacitance_is_linear(searches):
     double = searches["double"] - searches["nominal"]
     assert abs(single) > 10 * RESOLUTION_MV
     assert double == pytest.approx(2 * single, rel=0.15)
+
+
+# RESULTS AND REPORT
+
+def fake_result():
+    rows = [{"device": device, "model": "sg13_lv_nmos", "area_um2": 1.0, "threshold": None if device == "Mt" else 0.5,
+             "sigma_threshold_mv": 3.9, "share_threshold": 1.95, "width": 10.0, "length": None,
+             "sigma_factor": 0.005, "sigma_length": 0.01, "share_size": 0.1, "share": 1.96}
+            for device in offset_budget.BUDGET_DEVICES]
+    nodes = [{"node": node, "shift_mv": 0.3, "resolved": node != "LP"} for node in offset_budget.NODES]
+    final = {vicm: {"nominal_mv": 0.0, "rows": rows, "nodes": nodes, "total_threshold": 8.0, "total": 8.5}
+             for vicm in offset_budget.VICM}
+    figures = {vicm: {"delay_ns": 0.7, "delay_ss_ns": 1.0, "energy_fj": 110.0} for vicm in offset_budget.VICM}
+    steps = [{"index": index, "label": label, "variant": variant, "largest": [("M7", 1.5), ("Mi+", 1.2)],
+              "worst_vicm": 0.9, "total": {0.6: 5.0, 0.9: 5.5}, "total_threshold": {0.6: 4.0, 0.9: 4.5},
+              "energy": {0.6: 110.0, 0.9: 118.0}, "figures": figures}
+             for index, (label, _, _) in enumerate(offset_budget.STEPS) for variant in offset_budget.VARIANTS]
+    carlo = {variant: {vicm: {"mean": 0.5, "sigma": 5.0, "values": [0.0, 1.0]} for vicm in offset_budget.VICM}
+             for variant in offset_budget.VARIANTS}
+    return {"steps": steps, "chosen": "first_stage", "why": "a reason", "final": final, "carlo": carlo,
+            "commit": "abcdef0"}
+
+
+def test_results_round_trip(tmp_path):
+    path = tmp_path / "results.json"
+    offset_budget.save(fake_result(), path)
+    loaded = offset_budget.load(path)
+    assert loaded["final"][0.6]["total"] == 8.5
+    assert loaded["steps"][0]["figures"][0.9]["delay_ss_ns"] == 1.0
+    assert offset_budget.report(loaded) == offset_budget.report(fake_result())
+
+
+@pytest.mark.parametrize("text, words", [("{", "unreadable"), ('{"steps": []}', "no chosen")])
+def test_bad_results_fail(tmp_path, text, words):
+    path = tmp_path / "results.json"
+    path.write_text(text)
+    with pytest.raises(StudyError, match=words):
+        offset_budget.load(path)
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(StudyError, match="unreadable"):
+        offset_budget.load(tmp_path / "none.json")
+
+
+def test_report_marks_what_is_below_resolution():
+    text = offset_budget.report(fake_result())
+    assert "| Mt | 1.000 | below 0.002 |" in text
+    assert "| LP | below 0.002 | below 0.002 |" in text
+    assert "| DIN, DIP | 0.6 | +0.50 | 5.00 | 5.00 | 1.00 | yes |" in text
+    assert "abcdef0" in text

@@ -147,22 +147,6 @@ def test_fresh_layout_devices(fresh_layouts, name, params):
 
 # PARAMETER CHECKS
 
-@pytest.mark.parametrize("change, words", [
-    ({"fingers": 0}, "at least 1"),
-    ({"units": 1}, "ABBA"),
-    ({"units": 3}, "ABBA"),
-    ({"width": 0.145}, "minimum"),
-    ({"width": 2.001}, "5 nm grid"),
-    ({"width": 0.155}, "10 nm grid"),
-    ({"length": 0.125}, "minimum"),
-    ({"length": 0.131}, "5 nm grid"),
-    ({"model": "nokit_nmos"}, "nokit_nmos"),
-])
-def test_refused(change, words):
-    with pytest.raises(ParameterError, match=words):
-        pair.units(replace(REFERENCE, **change))
-
-
 @pytest.mark.parametrize("change", [
     {"fingers": 1},
     {"units": 4},
@@ -243,11 +227,13 @@ def test_layout_not_drawn(params, words):
 
 @pytest.mark.parametrize("base", [REFERENCE, PMOS, SHARED], ids=["nmos", "pmos", "shared"])
 @pytest.mark.parametrize("change, words", [
+    ({"model": "nokit_nmos"}, "nokit_nmos is not a device"),
     ({"model": "nokit_pmos"}, "nokit_pmos is not a device"),
     ({"model": "sg13_hv_nmos"}, "sg13_hv_nmos has no layout generator"),
     ({"model": "sg13_hv_pmos"}, "sg13_hv_pmos has no layout generator"),
     ({"fingers": 0}, "at least 1"),
     ({"units": 0}, "ABBA"),
+    ({"units": 1}, "ABBA"),
     ({"units": 3}, "ABBA"),
     ({"width": 0.145}, "minimum"),
     ({"width": 2.001}, "5 nm grid"),

@@ -269,15 +269,16 @@ FIRST_SIZES = {
 }
 
 STEPS = [
-    ("first sizes", "the architecture's probe sizes, with the block's own clock cells and buffers", {}),
-    ("tail 0.5 um", "a weak tail keeps the first stage integrating while the latch regenerates",
-     {"tail.width": 0.5}),
-    ("M7, M8 3 um", "more signal current into OUTP1 and OUTN1 against the latch devices' mismatch",
+    ("first sizes", "the architecture's probe sizes with the block's own clock cells and buffers. "
+     "M1, M2 and M3, M4 carry the largest shares", {}),
+    ("tail 0.5 um", "a weak tail keeps the first stage integrating while the latch regenerates, "
+     "which cuts the latch devices' sensitivities", {"tail.width": 0.5}),
+    ("M7, M8 3 um", "the latch pairs still lead, and more signal current into OUTP1 and OUTN1 outweighs their mismatch",
      {"latch_input.width": 1.5}),
-    ("Ms3, Ms4 1.5 um at 0.2 um", "a longer switch for the length and current-factor terms of the latch",
-     {"switches.nmos_width": 0.75, "switches.nmos_length": 0.2}),
-    ("M3, M4 3 um at 0.2 um", "a larger PMOS latch pair for the same terms",
-     {"latch_pmos.width": 1.5, "latch_pmos.length": 0.2}),
+    ("Ms3, Ms4 1.5 um at 0.2 um", "M3 and M4 led at step 2, and a longer switch lowers their sensitivity until they "
+     "leave the three largest. The delay at ss passes 1.5 ns", {"switches.nmos_width": 0.75, "switches.nmos_length": 0.2}),
+    ("M3, M4 3 um at 0.2 um", "a larger PMOS latch pair brings the delay at ss back under 1.5 ns, and the total falls "
+     "a little", {"latch_pmos.width": 1.5, "latch_pmos.length": 0.2}),
     ("two-finger units", "shared drains take diffusion capacitance off OUTP1, OUTN1, LP and LN, for energy and delay",
      {"latch_input.width": 0.75, "latch_input.fingers": 2, "latch_nmos.width": 0.5, "latch_nmos.fingers": 2,
       "latch_pmos.width": 0.75, "latch_pmos.fingers": 2, "switches.nmos_width": 0.375, "switches.nmos_fingers": 2}),

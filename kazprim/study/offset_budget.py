@@ -314,6 +314,7 @@ def better(finals):
 # STUDY
 
 def study(runner, log=print):
+    started = commit()
     steps = []
     for index, (label, _, _) in enumerate(STEPS):
         for variant in VARIANTS:
@@ -340,7 +341,7 @@ def study(runner, log=print):
     final = {vicm: budget(runner, params, vicm, nodes=NODES) for vicm in VICM}
     carlo = {variant: {vicm: monte_carlo(runner, step_sizes(last, variant), vicm) for vicm in VICM}
              for variant in VARIANTS}
-    return {"steps": steps, "chosen": chosen, "why": why, "final": final, "carlo": carlo, "commit": commit()}
+    return {"steps": steps, "chosen": chosen, "why": why, "final": final, "carlo": carlo, "commit": started}
 
 
 # RESULTS FILE

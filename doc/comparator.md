@@ -29,7 +29,7 @@ One frozen parameter object, `BoostedComparator`, holds the parameter object of 
 | `buffer_first` | matched inverter pair | LP to LPB, LN to LNB | NMOS 0.3 um, PMOS 0.6 um | 0.13 um |
 | `buffer_second` | matched inverter pair | LPB to OUTP, LNB to OUTN | NMOS 0.5 um, PMOS 1 um | 0.13 um |
 
-Every matched group has a dummy at each end of each row, tied to its bulk. M1 and M2, and M3 and M4, are `pair_abba` groups with their gates on named nets (design review R10). The crossings run through `tgate_pair`. Ms1 and Ms2 are driven from DIN and DIP as the thesis proposes in section 3.3.2. The report *Offset budget of the boosted comparator* sized the block with both forms, and its section Switch gate gives the reason for keeping this one. Its section Sizing steps records why each size was moved.
+Every matched group has a dummy at each end of each row, tied to its bulk. M1 and M2, and M3 and M4, are `pair_abba` groups with their gates on named nets (design review R10). The crossings run through `tgate_pair`. Ms1 and Ms2 are driven from DIN and DIP as the thesis proposes in section 3.3.2. The report *Offset budget of the boosted comparator* sized the block with both forms, and its section Switch gate gives the reason for keeping this one. Its section Sizing steps records why each size was moved. From the study's run at commit 5a46420, the budget at these sizes is 4.85 mV at Vicm 0.6 V and 5.22 mV at 0.9 V against 6.7 mV, and 40 Monte Carlo samples gave a sigma of 5.17 mV and 5.33 mV.
 
 ## Operation
 

@@ -15,6 +15,25 @@ def mos_sizes(params):
     }
 
 
+# Size refusals of a primitive with NMOS and PMOS halves, each just past its limit
+HALF_SIZE_REFUSALS = [
+    ({"nmos_fingers": 0}, "NMOS fingers must be a whole number of at least 1"),
+    ({"pmos_fingers": 0}, "PMOS fingers must be a whole number of at least 1"),
+    ({"nmos_width": 0.145}, "NMOS finger width .* minimum"),
+    ({"pmos_width": 0.145}, "PMOS finger width .* minimum"),
+    ({"nmos_width": 0.501}, "NMOS finger width .* 5 nm grid"),
+    ({"nmos_width": 1.001}, "NMOS finger width .* 5 nm grid"),
+    ({"pmos_width": 0.301}, "PMOS finger width .* 5 nm grid"),
+    ({"pmos_width": 1.001}, "PMOS finger width .* 5 nm grid"),
+    ({"nmos_width": 0.155}, "NMOS finger width .* 10 nm grid"),
+    ({"pmos_width": 0.295}, "PMOS finger width .* 10 nm grid"),
+    ({"nmos_length": 0.125}, "NMOS length .* minimum"),
+    ({"pmos_length": 0.125}, "PMOS length .* minimum"),
+    ({"nmos_length": 0.131}, "NMOS length .* 5 nm grid"),
+    ({"pmos_length": 0.131}, "PMOS length .* 5 nm grid"),
+]
+
+
 # SPICE TEXT
 
 def written(module, params, name):

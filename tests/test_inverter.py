@@ -9,8 +9,8 @@ from kazprim.primitives import inverter
 from kazprim.primitives.device import ParameterError
 from kazprim.primitives.inverter import Inverter
 
-from primitive_checks import (check_centroids, check_end_dummies, check_netlist, mos_sizes, subcircuit_ports,
-                              written)
+from primitive_checks import (HALF_SIZE_REFUSALS, check_centroids, check_end_dummies, check_netlist, mos_sizes,
+                              subcircuit_ports, written)
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -122,20 +122,8 @@ def test_layout_not_drawn(params):
 # PARAMETER CHECKS
 
 @pytest.mark.parametrize("matched", [False, True], ids=["single", "matched"])
-@pytest.mark.parametrize("change, words", [
-    ({"nmos_fingers": 0}, "NMOS fingers must be a whole number of at least 1"),
-    ({"pmos_fingers": 0}, "PMOS fingers must be a whole number of at least 1"),
+@pytest.mark.parametrize("change, words", HALF_SIZE_REFUSALS + [
     ({"pmos_fingers": True}, "PMOS fingers"),
-    ({"nmos_width": 0.145}, "NMOS finger width .* minimum"),
-    ({"pmos_width": 0.145}, "PMOS finger width .* minimum"),
-    ({"nmos_width": 0.501}, "NMOS finger width .* 5 nm grid"),
-    ({"pmos_width": 1.001}, "PMOS finger width .* 5 nm grid"),
-    ({"nmos_width": 0.155}, "NMOS finger width .* 10 nm grid"),
-    ({"pmos_width": 0.295}, "PMOS finger width .* 10 nm grid"),
-    ({"nmos_length": 0.125}, "NMOS length .* minimum"),
-    ({"pmos_length": 0.125}, "PMOS length .* minimum"),
-    ({"nmos_length": 0.131}, "NMOS length .* 5 nm grid"),
-    ({"pmos_length": 0.131}, "PMOS length .* 5 nm grid"),
 ])
 def test_refused(matched, change, words):
     params = replace(SINGLE, matched=matched, **change)

@@ -8,8 +8,8 @@ from kazprim.primitives import tgate
 from kazprim.primitives.device import ParameterError
 from kazprim.primitives.tgate import TgatePair
 
-from primitive_checks import (check_centroids, check_end_dummies, check_netlist, mos_sizes, subcircuit_ports,
-                              written)
+from primitive_checks import (HALF_SIZE_REFUSALS, check_centroids, check_end_dummies, check_netlist, mos_sizes,
+                              subcircuit_ports, written)
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -94,24 +94,12 @@ def test_layout_not_drawn(params):
 
 # PARAMETER CHECKS
 
-@pytest.mark.parametrize("change, words", [
-    ({"nmos_fingers": 0}, "NMOS fingers must be a whole number of at least 1"),
-    ({"pmos_fingers": 0}, "PMOS fingers must be a whole number of at least 1"),
+@pytest.mark.parametrize("change, words", HALF_SIZE_REFUSALS + [
     ({"nmos_fingers": 1.0}, "NMOS fingers"),
     ({"nmos_units": 0}, "NMOS units per side .* ABBA"),
     ({"nmos_units": 3}, "NMOS units per side .* ABBA"),
     ({"pmos_units": 1}, "PMOS units per side .* ABBA"),
     ({"pmos_units": 3}, "PMOS units per side .* ABBA"),
-    ({"nmos_width": 0.145}, "NMOS finger width .* minimum"),
-    ({"pmos_width": 0.145}, "PMOS finger width .* minimum"),
-    ({"nmos_width": 1.001}, "NMOS finger width .* 5 nm grid"),
-    ({"pmos_width": 0.301}, "PMOS finger width .* 5 nm grid"),
-    ({"nmos_width": 0.155}, "NMOS finger width .* 10 nm grid"),
-    ({"pmos_width": 0.295}, "PMOS finger width .* 10 nm grid"),
-    ({"nmos_length": 0.125}, "NMOS length .* minimum"),
-    ({"pmos_length": 0.125}, "PMOS length .* minimum"),
-    ({"nmos_length": 0.131}, "NMOS length .* 5 nm grid"),
-    ({"pmos_length": 0.131}, "PMOS length .* 5 nm grid"),
     ({"shared_pmos_gate": "yes"}, "shared_pmos_gate"),
 ])
 def test_refused(change, words):

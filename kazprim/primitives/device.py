@@ -74,6 +74,12 @@ def check_mos(model, width, length, fingers, supported=PCELLS, part=""):
         raise ParameterError(f"{part}length {length} um is off the {GRID * 1000:.0f} nm grid")
 
 
+def check_halves(params):
+    """The NMOS and PMOS halves of a primitive that sizes them apart, as nmos_* and pmos_* fields."""
+    check_mos("sg13_lv_nmos", params.nmos_width, params.nmos_length, params.nmos_fingers, part="NMOS")
+    check_mos("sg13_lv_pmos", params.pmos_width, params.pmos_length, params.pmos_fingers, part="PMOS")
+
+
 def check_abba(name, count):
     if not isinstance(count, int) or isinstance(count, bool) or count < 2 or count % 2:
         raise ParameterError(f"{name} must be even and at least 2 to make ABBA, not {count!r}")

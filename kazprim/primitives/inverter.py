@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .device import Unit, abba_row, check_flag, check_mos, module, not_drawn
+from .device import Unit, abba_row, check_flag, check_halves, module, not_drawn
 
 PORTS = ("A", "Y", "VDD", "VSS")
 MATCHED_PORTS = ("AA", "YA", "AB", "YB", "VDD", "VSS")
@@ -24,8 +24,7 @@ class Inverter:
 
 
 def check(params):
-    check_mos("sg13_lv_nmos", params.nmos_width, params.nmos_length, params.nmos_fingers, part="NMOS")
-    check_mos("sg13_lv_pmos", params.pmos_width, params.pmos_length, params.pmos_fingers, part="PMOS")
+    check_halves(params)
     check_flag("matched", params.matched)
 
 

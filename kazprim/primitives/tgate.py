@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .device import abba_row, check_abba, check_flag, check_mos, module, not_drawn
+from .device import abba_row, check_abba, check_flag, check_halves, module, not_drawn
 
 PORTS = ("XA", "YA", "XB", "YB", "GN", "GPA", "GPB", "VDD", "VSS")
 SHARED_PMOS_GATE_PORTS = ("XA", "YA", "XB", "YB", "GN", "GP", "VDD", "VSS")
@@ -23,8 +23,7 @@ class TgatePair:
 
 
 def check(params):
-    check_mos("sg13_lv_nmos", params.nmos_width, params.nmos_length, params.nmos_fingers, part="NMOS")
-    check_mos("sg13_lv_pmos", params.pmos_width, params.pmos_length, params.pmos_fingers, part="PMOS")
+    check_halves(params)
     check_abba("NMOS units per side", params.nmos_units)
     check_abba("PMOS units per side", params.pmos_units)
     check_flag("shared_pmos_gate", params.shared_pmos_gate)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from kazprim.benches.spice import FIGURE_LINE, simulate
+from kazprim.benches.spice import FIGURE_LINE, read_figures, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "kazprim" / "benches"
@@ -49,13 +49,12 @@ def swapped(folder):
 
 
 def printed(folder, name):
-    """Every value printed under name in a run's log, in order."""
-    values = []
-    for line in (folder / "run.log").read_text().splitlines():
-        match = FIGURE_LINE.match(line)
-        if match and match.group(1) == name:
-            values.append(float(match.group(2).split()[0]))
-    return values
+    """Every value printed under name in a run's log, in order, each read as the runner reads figures."""
+    output = (folder / "run.log").read_text()
+    count = sum(1 for line in output.splitlines()
+                if (match := FIGURE_LINE.match(line)) and match.group(1) == name)
+    values = read_figures(output, [name], {name: count})[name]
+    return [values] if count == 1 else values
 
 
 def run(text, netlist, folder):

@@ -4,6 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SOURCES := $(wildcard kazprim/*.py kazprim/primitives/*.py kazprim/blocks/*.py)
+DEVICE_CELLS := pair_abba pair_abba_pmos pair_abba_shared cross_pair tgate_pair inverter inverter_matched mirror moscap
 
 .PHONY: all test study clean
 
@@ -23,11 +24,14 @@ build/gds/.done: $(SOURCES)
 	touch $@
 
 test: all
-	signoff extract signoff/primitives.toml pair_abba
+	signoff extract signoff/primitives.toml pair_abba mirror moscap
 	$(VENV)/bin/python -m pytest -q tests
-	$(VENV)/bin/python -m kazprim.checks.kit_lvs pair_abba
+	$(VENV)/bin/python -m kazprim.checks.kit_lvs $(DEVICE_CELLS)
 	$(VENV)/bin/python -m kazprim.checks.ring build/gds/guard_ring.gds guard_ring
+	$(VENV)/bin/python -m kazprim.checks.ring build/gds/guard_ring_nwell.gds guard_ring_nwell --nwell
 	$(VENV)/bin/python -m kazprim.checks.ring build/gds/pair_abba.gds pair_abba --shared
+	$(VENV)/bin/python -m kazprim.checks.geometry --reference build/gds
+	$(VENV)/bin/python -m kazprim.checks.rules build/gds/*.gds build/gds/groups/*.gds
 	signoff run signoff/primitives.toml
 	signoff run signoff/comparator.toml
 

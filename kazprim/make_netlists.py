@@ -3,13 +3,13 @@ from pathlib import Path
 
 import hdl21 as h
 
-from .cells import BLOCKS, NETLIST_ONLY, REFERENCE
+from .cells import BLOCKS, REFERENCE
 
 
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, (module, params) in {**REFERENCE, **NETLIST_ONLY, **BLOCKS}.items():
+    for name, (module, params) in {**REFERENCE, **BLOCKS}.items():
         with open(folder / f"{name}.spice", "w") as out:
             h.netlist(module.netlist(params, name), out, fmt="spice")
 

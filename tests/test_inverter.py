@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from kazprim.benches.spice import simulate
-from kazprim.cells import NETLIST_ONLY
+from kazprim.cells import REFERENCE as CELLS
 from kazprim.primitives import inverter
 from kazprim.primitives.device import ParameterError
 from kazprim.primitives.inverter import Inverter
@@ -14,8 +14,8 @@ from primitive_checks import (HALF_SIZE_REFUSALS, check_centroids, check_end_dum
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
-SINGLE = NETLIST_ONLY["inverter"][1]
-MATCHED = NETLIST_ONLY["inverter_matched"][1]
+SINGLE = CELLS["inverter"][1]
+MATCHED = CELLS["inverter_matched"][1]
 WIDE = Inverter(nmos_width=0.8, nmos_length=0.15, nmos_fingers=2, pmos_width=1.2, pmos_length=0.13, pmos_fingers=3)
 BULKS = {inverter.NMOS_ROW: "VSS", inverter.PMOS_ROW: "VDD"}
 
@@ -72,7 +72,7 @@ def test_written_ports(name, ports):
 
 @pytest.mark.parametrize("name", ["inverter", "inverter_matched"])
 def test_written_sizes(name):
-    params = NETLIST_ONLY[name][1]
+    params = CELLS[name][1]
     check_netlist((BUILD / "netlist" / f"{name}.spice").read_text(), inverter.units(params), mos_sizes(params))
 
 
@@ -109,14 +109,6 @@ def test_levels(tmp_path):
     for node in ("y", "ya", "yb"):
         assert figures[f"{node}_high"] > 0.89, node
         assert figures[f"{node}_low"] < 0.01, node
-
-
-# LAYOUT
-
-@pytest.mark.parametrize("params", [SINGLE, MATCHED], ids=["single", "matched"])
-def test_layout_not_drawn(params):
-    with pytest.raises(ParameterError, match="inverter is not drawn yet"):
-        inverter.layout(params, None)
 
 
 # PARAMETER CHECKS

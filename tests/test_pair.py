@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kazprim.cells import NETLIST_ONLY
+from kazprim.cells import REFERENCE as CELLS
 from kazprim.primitives import pair
 from kazprim.primitives.device import ParameterError, kit_path
 from kazprim.primitives.draw import LAYERS
@@ -21,8 +21,8 @@ BUILD = ROOT / "build"
 REFERENCE = PairAbba()
 SMALL = PairAbba(width=1.5, length=0.13, fingers=3)
 NARROW = PairAbba(width=0.15, length=0.13, fingers=1)
-PMOS = NETLIST_ONLY["pair_abba_pmos"][1]
-SHARED = NETLIST_ONLY["pair_abba_shared"][1]
+PMOS = CELLS["pair_abba_pmos"][1]
+SHARED = CELLS["pair_abba_shared"][1]
 PMOS_SHARED = PairAbba(model="sg13_lv_pmos", width=0.5, length=0.15, fingers=4, units=4, shared_gate=True)
 FORMS = {
     "nmos": REFERENCE,
@@ -207,22 +207,12 @@ def test_fresh_shared_ports():
 
 @pytest.mark.parametrize("name", ["pair_abba_pmos", "pair_abba_shared"])
 def test_written_sizes(name):
-    params = NETLIST_ONLY[name][1]
+    params = CELLS[name][1]
     check_netlist((BUILD / "netlist" / f"{name}.spice").read_text(), pair.units(params), sizes(params))
 
 
 def test_fresh_pmos_shared_sizes():
     check_netlist(written(pair, PMOS_SHARED, "pair_fresh"), pair.units(PMOS_SHARED), sizes(PMOS_SHARED))
-
-
-@pytest.mark.parametrize("params, words", [
-    (PMOS, "layout of a PMOS pair_abba is not drawn yet"),
-    (SHARED, "layout of a shared-gate pair_abba is not drawn yet"),
-    (PMOS_SHARED, "not drawn yet"),
-], ids=["pmos", "shared", "pmos-shared"])
-def test_layout_not_drawn(params, words):
-    with pytest.raises(ParameterError, match=words):
-        pair.layout(params, None)
 
 
 @pytest.mark.parametrize("base", [REFERENCE, PMOS, SHARED], ids=["nmos", "pmos", "shared"])

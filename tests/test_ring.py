@@ -10,8 +10,10 @@ from kazprim.primitives.draw import LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
 GUARD = ROOT / "build" / "gds" / "guard_ring.gds"
+TIE = ROOT / "build" / "gds" / "guard_ring_nwell.gds"
 PAIR = ROOT / "build" / "gds" / "pair_abba.gds"
 ACTIV, CONT, METAL1, PIN, TEXT, PSD = (LAYERS[name] for name in ("Activ", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "pSD"))
+NWELL = (31, 0)
 
 # The reference ring surrounds the box (0, 0) to (8, 5) um with a 0.4 um loop.
 RIGHT_SIDE_GAP = db.Box(7900, 2000, 8500, 3000)
@@ -19,19 +21,20 @@ CORNER_NOTCH = db.Box(-400, -400, -150, -100)
 HOLE_CENTRE = (4000, 2500)
 
 
-def damaged(tmp_path, *changes):
+def damaged(tmp_path, *changes, source=GUARD):
     layout = db.Layout()
-    layout.read(str(GUARD))
-    cell = layout.cell("guard_ring")
+    layout.read(str(source))
+    cell = layout.top_cell()
     for change in changes:
         change(layout, cell)
+    cell.name = "guard_ring"
     path = tmp_path / "guard_ring.gds"
     layout.write(str(path))
     return path
 
 
-def reasons_of(path, alone=True):
-    return ring.check(path, "guard_ring", alone=alone)
+def reasons_of(path, alone=True, nwell=False):
+    return ring.check(path, "guard_ring", alone=alone, nwell=nwell)
 
 
 def mentions(reasons, words):
@@ -86,6 +89,15 @@ def redraw_psd(grow):
     return change
 
 
+def redraw_nwell(grow):
+    def change(layout, cell):
+        shapes = cell.shapes(layout.layer(*NWELL))
+        outer = db.Region(cell.shapes(layout.layer(*ACTIV))).bbox()
+        shapes.clear()
+        shapes.insert(outer.enlarged(grow))
+    return change
+
+
 # BUILT CELLS
 
 def test_built_ring_passes():
@@ -98,6 +110,17 @@ def test_pair_ring_passes_when_shared():
 
 def test_pair_fails_as_a_ring_alone():
     assert mentions(ring.check(PAIR, "pair_abba"), "Activ holds 6 shapes besides the ring")
+
+
+def test_built_tie_passes():
+    assert ring.check(TIE, "guard_ring_nwell", nwell=True) == []
+
+
+def test_kinds_are_not_mistaken():
+    assert mentions(ring.check(TIE, "guard_ring_nwell"), "pSD does not enclose the Activ ring")
+    assert mentions(ring.check(TIE, "guard_ring_nwell"), "NWell overlaps the substrate ring")
+    assert mentions(ring.check(GUARD, "guard_ring", nwell=True), "pSD lies over the NWell tie")
+    assert mentions(ring.check(GUARD, "guard_ring", nwell=True), "NWell over the Activ ring is 0 pieces")
 
 
 # DAMAGED COPIES
@@ -154,6 +177,61 @@ def test_shared_ring_allows_other_shapes(tmp_path, changes):
     assert reasons_of(damaged(tmp_path, *changes), alone=False) == []
 
 
+# DAMAGED NWELL TIES
+# The reference tie has the same loop as the substrate ring, and NWell 0.24 um past it.
+
+@pytest.mark.parametrize("changes, words", [
+    ((cut(RIGHT_SIDE_GAP, ACTIV, METAL1),), "Activ holds 0 closed loops"),
+    ((cut(RIGHT_SIDE_GAP, METAL1),), "Metal1 over the Activ ring has 0 holes"),
+    ((cut(CORNER_NOTCH, ACTIV),), "contacts lie off the ring Activ"),
+    ((drop_contacts(db.Box(8000, 0, 8400, 5000)),), "the right side of the ring has no contact"),
+    ((add(PSD, db.Box(3000, -400, 3500, 0)),), "pSD lies over the NWell tie"),
+    ((add(PSD, db.Box(3000, 2000, 3500, 2500)),), "pSD is 1 pieces, and an NWell ring alone has none"),
+    ((redraw_nwell(235),), "NWell encloses the ring Activ by less than 0.24 um, first at"),
+    ((redraw_nwell(0),), "NWell encloses the ring Activ by less than 0.24 um"),
+    ((redraw_nwell(-5),), "NWell does not cover the Activ ring"),
+    ((cut(db.Box(8500, 2000, 8640, 3000), NWELL),), "NWell encloses the ring Activ by less than 0.24 um, first at 8.4"),
+    ((cut(db.Box(-640, -640, 8640, 5640), NWELL),), "NWell over the Activ ring is 0 pieces"),
+    ((cut(db.Box(3000, 2000, 3500, 2500), NWELL),), "NWell does not cover the inside of the ring"),
+    ((cut(db.Box(-100, 2000, 100, 3000), NWELL),), "NWell does not cover the Activ ring"),
+    ((add(NWELL, db.Box(20000, 0, 21000, 1000)),), "NWell is 2 pieces"),
+    ((relabel(),), "no label B on 8/2"),
+], ids=["ring_segment", "metal1_segment", "corner_notch", "right_contacts", "psd_on_tie", "psd_inside",
+        "nwell_pulled_in", "nwell_on_activ", "nwell_inside_activ", "nwell_notch", "nwell_removed", "nwell_hole",
+        "nwell_gap", "nwell_apart", "label_removed"])
+def test_damaged_tie_fails(tmp_path, changes, words):
+    reasons = reasons_of(damaged(tmp_path, *changes, source=TIE), nwell=True)
+    assert mentions(reasons, words), reasons
+
+
+@pytest.mark.parametrize("changes", [
+    (redraw_nwell(240),),
+    (add(PSD, db.Box(3000, 2000, 3500, 2500)),),
+    (add(NWELL, db.Box(20000, 0, 21000, 1000)),),
+], ids=["nwell_at_rule", "psd_inside", "nwell_apart"])
+def test_shared_tie_passes(tmp_path, changes):
+    assert reasons_of(damaged(tmp_path, *changes, source=TIE), alone=False, nwell=True) == []
+
+
+def test_just_inside_tie_passes(tmp_path):
+    assert reasons_of(damaged(tmp_path, redraw_nwell(240), source=TIE), nwell=True) == []
+
+
+@pytest.mark.parametrize("changes, words", [
+    ((add(PSD, db.Box(3000, -400, 3500, 0)),), "pSD lies over the NWell tie"),
+    ((redraw_nwell(235),), "NWell encloses the ring Activ by less than 0.24 um"),
+    ((cut(RIGHT_SIDE_GAP, ACTIV, METAL1),), "Activ holds 0 closed loops"),
+], ids=["psd_on_tie", "nwell_pulled_in", "ring_segment"])
+def test_damaged_shared_tie_fails(tmp_path, changes, words):
+    assert mentions(reasons_of(damaged(tmp_path, *changes, source=TIE), alone=False, nwell=True), words)
+
+
+def test_substrate_ring_in_nwell_fails(tmp_path):
+    path = damaged(tmp_path, add(NWELL, db.Box(-640, -640, 8640, 5640)))
+    assert mentions(reasons_of(path), "NWell overlaps the substrate ring")
+    assert not mentions(reasons_of(path, alone=False), "pSD")
+
+
 # INPUTS
 
 def test_missing_file_fails(tmp_path):
@@ -195,3 +273,15 @@ def test_command_fails_missing_file(tmp_path):
 def test_command_shared_pair():
     assert run(PAIR, "pair_abba", "--shared").returncode == 0
     assert run(PAIR, "pair_abba").returncode == 1
+
+
+def test_command_nwell():
+    passed = run(TIE, "guard_ring_nwell", "--nwell")
+    assert (passed.returncode, passed.stdout.split()[0]) == (0, "pass:")
+    assert run(TIE, "guard_ring_nwell").returncode == 1
+    assert run(GUARD, "guard_ring", "--nwell").returncode == 1
+
+
+def test_command_fails_damaged_tie(tmp_path):
+    result = run(damaged(tmp_path, redraw_nwell(235), source=TIE), "guard_ring", "--nwell")
+    assert result.returncode == 1 and "NWell encloses the ring Activ by less than" in result.stdout

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from kazprim.cells import NETLIST_ONLY
+from kazprim.cells import REFERENCE as CELLS
 from kazprim.primitives import tgate
 from kazprim.primitives.device import ParameterError
 from kazprim.primitives.tgate import TgatePair
@@ -13,7 +13,7 @@ from primitive_checks import (HALF_SIZE_REFUSALS, check_centroids, check_end_dum
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
-REFERENCE = NETLIST_ONLY["tgate_pair"][1]
+REFERENCE = CELLS["tgate_pair"][1]
 SHARED = replace(REFERENCE, shared_pmos_gate=True)
 UNEVEN = TgatePair(nmos_width=1.5, nmos_length=0.15, nmos_fingers=3, nmos_units=4,
                    pmos_width=0.5, pmos_length=0.2, pmos_fingers=2, pmos_units=2, shared_pmos_gate=True)
@@ -82,14 +82,6 @@ def test_written_sizes():
 @pytest.mark.parametrize("params", [SHARED, UNEVEN], ids=["shared", "uneven"])
 def test_fresh_sizes(params):
     check_netlist(written(tgate, params, "tgate_fresh"), tgate.units(params), mos_sizes(params))
-
-
-# LAYOUT
-
-@pytest.mark.parametrize("params", [REFERENCE, SHARED], ids=["reference", "shared"])
-def test_layout_not_drawn(params):
-    with pytest.raises(ParameterError, match="layout of tgate_pair is not drawn yet"):
-        tgate.layout(params, None)
 
 
 # PARAMETER CHECKS

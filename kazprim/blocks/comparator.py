@@ -26,12 +26,12 @@ class BoostedComparator:
     latch_nmos: PairAbba = PairAbba(width=0.5, length=0.13, fingers=2, units=2, ring=False)
     latch_pmos: PairAbba = PairAbba(model="sg13_lv_pmos", width=0.75, length=0.2, fingers=2, units=2, ring=False)
     switches: TgatePair = TgatePair(nmos_width=0.375, nmos_length=0.2, nmos_fingers=2,
-                                    pmos_width=0.15, pmos_length=0.13)
+                                    pmos_width=0.15, pmos_length=0.13, ring=False)
     switch_gate: str = "first_stage"
-    clock_inverter: Inverter = Inverter(nmos_width=1.5, pmos_width=0.5)
-    delay_inverter: Inverter = Inverter(nmos_width=0.5, pmos_width=3.0)
-    buffer_first: Inverter = Inverter(nmos_width=0.15, pmos_width=0.3, matched=True)
-    buffer_second: Inverter = Inverter(nmos_width=0.25, pmos_width=0.5, matched=True)
+    clock_inverter: Inverter = Inverter(nmos_width=1.5, pmos_width=0.5, ring=False)
+    delay_inverter: Inverter = Inverter(nmos_width=0.5, pmos_width=3.0, ring=False)
+    buffer_first: Inverter = Inverter(nmos_width=0.15, pmos_width=0.3, matched=True, ring=False)
+    buffer_second: Inverter = Inverter(nmos_width=0.25, pmos_width=0.5, matched=True, ring=False)
 
 
 # DEVICE TABLE

@@ -46,7 +46,7 @@ def fingers(module, params, keep_shorted=False):
 
 def lvs_netlist(module, params, name, keep_shorted=False):
     """One M line a finger, since the kit's reader takes W (times M), L and rfmode and never ng."""
-    lines = [f"* {name}, one device a finger", f".SUBCKT {name} {' '.join(module.PORTS)}"]
+    lines = [f"* {name}, one device a finger", f".SUBCKT {name} {' '.join(module.ports(params))}"]
     for device, unit in fingers(module, params, keep_shorted):
         lines.append(f"M{device} {unit.drain} {unit.gate} {unit.source} {unit.bulk} {unit.model} "
                      f"W={spice_number(unit.width)} L={spice_number(unit.length)} ng=1")

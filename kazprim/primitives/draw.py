@@ -12,6 +12,14 @@ LAYERS = {
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
+    "NWell": (31, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal2": (134, 0),
 }
 
 # SG13G2 rules used by the generators, in nm

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .device import Unit, abba_row, check_flag, check_halves, module, not_drawn
+from .device import Unit, abba_row, check_flag, check_halves, module
 
 PORTS = ("A", "Y", "VDD", "VSS")
 MATCHED_PORTS = ("AA", "YA", "AB", "YB", "VDD", "VSS")
@@ -21,11 +21,13 @@ class Inverter:
     pmos_length: float = 0.13
     pmos_fingers: int = 1
     matched: bool = False
+    ring: bool = True
 
 
 def check(params):
     check_halves(params)
     check_flag("matched", params.matched)
+    check_flag("ring", params.ring)
 
 
 def ports(params):
@@ -52,6 +54,27 @@ def netlist(params, name="inverter"):
     return module(name, ports(params), units(params))
 
 
+# LAYOUT
+# The PMOS row is flipped, so that the gate tracks of both rows face each other. In the matched
+# form both rows keep one track order, so that the straps of a side have one length.
+
+STRAP_OFFSET = 410
+
+
 def layout(params, cell):
-    units(params)
-    raise not_drawn("the matched inverter" if params.matched else "the inverter")
+    from . import rows
+
+    if params.matched:
+        plans = {
+            NMOS_ROW: rows.Row(channel=("VSS", "YA", "YB", "VSS"), gates=("VSS", "AA", "AB", "VSS")),
+            PMOS_ROW: rows.Row(channel=("VDD", "YA", "YB", "VDD"), gates=("VDD", "AA", "AB", "VDD"), flipped=True),
+        }
+        straps = {"AA": -STRAP_OFFSET, "AB": STRAP_OFFSET, "YA": -2 * STRAP_OFFSET, "YB": 2 * STRAP_OFFSET}
+    else:
+        plans = {
+            NMOS_ROW: rows.Row(channel=("VSS", "Y"), gates=("A",)),
+            PMOS_ROW: rows.Row(channel=("Y", "VDD"), gates=("A",), flipped=True),
+        }
+        straps = {"A": -STRAP_OFFSET // 2, "Y": STRAP_OFFSET // 2}
+    rows.place(cell, units(params), plans, ring=params.ring, labels=ports(params), straps_at=straps)
+    return cell

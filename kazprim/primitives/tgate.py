@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .device import abba_row, check_abba, check_flag, check_halves, module, not_drawn
+from .device import abba_row, check_abba, check_flag, check_halves, module
 
 PORTS = ("XA", "YA", "XB", "YB", "GN", "GPA", "GPB", "VDD", "VSS")
 SHARED_PMOS_GATE_PORTS = ("XA", "YA", "XB", "YB", "GN", "GP", "VDD", "VSS")
@@ -20,6 +20,7 @@ class TgatePair:
     pmos_fingers: int = 1
     pmos_units: int = 2
     shared_pmos_gate: bool = False
+    ring: bool = True
 
 
 def check(params):
@@ -27,6 +28,7 @@ def check(params):
     check_abba("NMOS units per side", params.nmos_units)
     check_abba("PMOS units per side", params.pmos_units)
     check_flag("shared_pmos_gate", params.shared_pmos_gate)
+    check_flag("ring", params.ring)
 
 
 def ports(params):
@@ -53,6 +55,22 @@ def netlist(params, name="tgate_pair"):
     return module(name, ports(params), units(params))
 
 
+# LAYOUT
+# The NMOS row is flipped, so that both channels face each other and the four straps between
+# them have one length. XA and XB, YA and YB are strapped as mirror pairs about the axis.
+
+STRAP_OFFSET = 410
+STRAPS = {"XA": -STRAP_OFFSET, "XB": STRAP_OFFSET, "YA": -2 * STRAP_OFFSET, "YB": 2 * STRAP_OFFSET}
+
+
 def layout(params, cell):
-    units(params)
-    raise not_drawn("tgate_pair")
+    from . import rows
+
+    channel = ("YA", "XA", "XB", "YB")
+    pmos_gates = ("GP", "VDD") if params.shared_pmos_gate else ("VDD", "GPA", "GPB", "VDD")
+    plans = {
+        NMOS_ROW: rows.Row(channel=channel, gates=("VSS", "GN"), flipped=True),
+        PMOS_ROW: rows.Row(channel=channel, gates=pmos_gates),
+    }
+    rows.place(cell, units(params), plans, ring=params.ring, labels=ports(params), straps_at=STRAPS)
+    return cell

@@ -1,0 +1,381 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import draw, guard
+from .device import PCELLS, ParameterError
+from .guard import GuardRing
+
+# ROW RULES, in nm
+UNIT_GAP = 210
+TRACK = 200
+TRACK_PITCH = 410
+PAD_WIDTH = 210
+PAD_HEIGHT = 290
+STUB = 210
+BAR_SPACE = 180
+BAR_HALF = 145
+BAR_END = 130
+BAR_MIN_HALF = 160
+STRAP_OVERHANG = 100
+STRAP_MIN_LENGTH = 720
+STRAP_PITCH = 410
+STRAP_SPACE = 210
+VIA_END = 145
+ROW_GAP = 300
+RING_GAP = 300
+RING_WIDTH = 300
+NWELL_OVER_PMOS = 310
+NWELL_TO_NMOS = 310
+NWELL_OVER_TIE = 240
+NWELL_TO_TIE = 240
+
+
+@dataclass(frozen=True)
+class Row:
+    """Track nets of one row, bottom to top in the cell. A flipped row has its gates below the devices."""
+    channel: tuple
+    gates: tuple
+    flipped: bool = False
+
+
+@dataclass
+class Profile:
+    cell: object
+    activ: object
+    poly: list
+    columns: list
+    metal_top: int
+    metal_bottom: int
+    pmos: bool
+
+    @property
+    def width(self):
+        return self.activ.width()
+
+
+@dataclass
+class Placed:
+    """A drawn row in the cell's coordinates."""
+    kind: str
+    bulk: str
+    box: object
+    activ: object
+    tracks: dict = field(default_factory=dict)
+    left: int = 0
+    right: int = 0
+
+
+# DEVICE PROFILE
+
+def profile(layout, unit):
+    device = draw.pcell(layout, PCELLS[unit.model], unit.width, unit.length, unit.fingers)
+    activ = device.bbox_per_layer(draw.layer(device, "Activ"))
+    poly = sorted({(b.left, b.right, b.bottom, b.top) for b in draw.shapes_of(device, "GatPoly")})
+    metal = sorted({(b.left, b.right, b.bottom, b.top) for b in draw.shapes_of(device, "Metal1")})
+    return Profile(device, activ, [db.Box(l, b, r, t) for l, r, b, t in poly],
+                   [(l + r) // 2 for l, r, _, _ in metal], max(t for *_, t in metal), min(b for _, _, b, _ in metal),
+                   unit.model == "sg13_lv_pmos")
+
+
+# PEN
+# Rows are drawn upright in their own coordinates and moved, or mirrored, into the cell.
+
+class Pen:
+    def __init__(self, cell, trans):
+        self.cell = cell
+        self.trans = trans
+
+    def box(self, name, x0, y0, x1, y1):
+        shape = self.trans * db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.cell.shapes(draw.layer(self.cell, name)).insert(shape)
+
+    def square(self, name, x, y, size):
+        half = size // 2
+        self.box(name, x - half, y - half, x - half + size, y - half + size)
+
+    def via1(self, x, y):
+        self.square("Via1", x, y, draw.VIA1)
+        self.box("Metal1", x - PAD_WIDTH // 2, y - PAD_HEIGHT // 2, x + PAD_WIDTH // 2, y + PAD_HEIGHT // 2)
+
+    def instance(self, device, x, mirrored):
+        local = db.Trans(db.Trans.M90, x + device.width, 0) if mirrored else db.Trans(x, 0)
+        self.cell.insert(db.CellInstArray(device.cell.cell_index(), self.trans * local))
+
+
+# ONE ROW
+
+def row_geometry(found, devices, plan):
+    """Track heights and extents of one row in its own coordinates."""
+    first = devices[found[0].name]
+    height_top = min(devices[u.name].metal_top for u in found)
+    channel = {}
+    top = height_top - PAD_HEIGHT // 2
+    for index, net in enumerate(plan.channel if plan.flipped else reversed(plan.channel)):
+        channel.setdefault(net, []).append(top - index * TRACK_PITCH)
+
+    poly_top = max(p.top for u in found for p in devices[u.name].poly)
+    metal_top = max(devices[u.name].metal_top for u in found)
+    bar_bottom = max(poly_top + 20, metal_top + BAR_SPACE)
+    contact = bar_bottom + BAR_HALF
+    gates = {}
+    for index, net in enumerate(reversed(plan.gates) if plan.flipped else plan.gates):
+        gates.setdefault(net, []).append(contact + index * TRACK_PITCH)
+
+    lowest = min(y for ys in channel.values() for y in ys) if channel else first.metal_bottom
+    bottom = min(lowest - PAD_HEIGHT // 2, min(p.bottom for u in found for p in devices[u.name].poly))
+    top = max(y for ys in gates.values() for y in ys) + PAD_HEIGHT // 2
+    return {"channel": channel, "gates": gates, "contact": contact, "bottom": bottom, "top": top,
+            "column_bottom": min(lowest - PAD_HEIGHT // 2, first.metal_bottom)}
+
+
+def row_width(found, devices):
+    return sum(devices[u.name].width for u in found) + UNIT_GAP * (len(found) - 1)
+
+
+def draw_row(pen, found, devices, geometry):
+    x = 0
+    for u in found:
+        device = devices[u.name]
+        mirrored = u.column > (found[0].column + found[-1].column) / 2
+        pen.instance(device, x, mirrored)
+        columns = [x + device.width - c if mirrored else x + c for c in device.columns]
+        nets = [u.source if index % 2 == 0 else u.drain for index in range(len(columns))]
+        poly = [(x + device.width - p.right, x + device.width - p.left) if mirrored else (x + p.left, x + p.right)
+                for p in device.poly]
+        poly.sort()
+        draw_gate(pen, u, device, poly, columns, geometry)
+        draw_columns(pen, u, device, columns, nets, geometry)
+        x += device.width + UNIT_GAP
+
+
+def draw_gate(pen, u, device, poly, columns, geometry):
+    columns = sorted(columns)
+    contact = geometry["contact"]
+    poly_top = max(p.top for p in device.poly)
+    left, right = poly[0][0], poly[-1][1]
+    centres = [(l + r) // 2 for l, r in poly]
+    half_pad = draw.CONT // 2 + draw.CONT_POLY
+    pen.box("GatPoly", min(left - STRAP_OVERHANG, centres[0] - half_pad), poly_top,
+            max(right + STRAP_OVERHANG, centres[-1] + half_pad), contact + half_pad)
+    for centre in centres:
+        pen.square("Cont", centre, contact, draw.CONT)
+
+    # the bar is as tall as a via pad, and long enough for the Metal1 minimum area
+    middle = (centres[0] + centres[-1]) // 2
+    bar = (min(centres[0] - BAR_END, middle - BAR_MIN_HALF), max(centres[-1] + BAR_END, middle + BAR_MIN_HALF))
+    if u.dummy:
+        # the dummy's source and drain columns rise into its gate bar
+        bar = (min(bar[0], columns[0] - 80), max(bar[1], columns[-1] + 80))
+        for column in columns:
+            pen.box("Metal1", column - 80, device.metal_top - 10, column + 80, contact)
+    pen.box("Metal1", bar[0], contact - BAR_HALF, bar[1], contact + BAR_HALF)
+
+    # every stub runs to the last gate track, so that both sides carry the same wire
+    top = max(y for ys in geometry["gates"].values() for y in ys)
+    pen.box("Metal1", middle - STUB // 2, contact, middle + STUB // 2, top + PAD_HEIGHT // 2)
+    if u.gate not in geometry["gates"]:
+        raise ParameterError(f"unit {u.name} has its gate on {u.gate}, which has no gate track")
+    for y in geometry["gates"][u.gate]:
+        pen.via1(middle, y)
+
+
+def draw_columns(pen, u, device, columns, nets, geometry):
+    bottom = geometry["column_bottom"]
+    for column, net in zip(columns, nets):
+        if bottom < device.metal_bottom:
+            pen.box("Metal1", column - 80, bottom, column + 80, device.metal_bottom + 10)
+        if u.dummy:
+            continue
+        if net not in geometry["channel"]:
+            raise ParameterError(f"unit {u.name} has a terminal on {net}, which has no channel track")
+        for y in geometry["channel"][net]:
+            pen.via1(column, y)
+
+
+# CELL
+
+def rows_of(units):
+    found = {}
+    for u in units:
+        found.setdefault(u.row, []).append(u)
+    return {row: sorted(line, key=lambda u: u.column) for row, line in sorted(found.items())}
+
+
+def kind_of(line):
+    kinds = {u.model for u in line}
+    if len(kinds) != 1:
+        raise ParameterError(f"row holds {', '.join(sorted(kinds))}; a row holds one device kind")
+    return "pmos" if kinds == {"sg13_lv_pmos"} else "nmos"
+
+
+def snap(value):
+    return value - value % 5
+
+
+def place(cell, units, plans, ring=True, labels=(), straps_at=None):
+    """Every row of units with its tracks, straps between tracks of one net, rings and port labels."""
+    layout = cell.layout()
+    straps_at = straps_at or {}
+    devices = {u.name: profile(layout, u) for u in units}
+    lines = rows_of(units)
+    if set(lines) != set(plans):
+        raise ParameterError(f"rows {sorted(lines)} have plans for {sorted(plans)}")
+    kinds = [kind_of(line) for line in lines.values()]
+    if kinds != sorted(kinds):
+        raise ParameterError("PMOS rows must lie above every NMOS row")
+
+    # ROW PLACES
+    geometries = {row: row_geometry(line, devices, plans[row]) for row, line in lines.items()}
+    widths = {row: row_width(line, devices) for row, line in lines.items()}
+    widest = max(widths.values())
+    placed = {}
+    y = 0
+    previous = None
+    for row, line in lines.items():
+        plan, geometry, kind = plans[row], geometries[row], kind_of(line)
+        activ_low = min(devices[u.name].activ.bottom for u in line)
+        activ_high = max(devices[u.name].activ.top for u in line)
+        if previous is not None:
+            y += row_gap(previous, kind, ring, geometry, activ_low, activ_high, plan.flipped)
+        height = geometry["top"] - geometry["bottom"]
+        shift = snap((widest - widths[row]) // 2)
+        origin = y + geometry["top"] if plan.flipped else y - geometry["bottom"]
+        trans = db.Trans(db.Trans.M0, shift, origin) if plan.flipped else db.Trans(shift, origin)
+        draw_row(Pen(cell, trans), line, devices, geometry)
+
+        tracks = {}
+        for group in ("channel", "gates"):
+            for net, heights in geometry[group].items():
+                tracks.setdefault(net, []).extend((trans * db.Point(0, h)).y for h in heights)
+        activ = trans * db.Box(0, activ_low, widths[row], activ_high)
+        placed[row] = Placed(kind, line[0].bulk, db.Box(shift, y, shift + widths[row], y + height), activ,
+                             {net: sorted(heights) for net, heights in tracks.items()}, shift, shift + widths[row])
+        y += height
+        previous = placed[row]
+
+    rings = ring_boxes(placed) if ring else {}
+    draw_wells(cell, placed, rings)
+    draw_tracks(cell, placed, rings)
+    draw_straps(cell, placed, rings, straps_at, widest)
+    draw_labels(cell, placed, rings, labels, widest)
+    return placed
+
+
+def row_gap(previous, kind, ring, geometry, activ_low, activ_high, flipped):
+    if previous.kind == kind:
+        return ROW_GAP
+    below_activ = (geometry["top"] - activ_high) if flipped else (activ_low - geometry["bottom"])
+    above_activ = previous.box.top - previous.activ.top
+    if ring:
+        # the NWell ring, whose well reaches NWELL_OVER_TIE past it, keeps NWELL_TO_NMOS from the NMOS Activ
+        return max(RING_GAP, NWELL_TO_NMOS + NWELL_OVER_TIE - above_activ) + RING_WIDTH + RING_GAP
+    return max(ROW_GAP, NWELL_OVER_PMOS + NWELL_TO_NMOS - below_activ - above_activ)
+
+
+# RINGS AND WELLS
+
+def grown(box, margin):
+    return db.Box(box.left - margin, box.bottom - margin, box.right + margin, box.top + margin)
+
+
+def ring_boxes(placed):
+    """The inner box of each ring: the NWell tie round the PMOS rows, the substrate ring round all."""
+    found = {}
+    for kind in ("pmos", "nmos"):
+        rows = [p for p in placed.values() if p.kind == kind]
+        if not rows:
+            continue
+        inner = db.Box()
+        for p in rows:
+            inner += p.box
+        if kind == "nmos" and "pmos" in found:
+            nwell = grown(found["pmos"][0], RING_WIDTH + NWELL_OVER_TIE)
+            inner += grown(nwell, NWELL_TO_TIE - RING_GAP)
+        found[kind] = (grown(inner, RING_GAP), rows[0].bulk)
+    return found
+
+
+def draw_wells(cell, placed, rings):
+    for kind, (inner, net) in rings.items():
+        params = GuardRing(box=tuple(v / 1000 for v in (inner.left, inner.bottom, inner.right, inner.top)),
+                           width=RING_WIDTH / 1000, nwell=kind == "pmos")
+        guard.layout(params, cell, label=net)
+    if "pmos" in rings:
+        return
+    well = db.Box()
+    for p in placed.values():
+        if p.kind == "pmos":
+            well += grown(p.activ, NWELL_OVER_PMOS)
+    if not well.empty():
+        draw.box(cell, "NWell", well.left, well.bottom, well.right, well.top)
+
+
+def ring_sides(rings, kind):
+    inner, _ = rings[kind]
+    half = RING_WIDTH // 2
+    return inner.left - half, inner.right + half
+
+
+# TRACKS
+
+def track_span(p, net, rings):
+    if net == p.bulk and p.kind in rings:
+        left, right = ring_sides(rings, p.kind)
+        return left - VIA_END, right + VIA_END
+    return p.left, p.right
+
+
+def draw_tracks(cell, placed, rings):
+    for p in placed.values():
+        for net, heights in p.tracks.items():
+            left, right = track_span(p, net, rings)
+            for y in heights:
+                draw.box(cell, "Metal2", left, y - TRACK // 2, right, y + TRACK // 2)
+                if net == p.bulk and p.kind in rings:
+                    for x in ring_sides(rings, p.kind):
+                        draw.square(cell, "Via1", x, y, draw.VIA1)
+
+
+# STRAPS
+# Tracks of one net in several places are joined by a Metal3 strap. Bulk tracks are left to the
+# ring, or without one to the block that places the cell inside its own ring.
+
+def strap_heights(placed, rings):
+    found = {}
+    for p in placed.values():
+        for net, heights in p.tracks.items():
+            if net == p.bulk:
+                continue
+            found.setdefault(net, []).extend(heights)
+    return {net: sorted(heights) for net, heights in found.items() if len(heights) > 1}
+
+
+def draw_straps(cell, placed, rings, straps_at, widest):
+    centre = snap(widest // 2)
+    drawn = []
+    for net, heights in strap_heights(placed, rings).items():
+        x = centre + straps_at.get(net, 0)
+        low = heights[0] - VIA_END
+        high = max(heights[-1] + VIA_END, low + STRAP_MIN_LENGTH)
+        for other, (other_x, other_low, other_high) in drawn:
+            if abs(other_x - x) < STRAP_PITCH and low < other_high + STRAP_SPACE and other_low < high + STRAP_SPACE:
+                raise ParameterError(f"the straps of {net} and {other} overlap at x = {x / 1000:g} um")
+        drawn.append((net, (x, low, high)))
+        draw.box(cell, "Metal3", x - TRACK // 2, low, x + TRACK // 2, high)
+        for y in heights:
+            draw.square(cell, "Via2", x, y, draw.VIA1)
+
+
+# LABELS
+
+def draw_labels(cell, placed, rings, labels, widest):
+    ring_nets = {net for _, net in rings.values()}
+    centre = snap(widest // 2)
+    for net in labels:
+        if net in ring_nets:
+            continue
+        heights = [y for p in placed.values() for y in p.tracks.get(net, [])]
+        if not heights:
+            raise ParameterError(f"port {net} has no track to carry its label")
+        draw.pin(cell, "Metal2", net, centre, heights[0], size=TRACK)

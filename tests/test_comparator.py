@@ -1,4 +1,3 @@
-import io
 from dataclasses import replace
 from pathlib import Path
 

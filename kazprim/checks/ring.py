@@ -39,7 +39,8 @@ def on(polygons, point):
     return any(polygon.inside(point) for polygon in polygons)
 
 
-def read(path, cell_name):
+def read(path, cell_name=None):
+    """The layout and the named cell, or with no name its one top cell."""
     path = Path(path)
     if not path.is_file():
         raise LookupError(f"no file {path}")
@@ -48,6 +49,12 @@ def read(path, cell_name):
         layout.read(str(path))
     except RuntimeError as error:
         raise LookupError(f"cannot read {path}: {error}") from error
+    if cell_name is None:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            names = ", ".join(cell.name for cell in tops) or "none"
+            raise LookupError(f"{path} has {len(tops)} top cells, not one ({names})")
+        return layout, tops[0]
     cell = layout.cell(cell_name)
     if cell is None:
         raise LookupError(f"{path} holds no cell {cell_name}")

@@ -2,11 +2,11 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from ..primitives.draw import LAYERS
+from .ring import read
 
 
 @dataclass(frozen=True)
@@ -47,23 +47,7 @@ def um(value):
     return f"{round(value, 3):g}"
 
 
-# INPUT
-
-def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LookupError(f"no file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LookupError(f"cannot read {path}: {error}") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise LookupError(f"{path} has {len(tops)} top cells, not one ({names})")
-    return layout, tops[0]
-
+# LAYERS
 
 def region(layout, cell, name):
     index = layout.find_layer(*LAYERS[name])

@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -47,7 +47,6 @@ class Profile:
     columns: list
     metal_top: int
     metal_bottom: int
-    pmos: bool
 
     @property
     def width(self):
@@ -61,9 +60,9 @@ class Placed:
     bulk: str
     box: object
     activ: object
-    tracks: dict = field(default_factory=dict)
-    left: int = 0
-    right: int = 0
+    tracks: dict
+    left: int
+    right: int
 
 
 # DEVICE PROFILE
@@ -74,8 +73,7 @@ def profile(layout, unit):
     poly = sorted({(b.left, b.right, b.bottom, b.top) for b in draw.shapes_of(device, "GatPoly")})
     metal = sorted({(b.left, b.right, b.bottom, b.top) for b in draw.shapes_of(device, "Metal1")})
     return Profile(device, activ, [db.Box(l, b, r, t) for l, r, b, t in poly],
-                   [(l + r) // 2 for l, r, _, _ in metal], max(t for *_, t in metal), min(b for _, _, b, _ in metal),
-                   unit.model == "sg13_lv_pmos")
+                   [(l + r) // 2 for l, r, _, _ in metal], max(t for *_, t in metal), min(b for _, _, b, _ in metal))
 
 
 # PEN
@@ -288,11 +286,12 @@ def ring_boxes(placed):
             continue
         inner = db.Box()
         for p in rows:
-            inner += p.box
+            inner += grown(p.box, RING_GAP)
         if kind == "nmos" and "pmos" in found:
+            # the substrate tie keeps NWELL_TO_TIE from the NWell of the NWell ring
             nwell = grown(found["pmos"][0], RING_WIDTH + NWELL_OVER_TIE)
-            inner += grown(nwell, NWELL_TO_TIE - RING_GAP)
-        found[kind] = (grown(inner, RING_GAP), rows[0].bulk)
+            inner += grown(nwell, NWELL_TO_TIE)
+        found[kind] = (inner, rows[0].bulk)
     return found
 
 

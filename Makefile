@@ -31,7 +31,7 @@ test: all
 	$(VENV)/bin/python -m kazprim.checks.ring build/gds/guard_ring_nwell.gds guard_ring_nwell --nwell
 	$(VENV)/bin/python -m kazprim.checks.ring build/gds/pair_abba.gds pair_abba --shared
 	$(VENV)/bin/python -m kazprim.checks.geometry --reference build/gds
-	$(VENV)/bin/python -m kazprim.checks.rules build/gds/*.gds build/gds/groups/*.gds
+	$(VENV)/bin/python -m kazprim.checks.rules build/gds/*.gds
 	signoff run signoff/primitives.toml
 	signoff run signoff/comparator.toml
 

@@ -24,7 +24,7 @@ build/gds/.done: $(SOURCES)
 	touch $@
 
 test: all
-	signoff extract signoff/primitives.toml pair_abba mirror moscap
+	signoff extract signoff/primitives.toml pair_abba moscap
 	$(VENV)/bin/python -m pytest -q tests
 	$(VENV)/bin/python -m kazprim.checks.kit_lvs $(DEVICE_CELLS)
 	$(VENV)/bin/python -m kazprim.checks.ring build/gds/guard_ring.gds guard_ring

@@ -29,7 +29,7 @@ First review
      - The kit's KLayout LVS reads only W, L and M from a schematic, and by default it merges parallel fingers. A layout of two 4 um fingers matched schematics with one, two and four fingers.
      - High
      - The kit's LVS runs with ``--no_simplify`` against a netlist written from ``units``, one instance per finger with the dummies included.
-     - ``tests/test_kit_lvs.py`` and ``make test``, on ``pair_abba``. The 2-finger layout against a 4-finger netlist of the same total width fails, and so do a finger 1 % or one 5 nm step narrow and one finger a unit. The correct pair passes with 8 devices. The kit's deck removes every device whose terminals share one net, even under ``--no_simplify``, so the dummies are left out of this netlist and cannot be compared here. The netlist with dummies included fails on the correct pair and a netlist without dummies passes. Both stay as listed misses, and the pending row of the kit LVS says so.
+     - ``tests/test_kit_lvs.py`` on ``pair_abba``, and ``make test`` on every primitive with devices, nine cells in all, which matched at commit 51b8d81. The 2-finger layout against a 4-finger netlist of the same total width fails, and so do a finger 1 % or one 5 nm step narrow and one finger a unit. The correct pair passes with 8 devices. The kit's deck removes every device whose terminals share one net, even under ``--no_simplify``, so the dummies are left out of this netlist and cannot be compared here. The netlist with dummies included fails on the correct pair and a netlist without dummies passes. Both stay as listed misses, and the pending row of the kit LVS says so.
    * - R4
      - A pending row under which nothing fails makes the whole run fail, so stretch rows and unplanted faults on the list gave SIGNOFF FAIL from the first run.
      - Medium
@@ -53,8 +53,8 @@ First review
    * - R8
      - An ABBA group on the block's axis maps onto itself under the mirror, so the strap that joins the outer A units is longer than the one that joins the inner B units. About 0.22 fF of extra wire alone costs 1 mV to 2.4 mV of systematic offset.
      - High
-     - In ``pair_abba`` every track spans the same length. Every gate stub runs to the outer gate track and every drain stub to the outer drain track, with the via on its own net's track. The drain tracks lie between two S tracks and the gate tracks between two bulk tracks, so that A and B see the same neighbours.
-     - The capacitance balance check against a bound from the offset budget is not built yet. We extracted the reference pair at commit d012d36 with ``signoff extract signoff/primitives.toml pair_abba`` and summed the capacitors per net with ``python3 -m kazprim.checks.capacitance build/extracted/pair_abba.spice DA:DB GA:GB``. DA carries 4.190 fF and DB 4.200 fF, and GA carries 4.339 fF and GB 4.257 fF. An AC run of the same netlist without its devices gave 4.190 fF on DA (``tests/test_capacitance.py``).
+     - In every primitive the tracks of one row span the same length. Every gate stub runs to the last gate track, and every source and drain column crosses every channel track, with the via on its own net's track. The drain tracks lie between two S tracks and the gate tracks between two bulk tracks, so that A and B see the same neighbours.
+     - The capacitance balance check against a bound from the offset budget is not built yet. We extracted the reference pair of the row placer at commit 51b8d81 with ``signoff extract signoff/primitives.toml pair_abba`` and summed the capacitors per net with ``python3 -m kazprim.checks.capacitance build/extracted/pair_abba.spice DA:DB GA:GB``. DA carries 5.941 fF and DB 5.948 fF, and GA carries 6.494 fF and GB 6.398 fF. GA is 0.096 fF heavier. We have not traced that to its shapes. GA's track lies next to the bulk track over the gate bars, and GB's next to the outer bulk track, which is the one difference of their surroundings that we know of. On the latch inputs M7 and M8 that would cost about 0.35 mV, so the block's balance check must bound it. An AC run of the same netlist without its devices agrees with the sum on DA within 1 % (``tests/test_capacitance.py``).
 
    * - R9
      - The buffered ports OUTP and OUTN sit at VDD until the latch decides, so 0.1 fF there moves the offset by less than the search's resolution and gives no capacitance bound. LP and LN, the nodes that regenerate, were left out of the budget and of the balance check.
@@ -88,4 +88,4 @@ Second review
    * - 3
      - A transmission gate cell holds one switch, so Ms3 and Ms4 (and Ms1 and Ms2) land in two cells on either side of the axis, with their centroids micrometres apart. The simulator has no gradient, and the centroid check has no A and B inside one gate.
      - The transmission gate primitive draws the two gates of a pair as one cell, with the NMOS halves and the PMOS halves each placed as ABBA with end dummies, and the centroid check runs on both groups.
-     - The netlist side is built: ``tgate_pair`` holds Ms1 to Ms4 in one cell, each half as A B B A with end dummies, and its tests hold both centroids. The layout and the centroid check on the GDS are not built yet, and the pending row of the transmission gate says so.
+     - Built. ``tgate_pair`` holds Ms1 to Ms4 in one cell, each half as A B B A with end dummies, and its unit tests hold both centroids. The geometry check measures both groups on the GDS in ``make test``, and at commit 51b8d81 it read 0.0 nm between the centroids of the NMOS halves and of the PMOS halves.

@@ -1,4 +1,5 @@
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -11,8 +12,12 @@ from kazprim.primitives.draw import write_cell
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    ringless = folder / "ringless"
+    ringless.mkdir(exist_ok=True)
     for name, (module, params) in REFERENCE.items():
         write_cell(module, params, name, folder / f"{name}.gds")
+        if hasattr(params, "ring"):
+            write_cell(module, replace(params, ring=False), name, ringless / f"{name}.gds")
 
     # COMPARATOR GROUPS
     # Each group of the block at its own sizes, with no ring, as the block places it.

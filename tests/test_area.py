@@ -3,7 +3,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-GROUPS = Path(__file__).resolve().parent.parent / "build" / "gds" / "groups"
+GDS = Path(__file__).resolve().parent.parent / "build" / "gds"
+GROUPS = GDS / "groups"
 
 # Floorplan budgets of the architecture, in um2, and the drawn groups that spend them.
 # The tail Mt of the first stage is placed by the block and has no cell of its own here.
@@ -57,3 +58,15 @@ def test_garbled_group_fails(tmp_path):
     path.write_bytes(b"not a layout")
     with pytest.raises(RuntimeError):
         area_um2(path)
+
+
+@pytest.mark.parametrize("name", sorted(path.stem for path in (GDS / "ringless").glob("*.gds")))
+def test_ringless_cell_is_smaller(name):
+    assert area_um2(GDS / "ringless" / f"{name}.gds") < area_um2(GDS / f"{name}.gds")
+
+
+def test_every_ringed_cell_has_a_ringless_form():
+    from kazprim.cells import REFERENCE
+
+    ringed = sorted(name for name, (_, params) in REFERENCE.items() if hasattr(params, "ring"))
+    assert sorted(path.stem for path in (GDS / "ringless").glob("*.gds")) == ringed

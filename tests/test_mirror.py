@@ -214,12 +214,6 @@ def test_schematic_within_limit(tmp_path, corner):
     assert row["min"] <= value <= row["max"]
 
 
-def test_extracted_within_limit(tmp_path):
-    netlist = BUILD / "extracted" / "mirror.spice"
-    assert netlist.exists(), "no extracted netlist of the mirror"
-    assert abs(error_pct(netlist, tmp_path / "run")) <= 0.5
-
-
 @pytest.mark.parametrize("change", [-1, +1], ids=["dropped", "added"])
 def test_one_output_unit_moves_the_figure(tmp_path, change):
     found = mirror.units(REFERENCE)

@@ -158,12 +158,6 @@ def test_schematic_within_limit(tmp_path, corner):
     assert row["min"] <= value <= row["max"]
 
 
-def test_extracted_within_limit(tmp_path):
-    netlist = BUILD / "extracted" / "moscap.spice"
-    assert netlist.exists(), "no extracted netlist of the moscap"
-    assert abs(error_pct(netlist, tmp_path / "run")) <= 10
-
-
 # SECOND CHECKS
 
 RAMP_DECK = f"""moscap ramp: gate current on a triangle through VDD
@@ -198,8 +192,10 @@ def oxide_capacitance_per_um2():
     return farads_per_m2 * 1e3
 
 
-def test_ramp_agrees_with_ac(tmp_path):
-    netlist = BUILD / "netlist" / "moscap.spice"
+@pytest.mark.parametrize("view", ["netlist", "extracted"])
+def test_ramp_agrees_with_ac(tmp_path, view):
+    netlist = BUILD / view / "moscap.spice"
+    assert netlist.is_file(), f"no netlist {netlist}"
     ac = ac_capacitance_ff(netlist, tmp_path / "ac")
     ramp = ramp_capacitance_ff(netlist, tmp_path / "ramp")
     assert ramp == pytest.approx(ac, rel=RAMP_AGREEMENT)

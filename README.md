@@ -11,9 +11,9 @@ make
 make test
 ```
 
-`make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. The netlists include the block `boosted_comparator`, which has no layout yet. The cells in `NETLIST_ONLY` of `kazprim/cells.py` (the PMOS and shared-gate pairs, `tgate_pair` and the two inverters) have a netlist but no drawn layout yet, and their `layout()` refuses with a `ParameterError`.
+`make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. Besides the reference cells of `kazprim/cells.py`, it writes each reference cell without its ring to `build/gds/ringless` and each group of the comparator at its own sizes to `build/gds/groups`. The block `boosted_comparator` has a netlist but no layout yet.
 
-`make test` runs `make`, extracts `pair_abba` with `signoff extract`, then runs the unit tests, the kit's KLayout LVS with finger count, the guard ring check, `signoff run signoff/primitives.toml` and `signoff run signoff/comparator.toml`.
+`make test` runs `make`, extracts `pair_abba` and `moscap` with `signoff extract`, then runs the unit tests and the project's own checks on the reference cells: the kit's KLayout LVS with finger count, the ring check, the geometry check and the own rule script. It ends with `signoff run signoff/primitives.toml` and `signoff run signoff/comparator.toml`.
 
 `make study` runs the comparator's offset budget and writes `doc/offset_budget.md`. It takes about half an hour on 8 cores and is not part of `make test`.
 
@@ -39,5 +39,5 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `kazprim/study` | design studies whose reports are committed in `doc` |
 | `kazprim/checks` | the project's own checks |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
-| `tests` | unit tests, `cases` written here, `fixtures` from elsewhere and `faults` patches |
+| `tests` | unit tests, `cases` written here, `fixtures` from elsewhere, and `faults` patches and damage scripts |
 | `doc` | the design review table and reports |

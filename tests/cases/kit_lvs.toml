@@ -92,3 +92,81 @@ params = {}
 expect = "fail"
 observed = "fail"
 reason = "compares no circuit guard_ring"
+
+[[case]]
+name = "pair_abba_pmos"
+cell = "pair_abba_pmos"
+layout = "build/gds/pair_abba_pmos.gds"
+params = {}
+expect = "pass"
+observed = "pass"
+reason = "match, 8 devices"
+
+[[case]]
+name = "pmos_width_one_step"
+note = "the PMOS pair's finger width one 5 nm grid step narrow"
+cell = "pair_abba_pmos"
+layout = "build/gds/pair_abba_pmos.gds"
+params = { width = 1.995 }
+expect = "fail"
+observed = "fail"
+reason = "8 schematic devices without a partner"
+
+[[case]]
+name = "cross_pair_two_fingers_as_one"
+note = "one finger of 1 um a unit, the same total width as the drawn two of 0.5 um"
+cell = "cross_pair"
+layout = "build/gds/cross_pair.gds"
+params = { width = 1.0, fingers = 1 }
+expect = "fail"
+observed = "fail"
+reason = "without a partner"
+
+[[case]]
+name = "tgate_pmos_fingers_doubled"
+note = "the PMOS halves as two fingers of 0.15 um, the same total width as the drawn one of 0.3 um"
+cell = "tgate_pair"
+layout = "build/gds/tgate_pair.gds"
+params = { pmos_width = 0.15, pmos_fingers = 2 }
+expect = "fail"
+observed = "fail"
+reason = "without a partner"
+
+[[case]]
+name = "tgate_nmos_width_one_step"
+cell = "tgate_pair"
+layout = "build/gds/tgate_pair.gds"
+params = { nmos_width = 0.995 }
+expect = "fail"
+observed = "fail"
+reason = "without a partner"
+
+[[case]]
+name = "inverter_matched_pmos_length"
+note = "the PMOS length one 5 nm grid step long"
+cell = "inverter_matched"
+layout = "build/gds/inverter_matched.gds"
+params = { pmos_length = 0.135 }
+expect = "fail"
+observed = "fail"
+reason = "without a partner"
+
+[[case]]
+name = "mirror_ratio_three"
+note = "six output units where four are drawn"
+cell = "mirror"
+layout = "build/gds/mirror.gds"
+params = { ratio = 3 }
+expect = "fail"
+observed = "fail"
+reason = "without a partner"
+
+[[case]]
+name = "moscap_six_fingers"
+note = "150 fF asks for six fingers where four are drawn"
+cell = "moscap"
+layout = "build/gds/moscap.gds"
+params = { value = 150.0 }
+expect = "fail"
+observed = "fail"
+reason = "without a partner"

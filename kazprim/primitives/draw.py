@@ -27,10 +27,7 @@ CONT = 160
 CONT_SPACE = 200
 CONT_ACTIV = 70
 CONT_POLY = 70
-CONT_METAL1_END = 50
 VIA1 = 190
-VIA1_PAD = 310
-TRACK = 310
 PSD_ACTIV = 100
 
 
@@ -51,29 +48,10 @@ def square(cell, name, x, y, size):
     box(cell, name, x - half, y - half, x - half + size, y - half + size)
 
 
-def via1(cell, x, y):
-    square(cell, "Via1", x, y, VIA1)
-    square(cell, "Metal1", x, y, VIA1_PAD)
-    square(cell, "Metal2", x, y, VIA1_PAD)
-
-
-def pin(cell, metal, name, x, y, size=VIA1_PAD):
+def pin(cell, metal, name, x, y, size):
     square(cell, f"{metal}.pin", x, y, size)
     for purpose in ("pin", "text"):
         cell.shapes(layer(cell, f"{metal}.{purpose}")).insert(db.Text(name, db.Trans(x, y)))
-
-
-def contact_row(cell, start, stop, fixed, horizontal):
-    """Contacts centred along [start, stop] at the given cross coordinate."""
-    pitch = CONT + CONT_SPACE
-    count = (stop - start - CONT) // pitch + 1
-    first = (start + stop) // 2 - ((count - 1) * pitch) // 2
-    for index in range(count):
-        along = first + index * pitch
-        if horizontal:
-            square(cell, "Cont", along, fixed, CONT)
-        else:
-            square(cell, "Cont", fixed, along, CONT)
 
 
 def write_cell(module, params, name, path):

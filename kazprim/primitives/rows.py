@@ -13,6 +13,7 @@ TRACK_PITCH = 410
 PAD_WIDTH = 210
 PAD_HEIGHT = 290
 STUB = 210
+COLUMN_MIN_LENGTH = 600
 BAR_SPACE = 180
 BAR_HALF = 145
 BAR_END = 130
@@ -120,11 +121,13 @@ def row_geometry(found, devices, plan):
     for index, net in enumerate(reversed(plan.gates) if plan.flipped else plan.gates):
         gates.setdefault(net, []).append(contact + index * TRACK_PITCH)
 
+    # a column of a narrow device with one track would be under the Metal1 minimum area
     lowest = min(y for ys in channel.values() for y in ys) if channel else first.metal_bottom
-    bottom = min(lowest - PAD_HEIGHT // 2, min(p.bottom for u in found for p in devices[u.name].poly))
+    column_bottom = min(lowest - PAD_HEIGHT // 2, first.metal_bottom, height_top - COLUMN_MIN_LENGTH)
+    bottom = min(column_bottom, min(p.bottom for u in found for p in devices[u.name].poly))
     top = max(y for ys in gates.values() for y in ys) + PAD_HEIGHT // 2
     return {"channel": channel, "gates": gates, "contact": contact, "bottom": bottom, "top": top,
-            "column_bottom": min(lowest - PAD_HEIGHT // 2, first.metal_bottom)}
+            "column_bottom": column_bottom}
 
 
 def row_width(found, devices):
@@ -213,6 +216,8 @@ def snap(value):
 
 def place(cell, units, plans, ring=True, labels=(), straps_at=None):
     """Every row of units with its tracks, straps between tracks of one net, rings and port labels."""
+    if not units:
+        raise ParameterError("there are no units to place")
     layout = cell.layout()
     straps_at = straps_at or {}
     devices = {u.name: profile(layout, u) for u in units}

@@ -14,6 +14,9 @@ from kazprim.primitives.tgate import TgatePair
 
 PMOS = "sg13_lv_pmos"
 
+# The kit's latch-up rules, for N+ Activ with no substrate tie near and P+ Activ with no NWell tie near
+LATCHUP = {"sg13_lv_nmos": "LU.b", "sg13_lv_pmos": "LU.a"}
+
 
 @dataclass(frozen=True)
 class Case:
@@ -21,9 +24,15 @@ class Case:
     params: object
 
     @property
-    def lvs(self):
-        # without its ring a cell leaves its bulk to the block, so only the kit's DRC judges it
+    def ring(self):
         return self.params.ring
+
+    @property
+    def fails(self):
+        """The kit's rules that the cell must fail: without its ring, the latch-up rules of its devices."""
+        if self.params.ring:
+            return frozenset()
+        return frozenset(LATCHUP[u.model] for u in self.module.units(self.params))
 
 
 # SIZES
@@ -73,6 +82,8 @@ CASES = {
     "moscap_30ff": Case(moscap, Moscap(value=30.0, width=0.5, length=1.0)),
     "moscap_500ff": Case(moscap, Moscap(value=500.0, width=4.0, length=1.0)),
     "moscap_ringless_30ff": Case(moscap, Moscap(value=30.0, width=0.5, length=1.0, ring=False)),
+    "moscap_30ff_w450": Case(moscap, Moscap(value=30.0, width=0.45, length=1.0)),
+    "moscap_30ff_w150": Case(moscap, Moscap(value=30.0, width=0.15, length=1.0)),
 }
 
 

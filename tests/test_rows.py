@@ -1,0 +1,220 @@
+import sys
+from dataclasses import replace
+
+import klayout.db as db
+import pytest
+
+from kazprim.primitives import pair, rows, tgate
+from kazprim.primitives.device import ParameterError, kit_path
+from kazprim.primitives.draw import LAYERS
+from kazprim.primitives.pair import PairAbba
+from kazprim.primitives.tgate import TgatePair
+
+PAIR_PLAN = {0: rows.Row(channel=("S", "DA", "DB", "S"), gates=("B", "GA", "GB", "B"))}
+TGATE_PLANS = {
+    tgate.NMOS_ROW: rows.Row(channel=("YA", "XA", "XB", "YB"), gates=("VSS", "GN"), flipped=True),
+    tgate.PMOS_ROW: rows.Row(channel=("YA", "XA", "XB", "YB"), gates=("VDD", "GPA", "GPB", "VDD")),
+}
+PAIR_UNITS = pair.units(PairAbba())
+TGATE_UNITS = tgate.units(TgatePair())
+
+
+@pytest.fixture(scope="module")
+def kit():
+    # The venv's klayout module runs the kit's PCell library as its own autorun macro would.
+    python = kit_path("libs.tech", "klayout", "python")
+    for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
+        if str(folder) not in sys.path:
+            sys.path.append(str(folder))
+    import sg13g2_pycell_lib  # noqa: F401
+
+    assert db.Library.library_by_name("SG13_dev") is not None
+
+
+@pytest.fixture
+def cell(kit):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    # the cell lives only as long as its layout
+    yield layout.create_cell("rows")
+
+
+def texts(cell, purpose="text"):
+    """The strings of the top cell's texts, with the metal of each, on the pin or text layers."""
+    layout = cell.layout()
+    found = []
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        index = layout.find_layer(*LAYERS[f"{metal}.{purpose}"])
+        if index is not None:
+            found += [(shape.text.string, metal) for shape in cell.shapes(index).each() if shape.is_text()]
+    return sorted(found)
+
+
+def strings(cell):
+    return sorted(string for string, _ in texts(cell))
+
+
+# DRAWN
+
+def test_pair_drawn(cell):
+    placed = rows.place(cell, PAIR_UNITS, PAIR_PLAN, labels=pair.PORTS)
+
+    assert list(placed) == [0]
+    assert placed[0].kind == "nmos"
+    assert strings(cell) == sorted(pair.PORTS)
+
+
+def test_tgate_drawn_with_its_straps(cell):
+    placed = rows.place(cell, TGATE_UNITS, TGATE_PLANS, labels=tgate.PORTS, straps_at=tgate.STRAPS)
+
+    assert [placed[row].kind for row in sorted(placed)] == ["nmos", "pmos"]
+    assert placed[tgate.NMOS_ROW].box.top < placed[tgate.PMOS_ROW].box.bottom
+    assert strings(cell) == sorted(tgate.PORTS)
+
+
+# REFUSALS
+
+def units_with(found, **changes):
+    return [replace(u, **changes) for u in found]
+
+
+@pytest.mark.parametrize("units, plans, words", [
+    (PAIR_UNITS, {0: rows.Row(channel=("S", "DA", "DB", "S"), gates=("B", "GA", "B"))},
+     "unit b0 has its gate on GB, which has no gate track"),
+    (PAIR_UNITS, {0: rows.Row(channel=("S", "DA", "DB", "S"), gates=("B", "GB", "B"))},
+     "unit a0 has its gate on GA, which has no gate track"),
+    (PAIR_UNITS, {0: rows.Row(channel=("S", "DA", "DB", "S"), gates=("GA", "GB"))},
+     "unit dummy0 has its gate on B, which has no gate track"),
+], ids=["gate_b", "gate_a", "dummy_gate"])
+def test_gate_without_track_refused(cell, units, plans, words):
+    with pytest.raises(ParameterError, match=words):
+        rows.place(cell, units, plans)
+
+
+@pytest.mark.parametrize("channel, words", [
+    (("S", "DA", "S"), "unit b0 has a terminal on DB, which has no channel track"),
+    (("S", "DB", "S"), "unit a0 has a terminal on DA, which has no channel track"),
+    (("DA", "DB"), "unit a0 has a terminal on S, which has no channel track"),
+], ids=["drain_b", "drain_a", "source"])
+def test_terminal_without_track_refused(cell, channel, words):
+    plans = {0: replace(PAIR_PLAN[0], channel=channel)}
+    with pytest.raises(ParameterError, match=words):
+        rows.place(cell, PAIR_UNITS, plans)
+
+
+def test_dummy_needs_no_channel_track(cell):
+    # a dummy's source and drain rise into its gate bar, so its bulk needs a gate track only
+    plans = {0: rows.Row(channel=("DA", "S", "DB"), gates=("B", "GA", "GB"))}
+    rows.place(cell, PAIR_UNITS, plans)
+
+
+def test_row_of_two_kinds_refused(cell):
+    with pytest.raises(ParameterError, match="row holds sg13_lv_nmos, sg13_lv_pmos; a row holds one device kind"):
+        rows.place(cell, units_with(TGATE_UNITS, row=0), {0: TGATE_PLANS[tgate.PMOS_ROW]})
+
+
+def test_one_pmos_unit_in_an_nmos_row_refused(cell):
+    found = list(PAIR_UNITS)
+    found[2] = replace(found[2], model="sg13_lv_pmos")
+    with pytest.raises(ParameterError, match="a row holds one device kind"):
+        rows.place(cell, found, PAIR_PLAN)
+
+
+def test_pmos_row_below_nmos_row_refused(cell):
+    swapped = [replace(u, row=1 - u.row) for u in TGATE_UNITS]
+    plans = {0: TGATE_PLANS[tgate.PMOS_ROW], 1: TGATE_PLANS[tgate.NMOS_ROW]}
+    with pytest.raises(ParameterError, match="PMOS rows must lie above every NMOS row"):
+        rows.place(cell, swapped, plans)
+
+
+def test_pmos_row_between_nmos_rows_refused(cell):
+    found = TGATE_UNITS + [replace(u, row=2, name=f"top_{u.name}") for u in TGATE_UNITS if u.row == tgate.NMOS_ROW]
+    plans = {**TGATE_PLANS, 2: TGATE_PLANS[tgate.NMOS_ROW]}
+    with pytest.raises(ParameterError, match="PMOS rows must lie above every NMOS row"):
+        rows.place(cell, found, plans)
+
+
+@pytest.mark.parametrize("units, plans, words", [
+    (TGATE_UNITS, {tgate.NMOS_ROW: TGATE_PLANS[tgate.NMOS_ROW]}, r"rows \[0, 1\] have plans for \[0\]"),
+    (TGATE_UNITS, {tgate.PMOS_ROW: TGATE_PLANS[tgate.PMOS_ROW]}, r"rows \[0, 1\] have plans for \[1\]"),
+    (PAIR_UNITS, {**PAIR_PLAN, 1: PAIR_PLAN[0]}, r"rows \[0\] have plans for \[0, 1\]"),
+    (PAIR_UNITS, {1: PAIR_PLAN[0]}, r"rows \[0\] have plans for \[1\]"),
+    (PAIR_UNITS, {}, r"rows \[0\] have plans for \[\]"),
+], ids=["nmos_row_only", "pmos_row_only", "plan_without_row", "plan_for_another_row", "no_plan"])
+def test_rows_without_plans_refused(cell, units, plans, words):
+    with pytest.raises(ParameterError, match=words):
+        rows.place(cell, units, plans)
+
+
+def test_no_units_refused(cell):
+    with pytest.raises(ParameterError, match="unit"):
+        rows.place(cell, [], {})
+
+
+# STRAPS
+# The tgate's XA, XB, YA and YB tracks lie in both rows, so each is strapped. Straps one
+# STRAP_PITCH apart are drawn, as the tgate's own are; 5 nm closer they overlap.
+
+PITCH = rows.STRAP_PITCH
+SQUEEZED = {"YA": -PITCH, "XA": 0, "XB": PITCH, "YB": 2 * PITCH}
+
+
+@pytest.mark.parametrize("at", [
+    tgate.STRAPS,
+    SQUEEZED,
+    {"XA": PITCH, "XB": -PITCH, "YA": 2 * PITCH, "YB": -2 * PITCH},
+], ids=["tgate", "squeezed", "sides_swapped"])
+def test_straps_one_pitch_apart_drawn(cell, at):
+    rows.place(cell, TGATE_UNITS, TGATE_PLANS, straps_at=at)
+
+
+@pytest.mark.parametrize("at, words", [
+    ({**tgate.STRAPS, "YA": -2 * PITCH + 5}, "the straps of (YA and XA|XA and YA) overlap"),
+    ({**tgate.STRAPS, "YB": 2 * PITCH - 5}, "the straps of (YB and XB|XB and YB) overlap"),
+    ({**SQUEEZED, "XA": -5}, "the straps of (YA and XA|XA and YA) overlap"),
+    ({**SQUEEZED, "XB": PITCH - 5}, "the straps of (XB and XA|XA and XB) overlap"),
+    ({**tgate.STRAPS, "XA": 0, "XB": 0}, "the straps of (XB and XA|XA and XB) overlap at x = "),
+], ids=["ya_toward_xa", "yb_toward_xb", "xa_toward_ya", "xb_toward_xa", "x_on_one_place"])
+def test_straps_under_a_pitch_apart_refused(cell, at, words):
+    with pytest.raises(ParameterError, match=words):
+        rows.place(cell, TGATE_UNITS, TGATE_PLANS, straps_at=at)
+
+
+def test_straps_of_one_row_refused(cell):
+    # two nets of two tracks each in one row, strapped at the same place
+    plans = {0: rows.Row(channel=("S", "DA", "S", "DA", "DB"), gates=("B", "GA", "GB", "B"))}
+    with pytest.raises(ParameterError, match="the straps of (DA and S|S and DA) overlap at x = "):
+        rows.place(cell, PAIR_UNITS, plans)
+
+
+# LABELS
+
+@pytest.mark.parametrize("labels, ring, words", [
+    (pair.PORTS + ("NOKIT",), True, "port NOKIT has no track to carry its label"),
+    (("DA", "DB", "GA", "GB", "S", "G"), False, "port G has no track to carry its label"),
+], ids=["stray_port", "shared_gate_port_of_a_pair_of_two_gates"])
+def test_port_without_track_refused(cell, labels, ring, words):
+    with pytest.raises(ParameterError, match=words):
+        rows.place(cell, PAIR_UNITS, PAIR_PLAN, ring=ring, labels=labels)
+
+
+def test_bulk_port_without_ring_labelled_on_its_track(cell):
+    rows.place(cell, PAIR_UNITS, PAIR_PLAN, ring=False, labels=pair.PORTS)
+    assert strings(cell) == sorted(pair.PORTS)
+
+
+ACTIVE = [u for u in PAIR_UNITS if not u.dummy]
+ACTIVE_PLAN = {0: rows.Row(channel=("S", "DA", "DB", "S"), gates=("GA", "GB"))}
+
+
+def test_bulk_port_without_ring_or_track_refused(cell):
+    with pytest.raises(ParameterError, match="port B has no track to carry its label"):
+        rows.place(cell, ACTIVE, ACTIVE_PLAN, ring=False, labels=pair.PORTS)
+
+
+def test_bulk_port_labelled_on_the_ring(cell):
+    rows.place(cell, ACTIVE, ACTIVE_PLAN, ring=True, labels=pair.PORTS)
+    for purpose in ("pin", "text"):
+        assert [metal for string, metal in texts(cell, purpose) if string == "B"] == ["Metal1"]
+        assert [metal for string, metal in texts(cell, purpose) if string != "B"] == ["Metal2"] * 5

@@ -1,9 +1,5 @@
-import importlib.util
 import json
-import os
-import subprocess
 import tomllib
-from pathlib import Path
 
 import pytest
 
@@ -11,24 +7,16 @@ from kazprim.primitives import cross, inverter, mirror, moscap, pair, tgate
 from kazprim.primitives.pair import PairAbba
 from kazprim.primitives.tgate import TgatePair
 
-ROOT = Path(__file__).resolve().parent.parent
+from signoff_cases import ROOT, items_by_cell, load_cases, run_klayout, run_signoff
+
 CASES = ROOT / "tests" / "cases"
 SCRIPT = CASES / "layout_sizes.py"
 CONFIGS = {"ring": CASES / "layout_sizes.toml", "ringless": CASES / "layout_sizes_ringless.toml"}
 REPORTS = {"ring": ROOT / "build" / "signoff" / "layout_sizes" / "report.json",
            "ringless": ROOT / "build" / "signoff" / "layout_sizes_ringless" / "report.json"}
 FOLDER = ROOT / "build" / "cases" / "layout_sizes"
-KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
-
-def load_cases():
-    spec = importlib.util.spec_from_file_location("layout_sizes", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-sizes = load_cases()
+sizes = load_cases(SCRIPT)
 RING = {name: case for name, case in sizes.CASES.items() if case.ring}
 RINGLESS = {name: case for name, case in sizes.CASES.items() if not case.ring}
 
@@ -39,26 +27,6 @@ def match_text(case):
 
 # REPORT READING
 
-def items_by_cell(path, check):
-    report = json.loads(Path(path).read_text())
-    found = {}
-    for item in report["checks"][check]["items"]:
-        cell, _, rule = item["name"].partition("/")
-        found.setdefault(cell, []).append((rule, item["status"], item.get("text", "")))
-    return found
-
-
-def read(path, check):
-    """The items of one check by cell, or the reasons that they cannot be read."""
-    path = Path(path)
-    if not path.is_file():
-        return None, [f"no report {path}"]
-    try:
-        return items_by_cell(path, check), []
-    except (ValueError, KeyError, TypeError, AttributeError) as error:
-        return None, [f"cannot read the {check} items of {path}: {error!r}"]
-
-
 def strays(found, cases, check):
     return [f"the report holds {check} items of {name}, which is no case"
             for name in sorted(set(found) - set(cases))]
@@ -66,7 +34,7 @@ def strays(found, cases, check):
 
 def drc_faults(path, cases):
     """What keeps the kit's DRC of the cases from being clean, or from failing exactly each case's expected rules."""
-    found, reasons = read(path, "drc")
+    found, reasons = items_by_cell(path, "drc")
     if found is None:
         return reasons
     reasons = strays(found, cases, "drc")
@@ -92,7 +60,7 @@ def rules(names):
 
 def lvs_faults(path, cases):
     """What keeps the LVS of any case from one pass that matches all its devices and ports."""
-    found, reasons = read(path, "lvs")
+    found, reasons = items_by_cell(path, "lvs")
     if found is None:
         return reasons
     reasons = strays(found, cases, "lvs")
@@ -268,9 +236,7 @@ def test_garbled_report_fails(tmp_path, faults, check, text):
 
 @pytest.fixture(scope="module")
 def drawn():
-    made = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"out={FOLDER}"], cwd=ROOT,
-                          env={**os.environ, "KLAYOUT_PATH": str(KLAYOUT_PATH)}, capture_output=True, text=True,
-                          timeout=300)
+    made = run_klayout(SCRIPT, FOLDER)
     assert made.returncode == 0, made.stderr
     sizes.write_netlists(FOLDER)
 
@@ -279,15 +245,9 @@ def drawn():
     return FOLDER
 
 
-def run_signoff(kind, checks):
-    REPORTS[kind].unlink(missing_ok=True)
-    return subprocess.run(["signoff", "run", str(CONFIGS[kind].relative_to(ROOT)), "--only", checks], cwd=ROOT,
-                          capture_output=True, text=True, timeout=900)
-
-
 @pytest.fixture(scope="module")
 def ring_run(drawn):
-    return run_signoff("ring", "drc,lvs")
+    return run_signoff(CONFIGS["ring"], REPORTS["ring"], "drc,lvs")
 
 
 def test_cells_with_rings_meet_the_kit_drc_and_lvs(ring_run):
@@ -299,6 +259,6 @@ def test_cells_with_rings_meet_the_kit_drc_and_lvs(ring_run):
 
 def test_cells_without_rings_fail_only_the_latchup_rules(drawn):
     # Every ringless cell fails its latch-up rules, so the verdict is FAIL; an ERROR means no report.
-    run = run_signoff("ringless", "drc")
+    run = run_signoff(CONFIGS["ringless"], REPORTS["ringless"], "drc")
     assert run.returncode in (0, 1), run.stdout + run.stderr
     assert drc_faults(REPORTS["ringless"], RINGLESS) == []

@@ -1,43 +1,22 @@
-import importlib.util
 import json
-import os
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from signoff_cases import ROOT, items_by_cell, load_cases, run_klayout, run_signoff
+
 CONFIG = ROOT / "tests" / "cases" / "ring_boxes.toml"
 SCRIPT = ROOT / "tests" / "cases" / "ring_boxes.py"
 FOLDER = ROOT / "build" / "cases" / "ring_boxes"
 REPORT = ROOT / "build" / "signoff" / "ring_boxes" / "report.json"
-KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
-
-def load_cases():
-    spec = importlib.util.spec_from_file_location("ring_boxes", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-boxes = load_cases()
+boxes = load_cases(SCRIPT)
 
 
 def drc_faults(path, cases):
     """What keeps the kit's DRC of the cases in a signoff report from matching each case's expected rules."""
-    path = Path(path)
-    if not path.is_file():
-        return [f"no report {path}"]
-    try:
-        report = json.loads(path.read_text())
-        items = report["checks"]["drc"]["items"]
-        found = {}
-        for item in items:
-            case, _, rule = item["name"].partition("/")
-            found.setdefault(case, []).append((rule, item["status"], item.get("text", "")))
-    except (ValueError, KeyError, TypeError, AttributeError) as error:
-        return [f"cannot read the drc items of {path}: {error!r}"]
+    found, reasons = items_by_cell(path, "drc")
+    if found is None:
+        return reasons
 
     reasons = [f"the report holds {name}, which is no case" for name in sorted(set(found) - set(cases))]
     for name, case in cases.items():
@@ -133,13 +112,11 @@ def test_garbled_report_fails(tmp_path, text):
 # KIT DRC THROUGH SIGNOFF
 
 def test_cases_meet_the_kit_drc():
-    drawn = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"out={FOLDER}"], cwd=ROOT,
-                           env={**os.environ, "KLAYOUT_PATH": str(KLAYOUT_PATH)}, capture_output=True, text=True, timeout=300)
+    drawn = run_klayout(SCRIPT, FOLDER)
     assert drawn.returncode == 0, drawn.stderr
     assert sorted(path.stem for path in FOLDER.glob("*.gds")) == sorted(boxes.CASES)
 
     # The too-close cases fail their rules, so the verdict is FAIL; an ERROR means no report.
-    run = subprocess.run(["signoff", "run", str(CONFIG.relative_to(ROOT)), "--only", "drc"], cwd=ROOT,
-                         capture_output=True, text=True, timeout=900)
+    run = run_signoff(CONFIG, REPORT, "drc")
     assert run.returncode in (0, 1), run.stdout + run.stderr
     assert drc_faults(REPORT, boxes.CASES) == []

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kazprim.primitives import cross, inverter, mirror, moscap, pair, tgate
 from kazprim.primitives.cross import CrossPair
@@ -11,6 +12,7 @@ from kazprim.primitives.mirror import Mirror
 from kazprim.primitives.moscap import Moscap
 from kazprim.primitives.pair import PairAbba
 from kazprim.primitives.tgate import TgatePair
+from signoff_cases import write_each
 
 PMOS = "sg13_lv_pmos"
 
@@ -88,26 +90,24 @@ CASES = {
 
 
 def draw(folder):
+    write_each(CASES, folder, ".gds", draw_case)
+
+
+def draw_case(name, case, path):
     from kazprim.primitives.draw import write_cell
 
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.gds"):
-        old.unlink()
-    for name, case in CASES.items():
-        write_cell(case.module, case.params, name, folder / f"{name}.gds")
+    write_cell(case.module, case.params, name, path)
 
 
 def write_netlists(folder):
+    write_each(CASES, folder, ".spice", write_netlist)
+
+
+def write_netlist(name, case, path):
     import hdl21 as h
 
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.spice"):
-        old.unlink()
-    for name, case in CASES.items():
-        with open(folder / f"{name}.spice", "w") as out:
-            h.netlist(case.module.netlist(case.params, name), out, fmt="spice")
+    with open(path, "w") as out:
+        h.netlist(case.module.netlist(case.params, name), out, fmt="spice")
 
 
 if __name__ == "__main__":

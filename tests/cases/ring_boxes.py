@@ -3,8 +3,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kazprim.primitives.guard import GuardRing
+from signoff_cases import write_each
 
 WIDTHS = (0.3, 0.305, 0.4, 0.405)
 
@@ -77,22 +79,21 @@ CASES = cases()
 
 
 def draw(folder):
+    write_each(CASES, folder, ".gds", draw_case)
+
+
+def draw_case(name, case, path):
     import klayout.db as db
     from kazprim.primitives import guard
 
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.gds"):
-        old.unlink()
-    for name, case in CASES.items():
-        layout = db.Layout()
-        layout.dbu = 0.001
-        layout.technology_name = "sg13g2"
-        cell = layout.create_cell(name)
-        guard.layout(case.ring, cell)
-        if case.device:
-            place(layout, cell, case.ring, case.device)
-        layout.write(str(folder / f"{name}.gds"))
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    cell = layout.create_cell(name)
+    guard.layout(case.ring, cell)
+    if case.device:
+        place(layout, cell, case.ring, case.device)
+    layout.write(str(path))
 
 
 def place(layout, cell, ring, device):

@@ -122,13 +122,19 @@ def check_centroids(found):
         assert sum(columns["A"]) / len(columns["A"]) == sum(columns["B"]) / len(columns["B"]), f"row {row}"
 
 
-def check_end_dummies(found, bulks):
-    """Each row contiguous, a dummy at each end and none inside, the dummies on the row's bulk net."""
+def check_end_dummies(found, bulks, separated=False):
+    """Each row contiguous, a dummy at each end, the dummies on the row's bulk net. Inside a row there
+    is no dummy, or with separated one exactly between each two units of one side."""
     assert sorted(rows(found)) == sorted(bulks)
     for row, line in rows(found).items():
         assert [u.column for u in line] == list(range(line[0].column, line[0].column + len(line))), f"row {row}"
         assert line[0].dummy and line[-1].dummy, f"row {row}"
-        assert not any(u.dummy for u in line[1:-1]), f"row {row}"
+        for left, middle, right in zip(line, line[1:], line[2:]):
+            if middle.dummy:
+                assert separated and not left.dummy and not right.dummy, f"row {row}: {middle.name}"
+                assert side(left) == side(right), f"row {row}: {middle.name}"
+            elif separated and not left.dummy:
+                assert side(left) != side(middle), f"row {row}: {left.name} and {middle.name}"
 
         active = line[1]
         for end in (line[0], line[-1]):

@@ -19,9 +19,10 @@ BUDGETS = {
 }
 
 OVER = {
-    "transmission gates": "the tgate's two rows of six units carry four channel tracks each, 58.3 um2",
+    "transmission gates": "the tgate's rows carry a dummy between the two inner units and bulk tracks at both ends "
+                          "of each channel stack, which balance YA against YB, and the cell takes 87.0 um2",
     "clock cells and output buffers": "each matched buffer has two rows of four-track stacks at minimum width, "
-                                      "44.1 and 44.2 um2, and the four cells take 101.4 um2",
+                                      "44.1 and 44.2 um2, and the four cells take 101.3 um2",
 }
 
 
@@ -37,9 +38,11 @@ def area_um2(path):
 
 
 def cases():
+    found = []
     for group, (budget, cells) in BUDGETS.items():
         marks = [pytest.mark.xfail(strict=True, reason=OVER[group])] if group in OVER else []
-        yield pytest.param(budget, cells, id=group.replace(" ", "_"), marks=marks)
+        found.append(pytest.param(budget, cells, id=group.replace(" ", "_"), marks=marks))
+    return found
 
 
 @pytest.mark.parametrize("budget, cells", cases())

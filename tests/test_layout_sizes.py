@@ -157,6 +157,7 @@ PAIR_RINGLESS = sizes.Case(pair, PairAbba(width=0.3, ring=False))
 TGATE_RINGLESS = sizes.Case(tgate, TgatePair(ring=False))
 DRC_CASES = {"a": PAIR, "b": PAIR_RINGLESS, "c": TGATE_RINGLESS}
 LVS_CASES = {"a": PAIR, "d": sizes.Case(tgate, TgatePair())}
+TGATE_DEVICES = len(tgate.units(TgatePair()))
 DRC_CLEAN = [clean("a"), violation("b", "LU.b"), violation("c", "LU.a"), violation("c", "LU.b")]
 NO_FILE = {"name": "b", "status": "error", "text": "no file"}
 LVS_CLEAN = [matched("a", PAIR), matched("d", LVS_CASES["d"])]
@@ -201,9 +202,9 @@ def counted(devices, ports):
 @pytest.mark.parametrize("items, words", [
     ([LVS_CLEAN[0], MISMATCH], "d lvs fail: 10 nets"),
     ([LVS_CLEAN[0], {"name": "d", "status": "error", "text": "d has no schematic"}], "d lvs error"),
-    ([LVS_CLEAN[0], counted(11, 9)], "not one pass of 12 devices"),
-    ([LVS_CLEAN[0], counted(12, 8)], "not one pass of 12 devices"),
-    ([LVS_CLEAN[0], counted(13, 9)], "not one pass of 12 devices"),
+    ([LVS_CLEAN[0], counted(TGATE_DEVICES - 1, 9)], f"not one pass of {TGATE_DEVICES} devices"),
+    ([LVS_CLEAN[0], counted(TGATE_DEVICES, 8)], f"not one pass of {TGATE_DEVICES} devices"),
+    ([LVS_CLEAN[0], counted(TGATE_DEVICES + 1, 9)], f"not one pass of {TGATE_DEVICES} devices"),
     (LVS_CLEAN + [MISMATCH], "d lvs fail"),
     (LVS_CLEAN[1:], "no lvs item of a"),
     (LVS_CLEAN[:1], "no lvs item of d"),

@@ -73,8 +73,9 @@ def unit_rows(units):
 
 
 def mirrored(u, line):
-    # the units right of the row's middle are drawn mirrored, so that the row is symmetric
-    return u.column > (line[0].column + line[-1].column) / 2
+    # every other active unit is drawn mirrored, so that units meet drain to drain or source to source
+    active = [other.name for other in line if not other.dummy]
+    return not u.dummy and active.index(u.name) % 2 == 1
 
 
 def diffusion_nets(u, line):

@@ -204,7 +204,8 @@ def test_bulk_port_without_ring_labelled_on_its_track(cell):
     assert strings(cell) == sorted(pair.PORTS)
 
 
-ACTIVE = [u for u in PAIR_UNITS if not u.dummy]
+# one unit a side, so that no two units of one gate stand together and need a gate shield
+ACTIVE = [u for u in PAIR_UNITS if u.name in ("a0", "b0")]
 ACTIVE_PLAN = {0: rows.Row(channel=("S", "DA", "DB", "S"), gates=("GA", "GB"))}
 
 

@@ -36,7 +36,7 @@ def test_centroids_coincide(params):
 
 @pytest.mark.parametrize("params", FORMS.values(), ids=FORMS)
 def test_dummy_ends_each_row(params):
-    check_end_dummies(tgate.units(params), BULKS)
+    check_end_dummies(tgate.units(params), BULKS, separated=True)
 
 
 @pytest.mark.parametrize("params", FORMS.values(), ids=FORMS)
@@ -47,8 +47,9 @@ def test_row_counts(params):
 
     assert {u.model for u in nmos} == {"sg13_lv_nmos"}
     assert {u.model for u in pmos} == {"sg13_lv_pmos"}
-    assert len(nmos) == 2 * params.nmos_units + 2
-    assert len(pmos) == 2 * params.pmos_units + 2
+    # 2n units, two end dummies and n - 1 dummies where two units of one side would meet
+    assert len(nmos) == 3 * params.nmos_units + 1
+    assert len(pmos) == 3 * params.pmos_units + 1
 
 
 @pytest.mark.parametrize("params", FORMS.values(), ids=FORMS)
@@ -118,4 +119,4 @@ def test_refused(change, words):
 ])
 def test_accepted(change):
     params = replace(REFERENCE, **change)
-    assert len(tgate.units(params)) == 2 * params.nmos_units + 2 * params.pmos_units + 4
+    assert len(tgate.units(params)) == 3 * params.nmos_units + 3 * params.pmos_units + 2

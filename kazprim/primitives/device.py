@@ -96,20 +96,30 @@ def not_drawn(form):
 
 # MATCHED ROWS
 
-def abba_row(model, width, length, fingers, count, sides, bulk, row=0, prefix=""):
-    """An ABBA row of count units a side between two dummies; sides maps A and B to (drain, gate, source)."""
+def abba_row(model, width, length, fingers, count, sides, bulk, row=0, prefix="", separated=False):
+    """An ABBA row of count units a side between two dummies; sides maps A and B to (drain, gate, source).
+
+    With separated, a dummy also stands between each two units of one side, so that every unit
+    has one dummy and one unit of the other side beside it. A pair whose sources are common
+    needs none, since only its drains differ, and those meet drain to drain."""
     found = []
 
-    def unit(name, column, drain, gate, source, dummy=False):
+    def unit(name, drain, gate, source, dummy=False):
         found.append(Unit(f"{prefix}{name}", model, width, length, fingers,
-                          drain, gate, source, bulk, row=row, column=column, dummy=dummy))
+                          drain, gate, source, bulk, row=row, column=len(found), dummy=dummy))
 
-    unit("dummy0", 0, bulk, bulk, bulk, dummy=True)
+    def dummy():
+        unit(f"dummy{sum(u.dummy for u in found)}", bulk, bulk, bulk, dummy=True)
+
+    dummy()
     numbers = {"A": 0, "B": 0}
-    for column, side in enumerate("ABBA" * (count // 2), start=1):
-        unit(f"{side.lower()}{numbers[side]}", column, *sides[side])
+    order = "ABBA" * (count // 2)
+    for index, side in enumerate(order):
+        if separated and index and order[index - 1] == side:
+            dummy()
+        unit(f"{side.lower()}{numbers[side]}", *sides[side])
         numbers[side] += 1
-    unit("dummy1", len(found), bulk, bulk, bulk, dummy=True)
+    dummy()
     return found
 
 

@@ -18,6 +18,7 @@ BAR_SPACE = 180
 BAR_HALF = 145
 BAR_END = 130
 BAR_MIN_HALF = 160
+SHIELD_WIDTH = 320
 STRAP_OVERHANG = 100
 STRAP_MIN_LENGTH = 720
 STRAP_PITCH = 410
@@ -136,18 +137,56 @@ def row_width(found, devices):
 
 def draw_row(pen, found, devices, geometry):
     x = 0
-    for u in found:
+    bars = []
+    for u, mirrored in zip(found, orientations(found)):
         device = devices[u.name]
-        mirrored = u.column > (found[0].column + found[-1].column) / 2
         pen.instance(device, x, mirrored)
         columns = [x + device.width - c if mirrored else x + c for c in device.columns]
         nets = [u.source if index % 2 == 0 else u.drain for index in range(len(columns))]
         poly = [(x + device.width - p.right, x + device.width - p.left) if mirrored else (x + p.left, x + p.right)
                 for p in device.poly]
         poly.sort()
-        draw_gate(pen, u, device, poly, columns, geometry)
+        bars.append(draw_gate(pen, u, device, poly, columns, geometry))
         draw_columns(pen, u, device, columns, nets, geometry)
         x += device.width + UNIT_GAP
+    draw_shields(pen, found, bars, geometry)
+
+
+# GATE SHIELDS
+# Each outer unit of A B B A has the dummy's bulk bar beside its gate bar, where each inner unit
+# has the other inner unit of its own net. A bulk bar between two side by side units of one gate
+# net gives every unit one bulk neighbour. On the reference pair it took the gates' imbalance
+# from 0.096 fF to 0.029 fF.
+
+def draw_shields(pen, found, bars, geometry):
+    active = [index for index, u in enumerate(found) if not u.dummy]
+    if len({found[index].gate for index in active}) < 2:
+        return
+    contact = geometry["contact"]
+    bulk = found[0].bulk
+    for left, right in zip(active, active[1:]):
+        if right != left + 1 or found[left].gate != found[right].gate:
+            continue
+        if geometry["gates"].get(bulk, [None])[0] != contact:
+            raise ParameterError(f"a gate shield needs the bulk track {bulk} over the gate bars")
+        space = bars[right][0] - bars[left][1] - 2 * BAR_SPACE
+        width = min(SHIELD_WIDTH, space - space % 10)
+        if width < PAD_WIDTH:
+            raise ParameterError(f"units {found[left].name} and {found[right].name} leave no room for a gate shield")
+        middle = snap((bars[left][1] + bars[right][0]) // 2)
+        pen.box("Metal1", middle - width // 2, contact - BAR_HALF, middle + width // 2, contact + BAR_HALF)
+        pen.via1(middle, contact)
+
+
+def orientations(found):
+    """Every other active unit mirrored, so that two units meet drain to drain or source to source.
+
+    With an odd finger count a unit's two ends differ. Placed all one way, A B B A would put
+    A's drain beside B's source at both A-B junctions, which loads one drain alone."""
+    found = list(found)
+    active = [u for u in found if not u.dummy]
+    flipped = {u.name: index % 2 == 1 for index, u in enumerate(active)}
+    return [flipped.get(u.name, False) for u in found]
 
 
 def draw_gate(pen, u, device, poly, columns, geometry):
@@ -179,6 +218,7 @@ def draw_gate(pen, u, device, poly, columns, geometry):
         raise ParameterError(f"unit {u.name} has its gate on {u.gate}, which has no gate track")
     for y in geometry["gates"][u.gate]:
         pen.via1(middle, y)
+    return bar
 
 
 def draw_columns(pen, u, device, columns, nets, geometry):
@@ -247,13 +287,14 @@ def place(cell, units, plans, ring=True, labels=(), straps_at=None):
         trans = db.Trans(db.Trans.M0, shift, origin) if plan.flipped else db.Trans(shift, origin)
         draw_row(Pen(cell, trans), line, devices, geometry)
 
+        # gate tracks first, so that a label lands over the gate bars, where the dummies join the bulk
         tracks = {}
-        for group in ("channel", "gates"):
+        for group in ("gates", "channel"):
             for net, heights in geometry[group].items():
                 tracks.setdefault(net, []).extend((trans * db.Point(0, h)).y for h in heights)
         activ = trans * db.Box(0, activ_low, widths[row], activ_high)
         placed[row] = Placed(kind, line[0].bulk, db.Box(shift, y, shift + widths[row], y + height), activ,
-                             {net: sorted(heights) for net, heights in tracks.items()}, shift, shift + widths[row])
+                             tracks, shift, shift + widths[row])
         y += height
         previous = placed[row]
 

@@ -40,14 +40,15 @@ def units(params):
 
     # NMOS ROW
     nmos_sides = {"A": ("XA", "GN", "YA"), "B": ("XB", "GN", "YB")}
+    # X and Y both differ between the sides, so each unit takes one dummy neighbour
     found = abba_row("sg13_lv_nmos", params.nmos_width, params.nmos_length, params.nmos_fingers,
-                     params.nmos_units, nmos_sides, "VSS", row=NMOS_ROW, prefix="n")
+                     params.nmos_units, nmos_sides, "VSS", row=NMOS_ROW, prefix="n", separated=True)
 
     # PMOS ROW
     gates = ("GP", "GP") if params.shared_pmos_gate else ("GPA", "GPB")
     pmos_sides = {"A": ("XA", gates[0], "YA"), "B": ("XB", gates[1], "YB")}
     found += abba_row("sg13_lv_pmos", params.pmos_width, params.pmos_length, params.pmos_fingers,
-                      params.pmos_units, pmos_sides, "VDD", row=PMOS_ROW, prefix="p")
+                      params.pmos_units, pmos_sides, "VDD", row=PMOS_ROW, prefix="p", separated=True)
     return found
 
 
@@ -58,6 +59,9 @@ def netlist(params, name="tgate_pair"):
 # LAYOUT
 # The NMOS row is flipped, so that both channels face each other and the four straps between
 # them have one length. XA and XB, YA and YB are strapped as mirror pairs about the axis.
+# Both ends of each channel stack are bulk tracks, since X and Y both differ between the sides:
+# the track beside the devices would otherwise load YA in one row and YB in the other, which on
+# the comparator's switches left 0.42 fF between YA and YB.
 
 STRAP_OFFSET = 410
 STRAPS = {"XA": -STRAP_OFFSET, "XB": STRAP_OFFSET, "YA": -2 * STRAP_OFFSET, "YB": 2 * STRAP_OFFSET}
@@ -69,8 +73,8 @@ def layout(params, cell):
     channel = ("YA", "XA", "XB", "YB")
     pmos_gates = ("GP", "VDD") if params.shared_pmos_gate else ("VDD", "GPA", "GPB", "VDD")
     plans = {
-        NMOS_ROW: rows.Row(channel=channel, gates=("VSS", "GN"), flipped=True),
-        PMOS_ROW: rows.Row(channel=channel, gates=pmos_gates),
+        NMOS_ROW: rows.Row(channel=("VSS", *channel, "VSS"), gates=("VSS", "GN"), flipped=True),
+        PMOS_ROW: rows.Row(channel=("VDD", *channel, "VDD"), gates=pmos_gates),
     }
     rows.place(cell, units(params), plans, ring=params.ring, labels=ports(params), straps_at=STRAPS)
     return cell

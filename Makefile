@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SOURCES := $(wildcard kazprim/*.py kazprim/primitives/*.py kazprim/blocks/*.py)
 DEVICE_CELLS := pair_abba pair_abba_pmos pair_abba_shared cross_pair tgate_pair inverter inverter_matched mirror moscap
 
-.PHONY: all test study clean
+.PHONY: all test study balance clean
 
 all: $(VENV)/ready build/netlist/.done build/gds/.done
 
@@ -38,6 +38,9 @@ test: all
 # The offset budget takes about half an hour on 8 cores, so it is not part of make test.
 study: all
 	$(VENV)/bin/python -m kazprim.study.offset_budget doc/offset_budget.md
+
+balance: all
+	$(VENV)/bin/python -m kazprim.study.group_balance doc/group_balance.md
 
 clean:
 	rm -rf build

@@ -54,7 +54,7 @@ First review
      - An ABBA group on the block's axis maps onto itself under the mirror, so the strap that joins the outer A units is longer than the one that joins the inner B units. About 0.22 fF of extra wire alone costs 1 mV to 2.4 mV of systematic offset.
      - High
      - In every primitive the tracks of one row span the same length. Every gate stub runs to the last gate track, and every source and drain column crosses every channel track, with the via on its own net's track. The drain tracks lie between two S tracks and the gate tracks between two bulk tracks, so that A and B see the same neighbours.
-     - The capacitance balance check against a bound from the offset budget is not built yet. We extracted the reference pair of the row placer at commit 51b8d81 with ``signoff extract signoff/primitives.toml pair_abba`` and summed the capacitors per net with ``python3 -m kazprim.checks.capacitance build/extracted/pair_abba.spice DA:DB GA:GB``. DA carries 5.941 fF and DB 5.948 fF, and GA carries 6.494 fF and GB 6.398 fF. GA is 0.096 fF heavier. We have not traced that to its shapes. GA's track lies next to the bulk track over the gate bars, and GB's next to the outer bulk track, which is the one difference of their surroundings that we know of. On the latch inputs M7 and M8 that would cost about 0.35 mV, so the block's balance check must bound it. An AC run of the same netlist without its devices agrees with the sum on DA within 1 % (``tests/test_capacitance.py``).
+     - The capacitance balance check against a bound from the offset budget is not built yet. Three choices of the row placer also balance the units' neighbours. Every other unit is mirrored, so that units meet drain to drain or source to source. A bulk bar stands between the gate bars of two units of one gate net. The tgate has a dummy between its inner units and bulk tracks at both ends of each channel stack. Extracted at commit 67330e2 with ``signoff extract signoff/primitives.toml`` and summed with ``python3 -m kazprim.checks.capacitance``, the reference pair's DA and DB differ by 0.008 fF and its GA and GB by 0.029 fF, against 0.096 fF at commit 79936ca. The report *Capacitance balance of the comparator's groups* (``make balance``) extracts every matched group at the comparator's sizes, and summed over the groups DIN and DIP differ by 0.017 fF. An AC run of an extracted netlist without its devices agrees with the sum on DA within 1 % (``tests/test_capacitance.py``).
 
    * - R9
      - The buffered ports OUTP and OUTN sit at VDD until the latch decides, so 0.1 fF there moves the offset by less than the search's resolution and gives no capacitance bound. LP and LN, the nodes that regenerate, were left out of the budget and of the balance check.

@@ -17,6 +17,8 @@ make test
 
 `make study` runs the comparator's offset budget and writes `doc/offset_budget.md`. It takes about half an hour on 8 cores and is not part of `make test`.
 
+`make balance` draws each matched group of the comparator alone with its ring, extracts it with `signoff extract` and writes the capacitance of each differential net pair to `doc/group_balance.md`. It takes under a minute.
+
 ## Tools the project needs
 
 | tool | used for |

@@ -29,7 +29,7 @@ One frozen parameter object, `BoostedComparator`, holds the parameter object of 
 | `buffer_first` | matched inverter pair | LP to LPB, LN to LNB | NMOS 0.3 um, PMOS 0.6 um | 0.13 um |
 | `buffer_second` | matched inverter pair | LPB to OUTP, LNB to OUTN | NMOS 0.5 um, PMOS 1 um | 0.13 um |
 
-Every matched group has a dummy at each end of each row, tied to its bulk. M1 and M2, and M3 and M4, are `pair_abba` groups with their gates on named nets (design review R10). The crossings run through `tgate_pair`. Ms1 and Ms2 are driven from DIN and DIP as the thesis proposes in section 3.3.2. The report *Offset budget of the boosted comparator* sized the block with both forms, and its section Switch gate gives the reason for keeping this one. Its section Sizing steps records why each size was moved. From the study's run at commit 5a46420, the budget at these sizes is 4.85 mV at Vicm 0.6 V and 5.22 mV at 0.9 V against 6.7 mV, and 40 Monte Carlo samples gave a sigma of 5.17 mV and 5.33 mV.
+Every matched group has a dummy at each end of each row, tied to its bulk, and the switches also have one between the two inner units of each row (see the note *Primitives*, section Transmission gate pair). M1 and M2, and M3 and M4, are `pair_abba` groups with their gates on named nets (design review R10). The crossings run through `tgate_pair`. Ms1 and Ms2 are driven from DIN and DIP as the thesis proposes in section 3.3.2. The report *Offset budget of the boosted comparator* sized the block with both forms, and its section Switch gate gives the reason for keeping this one. Its section Sizing steps records why each size was moved. From the study's run at commit 5a46420, the budget at these sizes is 4.85 mV at Vicm 0.6 V and 5.22 mV at 0.9 V against 6.7 mV, and 40 Monte Carlo samples gave a sigma of 5.17 mV and 5.33 mV.
 
 ## Operation
 
@@ -55,6 +55,8 @@ The delay is the same for +1 mV and -1 mV at each point, to the printed digits. 
 | offset, sigma of 40 samples at tt (mV) | at most 8 | 5.17 | 5.33 |
 | offset_mean of the same samples (mV) | within ±3 | +0.53 | +0.60 |
 | offset_stretch (mV, stretch) | at most 4 | 5.17, missed | 5.33, missed |
+
+The switches' middle dummies came with their layout at commit 67330e2. Each dummy takes its own mismatch draw, so the same seeds give other samples from that commit on. `.ci/run` at commit 67330e2 read a sigma of 5.21 mV and 5.38 mV and a mean of +0.48 mV and +0.49 mV. Its delay, pattern, energy and lowvdd_yield figures equal those above to the printed digits, and its systematic offset again lies within the search's ±0.0625 mV everywhere.
 
 The lowvdd_yield row (tt, VDD 0.81 V, ±30 mV, window 2.0 ns) resolved 40 of 40 samples at Vicm 0.6 V and at 0.81 V. The project's own row `offset_load`, with 5 fF on one output and 6 fF on the other in both orders, read within ±0.0625 mV at every corner and Vicm, inside its ±1 mV bound. The area row, noise and kickback were not measured, since there is no layout and no noise or kickback bench.
 

@@ -6,12 +6,13 @@ Each primitive is one generator in `kazprim/primitives`. Its frozen parameter ob
 
 One row placer, `kazprim/primitives/rows.py`, draws every primitive from its units and a plan of tracks for each row.
 
-- Every unit is one SG13_dev PCell. Units of a row sit 0.21 um apart, the kit's Activ space, and the units of the right half are mirrored, so that each row is mirror-symmetric about its centre.
+- Every unit is one SG13_dev PCell. Units of a row sit 0.21 um apart, the kit's Activ space, and every other active unit is mirrored. Two units then meet drain to drain or source to source, and each row is mirror-symmetric about its centre. Drawn all one way, a unit of an odd finger count would put A's drain beside B's source at both A-B junctions of A B B A, which loads one drain alone.
 - Source and drain columns rise to Metal2 channel tracks. The tracks lie over the devices, and continue below them where the devices are narrower than the stack.
 - The fingers of a unit are joined by a poly strap and a Metal1 bar beside them. A Metal1 stub takes each gate to the gate tracks, the first of which lies over the bars.
 - Every stub runs to the last track of its stack, whichever track it is tied to, so that A and B carry the same wire. The drain tracks of a pair lie between two S tracks and its gate tracks between two bulk tracks, so that A and B see the same neighbours.
 - Tracks of one net in two places are joined by Metal3 straps. In a primitive of two rows both rows keep one track order, so that the straps of A and B have one length and lie as mirror pairs about the axis.
 - A dummy has its source, drain and gate joined in Metal1 and tied to a bulk track.
+- Each outer unit of A B B A has the dummy's bulk bar beside its gate bar, where the inner units have each other. Where two units of one gate net stand side by side, a bulk bar between their gate bars gives every unit one bulk neighbour.
 - With `ring` on, a substrate ring surrounds all rows and an NWell ring surrounds the PMOS rows, and the bulk tracks end on the rings. With `ring` off, the bulk tracks end at the cell's sides, where the block ties them to its own rings.
 - A cell of two rows has its NMOS row below and its PMOS row above, flipped so that one row's gates or channel face the other's.
 
@@ -45,6 +46,8 @@ The reference cells are `pair_abba`, `pair_abba_pmos` (the same size in PMOS, wh
 ## Transmission gate pair
 
 `tgate_pair` holds the two switches of a matched pair in one cell, side A between XA and YA and side B between XB and YB. The NMOS halves form one row as A B B A and the PMOS halves a second row, each with a dummy at both ends. In every unit the drain is on the X side.
+
+Both ends of a switch differ between the sides. In A B B A the outer units have a dummy beside them and the inner units each other, so one side's end would carry the dummy's capacitance alone. Each row therefore has a dummy between its two inner units as well, which gives every unit one dummy and one unit of the other side beside it. For the same reason each channel stack has a bulk track at both ends, since the track beside the devices would otherwise load YA in one row and YB in the other. The report *Capacitance balance of the comparator's groups* gives the switches' figures at the comparator's sizes.
 
 | port | description |
 |---|---|
@@ -82,7 +85,7 @@ The reference cell has units of 1 um by 1 um in one finger, two input units and 
 
 ## Results
 
-The figures below come from `signoff run signoff/primitives.toml` at commit 51b8d81, after extraction with resistance and capacitance, in `.ci/run` on a clean clone. The kit's KLayout LVS ran in the same `make test`. The areas without a ring are those of `build/gds/ringless`, which `make` writes.
+The figures below come from `signoff run signoff/primitives.toml` at commit 67330e2, after extraction with resistance and capacitance, in `.ci/run` on a clean clone. The kit's KLayout LVS ran in the same `make test`. The areas without a ring are those of `build/gds/ringless`, which `make` wrote at the same commit.
 
 | cell | kit DRC | Magic and netgen LVS | kit LVS, one device a finger | area with ring, um2 | area without ring, um2 |
 |---|---|---|---|---|---|
@@ -90,7 +93,7 @@ The figures below come from `signoff run signoff/primitives.toml` at commit 51b8
 | pair_abba_pmos | no violation | 6 devices, 6 ports | 8 devices | 68.1 | 44.9 |
 | pair_abba_shared | no violation | 6 devices, 5 ports | 8 devices | 53.4 | 32.4 |
 | cross_pair | no violation | 6 devices, 4 ports | 8 devices | 48.1 | 29.1 |
-| tgate_pair | no violation | 12 devices, 9 ports | 8 devices | 77.5 | 38.9 |
+| tgate_pair | no violation | 14 devices, 9 ports | 8 devices | 102.7 | 57.4 |
 | inverter | no violation | 2 devices, 4 ports | 2 devices | 22.4 | 4.7 |
 | inverter_matched | no violation | 12 devices, 6 ports | 8 devices | 84.8 | 44.3 |
 | mirror | no violation | 8 devices, 4 ports | 6 devices | 62.3 | 36.1 |
@@ -102,8 +105,8 @@ The kit's LVS cannot see the dummies, because its deck removes every device whos
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| pair_match, mV | within ±0.1 | 0.00255 | 0.00252 | 0.00259 |
-| mirror_ratio, % | within ±0.5 | 0.00114 | 0.00126 | 0.00082 |
+| pair_match, mV | within ±0.1 | 0.00251 | 0.00249 | 0.00255 |
+| mirror_ratio, % | within ±0.5 | 0.00547 | 0.00525 | 0.00552 |
 | moscap_value, % | within ±10 | +1.63 | -1.45 | +4.42 |
 
 - `pair_match` is the gate-voltage difference of side A less side B at 10 uA a side with both drains at 0.45 V. A deliberate 1 mV source in series with GA moves the figure by -1.000 mV on the extracted netlist, as `tests/test_pair_match.py` requires within 0.05 mV.
@@ -123,15 +126,32 @@ The kit's LVS cannot see the dummies, because its deck removes every device whos
 | latch inputs | m78 | 29.1 | 35 |
 | NMOS latch pair | m12 | 29.1 | 40 |
 | PMOS latch pair | m34 | 33.8 | 40 |
-| transmission gates | ms | 58.3 | 50 |
+| transmission gates | ms | 87.0 | 50 |
 | clock cells and output buffers | clkb_inverter, clkd_inverter, buffer_first, buffer_second | 101.3 | 60 |
 
 Two groups are over their budgets, and `tests/test_area.py` lists them as misses.
 
-- The tgate's NMOS row is 9.8 um wide, with two-finger units at 0.2 um, and each row carries four channel tracks whatever the device's height.
+- The tgate's NMOS row is 11.5 um wide, with seven two-finger units at 0.2 um, and each row carries six channel tracks whatever the device's height. The middle dummy and the two bulk tracks of each channel stack are the price of balancing YA against YB. Without them the switches took 58.3 um2.
 - Each matched buffer has two rows of minimum-width devices, and each row has two stacks of four tracks, so the tracks set the height of 6.8 um. The two buffers take 44.1 and 44.2 um2.
 
-The groups together take 311 um2 against the 350 um2 of the groups' budgets, so the block's area row still has room. Both over-budget groups are left to the compaction of the block's floorplan.
+The groups together take 340 um2 against the 350 um2 of the groups' budgets, so the block's area row still has room. Both over-budget groups are left to the compaction of the block's floorplan.
+
+## Balance of the groups
+
+Every matched group of the comparator is extracted alone at its own sizes by `make balance`, which writes the report *Capacitance balance of the comparator's groups*. Summed over the groups, DIN and DIP differ by 0.017 fF, OUTP1 and OUTN1 by 0.032 fF and LP and LN by 0.073 fF, at the commit that the report names. Three choices of the row placer give that balance. The reference cells were extracted by `signoff extract signoff/primitives.toml` and summed by `kazprim/checks/capacitance.py` at commit 79936ca, before the three, and at commit 67330e2, after them.
+
+| cell | nets | before, fF | after, fF |
+|---|---|---|---|
+| pair_abba | GA, GB | +0.096 | +0.029 |
+| tgate_pair | XA, XB | +0.613 | +0.001 |
+| tgate_pair | YA, YB | -0.014 | -0.007 |
+| tgate_pair | GPA, GPB | +0.143 | -0.000 |
+| inverter_matched | AA, AB | +0.296 | +0.070 |
+| inverter_matched | YA, YB | +0.613 | -0.009 |
+
+- Alternate orientation. With every unit drawn one way, a unit of one finger puts A's drain beside B's source at both A-B junctions, which is what loaded XA of the tgate and YA of the inverter. The input pair's units have one finger.
+- Gate shields, for GA and GB, GPA and GPB, AA and AB.
+- The tgate's middle dummy and channel shields, described above.
 
 ## Checks of the project's own
 

@@ -2,10 +2,16 @@
 # in place, so that the row loses the dummy at its left end.
 import argparse
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-ACTIV, GATPOLY = (1, 0), (5, 0)
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from kazprim.checks.ring import read  # noqa: E402
+from kazprim.primitives.draw import LAYERS  # noqa: E402
+
+ACTIV, GATPOLY = LAYERS["Activ"], LAYERS["GatPoly"]
 
 
 def gates(layout, instance):
@@ -33,14 +39,10 @@ def main(argv=None):
     parser.add_argument("cell")
     args = parser.parse_args(argv)
 
-    layout = db.Layout()
     try:
-        layout.read(args.gds)
-    except RuntimeError as error:
-        sys.exit(f"cannot read {args.gds}: {error}")
-    cell = layout.cell(args.cell)
-    if cell is None:
-        sys.exit(f"{args.gds} holds no cell {args.cell}")
+        layout, cell = read(args.gds, args.cell)
+    except LookupError as error:
+        sys.exit(str(error))
 
     placed = []
     for instance in cell.each_inst():

@@ -2,10 +2,16 @@
 # so that the ring is no longer one closed loop.
 import argparse
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-ACTIV, PSD, NWELL, CONT, METAL1 = (1, 0), (14, 0), (31, 0), (6, 0), (8, 0)
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from kazprim.checks.ring import read  # noqa: E402
+from kazprim.primitives.draw import LAYERS  # noqa: E402
+
+ACTIV, PSD, NWELL, CONT, METAL1 = (LAYERS[name] for name in ("Activ", "pSD", "NWell", "Cont", "Metal1"))
 
 # in nm: the length cut from the side, and how far past the ring's outer edge, to take its pSD too
 PIECE = 1000
@@ -57,14 +63,10 @@ def main(argv=None):
     parser.add_argument("--side", choices=("top", "bottom", "left", "right"), default="top")
     args = parser.parse_args(argv)
 
-    layout = db.Layout()
     try:
-        layout.read(args.gds)
-    except RuntimeError as error:
-        sys.exit(f"cannot read {args.gds}: {error}")
-    cell = layout.cell(args.cell)
-    if cell is None:
-        sys.exit(f"{args.gds} holds no cell {args.cell}")
+        layout, cell = read(args.gds, args.cell)
+    except LookupError as error:
+        sys.exit(str(error))
 
     found = loops(layout, cell)
     if len(found) != 1:

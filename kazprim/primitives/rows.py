@@ -155,8 +155,8 @@ def draw_row(pen, found, devices, geometry):
 # GATE SHIELDS
 # Each outer unit of A B B A has the dummy's bulk bar beside its gate bar, where each inner unit
 # has the other inner unit of its own net. A bulk bar between two side by side units of one gate
-# net gives every unit one bulk neighbour. On the reference pair it took the gates' imbalance
-# from 0.096 fF to 0.029 fF.
+# net gives every unit one bulk neighbour. The extracted gates of the reference pair differed by
+# 0.096 fF without it (commit 79936ca) and by 0.029 fF with it (commit 67330e2).
 
 def draw_shields(pen, found, bars, geometry):
     active = [index for index, u in enumerate(found) if not u.dummy]
@@ -183,7 +183,6 @@ def orientations(found):
 
     With an odd finger count a unit's two ends differ. Placed all one way, A B B A would put
     A's drain beside B's source at both A-B junctions, which loads one drain alone."""
-    found = list(found)
     active = [u for u in found if not u.dummy]
     flipped = {u.name: index % 2 == 1 for index, u in enumerate(active)}
     return [flipped.get(u.name, False) for u in found]

@@ -59,9 +59,8 @@ def netlist(params, name="tgate_pair"):
 # LAYOUT
 # The NMOS row is flipped, so that both channels face each other and the four straps between
 # them have one length. XA and XB, YA and YB are strapped as mirror pairs about the axis.
-# Both ends of each channel stack are bulk tracks, since X and Y both differ between the sides:
-# the track beside the devices would otherwise load YA in one row and YB in the other, which on
-# the comparator's switches left 0.42 fF between YA and YB.
+# Both ends of each channel stack are bulk tracks, since X and Y both differ between the sides.
+# The track beside the devices would otherwise load YA in one row and YB in the other.
 
 STRAP_OFFSET = 410
 STRAPS = {"XA": -STRAP_OFFSET, "XB": STRAP_OFFSET, "YA": -2 * STRAP_OFFSET, "YB": 2 * STRAP_OFFSET}

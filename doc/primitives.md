@@ -131,7 +131,7 @@ The kit's LVS cannot see the dummies, because its deck removes every device whos
 
 Two groups are over their budgets, and `tests/test_area.py` lists them as misses.
 
-- The tgate's NMOS row is 11.5 um wide, with seven two-finger units at 0.2 um, and each row carries six channel tracks whatever the device's height. The middle dummy and the two bulk tracks of each channel stack are the price of balancing YA against YB. Without them the switches took 58.3 um2.
+- The tgate's NMOS row is 11.5 um wide, with seven two-finger units at 0.2 um, and each row carries six channel tracks whatever the device's height. The middle dummy and the two bulk tracks of each channel stack are the price of balancing YA against YB. Without them the switches took 58.3 um2 at commit 79936ca.
 - Each matched buffer has two rows of minimum-width devices, and each row has two stacks of four tracks, so the tracks set the height of 6.8 um. The two buffers take 44.1 and 44.2 um2.
 
 The groups together take 340 um2 against the 350 um2 of the groups' budgets, so the block's area row still has room. Both over-budget groups are left to the compaction of the block's floorplan.

@@ -1,7 +1,12 @@
 import io
 import re
+import tomllib
+from pathlib import Path
 
+from kazprim.benches.spice import simulate
 from kazprim.primitives.device import si_number
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "primitives.limits.toml"
 
 
 def nm(value_um):
@@ -142,3 +147,23 @@ def check_end_dummies(found, bulks, separated=False):
             assert (end.model, end.width, end.length, end.fingers) == \
                 (active.model, active.width, active.length, active.fingers), end.name
         assert {u.bulk for u in line} == {bulks[row]}, f"row {row}"
+
+
+# BENCHES AT THE LOCKED CORNERS
+
+def locked_corner(name):
+    (corner,) = [c for c in tomllib.loads(LIMITS.read_text())["corner"] if c["name"] == name]
+    return corner
+
+
+def locked_row(name):
+    (row,) = [s for s in tomllib.loads(LIMITS.read_text())["spec"] if s["name"] == name]
+    return row
+
+
+def run_bench(text, netlist, folder, names, corner_name="tt"):
+    """A deck at a locked corner, with the corner's supply given as .param vdd after the title, as signoff does."""
+    corner = locked_corner(corner_name)
+    title, rest = text.split("\n", 1)
+    return simulate(f"{title}\n.param vdd={corner['vdd']}\n{rest}", netlist, folder, names,
+                    process=corner["process"], temp=corner["temp"])

@@ -1,22 +1,20 @@
 import re
-import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from kazprim.benches.spice import SimulationError, simulate
+from kazprim.benches.spice import SimulationError
 from kazprim.cells import REFERENCE as CELLS
 from kazprim.primitives import mirror
 from kazprim.primitives.device import ParameterError, module, si_number
 from kazprim.primitives.mirror import Mirror
 
-from primitive_checks import check_end_dummies, check_netlist, rows, subcircuit_ports, written
+from primitive_checks import check_end_dummies, check_netlist, locked_row, rows, run_bench, subcircuit_ports, written
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 DECK = ROOT / "kazprim" / "benches" / "mirror_ratio.sp"
-LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 REFERENCE = CELLS["mirror"][1]
 WIDE = Mirror(width=2.0, length=0.5, fingers=2, input_units=3, ratio=4)
 FORMS = {
@@ -167,10 +165,6 @@ def test_accepted(change):
 
 # BENCH
 
-def corners():
-    return {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
-
-
 def deck_parameters():
     found = re.findall(r"^\.param ratio=(\S+) input_current=(\S+)$", DECK.read_text(), re.MULTILINE)
     assert len(found) == 1, "the deck must set ratio and input_current once"
@@ -178,16 +172,10 @@ def deck_parameters():
     return int(ratio), si_number(current)
 
 
-def deck(corner):
-    title, rest = DECK.read_text().split("\n", 1)
-    assert rest.count(INSTANCE) == 1, "the deck's mirror instance has changed"
-    return f"{title}\n.param vdd={corner['vdd']}\n{rest}"
-
-
 def error_pct(netlist, folder, corner_name="tt"):
-    corner = corners()[corner_name]
-    return simulate(deck(corner), netlist, folder, ["error_pct"],
-                    process=corner["process"], temp=corner["temp"])["error_pct"]
+    text = DECK.read_text()
+    assert text.count(INSTANCE) == 1, "the deck's mirror instance has changed"
+    return run_bench(text, netlist, folder, ["error_pct"], corner_name)["error_pct"]
 
 
 def changed_netlist(folder, found):
@@ -208,8 +196,7 @@ def test_deck_asks_for_the_reference_ratio():
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_schematic_within_limit(tmp_path, corner):
-    limit = tomllib.loads(LIMITS.read_text())
-    (row,) = [s for s in limit["spec"] if s["name"] == "mirror_ratio"]
+    row = locked_row("mirror_ratio")
     value = error_pct(BUILD / "netlist" / "mirror.spice", tmp_path / "run", corner)
     assert row["min"] <= value <= row["max"]
 

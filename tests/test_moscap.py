@@ -1,23 +1,21 @@
 import math
 import re
-import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from kazprim.benches.spice import SimulationError, simulate
+from kazprim.benches.spice import SimulationError
 from kazprim.cells import REFERENCE as CELLS
 from kazprim.primitives import moscap
 from kazprim.primitives.device import ParameterError, kit_path
 from kazprim.primitives.moscap import Moscap
 
-from primitive_checks import check_netlist, subcircuit_ports, written
+from primitive_checks import check_netlist, locked_row, run_bench, subcircuit_ports, written
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 DECK = ROOT / "kazprim" / "benches" / "moscap_value.sp"
-LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 MODELS = kit_path("libs.tech", "ngspice", "models")
 REFERENCE = CELLS["moscap"][1]
 SMALL = Moscap(value=50.0, width=1.0, length=0.5)
@@ -121,26 +119,16 @@ def test_size_refused(change, words):
 
 # BENCH
 
-def corners():
-    return {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
-
-
 def deck_value_ff():
     found = re.findall(r"^\.param value_ff=(\S+)$", DECK.read_text(), re.MULTILINE)
     assert len(found) == 1, "the deck must set value_ff once"
     return float(found[0])
 
 
-def with_supply(text, corner):
-    title, rest = text.split("\n", 1)
-    assert rest.count(INSTANCE) == 1, "the deck's capacitor instance has changed"
-    return f"{title}\n.param vdd={corner['vdd']}\n{rest}"
-
-
 def error_pct(netlist, folder, corner_name="tt"):
-    corner = corners()[corner_name]
-    return simulate(with_supply(DECK.read_text(), corner), netlist, folder, ["error_pct"],
-                    process=corner["process"], temp=corner["temp"])["error_pct"]
+    text = DECK.read_text()
+    assert text.count(INSTANCE) == 1, "the deck's capacitor instance has changed"
+    return run_bench(text, netlist, folder, ["error_pct"], corner_name)["error_pct"]
 
 
 def ac_capacitance_ff(netlist, folder):
@@ -153,7 +141,7 @@ def test_deck_asks_for_the_reference_value():
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_schematic_within_limit(tmp_path, corner):
-    (row,) = [s for s in tomllib.loads(LIMITS.read_text())["spec"] if s["name"] == "moscap_value"]
+    row = locked_row("moscap_value")
     value = error_pct(BUILD / "netlist" / "moscap.spice", tmp_path / "run", corner)
     assert row["min"] <= value <= row["max"]
 
@@ -171,9 +159,7 @@ vgate g 0 pwl(0 {{vdd-{RAMP_V}}} {RAMP_S} {{vdd+{RAMP_V}}} {2 * RAMP_S} {{vdd-{R
 
 
 def ramp_capacitance_ff(netlist, folder):
-    corner = corners()["tt"]
-    figures = simulate(with_supply(RAMP_DECK, corner), netlist, folder, ["rising", "falling"],
-                       process=corner["process"], temp=corner["temp"])
+    figures = run_bench(RAMP_DECK, netlist, folder, ["rising", "falling"])
 
     # The gate leaks the same DC current on both slopes, so their difference is the charge current alone.
     return (figures["falling"] - figures["rising"]) / (2 * SLOPE) * 1e15

@@ -1,13 +1,11 @@
-import tomllib
 from pathlib import Path
 
 import pytest
 
-from kazprim.benches.spice import simulate
+from primitive_checks import run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "kazprim" / "benches" / "pair_match.sp"
-LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 NETLISTS = {
     "schematic": ROOT / "build" / "netlist" / "pair_abba.spice",
     "extracted": ROOT / "build" / "extracted" / "pair_abba.spice",
@@ -35,15 +33,8 @@ def moved_as_expected(base_mv, shifted_mv, source_mv, tolerance_mv):
     return abs((shifted_mv - base_mv) - SIGN * source_mv) <= tolerance_mv
 
 
-def typical_corner():
-    corners = tomllib.loads(LIMITS.read_text())["corner"]
-    (corner,) = [c for c in corners if c["name"] == "tt"]
-    return corner["process"], corner["temp"]
-
-
 def dvgs(deck_text, netlist, folder):
-    process, temp = typical_corner()
-    return simulate(deck_text, netlist, folder, ["dvgs_mv"], process=process, temp=temp)["dvgs_mv"]
+    return run_bench(deck_text, netlist, folder, ["dvgs_mv"])["dvgs_mv"]
 
 
 # SENSE CHECK

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..primitives.draw import LAYERS
-from .ring import read
+from .ring import read, region
 
 
 @dataclass(frozen=True)
@@ -47,20 +47,11 @@ def um(value):
     return f"{round(value, 3):g}"
 
 
-# LAYERS
-
-def region(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 # WIDE-METAL SPACING
 
 def spacing_violations(layout, cell, spacing):
     dbu = layout.dbu
-    metal = region(layout, cell, spacing.layer)
+    metal = region(layout, cell, LAYERS[spacing.layer])
     half = round(spacing.width / dbu / 2)
     wide = metal.sized(-half).sized(half)
     if wide.is_empty():
@@ -108,9 +99,9 @@ def reach(ties, radius):
 
 
 def substrate_ties(layout, cell):
-    nwell = region(layout, cell, "NWell")
-    pplus = (region(layout, cell, "Activ") & region(layout, cell, "pSD")) - nwell
-    contacts = region(layout, cell, "Cont").inside(region(layout, cell, "Metal1"))
+    nwell = region(layout, cell, LAYERS["NWell"])
+    pplus = (region(layout, cell, LAYERS["Activ"]) & region(layout, cell, LAYERS["pSD"])) - nwell
+    contacts = region(layout, cell, LAYERS["Cont"]).inside(region(layout, cell, LAYERS["Metal1"]))
     return pplus.interacting(contacts & pplus)
 
 
@@ -146,7 +137,8 @@ def segment_distance(point, edge):
 
 def latchup_violations(layout, cell):
     dbu = layout.dbu
-    nplus = (region(layout, cell, "Activ") - region(layout, cell, "pSD")) - region(layout, cell, "NWell")
+    nwell = region(layout, cell, LAYERS["NWell"])
+    nplus = (region(layout, cell, LAYERS["Activ"]) - region(layout, cell, LAYERS["pSD"])) - nwell
     if nplus.is_empty():
         return []
     ties = substrate_ties(layout, cell)

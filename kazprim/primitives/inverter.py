@@ -61,20 +61,28 @@ def netlist(params, name="inverter"):
 STRAP_OFFSET = 410
 
 
-def layout(params, cell):
+def plans(params):
     from . import rows
 
     if params.matched:
-        plans = {
+        return {
             NMOS_ROW: rows.Row(channel=("VSS", "YA", "YB", "VSS"), gates=("VSS", "AA", "AB", "VSS")),
             PMOS_ROW: rows.Row(channel=("VDD", "YA", "YB", "VDD"), gates=("VDD", "AA", "AB", "VDD"), flipped=True),
         }
-        straps = {"AA": -STRAP_OFFSET, "AB": STRAP_OFFSET, "YA": -2 * STRAP_OFFSET, "YB": 2 * STRAP_OFFSET}
-    else:
-        plans = {
-            NMOS_ROW: rows.Row(channel=("VSS", "Y"), gates=("A",)),
-            PMOS_ROW: rows.Row(channel=("Y", "VDD"), gates=("A",), flipped=True),
-        }
-        straps = {"A": -STRAP_OFFSET // 2, "Y": STRAP_OFFSET // 2}
-    rows.place(cell, units(params), plans, ring=params.ring, labels=ports(params), straps_at=straps)
+    return {
+        NMOS_ROW: rows.Row(channel=("VSS", "Y"), gates=("A",)),
+        PMOS_ROW: rows.Row(channel=("Y", "VDD"), gates=("A",), flipped=True),
+    }
+
+
+def straps(params):
+    if params.matched:
+        return {"AA": -STRAP_OFFSET, "AB": STRAP_OFFSET, "YA": -2 * STRAP_OFFSET, "YB": 2 * STRAP_OFFSET}
+    return {"A": -STRAP_OFFSET // 2, "Y": STRAP_OFFSET // 2}
+
+
+def layout(params, cell):
+    from . import rows
+
+    rows.place(cell, units(params), plans(params), ring=params.ring, labels=ports(params), straps_at=straps(params))
     return cell

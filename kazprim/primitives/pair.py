@@ -42,10 +42,19 @@ def netlist(params, name="pair_abba"):
 # The drain tracks lie between two S tracks and the gate tracks between two bulk tracks,
 # so that A and B see the same neighbours.
 
-def layout(params, cell):
+def plans(params):
     from . import rows
 
     gates = ("G", "B") if params.shared_gate else ("B", "GA", "GB", "B")
-    plan = rows.Row(channel=("S", "DA", "DB", "S"), gates=gates)
-    rows.place(cell, units(params), {0: plan}, ring=params.ring, labels=ports(params))
+    return {0: rows.Row(channel=("S", "DA", "DB", "S"), gates=gates)}
+
+
+def straps(params):
+    return {}
+
+
+def layout(params, cell):
+    from . import rows
+
+    rows.place(cell, units(params), plans(params), ring=params.ring, labels=ports(params))
     return cell

@@ -25,6 +25,8 @@ STRAP_PITCH = 410
 STRAP_SPACE = 210
 VIA_END = 145
 ROW_GAP = 300
+# two rows of one kind meet pad to pad, at the Metal1 space and a little more
+SAME_KIND_GAP = 200
 RING_GAP = 300
 RING_WIDTH = 300
 NWELL_OVER_PMOS = 310
@@ -253,8 +255,10 @@ def snap(value):
     return value - value % 5
 
 
-def place(cell, units, plans, ring=True, labels=(), straps_at=None):
-    """Every row of units with its tracks, straps between tracks of one net, rings and port labels."""
+def place(cell, units, plans, ring=True, labels=(), straps_at=None, names=()):
+    """Every row of units with its tracks, straps between tracks of one net, rings and port labels.
+
+    Names are text labels without a pin, for inner nets that the extraction should keep by name."""
     if not units:
         raise ParameterError("there are no units to place")
     layout = cell.layout()
@@ -298,16 +302,18 @@ def place(cell, units, plans, ring=True, labels=(), straps_at=None):
         previous = placed[row]
 
     rings = ring_boxes(placed) if ring else {}
+    straps = strap_places(placed, straps_at, widest)
     draw_wells(cell, placed, rings)
-    draw_tracks(cell, placed, rings)
-    draw_straps(cell, placed, rings, straps_at, widest)
+    draw_tracks(cell, placed, rings, straps)
+    draw_straps(cell, placed, straps, snap(widest // 2))
     draw_labels(cell, placed, rings, labels, widest)
+    draw_names(cell, placed, names, widest)
     return placed
 
 
 def row_gap(previous, kind, ring, geometry, activ_low, activ_high, flipped):
     if previous.kind == kind:
-        return ROW_GAP
+        return SAME_KIND_GAP
     below_activ = (geometry["top"] - activ_high) if flipped else (activ_low - geometry["bottom"])
     above_activ = previous.box.top - previous.activ.top
     if ring:
@@ -363,17 +369,19 @@ def ring_sides(rings, kind):
 
 # TRACKS
 
-def track_span(p, net, rings):
+def track_span(p, net, rings, straps):
     if net == p.bulk and p.kind in rings:
         left, right = ring_sides(rings, p.kind)
         return left - VIA_END, right + VIA_END
-    return p.left, p.right
+    # a track reaches every strap of its net, which in a block may lie past a narrow row
+    places = straps.get(net, [])
+    return min([p.left] + [x - VIA_END for x in places]), max([p.right] + [x + VIA_END for x in places])
 
 
-def draw_tracks(cell, placed, rings):
+def draw_tracks(cell, placed, rings, straps):
     for p in placed.values():
         for net, heights in p.tracks.items():
-            left, right = track_span(p, net, rings)
+            left, right = track_span(p, net, rings, straps)
             for y in heights:
                 draw.box(cell, "Metal2", left, y - TRACK // 2, right, y + TRACK // 2)
                 if net == p.bulk and p.kind in rings:
@@ -385,7 +393,7 @@ def draw_tracks(cell, placed, rings):
 # Tracks of one net in several places are joined by a Metal3 strap. Bulk tracks are left to the
 # ring, or without one to the block that places the cell inside its own ring.
 
-def strap_heights(placed, rings):
+def strap_heights(placed):
     found = {}
     for p in placed.values():
         for net, heights in p.tracks.items():
@@ -395,31 +403,65 @@ def strap_heights(placed, rings):
     return {net: sorted(heights) for net, heights in found.items() if len(heights) > 1}
 
 
-def draw_straps(cell, placed, rings, straps_at, widest):
+def strap_places(placed, straps_at, widest):
+    """The x of each strap of each net; a net may take several, such as a mirror pair about the axis."""
     centre = snap(widest // 2)
+    found = {}
+    for net in strap_heights(placed):
+        offsets = straps_at.get(net, 0)
+        found[net] = [centre + offset for offset in (offsets if isinstance(offsets, tuple) else (offsets,))]
+    return found
+
+
+def strap_spans(placed, straps, centre):
+    """Lowest and highest end of each net's straps. Two nets whose straps are mirror images about
+    the axis take the span of both, so that the straps of a differential pair have one length."""
+    heights = strap_heights(placed)
+    found = {}
+    for net, own in heights.items():
+        mirrored = sorted(2 * centre - x for x in straps[net])
+        mirrors = [] if mirrored == sorted(straps[net]) else [
+            other for other in heights if other != net and sorted(straps[other]) == mirrored]
+        ends = [y for name in [net, *mirrors] for y in (heights[name][0], heights[name][-1])]
+        low = min(ends) - VIA_END
+        found[net] = (low, max(max(ends) + VIA_END, low + STRAP_MIN_LENGTH))
+    return found
+
+
+def draw_straps(cell, placed, straps, centre):
     drawn = []
-    for net, heights in strap_heights(placed, rings).items():
-        x = centre + straps_at.get(net, 0)
-        low = heights[0] - VIA_END
-        high = max(heights[-1] + VIA_END, low + STRAP_MIN_LENGTH)
-        for other, (other_x, other_low, other_high) in drawn:
-            if abs(other_x - x) < STRAP_PITCH and low < other_high + STRAP_SPACE and other_low < high + STRAP_SPACE:
-                raise ParameterError(f"the straps of {net} and {other} overlap at x = {x / 1000:g} um")
-        drawn.append((net, (x, low, high)))
-        draw.box(cell, "Metal3", x - TRACK // 2, low, x + TRACK // 2, high)
-        for y in heights:
-            draw.square(cell, "Via2", x, y, draw.VIA1)
+    spans = strap_spans(placed, straps, centre)
+    for net, heights in strap_heights(placed).items():
+        low, high = spans[net]
+        for x in straps[net]:
+            for other, (other_x, other_low, other_high) in drawn:
+                if abs(other_x - x) < STRAP_PITCH and low < other_high + STRAP_SPACE and other_low < high + STRAP_SPACE:
+                    raise ParameterError(f"the straps of {net} and {other} overlap at x = {x / 1000:g} um")
+            drawn.append((net, (x, low, high)))
+            draw.box(cell, "Metal3", x - TRACK // 2, low, x + TRACK // 2, high)
+            for y in heights:
+                draw.square(cell, "Via2", x, y, draw.VIA1)
 
 
 # LABELS
+
+def first_track(placed, net, what):
+    heights = [y for p in placed.values() for y in p.tracks.get(net, [])]
+    if not heights:
+        raise ParameterError(f"{what} {net} has no track to carry its label")
+    return heights[0]
+
 
 def draw_labels(cell, placed, rings, labels, widest):
     ring_nets = {net for _, net in rings.values()}
     centre = snap(widest // 2)
     for net in labels:
-        if net in ring_nets:
-            continue
-        heights = [y for p in placed.values() for y in p.tracks.get(net, [])]
-        if not heights:
-            raise ParameterError(f"port {net} has no track to carry its label")
-        draw.pin(cell, "Metal2", net, centre, heights[0], size=TRACK)
+        if net not in ring_nets:
+            draw.pin(cell, "Metal2", net, centre, first_track(placed, net, "port"), size=TRACK)
+
+
+def draw_names(cell, placed, names, widest):
+    centre = snap(widest // 2)
+    for net in names:
+        y = first_track(placed, net, "net")
+        cell.shapes(draw.layer(cell, "Metal2.text")).insert(db.Text(net, db.Trans(centre, y)))

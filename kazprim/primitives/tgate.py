@@ -66,14 +66,23 @@ STRAP_OFFSET = 410
 STRAPS = {"XA": -STRAP_OFFSET, "XB": STRAP_OFFSET, "YA": -2 * STRAP_OFFSET, "YB": 2 * STRAP_OFFSET}
 
 
-def layout(params, cell):
+def plans(params):
     from . import rows
 
     channel = ("YA", "XA", "XB", "YB")
     pmos_gates = ("GP", "VDD") if params.shared_pmos_gate else ("VDD", "GPA", "GPB", "VDD")
-    plans = {
+    return {
         NMOS_ROW: rows.Row(channel=("VSS", *channel, "VSS"), gates=("VSS", "GN"), flipped=True),
         PMOS_ROW: rows.Row(channel=("VDD", *channel, "VDD"), gates=pmos_gates),
     }
-    rows.place(cell, units(params), plans, ring=params.ring, labels=ports(params), straps_at=STRAPS)
+
+
+def straps(params):
+    return STRAPS
+
+
+def layout(params, cell):
+    from . import rows
+
+    rows.place(cell, units(params), plans(params), ring=params.ring, labels=ports(params), straps_at=STRAPS)
     return cell

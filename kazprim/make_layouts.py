@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kazprim.blocks import comparator
-from kazprim.cells import REFERENCE
+from kazprim.cells import BLOCKS, REFERENCE
 from kazprim.primitives.draw import write_cell
 
 
@@ -18,6 +18,9 @@ def main(folder):
         write_cell(module, params, name, folder / f"{name}.gds")
         if hasattr(params, "ring"):
             write_cell(module, replace(params, ring=False), name, ringless / f"{name}.gds")
+
+    for name, (module, params) in BLOCKS.items():
+        write_cell(module, params, name, folder / f"{name}.gds")
 
     # COMPARATOR GROUPS
     # Each group of the block at its own sizes, with no ring, as the block places it.

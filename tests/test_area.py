@@ -4,26 +4,47 @@ import klayout.db as db
 import pytest
 
 GDS = Path(__file__).resolve().parent.parent / "build" / "gds"
-GROUPS = GDS / "groups"
 
-# Floorplan budgets of the architecture, in um2, and the drawn groups that spend them.
-# The tail Mt of the first stage is placed by the block and has no cell of its own here.
-BUDGETS = {
-    "first stage": (90, ["mi"]),
-    "first-stage reset": (35, ["mr"]),
-    "latch inputs": (35, ["m78"]),
-    "NMOS latch pair": (40, ["m12"]),
-    "PMOS latch pair": (40, ["m34"]),
-    "transmission gates": (50, ["ms"]),
-    "clock cells and output buffers": (60, ["clkb_inverter", "clkd_inverter", "buffer_first", "buffer_second"]),
-}
-
+# Groups of the placed block over their floorplan budget, with the figures that the floorplan
+# script prints for the default sizes. The rows are as tall as their track stacks, and a narrow
+# row leaves the width of the widest row empty beside it.
 OVER = {
+    "PMOS latch pair": "M3 and M4 at 2.25 um a finger are taller than the other pairs' units, 40.7 um2",
     "transmission gates": "the tgate's rows carry a dummy between the two inner units and bulk tracks at both ends "
-                          "of each channel stack, which balance YA against YB, and the cell takes 87.0 um2",
-    "clock cells and output buffers": "each matched buffer has two rows of four-track stacks at minimum width, "
-                                      "44.1 and 44.2 um2, and the four cells take 101.3 um2",
+                          "of each channel stack, which balance YA against YB, 65.3 um2",
+    "clock cells and output buffers": "the clock rows carry eleven and ten tracks, and the matched buffer two rows "
+                                      "of eight, 87.2 um2",
+    "rings and routing": "every row leaves the width of the widest row empty beside it, 273.5 um2",
 }
+
+
+@pytest.fixture(scope="module")
+def block_areas():
+    from kazprim.blocks import comparator
+    from kazprim.views import floorplan
+
+    params = comparator.BoostedComparator()
+    with floorplan.notices_on_stderr():
+        floorplan.load_kit()
+        layout, cell, placed = floorplan.generated(params)
+        floorplan.check_box(GDS / "boosted_comparator.gds", cell)
+        found = floorplan.areas(cell.bbox(), floorplan.block_rows(params, placed, layout))
+    return {group: floorplan.um2(area) for group, area in found.items()}
+
+
+def cases():
+    from kazprim.views.floorplan import BUDGETS
+
+    found = []
+    for group, budget in BUDGETS.items():
+        marks = [pytest.mark.xfail(strict=True, reason=OVER[group])] if group in OVER else []
+        found.append(pytest.param(group, budget, id=group.replace(" ", "_"), marks=marks))
+    return found
+
+
+@pytest.mark.parametrize("group, budget", cases())
+def test_group_within_budget(block_areas, group, budget):
+    assert block_areas[group] <= budget, f"{group} takes {block_areas[group]:.1f} um2 against {budget} um2"
 
 
 def area_um2(path):
@@ -35,20 +56,6 @@ def area_um2(path):
     assert len(tops) == 1, f"{path} has {len(tops)} top cells"
     box = tops[0].dbbox()
     return box.width() * box.height()
-
-
-def cases():
-    found = []
-    for group, (budget, cells) in BUDGETS.items():
-        marks = [pytest.mark.xfail(strict=True, reason=OVER[group])] if group in OVER else []
-        found.append(pytest.param(budget, cells, id=group.replace(" ", "_"), marks=marks))
-    return found
-
-
-@pytest.mark.parametrize("budget, cells", cases())
-def test_group_within_budget(budget, cells):
-    total = sum(area_um2(GROUPS / f"{cell}.gds") for cell in cells)
-    assert total <= budget, f"{' + '.join(cells)} take {total:.1f} um2 against {budget} um2"
 
 
 def test_missing_group_fails(tmp_path):

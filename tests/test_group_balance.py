@@ -12,7 +12,7 @@ PARAMS = comparator.BoostedComparator()
 def test_every_matched_group_is_drawn_with_its_ring():
     found = group_balance.cells(PARAMS)
     assert sorted(found) == sorted(f"balance_{name}" for name in
-                                   ("mi", "mr", "m78", "m12", "m34", "ms", "buffer_first", "buffer_second"))
+                                   ("mi", "mr", "m78", "m12", "m34", "ms", "buffer_first"))
     assert all(params.ring for _, params in found.values())
 
 

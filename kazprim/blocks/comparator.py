@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from ..primitives.device import ParameterError, Unit, check_mos
 from ..primitives.inverter import Inverter
@@ -18,20 +18,20 @@ class Tail:
 
 @dataclass(frozen=True)
 class BoostedComparator:
-    tail: Tail = Tail(width=0.7)
+    tail: Tail = Tail(width=1.0)
     input_pair: PairAbba = PairAbba(width=2.0, length=0.26, fingers=1, units=4, ring=False)
     reset_pair: PairAbba = PairAbba(model="sg13_lv_pmos", width=0.5, length=0.13, fingers=1, units=2,
                                     ring=False, shared_gate=True)
     latch_input: PairAbba = PairAbba(width=0.75, length=0.13, fingers=2, units=2, ring=False)
-    latch_nmos: PairAbba = PairAbba(width=0.5, length=0.13, fingers=2, units=2, ring=False)
-    latch_pmos: PairAbba = PairAbba(model="sg13_lv_pmos", width=0.75, length=0.2, fingers=2, units=2, ring=False)
-    switches: TgatePair = TgatePair(nmos_width=0.375, nmos_length=0.2, nmos_fingers=2,
-                                    pmos_width=0.15, pmos_length=0.13, ring=False)
+    latch_nmos: PairAbba = PairAbba(width=1.5, length=0.13, fingers=2, units=2, ring=False)
+    latch_pmos: PairAbba = PairAbba(model="sg13_lv_pmos", width=2.25, length=0.2, fingers=2, units=2, ring=False)
+    switches: TgatePair = TgatePair(nmos_width=0.75, nmos_length=0.2, nmos_fingers=2,
+                                    pmos_width=0.3, pmos_length=0.13, ring=False)
     switch_gate: str = "first_stage"
-    clock_inverter: Inverter = Inverter(nmos_width=1.5, pmos_width=0.5, ring=False)
-    delay_inverter: Inverter = Inverter(nmos_width=0.5, pmos_width=3.0, ring=False)
-    buffer_first: Inverter = Inverter(nmos_width=0.15, pmos_width=0.3, matched=True, ring=False)
-    buffer_second: Inverter = Inverter(nmos_width=0.25, pmos_width=0.5, matched=True, ring=False)
+    clock_inverter: Inverter = Inverter(nmos_width=1.5, nmos_fingers=2, pmos_width=1.0, ring=False)
+    delay_inverter: Inverter = Inverter(nmos_width=1.0, pmos_width=1.5, pmos_fingers=4, ring=False)
+    buffer_first: Inverter = Inverter(nmos_width=0.3, pmos_width=0.6, matched=True, ring=False)
+    buffer_second: Inverter = Inverter(nmos_width=0.5, pmos_width=1.0, ring=False)
 
 
 # DEVICE TABLE
@@ -73,12 +73,11 @@ def check(params):
         raise ParameterError("reset_pair must be a PMOS pair with one shared gate")
     if params.switches.shared_pmos_gate != (params.switch_gate == "clkb"):
         raise ParameterError("the switches share their PMOS gate exactly when switch_gate is clkb")
-    for name in ("clock_inverter", "delay_inverter"):
+    for name in ("clock_inverter", "delay_inverter", "buffer_second"):
         if getattr(params, name).matched:
             raise ParameterError(f"{name} is a single inverter")
-    for name in ("buffer_first", "buffer_second"):
-        if not getattr(params, name).matched:
-            raise ParameterError(f"{name} must be a matched pair of inverters")
+    if not params.buffer_first.matched:
+        raise ParameterError("buffer_first must be a matched pair of inverters")
 
 
 def tail_units(tail):
@@ -108,8 +107,8 @@ def groups(params):
         "clkd_inverter": ("inverter", params.delay_inverter, {"A": "CLKB", "Y": "CLKD", "VDD": "VDD", "VSS": "VSS"}),
         "buffer_first": ("inverter", params.buffer_first, {"AA": "LP", "YA": "LPB", "AB": "LN", "YB": "LNB",
                                                            "VDD": "VDD", "VSS": "VSS"}),
-        "buffer_second": ("inverter", params.buffer_second, {"AA": "LPB", "YA": "OUTP", "AB": "LNB", "YB": "OUTN",
-                                                             "VDD": "VDD", "VSS": "VSS"}),
+        "buffer_second_a": ("inverter", params.buffer_second, {"A": "LPB", "Y": "OUTP", "VDD": "VDD", "VSS": "VSS"}),
+        "buffer_second_b": ("inverter", params.buffer_second, {"A": "LNB", "Y": "OUTN", "VDD": "VDD", "VSS": "VSS"}),
     }
     return found
 
@@ -157,3 +156,88 @@ def netlist(params, name="boosted_comparator"):
         cell = module(f"{name}_{instance}", group_ports(kind, group), instance_units(params, instance))
         block.add(cell(**{port: nets[net] for port, net in connections.items()}), name=instance)
     return block
+
+
+# FLOORPLAN
+# Block rows bottom to top, each one row of a group. The NMOS rows lie below the NWell ring and
+# the PMOS rows inside it. The clock inverters and the tail share one row of each kind.
+
+ROWS = (
+    ("mi", 0), ("m78", 0), ("m12", 0), ("ms", 0), ("buffer_first", 0), ("clock", 0),
+    ("clock", 1), ("buffer_first", 1), ("ms", 1), ("m34", 0), ("mr", 0),
+)
+
+# The second buffer stage stands at both ends of the clock rows, A left and B right.
+CLOCK_UNITS = (("buffer_second_a", "n0"), ("mt", "m0"), ("clkd_inverter", "n0"), ("clkb_inverter", "n0"),
+               ("buffer_second_b", "n0"),
+               ("buffer_second_a", "p0"), ("clkb_inverter", "p0"), ("clkd_inverter", "p0"), ("buffer_second_b", "p0"))
+
+# STRAPS
+# Offsets from the axis in nm. The A side of every differential net lies left of the axis and
+# the B side right. CLK and TAIL share the axis in rows that do not overlap. CLKB and CLKD each
+# run as a mirror pair of straps, so that all three clock nets stand symmetric about the axis.
+# Straps two track pitches apart took a fifth off DIN and a quarter off LP against one pitch.
+
+INNER_NETS = ("TAIL", "DIN", "DIP", "OUTP1", "OUTN1", "LP", "LN", "LPB", "LNB", "CLKB", "CLKD")
+
+PITCH = 820
+STRAPS = {
+    "CLK": 0, "TAIL": 0,
+    "CLKB": (-PITCH, PITCH), "CLKD": (-2 * PITCH, 2 * PITCH),
+    "DIN": -3 * PITCH, "DIP": 3 * PITCH,
+    "OUTP1": -4 * PITCH, "OUTN1": 4 * PITCH,
+    "LP": -5 * PITCH, "LN": 5 * PITCH,
+    "LPB": -6 * PITCH, "LNB": 6 * PITCH,
+    "OUTP": -7 * PITCH, "OUTN": 7 * PITCH,
+}
+
+
+def block_unit(u, instance, nets, row, column):
+    return replace(u, name=f"{instance}_{u.name}", drain=nets[u.drain], gate=nets[u.gate],
+                   source=nets[u.source], bulk=nets[u.bulk], row=row, column=column)
+
+
+def block_plan(plan, nets):
+    return replace(plan, channel=tuple(nets[n] for n in plan.channel), gates=tuple(nets[n] for n in plan.gates))
+
+
+# LPB and LNB each lie beside the other and one CLK track
+GATES = ("CLKB", "CLK", "LPB", "LNB", "CLK")
+
+
+def clock_plans():
+    from ..primitives import rows
+
+    return {
+        0: rows.Row(channel=("TAIL", "VSS", "OUTP", "OUTN", "CLKD", "CLKB"), gates=GATES),
+        1: rows.Row(channel=("VDD", "OUTP", "OUTN", "CLKD", "CLKB"), gates=GATES, flipped=True),
+    }
+
+
+def floorplan(params):
+    """The block's units and row plans, each group's rows in the order of ROWS."""
+    found_groups = groups(params)
+    clock = {}
+    for instance, name in CLOCK_UNITS:
+        u = next(u for u in instance_units(params, instance) if u.name == name)
+        clock.setdefault(u.row, []).append((instance, u, found_groups[instance][2]))
+
+    units, plans = [], {}
+    for row, (instance, group_row) in enumerate(ROWS):
+        if instance == "clock":
+            plans[row] = clock_plans()[group_row]
+            for column, (owner, u, nets) in enumerate(clock[group_row]):
+                units.append(block_unit(u, owner, nets, row, column))
+            continue
+        kind, group, nets = found_groups[instance]
+        plans[row] = block_plan(primitive(kind).plans(group)[group_row], nets)
+        units += [block_unit(u, instance, nets, row, u.column) for u in instance_units(params, instance)
+                  if u.row == group_row]
+    return units, plans
+
+
+def layout(params, cell):
+    from ..primitives import rows
+
+    units, plans = floorplan(params)
+    return rows.place(cell, units, plans, ring=True, labels=PORTS, straps_at=STRAPS, names=INNER_NETS)

@@ -265,6 +265,7 @@ FIRST_SIZES = {
     "latch_nmos.width": 1.0, "latch_nmos.fingers": 1,
     "latch_pmos.width": 1.0, "latch_pmos.length": 0.13, "latch_pmos.fingers": 1,
     "switches.nmos_width": 0.5, "switches.nmos_length": 0.13, "switches.nmos_fingers": 1,
+    "switches.pmos_width": 0.15,
 }
 
 STEPS = [
@@ -282,6 +283,10 @@ STEPS = [
      {"latch_input.width": 0.75, "latch_input.fingers": 2, "latch_nmos.width": 0.5, "latch_nmos.fingers": 2,
       "latch_pmos.width": 0.75, "latch_pmos.fingers": 2, "switches.nmos_width": 0.375, "switches.nmos_fingers": 2}),
     ("tail 0.7 um", "spends offset margin on energy and on the delay at ss", {"tail.width": 0.7}),
+    ("extracted load", "the layout put 25 fF to 35 fF of wiring on each differential node and tripled the delay. "
+     "Latch pairs three times as wide, switches and tail to match, win back the speed",
+     {"tail.width": 1.0, "latch_nmos.width": 1.5, "latch_pmos.width": 2.25, "switches.nmos_width": 0.75,
+      "switches.pmos_width": 0.3}),
 ]
 
 VARIANTS = {

@@ -1,3 +1,4 @@
+import math
 import shutil
 import subprocess
 import sys
@@ -7,12 +8,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from kazprim.blocks import comparator
 from kazprim.checks import geometry
 from kazprim.checks.geometry import LAYERS
+from kazprim.checks.ring import read
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "gds"
 PAIR = BUILT / "pair_abba.gds"
+BLOCK = BUILT / "boosted_comparator.gds"
 FAULTS = ROOT / "tests" / "faults"
 
 # DRAWN CASES, in nm
@@ -106,8 +110,8 @@ class Case:
             if labels == "Metal2":
                 self.text("Metal2.text", net, x, y)
                 self.text("Metal2.pin", net, x, y)
-            elif labels == "Metal2.pin":
-                self.text("Metal2.pin", net, x, y)
+            elif labels in ("Metal2.pin", "Metal2.text"):
+                self.text(labels, net, x, y)
             elif labels == "Metal1":
                 self.via1(x, y)
                 self.box("Metal1", x - 150, y - 150, x + 150, y + 150)
@@ -201,7 +205,7 @@ def damage(script, path, cell, *args):
 
 # CLEAN CASES
 
-@pytest.mark.parametrize("labels", ["Metal2", "Metal2.pin", "Metal1", "Metal3"])
+@pytest.mark.parametrize("labels", ["Metal2", "Metal2.pin", "Metal2.text", "Metal1", "Metal3"])
 def test_drawn_pair_passes_with_labels_on_each_metal(tmp_path, labels):
     faults, notes = verdict(pair().write(tmp_path / "case.gds", labels=labels))
     assert faults == []
@@ -574,6 +578,227 @@ def test_damage_refuses_what_it_cannot_find(tmp_path, script):
     assert result.stderr.strip()
 
 
-@pytest.mark.parametrize("script", ["delete_dummy.py", "delete_ring_segment.py"])
+def test_move_unit_on_a_drawn_pair(tmp_path):
+    path = pair().write(tmp_path / "case.gds")
+    result = damage("move_unit.py", path, "case", "--at", "2.13,0", "--dx", "12")
+    assert result.returncode == 0, result.stderr
+    faults, _ = verdict(path)
+    assert faults == ["NMOS group DA:DB: centroids 6.0 nm apart, over 5 nm (2 and 2 fingers)"]
+
+
+@pytest.mark.parametrize("args, words", [
+    (("--at", "1.13,0", "--dx", "12"), "0 device instances of case have a gate at 1.13, 0 um, not one"),
+    (("--at", "2.13,0"), "give --dx or --dy"),
+    (("--at", "2.13", "--dx", "12"), "a point is X,Y in um"),
+    (("--dx", "12"), "--at"),
+])
+def test_move_unit_refuses_a_point_or_move_it_cannot_use(tmp_path, args, words):
+    path = pair().write(tmp_path / "case.gds")
+    before = path.read_bytes()
+    result = damage("move_unit.py", path, "case", *args)
+    assert result.returncode != 0
+    assert words in result.stderr
+    assert path.read_bytes() == before
+
+
+def test_move_unit_refuses_what_it_cannot_find(tmp_path):
+    move = ("--at", "2.13,0", "--dx", "12")
+    assert damage("move_unit.py", tmp_path / "none.gds", "case", *move).returncode != 0
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a layout\n" * 40)
+    assert damage("move_unit.py", path, "case", *move).returncode != 0
+    assert damage("move_unit.py", pair().write(tmp_path / "case.gds"), "other", *move).returncode != 0
+
+
+@pytest.mark.parametrize("script", ["delete_dummy.py", "delete_ring_segment.py", "move_unit.py"])
 def test_damage_says_what_it_is(script):
     assert (FAULTS / script).read_text().startswith("# Deliberate test damage")
+
+
+# BLOCK
+# The inner nets of the block carry Metal2 text without a pin.
+
+BLOCK_CELL = "boosted_comparator"
+
+
+def block_verdict(path=BLOCK, groups=None):
+    return geometry.check(path, BLOCK_CELL, list(geometry.BLOCKS[BLOCK_CELL] if groups is None else groups))
+
+
+def block_copy(tmp_path):
+    return Path(shutil.copy(BLOCK, tmp_path / f"{BLOCK_CELL}.gds"))
+
+
+def block_unit(kind, gate, drain):
+    """A point on the gate of the leftmost unit of the built block with this gate and this drain or source."""
+    extraction = geometry.extract(*read(BLOCK, BLOCK_CELL))
+    nets = {name: net for net, name in extraction.names.items()}
+    found = [device for device in extraction.devices if device.kind == kind and not device.dummy
+             and device.gate == nets[gate] and nets[drain] in (device.source, device.drain)]
+    device = min(found, key=lambda device: device.x)
+    return f"{device.x * extraction.dbu:g},{device.y * extraction.dbu:g}"
+
+
+def swapped(faults):
+    for a_name, b_name in geometry.BLOCKS[BLOCK_CELL]:
+        faults = [fault.replace(f"{b_name}:{a_name}", f"{a_name}:{b_name}") for fault in faults]
+    return faults
+
+
+def test_blocks_table():
+    assert geometry.BLOCKS == {
+        "boosted_comparator": [("DIN", "DIP"), ("OUTP1", "OUTN1"), ("LP", "LN"), ("LPB", "LNB")],
+    }
+
+
+def test_block_labels_are_text_without_pin():
+    extraction = geometry.extract(*read(BLOCK, BLOCK_CELL))
+    for name in comparator.INNER_NETS + comparator.PORTS:
+        assert len(extraction.labels.get(name, ())) == 1, name
+    layout, cell = read(BLOCK, BLOCK_CELL)
+    pins = {text.string for metal in geometry.METALS for text in geometry.drawn(layout, cell, f"{metal}.pin", True).each()}
+    assert pins.isdisjoint(comparator.INNER_NETS)
+
+
+def test_built_block_passes():
+    faults, notes = block_verdict()
+    assert faults == []
+    for a_name, b_name in geometry.BLOCKS[BLOCK_CELL]:
+        for kind in geometry.KINDS:
+            assert says(notes, f"{kind} group {a_name}:{b_name}: centroids 0.0 nm apart")
+    assert says(notes, "substrate ring: one closed loop around")
+    assert says(notes, "NWell ring: one closed loop around")
+
+
+def test_block_dummy_rule_leaves_out_the_clock_rows():
+    extraction = geometry.extract(*read(BLOCK, BLOCK_CELL))
+    nets = {name: net for net, name in extraction.names.items()}
+    rows = geometry.rows_of(extraction.devices)
+    clock = [row for row in rows if not any(device.dummy for device in row)]
+    assert sorted(row[0].kind for row in clock) == ["NMOS", "PMOS"]
+    devices = clock[0] + clock[1]
+    assert any(device.gate == nets["CLK"] and nets["TAIL"] in (device.source, device.drain) for device in devices)
+    group_nets = {nets[name] for group in geometry.BLOCKS[BLOCK_CELL] for name in group}
+    assert not any({device.source, device.drain} & group_nets for device in devices)
+
+    _, notes = block_verdict()
+    judged = [note for note in notes if " row at y = " in note]
+    assert len(judged) == len(rows) - 2
+    for row in clock:
+        y = (min(device.bottom for device in row) + max(device.top for device in row)) / 2
+        assert not says(judged, f"row at y = {geometry.um(extraction.dbu, y)} um")
+
+
+def test_block_dummy_deleted(tmp_path):
+    path = block_copy(tmp_path)
+    assert damage("delete_dummy.py", path, BLOCK_CELL).returncode == 0
+    faults, _ = block_verdict(path)
+    assert len(faults) == 1
+    assert "no dummy at the left end" in faults[0]
+    assert faults[0].endswith("is on DIN and TAIL)")
+
+
+@pytest.mark.parametrize("side", ["top", "bottom", "left", "right"])
+def test_block_ring_segment_deleted(tmp_path, side):
+    path = block_copy(tmp_path)
+    assert damage("delete_ring_segment.py", path, BLOCK_CELL, "--side", side).returncode == 0
+    faults, notes = block_verdict(path)
+    assert faults == ["substrate ring: one piece with no hole, not one closed loop"]
+    assert says(notes, "NWell ring: one closed loop around")
+
+
+# Moving one of the two LPB fingers of the first buffer stage by d moves the LPB centroid by d / 2.
+@pytest.mark.parametrize("axis, move, apart, passes", [
+    ("--dx", 8, 4.0, True),
+    ("--dx", 12, 6.0, False),
+    ("--dx", -12, 6.0, False),
+    ("--dy", -12, 6.0, False),
+])
+def test_block_unit_moved(tmp_path, axis, move, apart, passes):
+    path = block_copy(tmp_path)
+    at = block_unit("NMOS", "LP", "LPB")
+    assert damage("move_unit.py", path, BLOCK_CELL, "--at", at, axis, str(move)).returncode == 0
+    faults, notes = block_verdict(path)
+    if passes:
+        assert faults == []
+        assert says(notes, f"NMOS group LPB:LNB: centroids {apart:.1f} nm apart (2 and 2 fingers)")
+    else:
+        assert faults == [f"NMOS group LPB:LNB: centroids {apart:.1f} nm apart, over 5 nm (2 and 2 fingers)"]
+
+
+def test_block_unit_of_a_shared_group_moved_far(tmp_path):
+    path = block_copy(tmp_path)
+    at = block_unit("NMOS", "DIN", "OUTP1")
+    assert damage("move_unit.py", path, BLOCK_CELL, "--at", at, "--dx", "60").returncode == 0
+    faults, _ = block_verdict(path)
+    assert len(faults) == 1
+    assert faults[0].startswith("NMOS group OUTP1:OUTN1: centroids")
+    assert "over 5 nm (12 and 12 fingers)" in faults[0]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="OUTP1:OUTN1 joins m78, m12 and the switches, so a 20 nm move of one M7 unit "
+                          "puts M7 and M8 10 nm apart but the joined centroids only 4.1 nm")
+def test_block_unit_of_a_shared_group_moved_past_its_own_limit(tmp_path):
+    path = block_copy(tmp_path)
+    at = block_unit("NMOS", "DIN", "OUTP1")
+    assert damage("move_unit.py", path, BLOCK_CELL, "--at", at, "--dx", "20").returncode == 0
+
+    # M7 and M8 alone, told apart by their gates
+    extraction = geometry.extract(*read(path, BLOCK_CELL))
+    nets = {name: net for net, name in extraction.names.items()}
+    sides = [[device for device in extraction.devices if device.kind == "NMOS" and device.gate == nets[gate]
+              and nets[drain] in (device.source, device.drain)] for gate, drain in (("DIN", "OUTP1"), ("DIP", "OUTN1"))]
+    (ax, ay), (bx, by) = (geometry.centroid(side) for side in sides)
+    apart = math.hypot(ax - bx, ay - by) * extraction.dbu * 1000
+    if not apart > geometry.CENTROID_LIMIT_NM:
+        pytest.fail(f"the move puts M7 and M8 only {apart:.1f} nm apart")
+
+    faults, _ = block_verdict(path)
+    assert says(faults, "over 5 nm")
+
+
+@pytest.mark.parametrize("fault", ["none", "dummy", "ring", "unit"])
+def test_block_group_order_gives_one_verdict(tmp_path, fault):
+    path = block_copy(tmp_path)
+    if fault == "dummy":
+        assert damage("delete_dummy.py", path, BLOCK_CELL).returncode == 0
+    elif fault == "ring":
+        assert damage("delete_ring_segment.py", path, BLOCK_CELL).returncode == 0
+    elif fault == "unit":
+        at = block_unit("NMOS", "LP", "LPB")
+        assert damage("move_unit.py", path, BLOCK_CELL, "--at", at, "--dx", "12").returncode == 0
+    groups = geometry.BLOCKS[BLOCK_CELL]
+    forward, _ = block_verdict(path, groups)
+    backward, _ = block_verdict(path, [(b_name, a_name) for a_name, b_name in groups])
+    assert swapped(backward) == forward
+    reversed_list, _ = block_verdict(path, groups[::-1])
+    assert sorted(reversed_list) == sorted(forward)
+    assert (forward == []) == (fault == "none")
+
+
+def test_blocks_mode_passes_on_the_built_block():
+    result = cli("--blocks", BUILT)
+    assert result.returncode == 0, result.stdout
+    assert result.stdout.startswith(f"pass: {BLOCK_CELL}")
+
+
+def test_blocks_mode_fails_on_a_damaged_or_missing_block(tmp_path):
+    missing = cli("--blocks", tmp_path)
+    assert missing.returncode == 1
+    assert f"fail: {BLOCK_CELL}\n  no file {tmp_path / 'boosted_comparator.gds'}" in missing.stdout
+
+    path = block_copy(tmp_path)
+    assert damage("delete_ring_segment.py", path, BLOCK_CELL).returncode == 0
+    damaged = cli("--blocks", tmp_path)
+    assert damaged.returncode == 1
+    assert "substrate ring: one piece with no hole, not one closed loop" in damaged.stdout
+
+
+@pytest.mark.parametrize("args", [
+    ("--blocks", BUILT, "--group", "DIN:DIP"),
+    ("--blocks", BUILT, "--reference", BUILT),
+    (BLOCK, BLOCK_CELL, "--blocks", BUILT),
+])
+def test_blocks_mode_takes_no_cell_group_or_reference(args):
+    assert cli(*args).returncode == 2

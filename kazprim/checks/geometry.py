@@ -24,6 +24,12 @@ REFERENCE = {
     "guard_ring_nwell": [],
 }
 
+# Matched groups of each block, as (A net, B net). Groups on one net pair are measured as one.
+# m78, m12 and the switches share OUTP1 and OUTN1, and m34 and the switches share LP and LN.
+BLOCKS = {
+    "boosted_comparator": [("DIN", "DIP"), ("OUTP1", "OUTN1"), ("LP", "LN"), ("LPB", "LNB")],
+}
+
 # The distance between the two centroids, not each of its components
 CENTROID_LIMIT_NM = 5.0
 
@@ -373,6 +379,11 @@ def group(text):
     return tuple(names)
 
 
+def check_table(directory, table):
+    passed = [report(name, *check(Path(directory) / f"{name}.gds", name, groups)) for name, groups in table.items()]
+    return 0 if all(passed) else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kazprim.checks.geometry",
                                      description="Check centroids, end dummies and rings of a cell, measured on its GDS.")
@@ -380,16 +391,18 @@ def main(argv=None):
     parser.add_argument("cell", nargs="?")
     parser.add_argument("--group", type=group, action="append", default=[], metavar="A:B",
                         help="the nets of the two sides of a matched group")
-    parser.add_argument("--reference", metavar="DIR", help="check every reference cell, as DIR/CELL.gds")
+    tables = parser.add_mutually_exclusive_group()
+    tables.add_argument("--reference", metavar="DIR", help="check every reference cell, as DIR/CELL.gds")
+    tables.add_argument("--blocks", metavar="DIR", help="check every block, as DIR/CELL.gds")
     args = parser.parse_args(argv)
-    if args.reference:
+    if args.reference or args.blocks:
         if args.gds or args.cell or args.group:
-            parser.error("--reference takes no GDS, cell or group")
-        passed = [report(name, *check(Path(args.reference) / f"{name}.gds", name, groups))
-                  for name, groups in REFERENCE.items()]
-        return 0 if all(passed) else 1
+            parser.error(f"{'--reference' if args.reference else '--blocks'} takes no GDS, cell or group")
+        if args.reference:
+            return check_table(args.reference, REFERENCE)
+        return check_table(args.blocks, BLOCKS)
     if not args.cell:
-        parser.error("give a GDS and a cell, or --reference DIR")
+        parser.error("give a GDS and a cell, --reference DIR or --blocks DIR")
     return 0 if report(args.cell, *check(args.gds, args.cell, args.group)) else 1
 
 

@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SOURCES := $(wildcard kazprim/*.py kazprim/primitives/*.py kazprim/blocks/*.py)
 DEVICE_CELLS := pair_abba pair_abba_pmos pair_abba_shared cross_pair tgate_pair inverter inverter_matched mirror moscap
 
-.PHONY: all test study balance clean
+.PHONY: all test study balance floorplan clean
 
 all: $(VENV)/ready build/netlist/.done build/gds/.done
 
@@ -25,12 +25,16 @@ build/gds/.done: $(SOURCES)
 
 test: all
 	signoff extract signoff/primitives.toml pair_abba moscap
+	signoff extract signoff/comparator.toml boosted_comparator
 	$(VENV)/bin/python -m pytest -q tests
 	$(VENV)/bin/python -m kazprim.checks.kit_lvs $(DEVICE_CELLS)
 	$(VENV)/bin/python -m kazprim.checks.ring build/gds/guard_ring.gds guard_ring
 	$(VENV)/bin/python -m kazprim.checks.ring build/gds/guard_ring_nwell.gds guard_ring_nwell --nwell
 	$(VENV)/bin/python -m kazprim.checks.ring build/gds/pair_abba.gds pair_abba --shared
 	$(VENV)/bin/python -m kazprim.checks.geometry --reference build/gds
+	$(VENV)/bin/python -m kazprim.checks.geometry --blocks build/gds
+	$(VENV)/bin/python -m kazprim.checks.capacitance --budget doc/offset_budget.md \
+		--limits signoff/comparator.limits.toml build/extracted/boosted_comparator.spice
 	$(VENV)/bin/python -m kazprim.checks.rules build/gds/*.gds
 	signoff run signoff/primitives.toml
 	signoff run signoff/comparator.toml
@@ -41,6 +45,9 @@ study: all
 
 balance: all
 	$(VENV)/bin/python -m kazprim.study.group_balance doc/group_balance.md
+
+floorplan: all
+	$(VENV)/bin/python -m kazprim.views.floorplan build/gds/boosted_comparator.gds doc/floorplan.png
 
 clean:
 	rm -rf build

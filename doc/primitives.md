@@ -11,10 +11,12 @@ One row placer, `kazprim/primitives/rows.py`, draws every primitive from its uni
 - The fingers of a unit are joined by a poly strap and a Metal1 bar beside them. A Metal1 stub takes each gate to the gate tracks, the first of which lies over the bars.
 - Every stub runs to the last track of its stack, whichever track it is tied to, so that A and B carry the same wire. The drain tracks of a pair lie between two S tracks and its gate tracks between two bulk tracks, so that A and B see the same neighbours.
 - Tracks of one net in two places are joined by Metal3 straps. In a primitive of two rows both rows keep one track order, so that the straps of A and B have one length and lie as mirror pairs about the axis.
+- Two nets whose straps lie at mirror places about the axis have straps of one span, from the lower end of either to the upper end of either. A track reaches past its row to every strap of its net, which in a block may lie beyond a narrow row.
 - A dummy has its source, drain and gate joined in Metal1 and tied to a bulk track.
 - Each outer unit of A B B A has the dummy's bulk bar beside its gate bar, where the inner units have each other. Where two units of one gate net stand side by side, a bulk bar between their gate bars gives every unit one bulk neighbour.
 - With `ring` on, a substrate ring surrounds all rows and an NWell ring surrounds the PMOS rows, and the bulk tracks end on the rings. With `ring` off, the bulk tracks end at the cell's sides, where the block ties them to its own rings.
 - A cell of two rows has its NMOS row below and its PMOS row above, flipped so that one row's gates or channel face the other's.
+- Rows of one kind, which only a block stacks, stand 0.2 um apart, the Metal1 space between their via pads and a little more.
 
 ## Common-centroid pair
 
@@ -115,30 +117,13 @@ The kit's LVS cannot see the dummies, because its deck removes every device whos
 
 `signoff` fails the LVS of both rings with "the schematic holds no device", and the kit's LVS compares nothing on them either. The ring check in `kazprim/checks/ring.py` stands in, with `--nwell` for the NWell tie. It requires Activ and Metal1 each to form one loop with one hole, pSD on the substrate ring and none on the NWell tie, contacts under the Metal1 loop on every side, NWell 0.24 um past the tie, and the label on the ring.
 
-## Comparator groups and their budgets
+## Comparator groups
 
-`make` also writes each group of the comparator at its own sizes, without a ring, into `build/gds/groups`. `tests/test_area.py` holds each group to its budget in the architecture's floorplan.
-
-| group | cells | area, um2 | budget, um2 |
-|---|---|---|---|
-| first stage | mi (Mt is placed by the block) | 44.0 | 90 |
-| first-stage reset | mr | 15.8 | 35 |
-| latch inputs | m78 | 29.1 | 35 |
-| NMOS latch pair | m12 | 29.1 | 40 |
-| PMOS latch pair | m34 | 33.8 | 40 |
-| transmission gates | ms | 87.0 | 50 |
-| clock cells and output buffers | clkb_inverter, clkd_inverter, buffer_first, buffer_second | 101.3 | 60 |
-
-Two groups are over their budgets, and `tests/test_area.py` lists them as misses.
-
-- The tgate's NMOS row is 11.5 um wide, with seven two-finger units at 0.2 um, and each row carries six channel tracks whatever the device's height. The middle dummy and the two bulk tracks of each channel stack are the price of balancing YA against YB. Without them the switches took 58.3 um2 at commit 79936ca.
-- Each matched buffer has two rows of minimum-width devices, and each row has two stacks of four tracks, so the tracks set the height of 6.8 um. The two buffers take 44.1 and 44.2 um2.
-
-The groups together take 340 um2 against the 350 um2 of the groups' budgets, so the block's area row still has room. Both over-budget groups are left to the compaction of the block's floorplan.
+`make` also writes each group of the comparator at its own sizes, without a ring, into `build/gds/groups`. The block places the same rows in one stack, and its area by group against the floorplan's budgets is in the note *Boosted comparator*, section Floorplan and area.
 
 ## Balance of the groups
 
-Every matched group of the comparator is extracted alone at its own sizes by `make balance`, which writes the report *Capacitance balance of the comparator's groups*. Summed over the groups, DIN and DIP differ by 0.017 fF, OUTP1 and OUTN1 by 0.032 fF and LP and LN by 0.073 fF, at the commit that the report names. Three choices of the row placer give that balance. The reference cells were extracted by `signoff extract signoff/primitives.toml` and summed by `kazprim/checks/capacitance.py` at commit 79936ca, before the three, and at commit 67330e2, after them.
+Every matched group of the comparator is extracted alone at its own sizes by `make balance`, which writes the report *Capacitance balance of the comparator's groups*. Summed over the groups, DIN and DIP differ by 0.015 fF, OUTP1 and OUTN1 by 0.025 fF and LP and LN by 0.051 fF, at commit 75796e6, which the report names. Three choices of the row placer give that balance. The reference cells were extracted by `signoff extract signoff/primitives.toml` and summed by `kazprim/checks/capacitance.py` at commit 79936ca, before the three, and at commit 67330e2, after them.
 
 | cell | nets | before, fF | after, fF |
 |---|---|---|---|
@@ -163,7 +148,7 @@ Every matched group of the comparator is extracted alone at its own sizes by `ma
 - Every row that holds a device of a matched group must have a dummy, with gate, source and drain on one net, at each end.
 - Every substrate ring and NWell ring must be one closed loop around all the devices it guards.
 
-It runs on every reference cell in `make test` with `--reference`. Every cell reads 0.0 nm between its centroids. Its two planted faults are `[[fault]]` entries of `signoff/primitives.toml`, and the run above caught both.
+It runs on every reference cell in `make test` with `--reference`. With `--blocks` it runs on the placed comparator, as the note *Boosted comparator* describes. Every cell reads 0.0 nm between its centroids. Its two planted faults are `[[fault]]` entries of `signoff/primitives.toml`, and the run above caught both.
 
 | fault | damage to a copy of `pair_abba` | message |
 |---|---|---|

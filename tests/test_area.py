@@ -9,12 +9,12 @@ GDS = Path(__file__).resolve().parent.parent / "build" / "gds"
 # script prints for the default sizes. The rows are as tall as their track stacks, and a narrow
 # row leaves the width of the widest row empty beside it.
 OVER = {
-    "PMOS latch pair": "M3 and M4 at 2.25 um a finger are taller than the other pairs' units, 40.7 um2",
+    "latch inputs": "M7 and M8 at 3 um a finger are the tallest units of the block, 44.0 um2",
     "transmission gates": "the tgate's rows carry a dummy between the two inner units and bulk tracks at both ends "
                           "of each channel stack, which balance YA against YB, 65.3 um2",
-    "clock cells and output buffers": "the clock rows carry eleven and ten tracks, and the matched buffer two rows "
-                                      "of eight, 87.2 um2",
-    "rings and routing": "every row leaves the width of the widest row empty beside it, 273.5 um2",
+    "clock cells and output buffers": "the clock rows carry ten and nine tracks, and the matched buffer two rows "
+                                      "of eight, 83.2 um2",
+    "rings and routing": "every row leaves the width of the widest row empty beside it, 273.1 um2",
 }
 
 

@@ -18,13 +18,13 @@ class Tail:
 
 @dataclass(frozen=True)
 class BoostedComparator:
-    tail: Tail = Tail(width=1.0)
+    tail: Tail = Tail(width=1.2)
     input_pair: PairAbba = PairAbba(width=2.0, length=0.26, fingers=1, units=4, ring=False)
     reset_pair: PairAbba = PairAbba(model="sg13_lv_pmos", width=0.5, length=0.13, fingers=1, units=2,
                                     ring=False, shared_gate=True)
-    latch_input: PairAbba = PairAbba(width=0.75, length=0.13, fingers=2, units=2, ring=False)
+    latch_input: PairAbba = PairAbba(width=3.0, length=0.13, fingers=2, units=2, ring=False)
     latch_nmos: PairAbba = PairAbba(width=1.5, length=0.13, fingers=2, units=2, ring=False)
-    latch_pmos: PairAbba = PairAbba(model="sg13_lv_pmos", width=2.25, length=0.2, fingers=2, units=2, ring=False)
+    latch_pmos: PairAbba = PairAbba(model="sg13_lv_pmos", width=2.0, length=0.2, fingers=2, units=2, ring=False)
     switches: TgatePair = TgatePair(nmos_width=0.75, nmos_length=0.2, nmos_fingers=2,
                                     pmos_width=0.3, pmos_length=0.13, ring=False)
     switch_gate: str = "first_stage"
@@ -201,8 +201,7 @@ def block_plan(plan, nets):
     return replace(plan, channel=tuple(nets[n] for n in plan.channel), gates=tuple(nets[n] for n in plan.gates))
 
 
-# LPB and LNB each lie beside the other and one CLK track
-GATES = ("CLKB", "CLK", "LPB", "LNB", "CLK")
+GATES = ("CLK", "LPB", "LNB", "CLKB")
 
 
 def clock_plans():

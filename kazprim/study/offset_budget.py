@@ -284,9 +284,10 @@ STEPS = [
       "latch_pmos.width": 0.75, "latch_pmos.fingers": 2, "switches.nmos_width": 0.375, "switches.nmos_fingers": 2}),
     ("tail 0.7 um", "spends offset margin on energy and on the delay at ss", {"tail.width": 0.7}),
     ("extracted load", "the layout put 25 fF to 35 fF of wiring on each differential node and tripled the delay. "
-     "Latch pairs three times as wide, switches and tail to match, win back the speed",
-     {"tail.width": 1.0, "latch_nmos.width": 1.5, "latch_pmos.width": 2.25, "switches.nmos_width": 0.75,
-      "switches.pmos_width": 0.3}),
+     "Latch pairs three and about two and a half times as wide, switches and tail to match, win back the speed, "
+     "and M7 and M8 four times as wide hold the offset",
+     {"tail.width": 1.2, "latch_input.width": 3.0, "latch_nmos.width": 1.5, "latch_pmos.width": 2.0,
+      "switches.nmos_width": 0.75, "switches.pmos_width": 0.3}),
 ]
 
 VARIANTS = {

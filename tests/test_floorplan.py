@@ -217,3 +217,11 @@ def test_built_gds_with_a_shape_past_its_box_fails(tmp_path):
     layout.write(str(path))
     with pytest.raises(FloorplanError, match="where the generator draws"):
         floorplan.main([str(path), str(tmp_path / "floorplan.png")])
+
+
+# HAND CHECK
+# The m12 row, read off the drawn GDS, is 8.97 um wide and 3.40 um tall: 30.498 um2.
+
+def test_latch_pair_area_by_hand(tmp_path):
+    found = floorplan.main([str(BUILT), str(tmp_path / "floorplan.png")])
+    assert floorplan.um2(found["NMOS latch pair"]) == pytest.approx(8.97 * 3.40, abs=0.005)

@@ -737,12 +737,12 @@ def test_block_unit_of_a_shared_group_moved_far(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="OUTP1:OUTN1 joins m78, m12 and the switches, so a 20 nm move of one M7 unit "
-                          "puts M7 and M8 10 nm apart but the joined centroids only 4.1 nm")
+                   reason="OUTP1:OUTN1 joins m78, m12 and the switches, so a 14 nm move of one M7 unit "
+                          "puts M7 and M8 7 nm apart but the joined centroids only 4.0 nm")
 def test_block_unit_of_a_shared_group_moved_past_its_own_limit(tmp_path):
     path = block_copy(tmp_path)
     at = block_unit("NMOS", "DIN", "OUTP1")
-    assert damage("move_unit.py", path, BLOCK_CELL, "--at", at, "--dx", "20").returncode == 0
+    assert damage("move_unit.py", path, BLOCK_CELL, "--at", at, "--dx", "14").returncode == 0
 
     # M7 and M8 alone, told apart by their gates
     extraction = geometry.extract(*read(path, BLOCK_CELL))

@@ -30,8 +30,8 @@ class BoostedComparator:
     switch_gate: str = "first_stage"
     clock_inverter: Inverter = Inverter(nmos_width=1.5, nmos_fingers=2, pmos_width=1.0, ring=False)
     delay_inverter: Inverter = Inverter(nmos_width=1.0, pmos_width=1.5, pmos_fingers=4, ring=False)
-    buffer_first: Inverter = Inverter(nmos_width=0.3, pmos_width=0.6, matched=True, ring=False)
-    buffer_second: Inverter = Inverter(nmos_width=0.5, pmos_width=1.0, ring=False)
+    buffer_first: Inverter = Inverter(nmos_width=0.6, pmos_width=1.2, matched=True, ring=False)
+    buffer_second: Inverter = Inverter(nmos_width=1.0, pmos_width=2.0, ring=False)
 
 
 # DEVICE TABLE

@@ -11,11 +11,13 @@ make
 make test
 ```
 
-`make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. Besides the reference cells of `kazprim/cells.py`, it writes each reference cell without its ring to `build/gds/ringless` and each group of the comparator at its own sizes to `build/gds/groups`. The block `boosted_comparator` has a netlist but no layout yet.
+`make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. Besides the reference cells of `kazprim/cells.py`, it writes each reference cell without its ring to `build/gds/ringless` and each group of the comparator at its own sizes to `build/gds/groups`. The block `boosted_comparator` is written to `build/gds/boosted_comparator.gds` from the same parameter object as its netlist.
 
-`make test` runs `make`, extracts `pair_abba` and `moscap` with `signoff extract`, then runs the unit tests and the project's own checks on the reference cells: the kit's KLayout LVS with finger count, the ring check, the geometry check and the own rule script. It ends with `signoff run signoff/primitives.toml` and `signoff run signoff/comparator.toml`.
+`make test` runs `make`, extracts `pair_abba`, `moscap` and `boosted_comparator` with `signoff extract`, then runs the unit tests and the project's own checks: the kit's KLayout LVS with finger count, the ring check, the geometry check on the reference cells and on the placed comparator, the capacitance balance check on the extracted comparator, and the own rule script. It ends with `signoff run signoff/primitives.toml` and `signoff run signoff/comparator.toml`.
 
 `make study` runs the comparator's offset budget and writes `doc/offset_budget.md`. It takes about half an hour on 8 cores and is not part of `make test`.
+
+`make floorplan` draws the comparator's floorplan from its GDS into `doc/floorplan.png` and prints its area by group.
 
 `make balance` draws each matched group of the comparator alone with its ring, extracts it with `signoff extract` and writes the capacitance of each differential net pair to `doc/group_balance.md`. It takes under a minute.
 
@@ -40,6 +42,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `kazprim/benches` | ngspice benches |
 | `kazprim/study` | design studies whose reports are committed in `doc` |
 | `kazprim/checks` | the project's own checks |
+| `kazprim/views` | views drawn from the built layout, such as the floorplan picture |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
 | `tests` | unit tests, `cases` written here, `fixtures` from elsewhere, and `faults` patches and damage scripts |
 | `doc` | the design review table and reports |

@@ -13,7 +13,7 @@ OVER = {
     "transmission gates": "the tgate's rows carry a dummy between the two inner units and bulk tracks at both ends "
                           "of each channel stack, which balance YA against YB, 65.3 um2",
     "clock cells and output buffers": "the clock rows carry ten and nine tracks, and the matched buffer two rows "
-                                      "of eight, 83.2 um2",
+                                      "of eight, 83.7 um2",
     "rings and routing": "every row leaves the width of the widest row empty beside it, 273.1 um2",
 }
 

@@ -38,7 +38,7 @@ First review
    * - R5
      - Counted from the benches at a 1 ps step, the comparator's CI run would take about 48 minutes on 2 cores before parasitics slow it by 2 to 3 times.
      - Medium
-     - The transient step is at most 10 ps, each offset search step is one decision of about 4 ns, and the run counts are held to the budget table of the architecture.
+     - The transient step is at most 10 ps, each offset search step is one decision of 2.1 ns, and the run counts are held to the budget table of the architecture.
      - ``tests/test_second_checks.py`` runs the delay bench at 1 ps and at 10 ps at tt and Vicm 0.6 V. The two gave 0.7292 ns and 0.7283 ns, 0.92 ps apart, against the 2 ps allowed. The wall time of ``make test`` is given in each closing note.
    * - R6
      - Noise sources at the input pair alone leave out the latch, whose kT/C noise alone is 0.91 mV rms on 5 fF.
@@ -54,13 +54,13 @@ First review
      - An ABBA group on the block's axis maps onto itself under the mirror, so the strap that joins the outer A units is longer than the one that joins the inner B units. About 0.22 fF of extra wire alone costs 1 mV to 2.4 mV of systematic offset.
      - High
      - In every primitive the tracks of one row span the same length. Every gate stub runs to the last gate track, and every source and drain column crosses every channel track, with the via on its own net's track. The drain tracks lie between two S tracks and the gate tracks between two bulk tracks, so that A and B see the same neighbours.
-     - The capacitance balance check against a bound from the offset budget is not built yet. Three choices of the row placer also balance the units' neighbours. Every other unit is mirrored, so that units meet drain to drain or source to source. A bulk bar stands between the gate bars of two units of one gate net. The tgate has a dummy between its inner units and bulk tracks at both ends of each channel stack. Extracted at commit 67330e2 with ``signoff extract signoff/primitives.toml`` and summed with ``python3 -m kazprim.checks.capacitance``, the reference pair's DA and DB differ by 0.008 fF and its GA and GB by 0.029 fF, against 0.096 fF at commit 79936ca. The report *Capacitance balance of the comparator's groups* (``make balance``) extracts every matched group at the comparator's sizes, and summed over the groups DIN and DIP differ by 0.017 fF. An AC run of an extracted netlist without its devices agrees with the sum on DA within 1 % (``tests/test_capacitance.py``).
+     - ``kazprim/checks/capacitance.py`` holds each differential pair of the extracted block to a bound from the offset budget's offset per 0.1 fF, a third of the offset_systematic limit for each pair. At commit 3e0df43 DIP and DIN differed by 0.055 fF against a bound of 0.087 fF, and ``signoff run signoff/comparator.toml`` on the extracted netlist read a systematic offset from +0.19 mV to +0.56 mV over the corners. The straps of a differential pair in the block span one height, which took the first layout's DIP and DIN from 0.157 fF apart to 0.076 fF in exploration before commit 3e63780. The check's tests add a capacitor just past the bound to each net of each pair in turn. Three choices of the row placer also balance the units' neighbours. Every other unit is mirrored, so that units meet drain to drain or source to source. A bulk bar stands between the gate bars of two units of one gate net. The tgate has a dummy between its inner units and bulk tracks at both ends of each channel stack. Extracted at commit 67330e2 with ``signoff extract signoff/primitives.toml`` and summed with ``python3 -m kazprim.checks.capacitance``, the reference pair's DA and DB differ by 0.008 fF and its GA and GB by 0.029 fF, against 0.096 fF at commit 79936ca. The report *Capacitance balance of the comparator's groups* (``make balance``) extracts every matched group at the comparator's sizes, and summed over the groups DIN and DIP differ by 0.017 fF. An AC run of an extracted netlist without its devices agrees with the sum on DA within 1 % (``tests/test_capacitance.py``).
 
    * - R9
      - The buffered ports OUTP and OUTN sit at VDD until the latch decides, so 0.1 fF there moves the offset by less than the search's resolution and gives no capacitance bound. LP and LN, the nodes that regenerate, were left out of the budget and of the balance check.
      - Medium
      - LP and LN take the place of OUTP and OUTN in the offset budget, with the buffers as their load, and in the capacitance balance. The ports take part only in the 5 fF and 6 fF check. A sensitivity below the search's resolution gives no bound.
-     - The budget report's table of offset per 0.1 fF on DIP, DIN, LP, LN, OUTP1 and OUTN1, with the buffers in the block. The capacitance balance check, which takes its bounds from that table, waits for the extracted layout.
+     - The budget report's table of offset per 0.1 fF on DIP, DIN, LP, LN, OUTP1 and OUTN1, with the buffers in the block. The capacitance balance check takes its bounds from that table, and at commit 3e0df43 LP and LN differed by 0.041 fF against a bound of 0.258 fF on the extracted block. ``tests/test_capacitance.py`` checks the no-bound case on a budget whose shifts lie below the resolution.
    * - R10
      - A ``cross_pair`` for M1 and M2 would put M1's gate on OUTN1 instead of LN and lose the boost. On M3 and M4 it would remove the only reset path of LP and LN, and the pattern bench would score 8 of 16. LVS passes in both cases.
      - Medium

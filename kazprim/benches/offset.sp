@@ -10,8 +10,10 @@ cp outp 0 {5f + 1f*max(skew, 0)}
 cn outn 0 {5f + 1f*max(-skew, 0)}
 
 * SUPPLY AND CLOCK
+* Each step starts from the operating point with CLK low, which is already the reset state, so the
+* first edge comes at 0.2 ns. At 1 ns it cost the search a quarter more time and moved no figure.
 vsupply vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n)
+vclk clk 0 pulse(0 {vdd} 0.2n 30p 30p 1.97n 4n)
 
 * INPUTS
 * INP = vicm + vdp and INN = vicm - vdn, so each step alters vdp and vdn alone
@@ -26,7 +28,7 @@ let span_mv = 64
 
 * BISECTION
 * Each step alters the sources and never resets: a reset draws the mismatch again in plain ngspice.
-* The decision is the sign of OUTP - OUTN at 2.9 ns, 1.9 ns into the compare phase.
+* The decision is the sign of OUTP - OUTN at 2.1 ns, 1.9 ns into the compare phase.
 let low_mv = -span_mv
 let high_mv = span_mv
 let step = 0
@@ -35,7 +37,7 @@ while step lt steps
   let input = vin_mv * 0.5m
   alter vdp dc = $&input
   alter vdn dc = $&input
-  tran 10p 2.9n
+  tran 10p 2.1n
 
   let output = v(outp) - v(outn)
   if output[length(output) - 1] gt 0

@@ -1,6 +1,6 @@
 # Boosted comparator
 
-`boosted_comparator` is comparator (I) of the thesis *Implementation of Low Voltage, High Speed Dynamic Comparators* (sections 3.2 and 3.3), with the input into OUTP1 and OUTN1 and the delayed clock CLKD. It runs at VDD = 0.9 V. The block is built in `kazprim/blocks/comparator.py` from the primitives, and `make` writes its netlist to `build/netlist/boosted_comparator.spice`. The layout is not drawn yet, so every figure below is from the schematic.
+`boosted_comparator` is comparator (I) of the thesis *Implementation of Low Voltage, High Speed Dynamic Comparators* (sections 3.2 and 3.3), with the input into OUTP1 and OUTN1 and the delayed clock CLKD. It runs at VDD = 0.9 V. The block is built in `kazprim/blocks/comparator.py` from the primitives. From one parameter object `make` writes its netlist to `build/netlist/boosted_comparator.spice` and its layout to `build/gds/boosted_comparator.gds`, and `signoff` signs it off on the netlist that Magic extracts from that layout.
 
 ## Ports
 
@@ -13,68 +13,172 @@
 
 ## Design
 
-One frozen parameter object, `BoostedComparator`, holds the parameter object of each group. The netlist instantiates one subcircuit a group, and each subcircuit is written from the group's unit list.
+One frozen parameter object, `BoostedComparator`, holds the parameter object of each group. The netlist instantiates one subcircuit a group, and each subcircuit is written from the group's unit list. The layout places the same unit lists, so a change to a group moves both views.
 
 | instance | primitive | devices | W a side | L |
 |---|---|---|---|---|
-| `mt` | single device | Mt | 0.7 um | 0.13 um |
+| `mt` | single device | Mt | 1.2 um | 0.13 um |
 | `mi` | NMOS `pair_abba`, 4 units of one 2 um finger | Mi+ (A), Mi- (B) | 8 um | 0.26 um |
 | `mr` | PMOS `pair_abba`, shared gate | Mr+ (A), Mr- (B) | 1 um | 0.13 um |
-| `m78` | NMOS `pair_abba`, units of two fingers | M7 (A), M8 (B) | 3 um | 0.13 um |
-| `m12` | NMOS `pair_abba`, units of two fingers | M1 (A), M2 (B) | 2 um | 0.13 um |
-| `m34` | PMOS `pair_abba`, units of two fingers | M3 (A), M4 (B) | 3 um | 0.2 um |
-| `ms` | `tgate_pair` | Ms3, Ms4 (NMOS), Ms1, Ms2 (PMOS) | 1.5 um and 0.3 um | 0.2 um and 0.13 um |
-| `clkb_inverter` | inverter | CLKB from CLK | NMOS 1.5 um, PMOS 0.5 um | 0.13 um |
-| `clkd_inverter` | inverter | CLKD from CLKB | NMOS 0.5 um, PMOS 3 um | 0.13 um |
-| `buffer_first` | matched inverter pair | LP to LPB, LN to LNB | NMOS 0.3 um, PMOS 0.6 um | 0.13 um |
-| `buffer_second` | matched inverter pair | LPB to OUTP, LNB to OUTN | NMOS 0.5 um, PMOS 1 um | 0.13 um |
+| `m78` | NMOS `pair_abba`, units of two fingers | M7 (A), M8 (B) | 12 um | 0.13 um |
+| `m12` | NMOS `pair_abba`, units of two fingers | M1 (A), M2 (B) | 6 um | 0.13 um |
+| `m34` | PMOS `pair_abba`, units of two fingers | M3 (A), M4 (B) | 8 um | 0.2 um |
+| `ms` | `tgate_pair` | Ms3, Ms4 (NMOS), Ms1, Ms2 (PMOS) | 3 um and 0.6 um | 0.2 um and 0.13 um |
+| `clkb_inverter` | inverter | CLKB from CLK | NMOS 3 um, PMOS 1 um | 0.13 um |
+| `clkd_inverter` | inverter | CLKD from CLKB | NMOS 1 um, PMOS 6 um | 0.13 um |
+| `buffer_first` | matched inverter pair | LP to LPB, LN to LNB | NMOS 1.2 um, PMOS 2.4 um | 0.13 um |
+| `buffer_second_a`, `buffer_second_b` | inverter each | LPB to OUTP, LNB to OUTN | NMOS 1 um, PMOS 2 um | 0.13 um |
 
-Every matched group has a dummy at each end of each row, tied to its bulk, and the switches also have one between the two inner units of each row (see the note *Primitives*, section Transmission gate pair). M1 and M2, and M3 and M4, are `pair_abba` groups with their gates on named nets (design review R10). The crossings run through `tgate_pair`. Ms1 and Ms2 are driven from DIN and DIP as the thesis proposes in section 3.3.2. The report *Offset budget of the boosted comparator* sized the block with both forms, and its section Switch gate gives the reason for keeping this one. Its section Sizing steps records why each size was moved. From the study's run at commit 5a46420, the budget at these sizes is 4.85 mV at Vicm 0.6 V and 5.22 mV at 0.9 V against 6.7 mV, and 40 Monte Carlo samples gave a sigma of 5.17 mV and 5.33 mV.
+Every matched group has a dummy at each end of each row, tied to its bulk, and the switches also have one between the two inner units of each row (see the note *Primitives*, section Transmission gate pair). M1 and M2, and M3 and M4, are `pair_abba` groups with their gates on named nets (design review R10). The crossings run through `tgate_pair`. Ms1 and Ms2 are driven from DIN and DIP as the thesis proposes in section 3.3.2. The second buffer stage is a single inverter on each side, placed as mirror images at the two ends of the clock rows.
+
+The report *Offset budget of the boosted comparator* sized the block through the six steps of its section Sizing steps. A seventh step, extracted load, came from the layout. It stands in the study's code, but the report has not been written with it (see Not done yet). At the schematic's sizes the first layout carried 25 fF to 35 fF of wiring on each differential node, and its extracted netlist made no decision within the 2 ns compare phase at any corner (exploration runs before commit bf8a7e8, whose figures were not kept). Latch pairs about three times as wide won the speed back. `signoff run` at commit 5383b4b, with M7 and M8 still at 3 um, then read an offset sigma of 13.4 mV and 17.3 mV, so M7 and M8 went to four times their width and the tail to 1.2 um. For the same load the first buffer stage grew to four times its width, and the second stage and the clock inverters to twice theirs.
 
 ## Operation
 
-In reset, Mr+ and Mr- hold DIP and DIN at VDD. M7 and M8 then hold OUTP1 and OUTN1 at VSS, M3 and M4 pull LP and LN to VDD, and the switches are off. When CLK rises, the tail discharges DIP and DIN at rates set by the input. CLKD follows CLK through two inverters, and `tests/test_comparator.py` (`test_clock_delay`) measured its rising edge 59.1 ps after CLK at tt with a 1 ps step, at commit aa0c442. CLKD turns on Ms3 and Ms4, and current from LP and LN through the switches lifts OUTP1 and OUTN1. The side whose M7 or M8 is released first wins, and the latch regenerates. When INP > INN, DIN falls first, OUTP1 rises, M4 turns off and LN falls, so OUTN falls.
+In reset, Mr+ and Mr- hold DIP and DIN at VDD. M7 and M8 then hold OUTP1 and OUTN1 at VSS, M3 and M4 pull LP and LN to VDD, and the switches are off. When CLK rises, the tail discharges DIP and DIN at rates set by the input. CLKD follows CLK through two inverters. On the schematic `tests/test_comparator.py` (`test_clock_delay`) measured its rising edge 53.0 ps after CLK at tt, at commit 56a7acc. The extracted netlist's clock wiring delays it further, which this note does not measure. CLKD turns on Ms3 and Ms4, and current from LP and LN through the switches lifts OUTP1 and OUTN1. The side whose M7 or M8 is released first wins, and the latch regenerates. When INP > INN, DIN falls first, OUTP1 rises, M4 turns off and LN falls, so OUTN falls.
 
-The 0.7 um tail keeps the first stage integrating while the latch regenerates. M7 and M8 are 1.5 times as wide as M1 and M2, so the signal current into OUTP1 and OUTN1 outweighs the latch devices' mismatch. The two buffer stages keep the user's load off LP and LN.
+The 1.2 um tail keeps the first stage integrating while the latch regenerates. M7 and M8 are twice as wide as M1 and M2, so the signal current into OUTP1 and OUTN1 outweighs the latch devices' mismatch. The two buffer stages keep the user's load off LP and LN.
 
-## Results on the schematic
+## Layout
 
-The figures below come from `signoff run signoff/comparator.toml` at commit 8bb537b, with nominal models except where samples are named. Each row holds at tt 27 C, ss 0 C and ff 85 C with VDD 0.9 V unless the row names fewer corners.
+The layout is one stack of eleven rows drawn by the row placer of the note *Primitives*, each row one row of a group and centred on the block's vertical axis. The NMOS rows lie below and the PMOS rows above, inside one NWell ring, and one substrate ring surrounds the whole block. The groups' own rings are off, and their bulk tracks end on the block's rings. `make floorplan` draws the picture below from the GDS with `kazprim/views/floorplan.py`.
+
+![Floorplan of boosted_comparator](floorplan.png)
+
+| row, bottom to top | group | devices | height, um |
+|---|---|---|---|
+| 1 | `mi` | Mi+, Mi- | 3.90 |
+| 2 | `m78` | M7, M8 | 4.90 |
+| 3 | `m12` | M1, M2 | 3.40 |
+| 4 | `ms`, NMOS | Ms3, Ms4 | 3.24 |
+| 5 | `buffer_first`, NMOS | first buffer stage | 3.24 |
+| 6 | clock, NMOS | second buffer stage, Mt, the clock inverters | 5.06 |
+| 7 | clock, PMOS | second buffer stage, the clock inverters | 4.15 |
+| 8 | `buffer_first`, PMOS | first buffer stage | 3.24 |
+| 9 | `ms`, PMOS | Ms1, Ms2 | 4.06 |
+| 10 | `m34` | M3, M4 | 3.90 |
+| 11 | `mr` | Mr+, Mr- | 2.42 |
+
+- Each net of several rows is joined by vertical Metal3 straps. The A side of every differential net runs left of the axis and the B side at the mirror place on the right, and the two straps of a pair span one height. CLK and TAIL share the axis in rows that do not overlap, and CLKB and CLKD each run as a mirror pair of straps.
+- The straps stand two track pitches (0.82 um) apart. In the exploration before commit bf8a7e8 one pitch put about 30 fF on DIN and 47 fF on LP, and two pitches 24 fF and 36 fF.
+- The first buffer stage and the clock rows stand next to each other at the NWell ring, which keeps LPB and LNB short. Every other net that has both NMOS and PMOS rows crosses the ring whatever the order.
+- The ports INP, INN, CLK, OUTP and OUTN are labelled on their Metal2 tracks at the axis, and VDD and VSS on the bottom sides of their rings. The inner nets TAIL, DIN, DIP, OUTP1, OUTN1, LP, LN, LPB, LNB, CLKB and CLKD carry text labels without pins, which the extraction and the geometry check read.
+
+### Floorplan and area
+
+Each row's box is charged to its group, and the clock rows are shared among their units in proportion to each unit's drawn width. What no row covers counts as rings and routing. `kazprim/views/floorplan.py` prints this table, at commit 41617a2.
+
+| group | area, um2 | budget, um2 |
+|---|---|---|
+| first stage | 48.41 | 90 |
+| first-stage reset | 14.30 | 35 |
+| latch inputs | 43.95 | 35, over |
+| NMOS latch pair | 30.50 | 40 |
+| PMOS latch pair | 38.26 | 40 |
+| transmission gates | 65.33 | 50, over |
+| clock cells and output buffers | 83.66 | 60, over |
+| rings and routing | 273.10 | 150, over |
+| block | 597.50 | 600, the area row |
+
+The block is 12.88 um wide and 46.39 um tall. The rows are as tall as their track stacks, and the block is as wide as its widest rows, the NMOS switch row and the input pair, so a narrower row leaves the rest of that width to rings and routing. `tests/test_area.py` keeps the four groups over their budgets as listed misses.
+
+## Extraction
+
+`signoff` extracts the layout with Magic, with resistance and capacitance (`parasitics = "rc"` in `signoff/comparator.toml`), and every bench of the configuration runs on that netlist. At commit 3e0df43 its pex check read 69 devices, 7 ports and 1,459 resistors, and the wiring added to the netlist 226 fF in all. `make test` writes the same netlist with `signoff extract` to `build/extracted/boosted_comparator.spice` for the project's own checks.
+
+Each differential node carries far more wiring than its devices. The tracks of a row span the whole row at the minimum Metal2 space, and each net has a track in four to six rows and a strap through most of the block's height.
+
+| net | extracted capacitance, fF |
+|---|---|
+| DIN, DIP | 26.4, 26.3 |
+| OUTP1, OUTN1 | 35.0, 35.0 |
+| LP, LN | 34.8, 34.8 |
+| LPB, LNB | 17.5, 17.5 |
+| CLKB, CLKD | 12.4, 18.4 |
+
+### Capacitance balance
+
+`kazprim/checks/capacitance.py` sums the extracted capacitance of each differential pair and holds the difference to a bound. The bound keeps the systematic offset from that pair's wiring under a third of the offset_systematic limit, at the larger offset per 0.1 fF of the pair's two nodes in the report *Offset budget of the boosted comparator*. A pair whose shifts all lie below the study's resolution gets no bound, and the check says so. `make test` runs it on the extracted netlist, and at commit 3e0df43 it printed:
+
+| pair | first, fF | second, fF | difference, fF | bound, fF | offset, mV |
+|---|---|---|---|---|---|
+| DIP, DIN | 26.296 | 26.351 | -0.055 | 0.087 | 0.209 |
+| LP, LN | 34.813 | 34.772 | +0.041 | 0.258 | 0.052 |
+| OUTP1, OUTN1 | 35.010 | 35.022 | -0.012 | 0.247 | 0.016 |
+
+These bounds come from the budget's run at commit 5a46420, at the sizes before the last sizing step (see Not done yet).
+
+- The two straps of a pair span one height. Before that rule the straps of a pair ended at their own tracks, one track pitch apart, and the first layout read DIP and DIN 0.157 fF apart, LP and LN 0.384 fF and OUTP1 and OUTN1 0.438 fF (exploration before commit 3e63780).
+- `tests/test_capacitance.py` adds a capacitor just past the bound to each of the six nets in turn and the check fails, and one just inside and it passes. A netlist without one of the nets fails. An ngspice AC run of the extracted netlist without its devices gives DIN's total within 1 % of the check's sum.
+
+### Geometry of the placed groups
+
+`python -m kazprim.checks.geometry --blocks build/gds` runs the geometry check of the note *Primitives* on the block, with the groups DIN and DIP, OUTP1 and OUTN1, LP and LN, and LPB and LNB. Every group reads 0.0 nm between its centroids, every row that holds a member has a dummy at each end, and each ring is one closed loop around its devices. The clock rows hold no member and are left out. `tests/test_geometry.py` deletes a dummy, cuts the substrate ring and moves one unit on copies of the block, and each copy fails with its fault's words. One case is a listed miss: OUTP1 and OUTN1 join m78, m12 and the switches, so a 14 nm move of one M7 unit puts M7 and M8 7 nm apart while the joined centroids stay 4.0 nm apart.
+
+## Results after extraction
+
+The figures below come from `signoff run signoff/comparator.toml` at commit 3e0df43, on the extracted netlist, with nominal models except where samples are named. Each row holds at tt 27 C, ss 0 C and ff 85 C with VDD 0.9 V unless the row names fewer corners. The schematic figures in brackets come from the run at commit 8bb537b, at the sizes before the section Design's last step.
 
 | row | limit | tt 0.6 V | tt 0.9 V | ss 0.6 V | ss 0.9 V | ff 0.6 V | ff 0.9 V |
 |---|---|---|---|---|---|---|---|
-| delay (ns) | at most 1.5 | 0.728 | 0.709 | 1.033 | 0.976 | 0.501 | 0.499 |
-| pattern | at least 16 | 16 | 16 | 16 | 16 | 16 | 16 |
-| offset_systematic (mV) | within ±1 | -0.0625 | -0.0625 | +0.0625 | +0.0625 | +0.0625 | -0.0625 |
-| energy (fJ) | at most 150 | 110.9 | 118.4 | | | | |
+| delay (ns) | at most 1.5 | 1.126 (0.728) | 1.063 (0.709) | 1.437 (1.033) | 1.326 (0.976) | 0.916 (0.501) | 0.927 (0.499) |
+| pattern | at least 16 | 16 (16) | 16 (16) | 16 (16) | 16 (16) | 16 (16) | 16 (16) |
+| offset_systematic (mV) | within ±1 | +0.3125 (-0.0625) | +0.3125 (-0.0625) | +0.1875 (+0.0625) | +0.3125 (+0.0625) | +0.4375 (+0.0625) | +0.5625 (-0.0625) |
+| energy (fJ) | at most 150 | 443.0 (110.9), missed | 426.8 (118.4), missed | | | | |
 
-The delay is the same for +1 mV and -1 mV at each point, to the printed digits. The offset search resolves 0.125 mV, so a systematic offset of ±0.0625 mV means a figure below that resolution.
+The delay is the slower of +1 mV and -1 mV. After extraction the +1 mV decision is the slower one at every point, by 39 ps to 95 ps, which agrees with the positive systematic offset. The offset search resolves 0.125 mV.
 
 | row | limit | Vicm 0.6 V | Vicm 0.9 V |
 |---|---|---|---|
-| offset, sigma of 40 samples at tt (mV) | at most 8 | 5.17 | 5.33 |
-| offset_mean of the same samples (mV) | within ±3 | +0.53 | +0.60 |
-| offset_stretch (mV, stretch) | at most 4 | 5.17, missed | 5.33, missed |
+| offset, sigma of 40 samples at tt (mV) | at most 8 | 4.31 (5.17) | 5.04 (5.33) |
+| offset_mean of the same samples (mV) | within ±3 | -1.13 (+0.53) | -1.29 (+0.60) |
+| offset_stretch (mV, stretch) | at most 4 | 4.31, missed | 5.04, missed |
 
-The switches' middle dummies came with their layout at commit 67330e2. Each dummy takes its own mismatch draw, so the same seeds give other samples from that commit on. `.ci/run` at commit 67330e2 read a sigma of 5.21 mV and 5.38 mV and a mean of +0.48 mV and +0.49 mV. Its delay, pattern, energy and lowvdd_yield figures equal those above to the printed digits, and its systematic offset again lies within the search's ±0.0625 mV everywhere.
+The lowvdd_yield row (tt, VDD 0.81 V, ±30 mV, window 2.0 ns) resolved 40 of 40 samples at Vicm 0.6 V and at 0.81 V, as on the schematic. The area row reads 597.5 um2 against 600 um2. The project's own row `offset_load`, with 5 fF on one output and 6 fF on the other in both orders, read from +0.1875 mV to +0.5625 mV over the corners, inside its ±1 mV bound. Noise and kickback have no bench yet.
 
-The lowvdd_yield row (tt, VDD 0.81 V, ±30 mV, window 2.0 ns) resolved 40 of 40 samples at Vicm 0.6 V and at 0.81 V. The project's own row `offset_load`, with 5 fF on one output and 6 fF on the other in both orders, read within ±0.0625 mV at every corner and Vicm, inside its ±1 mV bound. The area row, noise and kickback were not measured, since there is no layout and no noise or kickback bench.
+### Energy
+
+The energy row is missed by a factor of three, and it stands in `signoff/pending` with these figures.
+
+- At the schematic's sizes the extracted block made no decision within the compare phase, so the sizes had to grow. At the present sizes the schematic netlist alone draws 282 fJ at tt and Vicm 0.6 V, and the extracted netlist without its wiring capacitance 241 fJ (ngspice runs of the energy deck of the run above on those two netlists). The wiring adds the remaining 200 fJ or so.
+- The wiring is the row placer's. Every track spans its whole row at the minimum space. Drawn alone with two track pitches instead of one, `m78` lost two fifths of its drain net's capacitance (exploration before commit bf8a7e8, not kept). The area row leaves no height for wider pitches with this row style, so meeting energy needs a layout style with shorter, sparser tracks, and then a smaller sizing again.
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults` that changes the units of one group, so the netlist that `make` writes follows it. The same run gave:
+Each fault is a patch in `tests/faults` that changes the unit list of one group. The netlist and the layout both take their units from that list, so both views follow the patch, and LVS matches on every faulted copy. The run at commit 3e0df43 gave:
 
 | entry | change | row | result |
 |---|---|---|---|
-| `ms1_wide` | Ms1 at three times its width | delay | caught: +1 mV decides the wrong way, 2.0 ns printed at every corner and Vicm |
-| `input_finger_halved` | unit a0 of Mi+, one 2 um finger, at 1 um | offset_mean | caught: mean +6.53 mV at Vicm 0.6 V and +6.97 mV at 0.9 V |
-| `input_finger_halved_systematic` | the same | offset_systematic | caught: 5.56 mV to 7.06 mV over the corners |
-| `input_finger_halved_sigma` | the same | offset | not caught, a listed miss: sigma 5.38 mV and 5.50 mV |
+| `ms1_wide` | Ms1 at three times its width | delay | caught: +1 mV decides the wrong way, 2.0 ns printed |
+| `ms1_wide_pattern` | the same | pattern | caught: 8 of 16 at tt, Vicm 0.6 V, and 5 of 6 points below 16 |
+| `input_finger_halved` | unit a0 of Mi+, one 2 um finger, at 1 um | offset_mean | caught: mean +8.32 mV at Vicm 0.6 V and +9.52 mV at 0.9 V |
+| `input_finger_halved_systematic` | the same | offset_systematic | caught: 8.94 mV to 13.94 mV over the corners |
+| `input_finger_halved_sigma` | the same | offset | not caught, a listed miss: sigma 4.98 mV and 5.62 mV |
 
-The last entry is the miss of design review R2. `signoff` takes sigma about the sample mean, and the fault moves the sigma by under 4 % while it moves the mean by about 6 mV. Each unit of the input pair is one finger and its own instance, so no instance is split by the fault.
+The pattern entry holds the Ms1 patch to a second row, which it fails at five of the six points. The last entry is the miss of design review R2. `signoff` takes sigma about the sample mean, and the fault moves the sigma by 0.6 mV while it moves the mean by about 10 mV. Each unit of the input pair is one finger and its own instance, so no instance is split by the fault. Each fault run extracts its own layout, which is why the two runs of the halved finger read means of +9.52 mV and +9.43 mV at Vicm 0.9 V.
+
+## Repeatability of the extraction
+
+`signoff` extracts the same GDS into netlists that differ from run to run in how each net's coupling capacitors are spread over its resistor pieces. The totals per pair of nets agree to the last digit. Of 11 extractions of the GDS of commit 3e0df43, 6 netlists differed, and the offset search at ff and Vicm 0.9 V read 0.5625 mV on three of them, 0.6875 mV on two and 1.1875 mV on one. With the resistors shorted two of them both read 0.4375 mV, so the spread comes from the resistor network. The same extraction run five times with address space randomisation off gave one netlist each time, and a clone in another folder gave another one. The run above drew a netlist that passes, but offset_systematic at ff and Vicm 0.9 V can fail on another draw. `signoff/pending` lists this as a `tool:` row of the project's own.
+
+## Sign-off runs and CI time
+
+The comparator configuration counts its runs against the budget table of the architecture (one run is one corner, condition and sample):
+
+| item | runs, architecture | runs here | transient a run |
+|---|---|---|---|
+| delay, pattern, energy | 6, 6, 2 | 6, 6, 2 | 2 x 3.5 ns, 66 ns, 40 ns |
+| offset Monte Carlo | 80 | 80 | 10 x 2.1 ns |
+| offset_systematic | 6 | 6 | 10 x 2.1 ns |
+| offset_load, the project's row | | 12 | 10 x 2.1 ns |
+| lowvdd_yield | 80 | 80 | 2 x 3.5 ns |
+| noise, kickback | 3, 3 | not built | |
+| faults | 172 | 178 | two Monte Carlo reruns of 80, and 6, 6 and 6 |
+
+That is about 7,100 ns of extracted transient against the architecture's 17,000 ns. On 2 cores (`taskset -c 0,1`) the run at commit 3e0df43 took 45 min 52 s: 16 min 20 s for the rows and 29 min 30 s for the faults, with the offset search's first clock edge at 1 ns. That is over the 45 minutes that the architecture allows a run, so the offset bench now starts its clock at 0.2 ns and ends each step at 2.1 ns, 1.9 ns into the compare phase as before. The reset state is the operating point with CLK low, and on the extracted netlist both forms read the same systematic offset at all six points. Each closing note gives the wall time of the runs with that bench, as the architecture asks.
 
 ## Not done yet
 
-- The layout, its DRC and LVS, extraction and the area row.
-- The capacitance balance check of DIP and DIN, LP and LN, OUTP1 and OUTN1 on the extracted netlist.
+- The energy row is missed, see above.
 - The conventional comparator, the noise and kickback benches, and the crossing corners.
+- The report *Offset budget of the boosted comparator* still holds the budget at the sizes of its run at commit 5a46420, and the capacitance bounds come from it. Its run at the final sizes, at commit 3e0df43, reached the last step with 4.61 mV for both switch-gate forms and stopped on its own check, because its tie-break by energy chose the CLKB form, which is not the block's default. We keep Ms1 and Ms2 on DIN and DIP. In an exploration with the CLKB form on the same layout, not kept, the offset at ff and Vicm 0.9 V read 0.8125 mV against 0.5625 mV, and the energy 434 fJ against 443 fJ.

@@ -86,22 +86,27 @@ def test_missing_file_fails(tmp_path):
 
 # SECOND SIMULATION
 
+def ac_capacitance(instance, wires, folder):
+    """The capacitance that a 1 V source on the net drive sees at 1 MHz."""
+    deck = f"""net capacitance by AC current at 1 MHz
+{instance}
+vdrive drive 0 dc 0 ac 1
+.control
+ac lin 1 1meg 1meg
+let c_net = -imag(i(vdrive)) / (2 * pi * 1e6)
+print c_net
+.endc
+.end
+"""
+    return simulate(deck, wires, folder, ["c_net"])["c_net"]
+
+
 def test_total_matches_ac_simulation(tmp_path):
     extracted = Path(__file__).resolve().parents[1] / "build" / "extracted" / "pair_abba.spice"
     wires = tmp_path / "wires.spice"
     wires.write_text("".join(line for line in extracted.read_text().splitlines(keepends=True)
                              if not line[:1] in ("X", "x", "M", "m")))
-    deck = """net capacitance of DA by AC current at 1 MHz
-xdut da 0 0 0 0 0 pair_abba
-vda da 0 dc 0 ac 1
-.control
-ac lin 1 1meg 1meg
-let c_da = -imag(i(vda)) / (2 * pi * 1e6)
-print c_da
-.endc
-.end
-"""
-    simulated = simulate(deck, wires, tmp_path / "run", ["c_da"])["c_da"]
+    simulated = ac_capacitance("xdut drive 0 0 0 0 0 pair_abba", wires, tmp_path / "run")
     assert simulated == pytest.approx(totals(coupling(extracted))["DA"], rel=0.01)
 
 
@@ -306,17 +311,7 @@ def test_din_total_matches_ac_simulation(tmp_path, extracted):
     lines.append(".ends din_wires")
     wires = tmp_path / "din_wires.spice"
     wires.write_text("\n".join(lines) + "\n")
-    deck = """net capacitance of DIN by AC current at 1 MHz
-xdut drive din_wires
-vdin drive 0 dc 0 ac 1
-.control
-ac lin 1 1meg 1meg
-let c_din = -imag(i(vdin)) / (2 * pi * 1e6)
-print c_din
-.endc
-.end
-"""
-    simulated = simulate(deck, wires, tmp_path / "run", ["c_din"])["c_din"]
+    simulated = ac_capacitance("xdut drive din_wires", wires, tmp_path / "run")
     rows, _, _ = check(extracted, BUDGET_REPORT, LIMITS_FILE)
     assert rows[0].second == "DIN"
     assert simulated == pytest.approx(rows[0].two, rel=0.01)

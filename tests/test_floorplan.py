@@ -183,14 +183,14 @@ def test_two_top_cells_fail(tmp_path):
 
 
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises(FloorplanError, match="no layout"):
+    with pytest.raises(FloorplanError, match="no file"):
         floorplan.gds_box(tmp_path / "nokit.gds")
 
 
 def test_garbled_gds_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"not a layout")
-    with pytest.raises(FloorplanError, match="does not read"):
+    with pytest.raises(FloorplanError, match="cannot read"):
         floorplan.gds_box(path)
 
 

@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..blocks import comparator
+from ..checks import ring
 from ..primitives import rows
 from ..primitives.device import ParameterError, kit_path
 
@@ -190,18 +191,11 @@ def block_rows(params, placed, layout):
 
 def gds_box(path):
     """The top cell's name, the database unit and the top cell's bounding box in um."""
-    path = Path(path)
-    if not path.is_file():
-        raise FloorplanError(f"no layout {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise FloorplanError(f"{path} does not read as a layout: {error}") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise FloorplanError(f"{path} has {len(tops)} top cells")
-    return tops[0].name, layout.dbu, tops[0].dbbox()
+        layout, top = ring.read(path)
+    except LookupError as error:
+        raise FloorplanError(str(error)) from error
+    return top.name, layout.dbu, top.dbbox()
 
 
 def check_box(path, cell):

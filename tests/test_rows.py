@@ -188,6 +188,69 @@ def test_straps_of_one_row_refused(cell):
         rows.place(cell, PAIR_UNITS, plans)
 
 
+# STRAPS OF A BLOCK
+# XA and XB of the tgate are strapped as a mirror pair, YA and YB too. The span of each strap is
+# the union of its own tracks and its mirror's, and a net may take two straps at once.
+
+def metal3(cell):
+    index = cell.layout().find_layer(*LAYERS["Metal3"])
+    return sorted((box.left, box.bottom, box.right, box.top) for box in
+                  (shape.bbox() for shape in cell.shapes(index).each()))
+
+
+def spans_by_offset(cell, placed):
+    centre = rows.snap(max(p.right for p in placed.values()) // 2)
+    return {x0 + rows.TRACK // 2 - centre: (bottom, top) for x0, bottom, _, top in metal3(cell)}
+
+
+def test_mirror_pair_straps_span_one_height(cell):
+    placed = rows.place(cell, TGATE_UNITS, TGATE_PLANS, straps_at=tgate.STRAPS)
+    spans = spans_by_offset(cell, placed)
+    assert len(spans) == 4
+    assert spans[tgate.STRAPS["XA"]] == spans[tgate.STRAPS["XB"]]
+    assert spans[tgate.STRAPS["YA"]] == spans[tgate.STRAPS["YB"]]
+
+
+def test_strap_away_from_its_mirror_keeps_its_own_span(cell):
+    # XB off its mirror place: XA and XB no longer share a span, YA and YB still do
+    at = {**tgate.STRAPS, "XB": 3 * PITCH}
+    spans = spans_by_offset(cell, rows.place(cell, TGATE_UNITS, TGATE_PLANS, straps_at=at))
+    assert spans[tgate.STRAPS["YA"]] == spans[tgate.STRAPS["YB"]]
+    assert spans[tgate.STRAPS["XA"]] != spans[3 * PITCH]
+
+
+def test_net_with_two_straps_drawn_at_both(cell):
+    at = {**tgate.STRAPS, "XA": (-PITCH, 4 * PITCH), "XB": (PITCH, -4 * PITCH)}
+    placed = rows.place(cell, TGATE_UNITS, TGATE_PLANS, straps_at=at)
+    assert len(metal3(cell)) == 6
+
+    # each XA track reaches its strap past the row's right end
+    right = max(p.right for p in placed.values())
+    centre = rows.snap(right // 2)
+    metal2 = cell.layout().find_layer(*LAYERS["Metal2"])
+    reach = max(shape.bbox().right for shape in cell.shapes(metal2).each())
+    assert reach >= centre + 4 * PITCH + rows.VIA_END
+
+
+def test_net_with_two_straps_too_close_refused(cell):
+    at = {**tgate.STRAPS, "XA": (-PITCH, -PITCH + 5)}
+    with pytest.raises(ParameterError, match="the straps of XA and XA overlap"):
+        rows.place(cell, TGATE_UNITS, TGATE_PLANS, straps_at=at)
+
+
+# NAMES
+
+def test_names_are_text_without_pin(cell):
+    rows.place(cell, PAIR_UNITS, PAIR_PLAN, ring=False, names=("DA", "DB"))
+    assert texts(cell) == [("DA", "Metal2"), ("DB", "Metal2")]
+    assert texts(cell, "pin") == []
+
+
+def test_name_without_track_refused(cell):
+    with pytest.raises(ParameterError, match="net NOKIT has no track to carry its label"):
+        rows.place(cell, PAIR_UNITS, PAIR_PLAN, names=("NOKIT",))
+
+
 # LABELS
 
 @pytest.mark.parametrize("labels, ring, words", [

@@ -418,7 +418,7 @@ def strap_spans(placed, straps, centre):
     the axis take the span of both, so that the straps of a differential pair have one length."""
     heights = strap_heights(placed)
     found = {}
-    for net, own in heights.items():
+    for net in heights:
         mirrored = sorted(2 * centre - x for x in straps[net])
         mirrors = [] if mirrored == sorted(straps[net]) else [
             other for other in heights if other != net and sorted(straps[other]) == mirrored]

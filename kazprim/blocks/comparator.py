@@ -160,7 +160,8 @@ def netlist(params, name="boosted_comparator"):
 
 # FLOORPLAN
 # Block rows bottom to top, each one row of a group. The NMOS rows lie below the NWell ring and
-# the PMOS rows inside it. The clock inverters and the tail share one row of each kind.
+# the PMOS rows inside it. The clock inverters, the tail and the second buffer stage share one
+# row of each kind, whose gate tracks are GATES.
 
 ROWS = (
     ("mi", 0), ("m78", 0), ("m12", 0), ("ms", 0), ("buffer_first", 0), ("clock", 0),

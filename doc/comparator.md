@@ -84,7 +84,7 @@ The block is 12.88 um wide and 46.39 um tall. The rows are as tall as their trac
 
 ## Extraction
 
-`signoff` extracts the layout with Magic, with resistance and capacitance (`parasitics = "rc"` in `signoff/comparator.toml`), and every bench of the configuration runs on that netlist. At commit 3e0df43 its pex check read 69 devices, 7 ports and 1,459 resistors, and the wiring added to the netlist 226 fF in all. `make test` writes the same netlist with `signoff extract` to `build/extracted/boosted_comparator.spice` for the project's own checks.
+`signoff` extracts the layout with Magic, with resistance and capacitance (`parasitics = "rc"` in `signoff/comparator.toml`), and every bench of the configuration runs on that netlist. At commit 3e0df43 its LVS matched 69 devices and 7 ports, and its pex check read 1,445 resistors and 223.8 fF of wiring. `make test` writes the same netlist with `signoff extract` to `build/extracted/boosted_comparator.spice` for the project's own checks.
 
 Each differential node carries far more wiring than its devices. The tracks of a row span the whole row at the minimum Metal2 space, and each net has a track in four to six rows and a strap through most of the block's height.
 

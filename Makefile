@@ -19,8 +19,11 @@ build/netlist/.done: $(VENV)/ready $(SOURCES)
 	$(VENV)/bin/python -m kazprim.make_netlists build/netlist
 	touch $@
 
+# The kit's PCell library writes each preprocessed module to one fixed name in TMPDIR and deletes
+# it after loading, so two layout runs at once, such as two faults of one sign-off run, collide.
 build/gds/.done: $(SOURCES)
-	$(KLAYOUT) -r kazprim/make_layouts.py -rd out=build/gds
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -r kazprim/make_layouts.py -rd out=build/gds; \
+		status=$$?; rm -rf $$scratch; exit $$status
 	touch $@
 
 test: all

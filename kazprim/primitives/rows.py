@@ -23,6 +23,7 @@ STRAP_OVERHANG = 100
 STRAP_MIN_LENGTH = 720
 STRAP_PITCH = 410
 STRAP_SPACE = 210
+TRACK_SPACE = 210
 VIA_END = 145
 ROW_GAP = 300
 # two rows of one kind meet pad to pad, at the Metal1 space and a little more
@@ -37,7 +38,9 @@ NWELL_TO_TIE = 240
 
 @dataclass(frozen=True)
 class Row:
-    """Track nets of one row, bottom to top in the cell. A flipped row has its gates below the devices."""
+    """Track nets of one row, bottom to top in the cell. A flipped row has its gates below the devices.
+
+    An entry may be a tuple of nets that share one height, each over its own part of the row."""
     channel: tuple
     gates: tuple
     flipped: bool = False
@@ -51,10 +54,16 @@ class Profile:
     columns: list
     metal_top: int
     metal_bottom: int
+    lift: int = 0
 
     @property
     def width(self):
         return self.activ.width()
+
+    def lifted(self, lift):
+        moved = db.Trans(0, lift)
+        return Profile(self.cell, moved * self.activ, [moved * p for p in self.poly], self.columns,
+                       self.metal_top + lift, self.metal_bottom + lift, self.lift + lift)
 
 
 @dataclass
@@ -67,6 +76,7 @@ class Placed:
     tracks: dict
     left: int
     right: int
+    landings: dict
 
 
 # DEVICE PROFILE
@@ -87,6 +97,7 @@ class Pen:
     def __init__(self, cell, trans):
         self.cell = cell
         self.trans = trans
+        self.landings = {}
 
     def box(self, name, x0, y0, x1, y1):
         shape = self.trans * db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
@@ -96,16 +107,31 @@ class Pen:
         half = size // 2
         self.box(name, x - half, y - half, x - half + size, y - half + size)
 
-    def via1(self, x, y):
+    def via1(self, x, y, net=None):
+        if net is not None:
+            point = self.trans * db.Point(x, y)
+            self.landings.setdefault(net, []).append((point.y, point.x))
         self.square("Via1", x, y, draw.VIA1)
         self.box("Metal1", x - PAD_WIDTH // 2, y - PAD_HEIGHT // 2, x + PAD_WIDTH // 2, y + PAD_HEIGHT // 2)
 
     def instance(self, device, x, mirrored):
-        local = db.Trans(db.Trans.M90, x + device.width, 0) if mirrored else db.Trans(x, 0)
+        local = db.Trans(db.Trans.M90, x + device.width, device.lift) if mirrored else db.Trans(x, device.lift)
         self.cell.insert(db.CellInstArray(device.cell.cell_index(), self.trans * local))
 
 
 # ONE ROW
+
+def nets_of(entry):
+    return entry if isinstance(entry, tuple) else (entry,)
+
+
+def aligned(found, devices):
+    """The row's devices moved up to one Metal1 top, so that the tracks over the tallest device
+    reach every column and a shorter device's columns run down to the lowest track."""
+    top = max(devices[u.name].metal_top for u in found)
+    for u in found:
+        devices[u.name] = devices[u.name].lifted(top - devices[u.name].metal_top)
+
 
 def row_geometry(found, devices, plan):
     """Track heights and extents of one row in its own coordinates."""
@@ -113,16 +139,18 @@ def row_geometry(found, devices, plan):
     height_top = min(devices[u.name].metal_top for u in found)
     channel = {}
     top = height_top - PAD_HEIGHT // 2
-    for index, net in enumerate(plan.channel if plan.flipped else reversed(plan.channel)):
-        channel.setdefault(net, []).append(top - index * TRACK_PITCH)
+    for index, entry in enumerate(plan.channel if plan.flipped else reversed(plan.channel)):
+        for net in nets_of(entry):
+            channel.setdefault(net, []).append(top - index * TRACK_PITCH)
 
     poly_top = max(p.top for u in found for p in devices[u.name].poly)
     metal_top = max(devices[u.name].metal_top for u in found)
     bar_bottom = max(poly_top + 20, metal_top + BAR_SPACE)
     contact = bar_bottom + BAR_HALF
     gates = {}
-    for index, net in enumerate(reversed(plan.gates) if plan.flipped else plan.gates):
-        gates.setdefault(net, []).append(contact + index * TRACK_PITCH)
+    for index, entry in enumerate(reversed(plan.gates) if plan.flipped else plan.gates):
+        for net in nets_of(entry):
+            gates.setdefault(net, []).append(contact + index * TRACK_PITCH)
 
     # a column of a narrow device with one track would be under the Metal1 minimum area
     lowest = min(y for ys in channel.values() for y in ys) if channel else first.metal_bottom
@@ -177,7 +205,7 @@ def draw_shields(pen, found, bars, geometry):
             raise ParameterError(f"units {found[left].name} and {found[right].name} leave no room for a gate shield")
         middle = snap((bars[left][1] + bars[right][0]) // 2)
         pen.box("Metal1", middle - width // 2, contact - BAR_HALF, middle + width // 2, contact + BAR_HALF)
-        pen.via1(middle, contact)
+        pen.via1(middle, contact, bulk)
 
 
 def orientations(found):
@@ -218,7 +246,7 @@ def draw_gate(pen, u, device, poly, columns, geometry):
     if u.gate not in geometry["gates"]:
         raise ParameterError(f"unit {u.name} has its gate on {u.gate}, which has no gate track")
     for y in geometry["gates"][u.gate]:
-        pen.via1(middle, y)
+        pen.via1(middle, y, u.gate)
     return bar
 
 
@@ -232,7 +260,7 @@ def draw_columns(pen, u, device, columns, nets, geometry):
         if net not in geometry["channel"]:
             raise ParameterError(f"unit {u.name} has a terminal on {net}, which has no channel track")
         for y in geometry["channel"][net]:
-            pen.via1(column, y)
+            pen.via1(column, y, net)
 
 
 # CELL
@@ -272,6 +300,8 @@ def place(cell, units, plans, ring=True, labels=(), straps_at=None, names=()):
         raise ParameterError("PMOS rows must lie above every NMOS row")
 
     # ROW PLACES
+    for line in lines.values():
+        aligned(line, devices)
     geometries = {row: row_geometry(line, devices, plans[row]) for row, line in lines.items()}
     widths = {row: row_width(line, devices) for row, line in lines.items()}
     widest = max(widths.values())
@@ -288,7 +318,8 @@ def place(cell, units, plans, ring=True, labels=(), straps_at=None, names=()):
         shift = snap((widest - widths[row]) // 2)
         origin = y + geometry["top"] if plan.flipped else y - geometry["bottom"]
         trans = db.Trans(db.Trans.M0, shift, origin) if plan.flipped else db.Trans(shift, origin)
-        draw_row(Pen(cell, trans), line, devices, geometry)
+        pen = Pen(cell, trans)
+        draw_row(pen, line, devices, geometry)
 
         # gate tracks first, so that a label lands over the gate bars, where the dummies join the bulk
         tracks = {}
@@ -297,17 +328,18 @@ def place(cell, units, plans, ring=True, labels=(), straps_at=None, names=()):
                 tracks.setdefault(net, []).extend((trans * db.Point(0, h)).y for h in heights)
         activ = trans * db.Box(0, activ_low, widths[row], activ_high)
         placed[row] = Placed(kind, line[0].bulk, db.Box(shift, y, shift + widths[row], y + height), activ,
-                             tracks, shift, shift + widths[row])
+                             tracks, shift, shift + widths[row], pen.landings)
         y += height
         previous = placed[row]
 
     rings = ring_boxes(placed) if ring else {}
     straps = strap_places(placed, straps_at, widest)
+    spans = track_spans(placed, rings, straps)
     draw_wells(cell, placed, rings)
-    draw_tracks(cell, placed, rings, straps)
+    draw_tracks(cell, placed, rings, spans)
     draw_straps(cell, placed, straps, snap(widest // 2))
-    draw_labels(cell, placed, rings, labels, widest)
-    draw_names(cell, placed, names, widest)
+    draw_labels(cell, spans, rings, labels)
+    draw_names(cell, spans, names)
     return placed
 
 
@@ -368,25 +400,53 @@ def ring_sides(rings, kind):
 
 
 # TRACKS
+# A track runs from the first to the last contact of its net at its height, and on to the net's
+# straps. A bulk track inside a ring runs from ring to ring.
 
-def track_span(p, net, rings, straps):
+def track_span(p, net, y, rings, straps):
     if net == p.bulk and p.kind in rings:
         left, right = ring_sides(rings, p.kind)
         return left - VIA_END, right + VIA_END
-    # a track reaches every strap of its net, which in a block may lie past a narrow row
-    places = straps.get(net, [])
-    return min([p.left] + [x - VIA_END for x in places]), max([p.right] + [x + VIA_END for x in places])
+    places = [x for height, x in p.landings.get(net, []) if height == y] + straps.get(net, [])
+    if not places and net == p.bulk:
+        # a bulk shield without a ring runs along the row, for the block's ring to reach
+        return p.left, p.right
+    if not places:
+        raise ParameterError(f"the track of {net} at y = {y / 1000:g} um has no contact")
+    left, right = min(places) - VIA_END, max(places) + VIA_END
+    short = STRAP_MIN_LENGTH - (right - left)
+    if short > 0:
+        left, right = left - snap(short // 2 + 5), right + snap(short // 2 + 5)
+    return left, right
 
 
-def draw_tracks(cell, placed, rings, straps):
-    for p in placed.values():
-        for net, heights in p.tracks.items():
-            left, right = track_span(p, net, rings, straps)
-            for y in heights:
-                draw.box(cell, "Metal2", left, y - TRACK // 2, right, y + TRACK // 2)
-                if net == p.bulk and p.kind in rings:
-                    for x in ring_sides(rings, p.kind):
-                        draw.square(cell, "Via1", x, y, draw.VIA1)
+def track_spans(placed, rings, straps):
+    """Each track as (net, y) of each row with its left and right end; tracks that share a height
+    must keep the Metal2 space."""
+    found = {}
+    for row, p in placed.items():
+        heights = {}
+        for net, ys in p.tracks.items():
+            for y in ys:
+                left, right = track_span(p, net, y, rings, straps)
+                found[(row, net, y)] = (left, right)
+                heights.setdefault(y, []).append((left, right, net))
+        for y, line in heights.items():
+            line.sort()
+            for (_, first_right, first), (second_left, _, second) in zip(line, line[1:]):
+                if second_left - first_right < TRACK_SPACE:
+                    raise ParameterError(f"the tracks of {first} and {second} at y = {y / 1000:g} um "
+                                         f"are closer than {TRACK_SPACE} nm")
+    return found
+
+
+def draw_tracks(cell, placed, rings, spans):
+    for (row, net, y), (left, right) in spans.items():
+        p = placed[row]
+        draw.box(cell, "Metal2", left, y - TRACK // 2, right, y + TRACK // 2)
+        if net == p.bulk and p.kind in rings:
+            for x in ring_sides(rings, p.kind):
+                draw.square(cell, "Via1", x, y, draw.VIA1)
 
 
 # STRAPS
@@ -444,24 +504,25 @@ def draw_straps(cell, placed, straps, centre):
 
 
 # LABELS
+# A label sits at the middle of the net's first track.
 
-def first_track(placed, net, what):
-    heights = [y for p in placed.values() for y in p.tracks.get(net, [])]
-    if not heights:
+def first_track(spans, net, what):
+    found = [(y, left, right) for (_, name, y), (left, right) in spans.items() if name == net]
+    if not found:
         raise ParameterError(f"{what} {net} has no track to carry its label")
-    return heights[0]
+    y, left, right = found[0]
+    return snap((left + right) // 2), y
 
 
-def draw_labels(cell, placed, rings, labels, widest):
+def draw_labels(cell, spans, rings, labels):
     ring_nets = {net for _, net in rings.values()}
-    centre = snap(widest // 2)
     for net in labels:
         if net not in ring_nets:
-            draw.pin(cell, "Metal2", net, centre, first_track(placed, net, "port"), size=TRACK)
+            x, y = first_track(spans, net, "port")
+            draw.pin(cell, "Metal2", net, x, y, size=TRACK)
 
 
-def draw_names(cell, placed, names, widest):
-    centre = snap(widest // 2)
+def draw_names(cell, spans, names):
     for net in names:
-        y = first_track(placed, net, "net")
-        cell.shapes(draw.layer(cell, "Metal2.text")).insert(db.Text(net, db.Trans(centre, y)))
+        x, y = first_track(spans, net, "net")
+        cell.shapes(draw.layer(cell, "Metal2.text")).insert(db.Text(net, db.Trans(x, y)))

@@ -670,23 +670,20 @@ def test_built_block_passes():
     assert says(notes, "NWell ring: one closed loop around")
 
 
-def test_block_dummy_rule_leaves_out_the_clock_rows():
+def test_block_dummy_rule_judges_every_row():
     extraction = geometry.extract(*read(BLOCK, BLOCK_CELL))
-    nets = {name: net for net, name in extraction.names.items()}
     rows = geometry.rows_of(extraction.devices)
-    clock = [row for row in rows if not any(device.dummy for device in row)]
-    assert sorted(row[0].kind for row in clock) == ["NMOS", "PMOS"]
-    devices = clock[0] + clock[1]
-    assert any(device.gate == nets["CLK"] and nets["TAIL"] in (device.source, device.drain) for device in devices)
-    group_nets = {nets[name] for group in geometry.BLOCKS[BLOCK_CELL] for name in group}
-    assert not any({device.source, device.drain} & group_nets for device in devices)
+    assert len(rows) == len(comparator.ROWS)
+
+    # the clock cells stand in the middle of group rows, between group halves
+    nets = {name: net for net, name in extraction.names.items()}
+    clock = [row for row in rows if any(device.gate == nets["CLK"] and nets["TAIL"] in (device.source, device.drain)
+                                        for device in row)]
+    assert len(clock) == 1
 
     _, notes = block_verdict()
     judged = [note for note in notes if " row at y = " in note]
-    assert len(judged) == len(rows) - 2
-    for row in clock:
-        y = (min(device.bottom for device in row) + max(device.top for device in row)) / 2
-        assert not says(judged, f"row at y = {geometry.um(extraction.dbu, y)} um")
+    assert len(judged) == len(rows)
 
 
 def test_block_dummy_deleted(tmp_path):
@@ -695,7 +692,7 @@ def test_block_dummy_deleted(tmp_path):
     faults, _ = block_verdict(path)
     assert len(faults) == 1
     assert "no dummy at the left end" in faults[0]
-    assert faults[0].endswith("is on DIN and TAIL)")
+    assert faults[0].endswith("is on LP and OUTP1)")
 
 
 @pytest.mark.parametrize("side", ["top", "bottom", "left", "right"])

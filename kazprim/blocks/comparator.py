@@ -159,36 +159,73 @@ def netlist(params, name="boosted_comparator"):
 
 
 # FLOORPLAN
-# Block rows bottom to top, each one row of a group. The NMOS rows lie below the NWell ring and
-# the PMOS rows inside it. The clock inverters, the tail and the second buffer stage share one
-# row of each kind, whose gate tracks are GATES.
+# Block rows from the bottom, four NMOS rows below the NWell ring and three PMOS rows inside it.
+# A row is a list of shells from its two ends inward: a group's row split about its centre, two
+# units at mirror places, or the units of the middle. The first stage and its reset meet across
+# the well edge, so that DIP and DIN join four groups in three rows.
+
+
+@dataclass(frozen=True)
+class Group:
+    instance: str
+    row: int = 0
+
+
+@dataclass(frozen=True)
+class Mirror:
+    left: tuple
+    right: tuple
+
+
+@dataclass(frozen=True)
+class Middle:
+    units: tuple
+
 
 ROWS = (
-    ("mi", 0), ("m78", 0), ("m12", 0), ("ms", 0), ("buffer_first", 0), ("clock", 0),
-    ("clock", 1), ("buffer_first", 1), ("ms", 1), ("m34", 0), ("mr", 0),
+    (Group("ms", 0),),
+    (Group("m12"), Group("buffer_first", 0)),
+    (Group("mi"),),
+    (Group("m78"), Mirror(("buffer_second_a", "n0"), ("buffer_second_b", "n0")),
+     Middle((("clkd_inverter", "n0"), ("mt", "m0"), ("clkb_inverter", "n0")))),
+    (Group("mr"), Group("ms", 1)),
+    (Group("m34"), Mirror(("buffer_second_a", "p0"), ("buffer_second_b", "p0"))),
+    (Group("buffer_first", 1), Middle((("clkd_inverter", "p0"), ("clkb_inverter", "p0")))),
 )
 
-# The second buffer stage stands at both ends of the clock rows, A left and B right.
-CLOCK_UNITS = (("buffer_second_a", "n0"), ("mt", "m0"), ("clkd_inverter", "n0"), ("clkb_inverter", "n0"),
-               ("buffer_second_b", "n0"),
-               ("buffer_second_a", "p0"), ("clkb_inverter", "p0"), ("clkd_inverter", "p0"), ("buffer_second_b", "p0"))
+
+def plans():
+    from ..primitives.rows import Row
+
+    return {
+        0: Row(channel=("VSS", "OUTP1", "LP", "LN", "OUTN1", "VSS"), gates=("VSS", "CLKD"), flipped=True),
+        1: Row(channel=("VSS", "OUTP1", "OUTN1", "VSS", "LPB", "LNB", "VSS"), gates=("VSS", "LN", "LP", "VSS")),
+        2: Row(channel=("TAIL", "DIN", "DIP", "TAIL"), gates=("VSS", "INP", "INN", "VSS")),
+        3: Row(channel=("VSS", "OUTP1", "OUTN1", "VSS", ("OUTP", "OUTN"), "TAIL", "CLKD", "CLKB"),
+               gates=("VSS", "DIN", "DIP", "VSS", ("LPB", "LNB"), ("CLKB", "CLK"))),
+        4: Row(channel=("VDD", "DIP", "OUTP1", "LP", "LN", "OUTN1", "DIN", "VDD"),
+               gates=("CLK", "VDD", "DIN", "DIP", "VDD"), flipped=True),
+        5: Row(channel=("VDD", "LP", "LN", "VDD", ("OUTP", "OUTN")), gates=("VDD", "OUTN1", "OUTP1", "VDD", ("LPB", "LNB"))),
+        6: Row(channel=("VDD", "LPB", "LNB", "VDD", "CLKD", "CLKB"), gates=("VDD", "LP", "LN", "VDD", ("CLKB", "CLK")),
+               flipped=True),
+    }
+
 
 # STRAPS
 # Offsets from the axis in nm. The A side of every differential net lies left of the axis and
-# the B side right. CLK and TAIL share the axis in rows that do not overlap. CLKB and CLKD each
-# run as a mirror pair of straps, so that all three clock nets stand symmetric about the axis.
-# Straps two track pitches apart took a fifth off DIN and a quarter off LP against one pitch.
+# the B side right, two track pitches from its neighbours. CLK runs on the axis and CLKD and CLKB
+# beside it. TAIL joins its two tracks of the first-stage row at both ends of that row.
 
 INNER_NETS = ("TAIL", "DIN", "DIP", "OUTP1", "OUTN1", "LP", "LN", "LPB", "LNB", "CLKB", "CLKD")
 
 PITCH = 820
 STRAPS = {
-    "CLK": 0, "TAIL": 0,
-    "CLKB": (-PITCH, PITCH), "CLKD": (-2 * PITCH, 2 * PITCH),
-    "DIN": -3 * PITCH, "DIP": 3 * PITCH,
-    "OUTP1": -4 * PITCH, "OUTN1": 4 * PITCH,
-    "LP": -5 * PITCH, "LN": 5 * PITCH,
-    "LPB": -6 * PITCH, "LNB": 6 * PITCH,
+    "CLK": 0, "CLKD": -PITCH // 2, "CLKB": -PITCH,
+    "TAIL": (-2 * PITCH, 2 * PITCH),
+    "LPB": -3 * PITCH, "LNB": 3 * PITCH,
+    "DIN": -4 * PITCH, "DIP": 4 * PITCH,
+    "OUTP1": -5 * PITCH, "OUTN1": 5 * PITCH,
+    "LP": -6 * PITCH, "LN": 6 * PITCH,
     "OUTP": -7 * PITCH, "OUTN": 7 * PITCH,
 }
 
@@ -198,46 +235,43 @@ def block_unit(u, instance, nets, row, column):
                    source=nets[u.source], bulk=nets[u.bulk], row=row, column=column)
 
 
-def block_plan(plan, nets):
-    return replace(plan, channel=tuple(nets[n] for n in plan.channel), gates=tuple(nets[n] for n in plan.gates))
+def row_units(params, shells):
+    """The units of one block row left to right, each with its instance."""
+    found_groups = groups(params)
 
+    def unit(instance, name):
+        return instance, next(u for u in instance_units(params, instance) if u.name == name)
 
-GATES = ("CLK", "LPB", "LNB", "CLKB")
-
-
-def clock_plans():
-    from ..primitives import rows
-
-    return {
-        0: rows.Row(channel=("TAIL", "VSS", "OUTP", "OUTN", "CLKD", "CLKB"), gates=GATES),
-        1: rows.Row(channel=("VDD", "OUTP", "OUTN", "CLKD", "CLKB"), gates=GATES, flipped=True),
-    }
+    left, middle, right = [], [], []
+    for index, shell in enumerate(shells):
+        if isinstance(shell, Group):
+            line = [(shell.instance, u) for u in instance_units(params, shell.instance) if u.row == shell.row]
+            line.sort(key=lambda pair: pair[1].column)
+            half = len(line) // 2
+            if len(line) % 2 and index != len(shells) - 1:
+                raise ParameterError(f"group {shell.instance} has an odd unit count and must be the innermost")
+            left += line[:half]
+            middle = line[half:len(line) - half]
+            right = line[len(line) - half:] + right
+        elif isinstance(shell, Mirror):
+            left.append(unit(*shell.left))
+            right.insert(0, unit(*shell.right))
+        else:
+            middle = [unit(*pair) for pair in shell.units]
+    return [(instance, u, found_groups[instance][2]) for instance, u in left + middle + right]
 
 
 def floorplan(params):
-    """The block's units and row plans, each group's rows in the order of ROWS."""
-    found_groups = groups(params)
-    clock = {}
-    for instance, name in CLOCK_UNITS:
-        u = next(u for u in instance_units(params, instance) if u.name == name)
-        clock.setdefault(u.row, []).append((instance, u, found_groups[instance][2]))
-
-    units, plans = [], {}
-    for row, (instance, group_row) in enumerate(ROWS):
-        if instance == "clock":
-            plans[row] = clock_plans()[group_row]
-            for column, (owner, u, nets) in enumerate(clock[group_row]):
-                units.append(block_unit(u, owner, nets, row, column))
-            continue
-        kind, group, nets = found_groups[instance]
-        plans[row] = block_plan(primitive(kind).plans(group)[group_row], nets)
-        units += [block_unit(u, instance, nets, row, u.column) for u in instance_units(params, instance)
-                  if u.row == group_row]
-    return units, plans
+    """The block's units and row plans."""
+    units = []
+    for row, shells in enumerate(ROWS):
+        for column, (instance, u, nets) in enumerate(row_units(params, shells)):
+            units.append(block_unit(u, instance, nets, row, column))
+    return units, plans()
 
 
 def layout(params, cell):
     from ..primitives import rows
 
-    units, plans = floorplan(params)
-    return rows.place(cell, units, plans, ring=True, labels=PORTS, straps_at=STRAPS, names=INNER_NETS)
+    units, row_plans = floorplan(params)
+    return rows.place(cell, units, row_plans, ring=True, labels=PORTS, straps_at=STRAPS, names=INNER_NETS)

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -334,10 +335,10 @@ def place(cell, units, plans, ring=True, labels=(), straps_at=None, names=()):
 
     rings = ring_boxes(placed) if ring else {}
     straps = strap_places(placed, straps_at, widest)
-    spans = track_spans(placed, rings, straps)
+    spans = track_spans(placed, rings, straps, snap(widest // 2))
     draw_wells(cell, placed, rings)
     draw_tracks(cell, placed, rings, spans)
-    draw_straps(cell, placed, straps, snap(widest // 2))
+    draw_straps(cell, spans, straps, snap(widest // 2))
     draw_labels(cell, spans, rings, labels)
     draw_names(cell, spans, names)
     return placed
@@ -401,36 +402,110 @@ def ring_sides(rings, kind):
 
 # TRACKS
 # A track runs from the first to the last contact of its net at its height, and on to the net's
-# straps. A bulk track inside a ring runs from ring to ring.
+# straps. Nets that share a height take pieces between each other's contacts, and each piece
+# reaches a strap of its net. A bulk track inside a ring runs from ring to ring.
 
-def track_span(p, net, y, rings, straps):
+# a strap's landing keeps the Metal2 space from another net's contact pad
+STRAP_CLEAR = 2 * VIA_END + TRACK_SPACE
+
+
+def clusters_of(own, others):
+    found = []
+    for x in own:
+        if found and not any(found[-1][-1] < other < x for other in others):
+            found[-1].append(x)
+        else:
+            found.append([x])
+    return found
+
+
+def track_segments(p, net, y, rings, straps):
     if net == p.bulk and p.kind in rings:
         left, right = ring_sides(rings, p.kind)
-        return left - VIA_END, right + VIA_END
-    places = [x for height, x in p.landings.get(net, []) if height == y] + straps.get(net, [])
-    if not places and net == p.bulk:
+        return [(left - VIA_END, right + VIA_END)]
+    own = sorted(x for height, x in p.landings.get(net, []) if height == y)
+    if not own and net == p.bulk:
         # a bulk shield without a ring runs along the row, for the block's ring to reach
-        return p.left, p.right
-    if not places:
+        return [(p.left, p.right)]
+    if not own:
         raise ParameterError(f"the track of {net} at y = {y / 1000:g} um has no contact")
-    left, right = min(places) - VIA_END, max(places) + VIA_END
-    short = STRAP_MIN_LENGTH - (right - left)
-    if short > 0:
-        left, right = left - snap(short // 2 + 5), right + snap(short // 2 + 5)
-    return left, right
+    others = sorted(x for other, points in p.landings.items() if other != net for height, x in points if height == y)
+    pieces = clusters_of(own, others)
+    if len(pieces) > 1 and not straps.get(net):
+        raise ParameterError(f"the track of {net} at y = {y / 1000:g} um falls in {len(pieces)} pieces "
+                             "and the net has no strap to join them")
+    segments = []
+    for piece in pieces:
+        low = max((x for x in others if x < piece[0]), default=None)
+        high = min((x for x in others if x > piece[-1]), default=None)
+        reach = [x for x in straps.get(net, [])
+                 if (low is None or x >= low + STRAP_CLEAR) and (high is None or x <= high - STRAP_CLEAR)]
+        if straps.get(net) and not reach:
+            raise ParameterError(f"a piece of the track of {net} at y = {y / 1000:g} um reaches no strap of its net")
+        left, right = min(piece + reach) - VIA_END, max(piece + reach) + VIA_END
+        short = STRAP_MIN_LENGTH - (right - left)
+        if short > 0:
+            # a short piece grows first away from the nearer contact of another net
+            room = {side: math.inf if bound is None else abs(end - bound) - VIA_END - TRACK_SPACE
+                    for side, bound, end in (("left", low, left), ("right", high, right))}
+            grow = min(short, max(0, room["left"] - room["right"] + short) // 2 if room["left"] < math.inf
+                       and room["right"] < math.inf else (short if room["left"] == math.inf else 0))
+            grow = snap(grow + 4)
+            left, right = left - grow, right + snap(short - grow + 4)
+        segments.append((left, right))
+    return segments
 
 
-def track_spans(placed, rings, straps):
-    """Each track as (net, y) of each row with its left and right end; tracks that share a height
-    must keep the Metal2 space."""
+def mirror_partners(straps, centre):
+    """Nets whose straps are mirror images of another net's, as a differential pair's are."""
     found = {}
+    for net, places in straps.items():
+        mirrored = sorted(2 * centre - x for x in places)
+        if mirrored == sorted(places):
+            continue
+        for other, other_places in straps.items():
+            if other != net and sorted(other_places) == mirrored:
+                found[net] = other
+    return found
+
+
+def balanced(found, row, partners, centre):
+    """The tracks of a differential pair in one row take one span, mirrored about the axis. The A
+    units of an ABBA row lie outside its B units, so their own spans would load A alone."""
+    for net, other in partners.items():
+        mine = [key for key in found if key[0] == row and key[1] == net]
+        theirs = [key for key in found if key[0] == row and key[1] == other]
+        if not mine or not theirs:
+            continue
+        keys = mine + theirs
+        if any(len(found[key]) != 1 for key in keys):
+            raise ParameterError(f"the tracks of the pair {net} and {other} fall in pieces")
+        if {key[2] for key in mine} & {key[2] for key in theirs}:
+            # two halves of one height, such as two single inverters at mirror places
+            for key in mine:
+                (left, right), = found[key]
+                (other_left, other_right), = found[(row, other, key[2])]
+                left, right = min(left, 2 * centre - other_right), max(right, 2 * centre - other_left)
+                found[key] = [(left, right)]
+                found[(row, other, key[2])] = [(2 * centre - right, 2 * centre - left)]
+            continue
+        reach = max(max(abs(found[key][0][0] - centre), abs(found[key][0][1] - centre)) for key in keys)
+        for key in keys:
+            found[key] = [(centre - reach, centre + reach)]
+
+
+def track_spans(placed, rings, straps, centre):
+    """The pieces of each track, keyed by (row, net, y); pieces that share a height keep the Metal2 space."""
+    found = {}
+    partners = mirror_partners(straps, centre)
     for row, p in placed.items():
-        heights = {}
         for net, ys in p.tracks.items():
             for y in ys:
-                left, right = track_span(p, net, y, rings, straps)
-                found[(row, net, y)] = (left, right)
-                heights.setdefault(y, []).append((left, right, net))
+                found[(row, net, y)] = track_segments(p, net, y, rings, straps)
+        balanced(found, row, partners, centre)
+        heights = {}
+        for (_, net, y), segments in ((key, value) for key, value in found.items() if key[0] == row):
+            heights.setdefault(y, []).extend((left, right, net) for left, right in segments)
         for y, line in heights.items():
             line.sort()
             for (_, first_right, first), (second_left, _, second) in zip(line, line[1:]):
@@ -441,17 +516,19 @@ def track_spans(placed, rings, straps):
 
 
 def draw_tracks(cell, placed, rings, spans):
-    for (row, net, y), (left, right) in spans.items():
+    for (row, net, y), segments in spans.items():
         p = placed[row]
-        draw.box(cell, "Metal2", left, y - TRACK // 2, right, y + TRACK // 2)
+        for left, right in segments:
+            draw.box(cell, "Metal2", left, y - TRACK // 2, right, y + TRACK // 2)
         if net == p.bulk and p.kind in rings:
             for x in ring_sides(rings, p.kind):
                 draw.square(cell, "Via1", x, y, draw.VIA1)
 
 
 # STRAPS
-# Tracks of one net in several places are joined by a Metal3 strap. Bulk tracks are left to the
-# ring, or without one to the block that places the cell inside its own ring.
+# Tracks of one net in several places are joined by Metal3 straps. A strap lands on every piece
+# of its net's tracks that reaches it. Bulk tracks are left to the ring, or without one to the
+# block that places the cell inside its own ring.
 
 def strap_heights(placed):
     found = {}
@@ -473,41 +550,52 @@ def strap_places(placed, straps_at, widest):
     return found
 
 
-def strap_spans(placed, straps, centre):
-    """Lowest and highest end of each net's straps. Two nets whose straps are mirror images about
+def strap_landings(spans, straps):
+    """The track heights that each strap, keyed by (net, x), lands on."""
+    found = {(net, x): [] for net, places in straps.items() for x in places}
+    for (_, net, y), segments in spans.items():
+        for x in straps.get(net, []):
+            if any(left <= x <= right for left, right in segments):
+                found[(net, x)].append(y)
+    for (net, x), heights in found.items():
+        if not heights:
+            raise ParameterError(f"the strap of {net} at x = {x / 1000:g} um reaches no track of its net")
+    return {key: sorted(heights) for key, heights in found.items()}
+
+
+def strap_spans(landings, straps, centre):
+    """Lowest and highest end of each strap. The straps of two nets that are mirror images about
     the axis take the span of both, so that the straps of a differential pair have one length."""
-    heights = strap_heights(placed)
     found = {}
-    for net in heights:
-        mirrored = sorted(2 * centre - x for x in straps[net])
+    for (net, x), heights in landings.items():
+        mirrored = sorted(2 * centre - place for place in straps[net])
         mirrors = [] if mirrored == sorted(straps[net]) else [
-            other for other in heights if other != net and sorted(straps[other]) == mirrored]
-        ends = [y for name in [net, *mirrors] for y in (heights[name][0], heights[name][-1])]
+            other for other in straps if other != net and sorted(straps[other]) == mirrored]
+        ends = [y for key in [(net, x)] + [(other, 2 * centre - x) for other in mirrors]
+                for y in (landings[key][0], landings[key][-1])]
         low = min(ends) - VIA_END
-        found[net] = (low, max(max(ends) + VIA_END, low + STRAP_MIN_LENGTH))
+        found[(net, x)] = (low, max(max(ends) + VIA_END, low + STRAP_MIN_LENGTH))
     return found
 
 
-def draw_straps(cell, placed, straps, centre):
+def draw_straps(cell, spans, straps, centre):
     drawn = []
-    spans = strap_spans(placed, straps, centre)
-    for net, heights in strap_heights(placed).items():
-        low, high = spans[net]
-        for x in straps[net]:
-            for other, (other_x, other_low, other_high) in drawn:
-                if abs(other_x - x) < STRAP_PITCH and low < other_high + STRAP_SPACE and other_low < high + STRAP_SPACE:
-                    raise ParameterError(f"the straps of {net} and {other} overlap at x = {x / 1000:g} um")
-            drawn.append((net, (x, low, high)))
-            draw.box(cell, "Metal3", x - TRACK // 2, low, x + TRACK // 2, high)
-            for y in heights:
-                draw.square(cell, "Via2", x, y, draw.VIA1)
+    landings = strap_landings(spans, straps)
+    for (net, x), (low, high) in strap_spans(landings, straps, centre).items():
+        for other, (other_x, other_low, other_high) in drawn:
+            if abs(other_x - x) < STRAP_PITCH and low < other_high + STRAP_SPACE and other_low < high + STRAP_SPACE:
+                raise ParameterError(f"the straps of {net} and {other} overlap at x = {x / 1000:g} um")
+        drawn.append((net, (x, low, high)))
+        draw.box(cell, "Metal3", x - TRACK // 2, low, x + TRACK // 2, high)
+        for y in landings[(net, x)]:
+            draw.square(cell, "Via2", x, y, draw.VIA1)
 
 
 # LABELS
 # A label sits at the middle of the net's first track.
 
 def first_track(spans, net, what):
-    found = [(y, left, right) for (_, name, y), (left, right) in spans.items() if name == net]
+    found = [(y, *segments[0]) for (_, name, y), segments in spans.items() if name == net]
     if not found:
         raise ParameterError(f"{what} {net} has no track to carry its label")
     y, left, right = found[0]

@@ -38,6 +38,8 @@ test: all
 	$(VENV)/bin/python -m kazprim.checks.geometry --blocks build/gds
 	$(VENV)/bin/python -m kazprim.checks.capacitance --budget doc/offset_budget.md \
 		--limits signoff/comparator.limits.toml build/extracted/boosted_comparator.spice
+	$(VENV)/bin/python -m kazprim.checks.wiring --budget kazprim/blocks/wiring_budget.toml \
+		--pending signoff/pending build/extracted/boosted_comparator.spice
 	$(VENV)/bin/python -m kazprim.checks.rules build/gds/*.gds
 	signoff run signoff/primitives.toml
 	signoff run signoff/comparator.toml

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from kazprim.benches.spice import simulate
-from kazprim.checks.capacitance import (BudgetError, LimitsError, NetlistError, balance, check, coupling, farads,
-                                        main, net, totals)
+from kazprim.checks.capacitance import BudgetError, LimitsError, balance, check, coupling, main, totals
+from kazprim.checks.extracted import NetlistError, farads, net
+from wire_capacitance import ac_capacitance, one_net_wires
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "boosted_comparator.spice"
@@ -64,9 +64,11 @@ def test_garbled_value_fails(tmp_path):
         coupling(write(tmp_path, NETLIST.replace("2e-16", "2e-16x")))
 
 
-def test_short_line_fails(tmp_path):
-    with pytest.raises(NetlistError):
-        coupling(write(tmp_path, NETLIST.replace("C2 DB B 2e-16", "C2 DB B")))
+@pytest.mark.parametrize("line, match", [("C2 DB B", "3 fields"), ("C2 DB B 2e-16 1e-16", "5 fields")],
+                         ids=["short", "long"])
+def test_wrong_field_count_fails(tmp_path, line, match):
+    with pytest.raises(NetlistError, match=match):
+        coupling(write(tmp_path, NETLIST.replace("C2 DB B 2e-16", line)))
 
 
 def test_no_capacitor_fails(tmp_path):
@@ -85,21 +87,6 @@ def test_missing_file_fails(tmp_path):
 
 
 # SECOND SIMULATION
-
-def ac_capacitance(instance, wires, folder):
-    """The capacitance that a 1 V source on the net drive sees at 1 MHz."""
-    deck = f"""net capacitance by AC current at 1 MHz
-{instance}
-vdrive drive 0 dc 0 ac 1
-.control
-ac lin 1 1meg 1meg
-let c_net = -imag(i(vdrive)) / (2 * pi * 1e6)
-print c_net
-.endc
-.end
-"""
-    return simulate(deck, wires, folder, ["c_net"])["c_net"]
-
 
 def test_total_matches_ac_simulation(tmp_path):
     extracted = Path(__file__).resolve().parents[1] / "build" / "extracted" / "pair_abba.spice"
@@ -155,7 +142,7 @@ BLOCK = """* six nets
 .subckt block INP INN VDD VSS
 C0 dip__label1xn0 VSS 20f
 C1 dip__label1xn1 VDD 10f
-C2 din__label2xn0 VSS 30.06f
+C2 din__label2xn0 VSS 30.04f
 C3 lp VSS 47f
 C4 ln__label3xt0 VSS 47.1f
 C5 outp1 VSS 43f
@@ -199,19 +186,20 @@ def with_capacitor(source, target, name, farads_added):
 
 
 def test_bounds_by_hand(tmp_path):
+    # a third of the 0.5 mV left for capacitance, at the larger shift per 0.1 fF
     rows, limit_mv, _ = check(*inputs(tmp_path))
     assert limit_mv == 1.0
-    assert rows[0].bound == pytest.approx(1 / 3 / 0.383 * 0.1e-15, rel=1e-9)
-    assert rows[1].bound == pytest.approx(1 / 3 / 0.129 * 0.1e-15, rel=1e-9)
-    assert rows[2].bound == pytest.approx(1 / 3 / 0.135 * 0.1e-15, rel=1e-9)
-    assert rows[0].bound * 1e15 == pytest.approx(0.087, abs=0.0005)
+    assert rows[0].bound == pytest.approx(0.5 / 3 / 0.383 * 0.1e-15, rel=1e-9)
+    assert rows[1].bound == pytest.approx(0.5 / 3 / 0.129 * 0.1e-15, rel=1e-9)
+    assert rows[2].bound == pytest.approx(0.5 / 3 / 0.135 * 0.1e-15, rel=1e-9)
+    assert rows[0].bound * 1e15 == pytest.approx(0.0435, abs=0.00005)
 
 
 def test_totals_and_offset_by_hand(tmp_path):
     rows, _, _ = check(*inputs(tmp_path))
-    assert (rows[0].one, rows[0].two) == (pytest.approx(32e-15), pytest.approx(32.06e-15))
-    assert rows[0].difference == pytest.approx(-0.06e-15)
-    assert rows[0].offset_mv == pytest.approx(0.06 / 0.1 * 0.383)
+    assert (rows[0].one, rows[0].two) == (pytest.approx(32e-15), pytest.approx(32.04e-15))
+    assert rows[0].difference == pytest.approx(-0.04e-15)
+    assert rows[0].offset_mv == pytest.approx(0.04 / 0.1 * 0.383)
     assert rows[1].difference == pytest.approx(-0.1e-15)
     assert [row.passed for row in rows] == [True, True, True]
 
@@ -219,20 +207,22 @@ def test_totals_and_offset_by_hand(tmp_path):
 def test_table_and_exit_code(tmp_path, capsys):
     assert run(*inputs(tmp_path)) == 0
     printed = capsys.readouterr().out
-    assert "| DIP, DIN | 32.000 | 32.060 | -0.060 | DIN | 0.087 | 0.230 | pass |" in printed
-    assert "| LP, LN | 47.000 | 47.100 | -0.100 | LN | 0.258 | 0.129 | pass |" in printed
+    assert "| DIP, DIN | 32.000 | 32.040 | -0.040 | DIN | 0.044 | 0.153 | pass |" in printed
+    assert "| LP, LN | 47.000 | 47.100 | -0.100 | LN | 0.129 | 0.129 | pass |" in printed
+    assert ("Each bound holds the pair's offset under a third of the 0.5 mV that the offset_systematic limit of "
+            "1 mV leaves for capacitance, 0.167 mV, at the larger shift per 0.1 fF of its two nodes.") in printed
 
 
 @pytest.mark.parametrize("netlist, larger", [
     (BLOCK, "DIN"),
-    (edited(BLOCK, "C2 din__label2xn0 VSS 30.06f", "C2 din__label2xn0 VSS 29.94f"), "DIP"),
+    (edited(BLOCK, "C2 din__label2xn0 VSS 30.04f", "C2 din__label2xn0 VSS 29.96f"), "DIP"),
 ], ids=["din_larger", "dip_larger"])
 @pytest.mark.parametrize("pairs", [(("DIP", "DIN"),), (("DIN", "DIP"),)], ids=["dip_first", "din_first"])
 def test_larger_net_in_both_orders(tmp_path, netlist, larger, pairs):
     paths = inputs(tmp_path, netlist=netlist)
     (row,) = check(*paths, pairs=pairs)[0]
     assert row.larger == larger
-    assert abs(row.difference) == pytest.approx(0.06e-15)
+    assert abs(row.difference) == pytest.approx(0.04e-15)
 
 
 @pytest.mark.parametrize("rows, worst", [
@@ -244,7 +234,7 @@ def test_bound_from_largest_shift(tmp_path, rows, worst):
     budget = edited(BUDGET, "| DIP | -0.355 | -0.381 |\n| DIN | +0.357 | +0.383 |", rows)
     found, _, _ = check(*inputs(tmp_path, budget=budget))
     assert found[0].shift_mv == worst
-    assert found[0].bound == pytest.approx(1 / 3 / worst * 0.1e-15)
+    assert found[0].bound == pytest.approx(0.5 / 3 / worst * 0.1e-15)
 
 
 def test_no_bound_below_resolution(tmp_path, capsys):
@@ -261,15 +251,30 @@ def test_no_bound_below_resolution(tmp_path, capsys):
 
 @pytest.mark.parametrize("factor, code", [(1.01, 1), (0.99, 0)], ids=["past", "inside"])
 def test_synthetic_pair_at_its_bound(tmp_path, factor, code):
-    bound = 1 / 3 / 0.129 * 0.1
+    bound = 0.5 / 3 / 0.129 * 0.1
     netlist = edited(BLOCK, "C4 ln__label3xt0 VSS 47.1f", f"C4 ln__label3xt0 VSS {47 + factor * bound!r}f")
     assert run(*inputs(tmp_path, netlist=netlist)) == code
 
 
+@pytest.mark.parametrize("factor, code", [(1.01, 1), (0.99, 0)], ids=["past", "inside"])
+@pytest.mark.parametrize("name", ["DIP", "DIN", "LP", "LN", "OUTP1", "OUTN1"])
+def test_synthetic_net_at_its_bound(tmp_path, name, factor, code):
+    netlist, budget, limits = inputs(tmp_path)
+    (row,) = [row for row in check(netlist, budget, limits)[0] if name in (row.first, row.second)]
+    own, other = (row.one, row.two) if name == row.first else (row.two, row.one)
+    changed = with_capacitor(netlist, tmp_path / "added.spice", name, other - own + factor * row.bound)
+    (after,) = [found for found in check(changed, budget, limits)[0] if found.first == row.first]
+    assert abs(after.difference) == pytest.approx(factor * row.bound, rel=1e-6)
+    assert after.larger == name
+    assert run(changed, budget, limits) == code
+
+
 # REAL EXTRACTED NETLIST
 
-@pytest.mark.parametrize("factor, passes", [(1.01, False), (0.99, True)], ids=["past", "inside"])
-@pytest.mark.parametrize("name", ["DIP", "DIN", "LP", "LN", "OUTP1", "OUTN1"])
+@pytest.mark.parametrize("name, factor, passes", [
+    pytest.param(name, factor, passes, id=f"{name}-{kind}")
+    for name in ("DIP", "DIN", "LP", "LN", "OUTP1", "OUTN1")
+    for kind, factor, passes in (("past", 1.01, False), ("inside", 0.99, True))])
 def test_extracted_net_at_its_bound(tmp_path, extracted, name, factor, passes):
     rows, _, _ = check(extracted, BUDGET_REPORT, LIMITS_FILE)
     (row,) = [row for row in rows if name in (row.first, row.second)]
@@ -299,19 +304,9 @@ def test_command_line_on_extracted(extracted):
 
 
 def test_din_total_matches_ac_simulation(tmp_path, extracted):
-    # every piece of another net is tied to ground, and DIN keeps its resistors
-    lines = [".subckt din_wires din"]
-    for line in extracted.read_text().splitlines():
-        if line[:1] not in ("R", "r", "C", "c"):
-            continue
-        name, first, second, value = line.split()[:4]
-        first, second = (node if net(node).casefold() == "din" else "0" for node in (first, second))
-        if first != "0" or second != "0":
-            lines.append(f"{name} {first} {second} {value}")
-    lines.append(".ends din_wires")
     wires = tmp_path / "din_wires.spice"
-    wires.write_text("\n".join(lines) + "\n")
-    simulated = ac_capacitance("xdut drive din_wires", wires, tmp_path / "run")
+    cell = one_net_wires(extracted, "DIN", wires)
+    simulated = ac_capacitance(f"xdut drive {cell}", wires, tmp_path / "run")
     rows, _, _ = check(extracted, BUDGET_REPORT, LIMITS_FILE)
     assert rows[0].second == "DIN"
     assert simulated == pytest.approx(rows[0].two, rel=0.01)
@@ -388,7 +383,7 @@ def test_missing_input_exits_non_zero(tmp_path, absent):
 
 def test_listing_mode_keeps_its_table(tmp_path, capsys):
     assert main([str(inputs(tmp_path)[0]), "dip:din"]) == 0
-    assert "| dip, din | 32.000 | 32.060 | -0.060 | din |" in capsys.readouterr().out
+    assert "| dip, din | 32.000 | 32.040 | -0.040 | din |" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("arguments", [

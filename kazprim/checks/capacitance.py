@@ -6,7 +6,7 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..primitives.device import si_number
+from .extracted import NetlistError, capacitors, net
 
 PAIRS = (("DIP", "DIN"), ("LP", "LN"), ("OUTP1", "OUTN1"))
 
@@ -17,13 +17,13 @@ SECTION = "Offset per 0.1 fF"
 SHARE = 3
 LIMIT_SPEC = "offset_systematic"
 
+# Three pairs at a third of the whole limit each could add up to all of it, so the pairs share the
+# half of the limit that is left for capacitance, and the resistive share keeps the rest (design review R15).
+CAPACITANCE_PART = 0.5
+
 SHIFT_HEADER = re.compile(r"^shift at (\d+(?:\.\d+)?) V \(mV\)$")
 SHIFT = re.compile(r"^[-+]?\d+(?:\.\d+)?$")
 BELOW = re.compile(r"^below (\d+(?:\.\d+)?)$")
-
-
-class NetlistError(ValueError):
-    pass
 
 
 class BudgetError(ValueError):
@@ -36,30 +36,12 @@ class LimitsError(ValueError):
 
 # NETLIST
 
-def farads(text):
-    try:
-        return si_number(text)
-    except ValueError as error:
-        raise NetlistError(f"unreadable capacitance {text!r}") from error
-
-
-def net(node):
-    # Magic names the pieces of a net with R and C as NET__suffix.
-    return node.split("__")[0]
-
-
 def coupling(path):
     pairs = defaultdict(float)
-    with open(path) as netlist:
-        for number, line in enumerate(netlist, start=1):
-            if not line[:1] in ("C", "c"):
-                continue
-            fields = line.split()
-            if len(fields) < 4:
-                raise NetlistError(f"{path}:{number}: capacitor line has {len(fields)} fields")
-            first, second = net(fields[1]), net(fields[2])
-            if first != second:
-                pairs[tuple(sorted((first, second)))] += farads(fields[3])
+    for first, second, value in capacitors(path):
+        first, second = net(first), net(second)
+        if first != second:
+            pairs[tuple(sorted((first, second)))] += value
     if not pairs:
         raise NetlistError(f"{path}: no capacitor between two nets")
     return dict(pairs)
@@ -221,7 +203,7 @@ def pair_row(entry, shifts, limit_mv):
     if not magnitudes:
         return Row(first, second, one, two, difference, larger, None, None, None, None)
     worst = max(magnitudes)
-    bound = limit_mv / SHARE / worst * STEP_F
+    bound = limit_mv * CAPACITANCE_PART / SHARE / worst * STEP_F
     return Row(first, second, one, two, difference, larger, worst, bound,
                abs(difference) / STEP_F * worst, abs(difference) <= bound)
 
@@ -257,8 +239,10 @@ def print_check(rows, limit_mv, resolution):
         print(f"| {row.first}, {row.second} | {row.one * 1e15:.3f} | {row.two * 1e15:.3f} "
               f"| {row.difference * 1e15:+.3f} | {larger} | {bound} | {offset} | {verdict(row, resolution)} |")
     print()
-    print(f"Each bound holds the pair's offset under a third of the {LIMIT_SPEC} limit of {limit_mv:g} mV, "
-          f"{limit_mv / SHARE:.3f} mV, at the larger shift per 0.1 fF of its two nodes.")
+    left = limit_mv * CAPACITANCE_PART
+    print(f"Each bound holds the pair's offset under a third of the {left:g} mV that the {LIMIT_SPEC} limit of "
+          f"{limit_mv:g} mV leaves for capacitance, {left / SHARE:.3f} mV, at the larger shift per 0.1 fF "
+          f"of its two nodes.")
 
 
 def print_listing(path, pairs):

@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from kazprim.primitives import pair, rows, tgate
-from kazprim.primitives.device import ParameterError, kit_path
+from kazprim.primitives.device import ParameterError, Unit, kit_path
 from kazprim.primitives.draw import LAYERS
 from kazprim.primitives.pair import PairAbba
 from kazprim.primitives.tgate import TgatePair
@@ -282,3 +282,85 @@ def test_bulk_port_labelled_on_the_ring(cell):
     for purpose in ("pin", "text"):
         assert [metal for string, metal in texts(cell, purpose) if string == "B"] == ["Metal1"]
         assert [metal for string, metal in texts(cell, purpose) if string != "B"] == ["Metal2"] * 5
+
+
+# LOCAL TRACKS
+# A track runs from the first to the last contact of its net, plus its landings on straps.
+
+def metal2_at(cell, y):
+    index = cell.layout().find_layer(*LAYERS["Metal2"])
+    return sorted((box.left, box.right) for box in (shape.bbox() for shape in cell.shapes(index).each())
+                  if box.bottom < y < box.top)
+
+
+def test_track_runs_between_its_contacts(cell):
+    placed = rows.place(cell, PAIR_UNITS, PAIR_PLAN, ring=False)
+    row = placed[0]
+    for net in ("DA", "DB"):
+        (y,) = row.tracks[net]
+        places = [x for height, x in row.landings[net] if height == y]
+        assert metal2_at(cell, y) == [(min(places) - rows.VIA_END, max(places) + rows.VIA_END)]
+
+    # the A units stand outside the B units, so alone the A track is the longer
+    (da,), (db,) = (metal2_at(cell, row.tracks[net][0]) for net in ("DA", "DB"))
+    assert da[1] - da[0] > db[1] - db[0]
+    assert da[1] - da[0] < row.right - row.left
+
+
+def test_pair_tracks_take_one_span_about_the_axis(cell):
+    # two tracks a net, so that DA and DB are strapped as a mirror pair
+    plans = {0: rows.Row(channel=("S", "DA", "DB", "S", "DA", "DB"), gates=("B", "GA", "GB", "B"))}
+    placed = rows.place(cell, PAIR_UNITS, plans, ring=False, straps_at={"DA": -PITCH, "DB": PITCH})
+    row = placed[0]
+    centre = rows.snap(row.right // 2)
+    (da,), (db,) = (metal2_at(cell, row.tracks[net][0]) for net in ("DA", "DB"))
+    assert da == db
+    assert da[0] + da[1] == 2 * centre
+
+
+# SHARED HEIGHTS
+# Two single devices side by side put their drains on one height, each net on its own piece.
+
+def single(name, drain, gate, column):
+    return Unit(name, "sg13_lv_nmos", 1.0, 0.13, 1, drain, gate, "VSS", "VSS", row=0, column=column)
+
+
+SINGLES = [single("a", "YA", "AA", 0), single("b", "YB", "AB", 1)]
+
+
+def test_two_nets_share_a_height(cell):
+    plans = {0: rows.Row(channel=("VSS", ("YA", "YB")), gates=(("AA", "AB"),))}
+    placed = rows.place(cell, SINGLES, plans, ring=False)
+    row = placed[0]
+    (y,) = row.tracks["YA"]
+    assert row.tracks["YB"] == [y]
+    pieces = metal2_at(cell, y)
+    assert len(pieces) == 2
+    assert pieces[1][0] - pieces[0][1] >= rows.TRACK_SPACE
+
+
+def test_piece_reaching_no_strap_refused(cell):
+    # YA on two heights takes a strap, which right of YB's contact its shared piece cannot reach
+    plans = {0: rows.Row(channel=("VSS", ("YA", "YB"), "YA"), gates=(("AA", "AB"),))}
+    with pytest.raises(ParameterError, match="a piece of the track of YA at y = .* reaches no strap of its net"):
+        rows.place(cell, SINGLES, plans, ring=False, straps_at={"YA": 4 * PITCH})
+
+
+def test_net_in_pieces_without_strap_refused(cell):
+    # in A B B A the B units split the A track at a shared height into two pieces
+    plans = {0: rows.Row(channel=("S", ("DA", "DB"), "S"), gates=("B", "GA", "GB", "B"))}
+    with pytest.raises(ParameterError, match="the track of DA at y = .* falls in 2 pieces and the net has no strap"):
+        rows.place(cell, PAIR_UNITS, plans, ring=False)
+
+
+# DEVICE TOPS
+# Devices of one row meet at one Metal1 top, so that the tracks over the tallest reach every column.
+
+def test_devices_meet_at_one_metal_top(cell):
+    units = [single("a", "Y", "A", 0), replace(single("b", "Y", "A", 1), width=2.5)]
+    plans = {0: rows.Row(channel=("VSS", "Y"), gates=("A",))}
+    rows.place(cell, units, plans, ring=False)
+    layout = cell.layout()
+    metal1 = layout.find_layer(*LAYERS["Metal1"])
+    tops = {instance.cell.bbox_per_layer(metal1).transformed(instance.trans).top for instance in cell.each_inst()}
+    assert len(tops) == 1

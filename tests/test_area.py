@@ -6,15 +6,22 @@ import pytest
 GDS = Path(__file__).resolve().parent.parent / "build" / "gds"
 
 # Groups of the placed block over their floorplan budget, with the figures that the floorplan
-# script prints for the default sizes. The rows are as tall as their track stacks, and a narrow
-# row leaves the width of the widest row empty beside it.
+# script prints for the default sizes. A row's area goes to its groups by Activ width, and a row
+# is as tall as its track stack.
 OVER = {
-    "latch inputs": "M7 and M8 at 3 um a finger are the tallest units of the block, 44.0 um2",
-    "transmission gates": "the tgate's rows carry a dummy between the two inner units and bulk tracks at both ends "
-                          "of each channel stack, which balance YA against YB, 65.3 um2",
-    "clock cells and output buffers": "the clock rows carry ten and nine tracks, and the matched buffer two rows "
-                                      "of eight, 83.7 um2",
-    "rings and routing": "every row leaves the width of the widest row empty beside it, 273.1 um2",
+    "latch inputs": "M7 and M8 at 3 um a finger share the tallest row of the block, fourteen track heights, "
+                    "with Mt, the clock cells and the second buffers' NMOS, and hold 7.92 of its 12.48 um "
+                    "of Activ, 52.9 um2",
+    "NMOS latch pair": "the M1 and M2 row carries eleven track heights for itself and the first buffer's NMOS, "
+                       "41.8 um2",
+    "PMOS latch pair": "the M3 and M4 row carries ten track heights for itself and the second buffers' PMOS, "
+                       "43.1 um2",
+    "transmission gates": "the tgate's NMOS units fill a row of their own, 37.2 um2, and its PMOS units hold "
+                          "the larger share of the first-stage reset's row, 74.4 um2",
+    "clock cells and output buffers": "the clock cells and buffers hold the whole top row and shares of three "
+                                      "others, 101.1 um2",
+    "rings and routing": "the two rings, the gaps between rows and the width that the narrower rows leave "
+                         "empty beside the widest, 190.5 um2",
 }
 
 

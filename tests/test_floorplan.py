@@ -1,9 +1,12 @@
+from dataclasses import replace
 from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from kazprim.blocks.comparator import BoostedComparator
+from kazprim.primitives import rows
 from kazprim.views import floorplan
 from kazprim.views.floorplan import BUDGETS, ROUTING, BlockRow, FloorplanError
 
@@ -23,10 +26,10 @@ def stacked(heights, shared=()):
     """Rows of one instance each, then rows shared by several, stacked with gaps inside a box with a margin."""
     found, y = [], GAP
     for instance, height in heights.items():
-        found.append(BlockRow(f"{instance} row", db.Box(GAP, y, GAP + WIDTH, y + height), ((instance, WIDTH),)))
+        found.append(BlockRow(f"{instance} NMOS row", db.Box(GAP, y, GAP + WIDTH, y + height), ((instance, WIDTH),)))
         y += height + GAP
     for height, shares in shared:
-        found.append(BlockRow("clock row", db.Box(GAP, y, GAP + WIDTH, y + height), shares))
+        found.append(BlockRow("shared NMOS row", db.Box(GAP, y, GAP + WIDTH, y + height), shares))
         y += height + GAP
     return db.Box(0, 0, WIDTH + 2 * GAP, y), found
 
@@ -46,13 +49,53 @@ def test_parts_add_up_to_the_box():
     ((("mt", 3000), ("clkb_inverter", 1000)), 3, 1),
     ((("clkb_inverter", 1000), ("mt", 3000)), 3, 1),
 ], ids=["mt_narrow_left", "mt_narrow_right", "mt_wide_left", "mt_wide_right"])
-def test_clock_row_split_by_activ_width(shares, first, clock):
+def test_shared_row_split_by_activ_width(shares, first, clock):
     block, found_rows = stacked(HEIGHTS, [(4000, shares)])
     found = floorplan.areas(block, found_rows)
     row = 4000 * WIDTH
     assert found["first stage"] == 5000 * WIDTH + Fraction(row * first, 4)
     assert found[floorplan.CLOCK_GROUP] == 4000 * WIDTH + Fraction(row * clock, 4)
     assert sum(found.values()) == block.width() * block.height()
+
+
+# HAND CHECK OF A SHARED ROW
+# A row 4.63 um wide and 4 um tall, 18.52 um2, holds two m12 units at its ends and two buffer_first
+# units between them, with three gaps of 0.21 um. With m12 units of 1.5 um and buffer_first units
+# of 0.5 um, m12 holds 3 of the 4 um of Activ: the NMOS latch pair takes 13.89 um2 and the clock
+# cells and output buffers 4.63 um2. With the widths swapped, the two figures swap.
+
+def shared_row(latch, buffer, width=4630):
+    shares = (("m12", latch), ("buffer_first", buffer), ("buffer_first", buffer), ("m12", latch))
+    devices = (("m12", ("M1", "M2", "dummies")), ("buffer_first", ("Mb+", "Mb-")))
+    return BlockRow("shared NMOS row", db.Box(GAP, GAP, GAP + width, GAP + 4000), shares, devices)
+
+
+@pytest.mark.parametrize("latch, buffer, latch_um2, buffer_um2", [(1500, 500, 13.89, 4.63), (500, 1500, 4.63, 13.89)],
+                         ids=["latch_pair_wider", "buffer_wider"])
+def test_shared_row_by_hand(latch, buffer, latch_um2, buffer_um2):
+    row = shared_row(latch, buffer)
+    floorplan.checked_width(row.name, row.box, row.shares)
+    block, found_rows = stacked({instance: height for instance, height in HEIGHTS.items() if instance != "m12"})
+    grown = db.Box(block.left, block.bottom, block.right, block.top + 4000 + GAP)
+    found = floorplan.areas(grown, found_rows + [replace(row, box=row.box.moved(0, block.top - GAP))])
+    assert floorplan.um2(found["NMOS latch pair"]) == pytest.approx(latch_um2, abs=1e-9)
+    assert floorplan.um2(found[floorplan.CLOCK_GROUP]) == pytest.approx(4000 * WIDTH / 1e6 + buffer_um2, abs=1e-9)
+
+
+@pytest.mark.parametrize("width", [4629, 4631], ids=["narrower", "wider"])
+def test_row_whose_units_do_not_add_up_fails(width):
+    row = shared_row(1500, 500, width)
+    with pytest.raises(FloorplanError, match=f"are 4630 nm wide with their gaps, and the row {width} nm"):
+        floorplan.checked_width(row.name, row.box, row.shares)
+
+
+def test_group_boxes_join_neighbouring_units():
+    row = shared_row(1500, 500)
+    assert floorplan.group_boxes(row) == [
+        ("NMOS latch pair", db.Box(GAP, GAP, GAP + 1500, GAP + 4000)),
+        (floorplan.CLOCK_GROUP, db.Box(GAP + 1710, GAP, GAP + 2920, GAP + 4000)),
+        ("NMOS latch pair", db.Box(GAP + 3130, GAP, GAP + 4630, GAP + 4000)),
+    ]
 
 
 def test_split_into_thirds_stays_exact():
@@ -129,9 +172,31 @@ def test_row_out_of_the_box_fails():
 ])
 def test_label_names_the_widest_group_first(shares, first):
     devices = tuple((instance, (instance,)) for instance, _ in shares)
-    lines = floorplan.label_lines(BlockRow("clock row", db.Box(0, 0, 4000, 1000), shares, devices))
+    lines = floorplan.label_lines(BlockRow("shared NMOS row", db.Box(0, 0, 4000, 1000), shares, devices))
     assert lines[0][:2] == (first, first)
     assert {group for group, _, _ in lines} == {"first stage", floorplan.CLOCK_GROUP}
+
+
+def test_label_lists_dummies_last():
+    row = BlockRow("clock cells and output buffers PMOS row", db.Box(0, 0, 4000, 1000),
+                   (("buffer_first", 810), ("clkd_inverter", 2340)),
+                   (("buffer_first", ("Mbp+", "dummies")), ("clkd_inverter", ("clkd_inverter",))))
+    assert [string for _, string, _ in floorplan.label_lines(row)] == [
+        floorplan.CLOCK_GROUP, "Mbp+, clkd_inverter and dummies"]
+
+
+def test_label_of_a_unit_of_no_group_fails():
+    row = BlockRow("shared NMOS row", db.Box(0, 0, 4000, 1000), (("mt", 1000), ("nokit", 1000)),
+                   (("mt", ("Mt",)), ("nokit", ("nokit",))))
+    with pytest.raises(FloorplanError, match="nokit in the shared NMOS row belongs to no group"):
+        floorplan.label_lines(row)
+
+
+@pytest.mark.parametrize("wanted, tops", [((5000, 9000), [5000, 9000]), ((5000, 5500), [5000, 7400]),
+                                          ((5000, 7399), [5000, 7400]), ((5000, 7401), [5000, 7401])],
+                         ids=["clear", "pushed_up", "just_inside", "just_clear"])
+def test_label_tops_keep_labels_apart(wanted, tops):
+    assert floorplan.label_tops(wanted, [2000, 2000], 400) == tops
 
 
 # GDS AGAINST THE GENERATOR
@@ -194,6 +259,45 @@ def test_garbled_gds_fails(tmp_path):
         floorplan.gds_box(path)
 
 
+# GENERATOR ROWS
+
+@pytest.fixture(scope="module")
+def generated():
+    params = BoostedComparator()
+    with floorplan.notices_on_stderr():
+        floorplan.load_kit()
+        layout, cell, placed = floorplan.generated(params)
+    return params, layout, cell, placed
+
+
+@pytest.mark.parametrize("rows_placed", [range(6), range(8), (0, 1, 2, 3, 4, 5, 7)],
+                         ids=["one_short", "one_over", "one_missing"])
+def test_placed_rows_other_than_the_floorplan_fail(rows_placed):
+    with pytest.raises(FloorplanError, match="for the 7 of the floorplan"):
+        floorplan.block_rows(BoostedComparator(), dict.fromkeys(rows_placed), None)
+
+
+def test_generator_rows_cover_their_units(generated):
+    params, layout, cell, placed = generated
+    found = floorplan.block_rows(params, placed, layout)
+    assert [row.box for row in found] == [p.box for p in placed.values()]
+    assert [row.name.split()[-2:] for row in found] == [["NMOS", "row"]] * 4 + [["PMOS", "row"]] * 3
+    assert found[2].name == "first stage NMOS row"
+    assert found[3].name == "latch inputs, clock cells and output buffers, first stage NMOS row"
+    assert dict(found[3].devices)["mt"] == ("Mt",)
+
+
+@pytest.mark.parametrize("grow", [-5, 5], ids=["narrower", "wider"])
+def test_generator_row_whose_units_do_not_add_up_fails(generated, grow):
+    params, layout, cell, placed = generated
+    p = placed[1]
+    changed = {**placed, 1: replace(p, box=db.Box(p.box.left, p.box.bottom, p.box.right + grow, p.box.top),
+                                    right=p.right + grow)}
+    with pytest.raises(FloorplanError, match=f"are {p.box.width()} nm wide with their gaps, "
+                                             f"and the row {p.box.width() + grow} nm"):
+        floorplan.block_rows(params, changed, layout)
+
+
 # BUILT BLOCK
 
 def test_built_block(tmp_path, capsys):
@@ -219,9 +323,16 @@ def test_built_gds_with_a_shape_past_its_box_fails(tmp_path):
         floorplan.main([str(path), str(tmp_path / "floorplan.png")])
 
 
-# HAND CHECK
-# The m12 row, read off the drawn GDS, is 8.97 um wide and 3.40 um tall: 30.498 um2.
+# HAND CHECK OF THE BUILT BLOCK
+# The NMOS latch pair shares its row with the first buffer's NMOS. Read off the drawn GDS, the row
+# holds six m12 units of 1.32 um of Activ and six buffer_first units of 0.81 um, with eleven gaps
+# of 0.21 um: 15.09 um. The generator's row is 4.47 um tall, 67.452 um2, and m12 holds 7.92 of its
+# 12.78 um of Activ: 41.802 um2.
 
-def test_latch_pair_area_by_hand(tmp_path):
-    found = floorplan.main([str(BUILT), str(tmp_path / "floorplan.png")])
-    assert floorplan.um2(found["NMOS latch pair"]) == pytest.approx(8.97 * 3.40, abs=0.005)
+def test_latch_pair_area_by_hand(generated):
+    params, layout, cell, placed = generated
+    found_rows = floorplan.block_rows(params, placed, layout)
+    assert found_rows[1].name == "NMOS latch pair, clock cells and output buffers NMOS row"
+    assert found_rows[1].box.width() == 6 * 1320 + 6 * 810 + 11 * rows.UNIT_GAP
+    found = floorplan.areas(cell.bbox(), found_rows)
+    assert floorplan.um2(found["NMOS latch pair"]) == pytest.approx(15.09 * 4.47 * 7.92 / 12.78, abs=0.0005)

@@ -67,6 +67,21 @@ def um2(area_nm2):
     return float(area_nm2) / 1_000_000
 
 
+def group_of(instance, where):
+    if instance not in GROUPS:
+        raise FloorplanError(f"{instance} in {where} belongs to no group of the budget")
+    return GROUPS[instance]
+
+
+def widest_first(shares, where):
+    """The groups of a row's units, widest first by their Activ widths."""
+    widths = {}
+    for instance, width in shares:
+        group = group_of(instance, where)
+        widths[group] = widths.get(group, 0) + width
+    return sorted(widths, key=lambda group: -widths[group])
+
+
 # AREA BY GROUP
 
 def areas(block, block_rows):
@@ -76,14 +91,13 @@ def areas(block, block_rows):
     held = set()
     for row in block_rows:
         if not row.shares or any(width <= 0 for _, width in row.shares):
-            raise FloorplanError(f"row {row.name} has a unit without a drawn width")
+            raise FloorplanError(f"the {row.name} has a unit without a drawn width")
         total = sum(width for _, width in row.shares)
         area = row.box.width() * row.box.height()
         for instance, width in row.shares:
-            if instance not in GROUPS:
-                raise FloorplanError(f"{instance} in row {row.name} belongs to no group of the budget")
-            found[GROUPS[instance]] += Fraction(area * width, total)
-            held.add(GROUPS[instance])
+            group = group_of(instance, f"the {row.name}")
+            found[group] += Fraction(area * width, total)
+            held.add(group)
     missing = [group for group in BUDGETS if group != ROUTING and group not in held]
     if missing:
         raise FloorplanError(f"no row holds {', '.join(missing)}")
@@ -154,9 +168,8 @@ def row_devices(instance, line):
     """The device names of the architecture for an instance's units in a row, or the instance where it names none."""
     found = []
     for u in line:
-        own = u.name[len(instance) + 1:]
         names = [device for device, (place, prefix) in comparator.DEVICES.items()
-                 if place == instance and re.fullmatch(rf"{prefix}\d+", own)]
+                 if place == instance and re.fullmatch(rf"{prefix}\d+", u.name)]
         for name in names or ([] if u.dummy else [instance]):
             if name not in found:
                 found.append(name)
@@ -165,26 +178,28 @@ def row_devices(instance, line):
     return instance, tuple(found)
 
 
+def checked_width(name, box, shares):
+    drawn = sum(width for _, width in shares) + rows.UNIT_GAP * (len(shares) - 1)
+    if drawn != box.width():
+        raise FloorplanError(f"the units of the {name} are {drawn} nm wide with their gaps, "
+                             f"and the row {box.width()} nm")
+
+
 def block_rows(params, placed, layout):
+    """One row for each placed row. A row's units keep the instance that the floorplan gives them."""
     if sorted(placed) != list(range(len(comparator.ROWS))):
         raise FloorplanError(f"the generator placed rows {sorted(placed)} for the {len(comparator.ROWS)} of the floorplan")
-    units, _ = comparator.floorplan(params)
-    clock = {f"{instance}_{name}": instance for instance, name in comparator.CLOCK_UNITS}
     found = []
-    for index, (instance, _) in enumerate(comparator.ROWS):
+    for index, shells in enumerate(comparator.ROWS):
         p = placed[index]
-        name = f"{instance} {p.kind.upper()} row"
-        line = sorted((u for u in units if u.row == index), key=lambda u: u.column)
-        if instance != "clock":
-            found.append(BlockRow(name, p.box, ((instance, p.right - p.left),), (row_devices(instance, line),)))
-            continue
+        line = [(instance, u) for instance, u, _ in comparator.row_units(params, shells)]
+        shares = tuple((instance, rows.profile(layout, u).width) for instance, u in line)
+        groups = widest_first(shares, f"row {index} of the floorplan")
+        name = f"{', '.join(groups)} {p.kind.upper()} row"
+        checked_width(name, p.box, shares)
 
-        shares = tuple((clock[u.name], rows.profile(layout, u).width) for u in line)
-        drawn = sum(width for _, width in shares) + rows.UNIT_GAP * (len(shares) - 1)
-        if drawn != p.right - p.left:
-            raise FloorplanError(f"the units of {name} are {drawn} nm wide with their gaps, "
-                                 f"and the row {p.right - p.left} nm")
-        devices = tuple(row_devices(owner, [u]) for (owner, _), u in zip(shares, line))
+        owners = dict.fromkeys(instance for instance, _ in line)
+        devices = tuple(row_devices(owner, [u for instance, u in line if instance == owner]) for owner in owners)
         found.append(BlockRow(name, p.box, shares, devices))
     return found
 
@@ -230,18 +245,35 @@ NAME_SIZE = 1.0
 NOTE_SIZE = 0.75
 LINE_PITCH = 1.0
 LABEL_GAP = 1.5
+LABEL_SPACE = 0.4
+LEADER_BEND = 0.8
 LABEL_CHARACTERS = 36
 PIXELS_PER_UM = 26
 DRAWN_BRIGHTNESS = 150
 
 
-def unit_boxes(row):
-    """Each unit's share of the row, from its Activ width and the unit gap."""
+def group_boxes(row):
+    """Each group's share of the row from its units' Activ widths and the unit gaps, one box for
+    neighbouring units of one group."""
     x = row.box.left
     found = []
     for instance, width in row.shares:
-        found.append((instance, db.Box(x, row.box.bottom, x + width, row.box.top)))
+        group = GROUPS[instance]
+        if found and found[-1][0] == group:
+            found[-1] = (group, db.Box(found[-1][1].left, row.box.bottom, x + width, row.box.top))
+        else:
+            found.append((group, db.Box(x, row.box.bottom, x + width, row.box.top)))
         x += width + rows.UNIT_GAP
+    return found
+
+
+def label_tops(wanted, heights, space):
+    """Label tops from the bottom row up, each at its wanted top or above the label below it."""
+    found = []
+    for top, height in zip(wanted, heights):
+        if found:
+            top = max(top, found[-1] + space + height)
+        found.append(top)
     return found
 
 
@@ -257,8 +289,8 @@ class Annotation:
     def outline(self, group, box):
         self.cell.shapes(self.layer(OUTLINE_LAYER, group)).insert(box)
 
-    def leader(self, group, left, right, y):
-        self.cell.shapes(self.layer(OUTLINE_LAYER, group)).insert(db.Path([db.Point(left, y), db.Point(right, y)], 60))
+    def leader(self, group, points):
+        self.cell.shapes(self.layer(OUTLINE_LAYER, group)).insert(db.Path([db.Point(x, y) for x, y in points], 60))
 
     def text(self, group, string, x, y, size):
         shape = self.font.text(string, self.layout.dbu, size).moved(x, y)
@@ -270,18 +302,16 @@ def spoken(names):
 
 
 def label_lines(row):
-    """The row's group by the widest share, the row and its devices, then each other group's devices."""
-    widths = {}
-    for instance, width in row.shares:
-        widths[GROUPS[instance]] = widths.get(GROUPS[instance], 0) + width
-    groups = sorted(widths, key=lambda group: -widths[group])
+    """The row's widest group and its devices, then each other group's devices."""
+    groups = widest_first(row.shares, f"the {row.name}")
     devices = {group: [] for group in groups}
     for instance, names in row.devices:
         devices[GROUPS[instance]] += [name for name in names if name not in devices[GROUPS[instance]]]
+    for names in devices.values():
+        names.sort(key=lambda name: name == "dummies")
 
     lines = [(groups[0], groups[0], NAME_SIZE)]
-    lines += [(groups[0], note, NOTE_SIZE)
-              for note in textwrap.wrap(f"{row.name}: {spoken(devices[groups[0]])}", LABEL_CHARACTERS)]
+    lines += [(groups[0], note, NOTE_SIZE) for note in textwrap.wrap(spoken(devices[groups[0]]), LABEL_CHARACTERS)]
     for group in groups[1:]:
         lines += [(group, note, NOTE_SIZE) for note in textwrap.wrap(f"{spoken(devices[group])} of the {group}",
                                                                     LABEL_CHARACTERS)]
@@ -291,23 +321,29 @@ def label_lines(row):
 def annotate(layout, cell, block, block_rows, caption):
     pen = Annotation(layout, cell)
     per_um = round(1 / layout.dbu)
+    pitch = round(LINE_PITCH * per_um)
     label_x = block.right + round(LABEL_GAP * per_um)
-    for row in block_rows:
-        if len(row.shares) == 1:
-            pen.outline(GROUPS[row.shares[0][0]], row.box)
-        else:
-            for instance, box in unit_boxes(row):
-                pen.outline(GROUPS[instance], box)
-        lines = label_lines(row)
-        middle = row.box.center().y
-        top = middle + round(len(lines) * LINE_PITCH * per_um / 2)
-        pen.leader(lines[0][0], row.box.right, label_x - round(0.3 * per_um), middle)
-        for index, (group, string, size) in enumerate(lines):
-            pen.text(group, string, label_x, top - round((index + 0.8) * LINE_PITCH * per_um), size)
+    bend_x = block.right + round(LEADER_BEND * per_um)
+    labels = [label_lines(row) for row in block_rows]
+    wanted = [row.box.center().y + len(lines) * pitch // 2 for row, lines in zip(block_rows, labels)]
+    tops = label_tops(wanted, [len(lines) * pitch for lines in labels], round(LABEL_SPACE * per_um))
 
-    pen.text(ROUTING, f"{CELL} floorplan", block.left, block.top + round(1.2 * per_um), 1.2)
+    for row, lines, top in zip(block_rows, labels, tops):
+        for group, box in group_boxes(row):
+            pen.outline(group, box)
+        middle = row.box.center().y
+        first = top - round(0.45 * pitch)
+        pen.leader(lines[0][0], [(row.box.right, middle), (bend_x, middle), (bend_x, first),
+                                 (label_x - round(0.3 * per_um), first)])
+        for index, (group, string, size) in enumerate(lines):
+            pen.text(group, string, label_x, top - round((index + 0.8) * pitch), size)
+
+    # title and caption clear of labels that reach past the block
+    high = max([block.top] + tops)
+    low = min([block.bottom] + [top - len(lines) * pitch for top, lines in zip(tops, labels)])
+    pen.text(ROUTING, f"{CELL} floorplan", block.left, high + round(1.2 * per_um), 1.2)
     for index, line in enumerate(caption):
-        pen.text(ROUTING, line, block.left, block.bottom - round((index + 1.3) * LINE_PITCH * per_um), NOTE_SIZE)
+        pen.text(ROUTING, line, block.left, low - round((index + 1.3) * pitch), NOTE_SIZE)
     return cell.bbox()
 
 

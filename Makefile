@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SOURCES := $(wildcard kazprim/*.py kazprim/primitives/*.py kazprim/blocks/*.py)
 DEVICE_CELLS := pair_abba pair_abba_pmos pair_abba_shared cross_pair tgate_pair inverter inverter_matched mirror moscap
 
-.PHONY: all test study balance floorplan clean
+.PHONY: all test study spread balance floorplan clean
 
 all: $(VENV)/ready build/netlist/.done build/gds/.done
 
@@ -47,6 +47,11 @@ test: all
 # The offset budget takes about half an hour on 8 cores, so it is not part of make test.
 study: all
 	$(VENV)/bin/python -m kazprim.study.offset_budget doc/offset_budget.md
+
+# The extraction spread runs outside CI. It extracts the comparator five times and takes about
+# 20 minutes with its default of 2 ngspice runs at once.
+spread: all
+	$(VENV)/bin/python -m kazprim.study.extraction_spread doc/extraction_spread.md
 
 balance: all
 	$(VENV)/bin/python -m kazprim.study.group_balance doc/group_balance.md

@@ -13,11 +13,13 @@ make test
 
 `make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. Besides the reference cells of `kazprim/cells.py`, it writes each reference cell without its ring to `build/gds/ringless` and each group of the comparator at its own sizes to `build/gds/groups`. The block `boosted_comparator` is written to `build/gds/boosted_comparator.gds` from the same parameter object as its netlist.
 
-`make test` runs `make`, extracts `pair_abba`, `moscap` and `boosted_comparator` with `signoff extract`, then runs the unit tests and the project's own checks: the kit's KLayout LVS with finger count, the ring check, the geometry check on the reference cells and on the placed comparator, the capacitance balance check on the extracted comparator, and the own rule script. It ends with `signoff run signoff/primitives.toml` and `signoff run signoff/comparator.toml`.
+`make test` runs `make`, extracts `pair_abba`, `moscap` and `boosted_comparator` with `signoff extract`, then runs the unit tests and the project's own checks: the kit's KLayout LVS with finger count, the ring check, the geometry check on the reference cells and on the placed comparator, the capacitance balance check and the wiring budget check on the extracted comparator, and the own rule script. It ends with `signoff run signoff/primitives.toml` and `signoff run signoff/comparator.toml`.
 
 `make study` runs the comparator's offset budget and writes `doc/offset_budget.md`. It takes about half an hour on 8 cores and is not part of `make test`.
 
 `make floorplan` draws the comparator's floorplan from its GDS into `doc/floorplan.png` and prints its area by group.
+
+`make spread` extracts the comparator five times with `signoff extract` and measures its systematic offset with every resistor shorted, with each net's resistors shorted in turn and on each distinct extraction, at every corner and Vicm. It writes `doc/extraction_spread.md` and is not part of `make test`.
 
 `make balance` draws each matched group of the comparator alone with its ring, extracts it with `signoff extract` and writes the capacitance of each differential net pair to `doc/group_balance.md`. It takes under a minute.
 

@@ -284,6 +284,18 @@ def test_per_ohm(shift, resolved):
     assert value == pytest.approx((shift if resolved else RESOLUTION_MV) / 50.0)
 
 
+PAIR_NETLIST = """* pair
+.subckt cell DIN DIP TAIL VSS
+X1 DIN__1 INP TAIL__1 VSS sg13_lv_nmos w=1u l=0.13u
+X2 DIP__1 INN TAIL__2 VSS sg13_lv_nmos w=1u l=0.13u
+R1 DIN DIN__1 10
+R2 DIP DIP__1 10
+R3 TAIL__1 TAIL__2 5
+C1 DIN__1 DIP__1 1f
+.ends cell
+"""
+
+
 def rows():
     return [
         {"label": "DIN, DIP", "nets": ("DIN", "DIP"), "difference": 31.25 - 0.01,
@@ -296,7 +308,7 @@ def rows():
 
 
 def test_bounds_just_inside_and_just_past():
-    found, loose, split = spread.bound_rows(rows(), ["DIN", "OUTN1"])
+    found, loose, split = spread.bound_rows(rows(), [("DIN", "DIP"), ("OUTP1", "OUTN1")])
     assert loose == [] and split == pytest.approx(0.125)
     din, outp1, vdd = found
     # 0.125 mV over the larger of 1 and 4 uV per ohm, and over the larger of 5 and 2
@@ -307,9 +319,28 @@ def test_bounds_just_inside_and_just_past():
 
 
 def test_named_net_on_no_item_is_loose():
-    found, loose, split = spread.bound_rows(rows(), ["DIN", "CLKD"])
-    assert loose == ["CLKD"] and split == pytest.approx(0.125)
+    found, loose, split = spread.bound_rows(rows(), [("DIN", "DIP"), ("CLKD",)])
+    assert loose == [("CLKD",)] and split == pytest.approx(0.125)
     assert [row["named"] for row in found] == [True, False, False]
+
+
+def test_share_groups():
+    nets = ["CLK", "DIN", "DIP", "LN", "LP", "VSS", "TAIL"]
+    assert spread.share_groups(nets) == [("DIN", "DIP"), ("LP", "LN"), ("CLK",), ("TAIL",), ("VSS",)]
+
+
+def test_share_groups_with_one_side_of_a_pair_fails():
+    with pytest.raises(spread.NetlistError, match="LP has resistors and LN none"):
+        spread.share_groups(["CLK", "LP"])
+
+
+def test_shorting_a_pair_leaves_the_other_nets():
+    netlist = spread.parse(PAIR_NETLIST)
+    found = spread.shorted(netlist, ("DIN", "DIP"))
+    assert [element.name for element in found.resistors] == ["R3"]
+    assert {node for device in found.devices for node in device.nodes} >= {"TAIL__1", "TAIL__2"}
+    assert [device.nodes[0] for device in found.devices] == ["DIN", "DIP"]
+    assert found.capacitors[0].nodes == ("DIN", "DIP")
 
 
 def test_no_named_net():

@@ -65,6 +65,11 @@ PAIRS = (
 )
 SUPPLIES = ("VDD", "VSS")
 
+# SHARES
+# The two nets of a pair are shorted together. Shorting one side alone leaves the whole resistance
+# of the other as an imbalance, which read beyond -4 mV for OUTN1 at ff and Vicm 0.6 V.
+SHARE_PAIRS = (("DIN", "DIP"), ("OUTP1", "OUTN1"), ("LP", "LN"), ("LPB", "LNB"), ("OUTP", "OUTN"), ("INP", "INN"))
+
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TERMINALS = ("drain", "gate", "source", "bulk")
 CHANNEL = (0, 2)
@@ -230,6 +235,24 @@ def joined(netlist):
 
 def resistive_nets(netlist):
     return sorted(joined(netlist).by_name)
+
+
+def share_groups(nets):
+    """The nets to short together for each share: both nets of a pair, and every other net alone."""
+    present = set(nets)
+    found = []
+    for pair in SHARE_PAIRS:
+        held = tuple(net for net in pair if net in present)
+        if len(held) == 1:
+            raise NetlistError(f"{held[0]} has resistors and {(set(pair) - set(held)).pop()} none")
+        if held:
+            found.append(held)
+    paired = {net for group in found for net in group}
+    return found + [(net,) for net in sorted(present - paired)]
+
+
+def label(group):
+    return ", ".join(group)
 
 
 def shorted(netlist, nets=None):
@@ -633,9 +656,11 @@ def per_ohm(shift_mv, ohms):
 
 
 def bound_rows(resistance_rows, named, budget_mv=RESISTIVE_BOUND_MV):
-    """Each item's bound on its A-B difference, the budget split evenly over the named items and nets."""
-    held = {row["label"] for row in resistance_rows if set(row["nets"]) & set(named)}
-    loose = [net for net in named if not any(net in row["nets"] for row in resistance_rows)]
+    """Each item's bound on its A-B difference, the budget split evenly over the named items and the
+    named groups of nets that no item holds."""
+    named_nets = {net for group in named for net in group}
+    held = {row["label"] for row in resistance_rows if set(row["nets"]) & named_nets}
+    loose = [group for group in named if not any(set(group) & set(row["nets"]) for row in resistance_rows)]
     count = len(held) + len(loose)
     share = budget_mv / count if count else None
     for row in resistance_rows:
@@ -676,9 +701,9 @@ def study(folder, workers, log=print):
 
     # READINGS
     runner = Runner(folder / "runs", workers)
-    nets = resistive_nets(netlist)
+    nets = share_groups(resistive_nets(netlist))
     variants = {"shorted": shorted(netlist).text(), "all": netlist.text()}
-    variants.update({f"net {net}": shorted(netlist, [net]).text() for net in nets})
+    variants.update({f"nets {'_'.join(group)}": shorted(netlist, group).text() for group in nets})
     variants.update({f"draw {group[0] + 1}": netlists[group[0]].text() for group in groups[1:]})
     keys = [(point, variant) for point in specification for variant in variants]
     jobs = [lambda point=point, variant=variant: search(runner, variants[variant], point, variant.replace(" ", "_"))
@@ -687,8 +712,8 @@ def study(folder, workers, log=print):
     log(f"{len(jobs)} offset searches")
 
     shares = {point: readings[point, "all"] - readings[point, "shorted"] for point in specification}
-    net_shares = {net: {point: readings[point, "all"] - readings[point, f"net {net}"] for point in specification}
-                  for net in nets}
+    net_shares = {group: {point: readings[point, "all"] - readings[point, f"nets {'_'.join(group)}"]
+                          for point in specification} for group in nets}
     named = named_nets(net_shares)
     worst = worst_point(shares)
 
@@ -776,8 +801,10 @@ def report(result):
         "- A net is shorted by joining every group of nodes that its resistors connect (union-find over the "
         "resistor ends) into one node, named after the port where the group holds one, and dropping its resistors. "
         "Every device and capacitor stays, on the merged node.",
-        "- A net's share is the offset with all resistors less the offset with that net's resistors alone shorted. "
-        f"A net whose share passes {NAMED_SHARE_MV:g} mV in magnitude at any point is named.",
+        "- A share is the offset with all resistors less the offset with the resistors of one group of nets "
+        "shorted. A group is the two nets of a differential pair, or one other net. Shorting one side of a pair "
+        "alone would leave the other side's whole resistance as an imbalance, which read beyond the search span. "
+        f"A group whose share passes {NAMED_SHARE_MV:g} mV in magnitude at any point is named.",
         "- The driver-to-terminal resistance is found by nodal analysis of the net's resistors, with the driver "
         "terminals joined into one node. The drivers are the drains of the input pair on DIN and DIP, of M7 and M8 "
         "on OUTP1 and OUTN1, of M3 and M4 on LP and LN and of the first buffer on LPB and LNB, and the port node on "
@@ -793,8 +820,8 @@ def report(result):
         + (", the point with the largest resistive share" if len(at) > 1 else ", which also has the largest "
            "resistive share") + ", and the larger magnitude sets the bound. A shift below the resolution enters as "
            "the resolution.",
-        f"- The {RESISTIVE_BOUND_MV:g} mV are split evenly over the named pairs and supplies, and over any named net "
-        "that no pair or supply holds. Each named item's bound is its part over its offset per ohm.",
+        f"- The {RESISTIVE_BOUND_MV:g} mV are split evenly over the named pairs and supplies, and over any named "
+        "group that no pair or supply holds. Each named item's bound is its part over its offset per ohm.",
         "",
         "## Extracted netlist",
         "",
@@ -805,7 +832,7 @@ def report(result):
         "",
         "## Readings",
         "",
-        "| corner | Vicm (V) | all shorted (mV) | all resistors (mV) | resistive share (mV) | sum of net shares (mV) |",
+        "| corner | Vicm (V) | all shorted (mV) | all resistors (mV) | resistive share (mV) | sum of group shares (mV) |",
         "|---|---|---|---|---|---|",
     ]
     for point in specification:
@@ -814,27 +841,20 @@ def report(result):
                      f"| {mv(readings[point, 'all'])} | {mv(result['shares'][point])} | {mv(total)} |")
     lines += [
         "",
-        f"The largest resistive share is at {worst.label}. A net's share is measured with every other resistor in "
+        f"The largest resistive share is at {worst.label}. A group's share is measured with every other resistor in "
         "place, so the shares need not add up to the total.",
         "",
-        "## Shares by net",
+        "## Shares by group of nets",
         "",
+        "| nets | " + " | ".join(f"{point.corner} {point.vicm:g} V (mV)" for point in specification) + " | named |",
+        "|---|" + "---|" * len(specification) + "---|",
     ]
-    others = {net: max(abs(share) for share in by_point.values())
-              for net, by_point in result["net_shares"].items() if net not in result["named"]}
-    if result["named"]:
-        lines += ["| net | " + " | ".join(f"{point.corner} {point.vicm:g} V (mV)" for point in specification) + " |",
-                  "|---|" + "---|" * len(specification)]
-        for net in result["named"]:
-            lines.append(f"| {net} | " + " | ".join(mv(result["net_shares"][net][point]) for point in specification)
-                         + " |")
-        lines.append("")
-    else:
-        lines += [f"No net's share passes {NAMED_SHARE_MV:g} mV.", ""]
-    if others:
-        largest_other = max(others, key=others.get)
-        lines += [f"The shares of the other {len(others)} nets with resistors stay within ±{NAMED_SHARE_MV:g} mV; "
-                  f"the largest is {others[largest_other]:.3f} mV in magnitude, on {largest_other}.", ""]
+    for group, by_point in result["net_shares"].items():
+        lines.append(f"| {label(group)} | " + " | ".join(mv(by_point[point]) for point in specification)
+                     + f" | {'yes' if group in result['named'] else 'no'} |")
+    lines.append("")
+    if not result["named"]:
+        lines += [f"No group's share passes {NAMED_SHARE_MV:g} mV.", ""]
 
     lines += [
         "## Driver-to-terminal resistance",
@@ -860,11 +880,11 @@ def report(result):
         lines.append(f"Each named item may take {result['split']:.4f} mV of the {RESISTIVE_BOUND_MV:g} mV. "
                      "The offset of A - B is the difference times the larger offset per ohm.")
     else:
-        lines.append("No net is named, so no item takes a part of the budget. The offset of A - B is the "
+        lines.append("No group is named, so no item takes a part of the budget. The offset of A - B is the "
                      "difference times the larger offset per ohm.")
     if result["loose"]:
-        lines.append(f"The named nets {', '.join(result['loose'])} lie on no pair or supply above and have no "
-                     "resistance bound.")
+        lines.append(f"The named groups {'; '.join(label(group) for group in result['loose'])} lie on no pair or "
+                     "supply above and have no resistance bound.")
     lines.append("")
 
     draw_rows = []
@@ -875,7 +895,7 @@ def report(result):
         spread = max(abs(readings[point, variant] - readings[point, "shorted"]) for point in specification)
         draw_rows.append((group, result["netlists"][group[0]], values, spread))
     lines += [
-        "## Five extractions",
+        "## Extraction draws",
         "",
         f"The {len(result['draws'])} extractions gave {len(result['groups'])} distinct netlists. Each was simulated "
         "with all its resistors at every point. The share is taken against draw 1 with every resistor shorted.",
@@ -902,10 +922,10 @@ def report(result):
         if row["named"]:
             lines.append(f"- A - B resistance of {row['label']} within {row['bound']:.2f} ohm: {verdict(row['met'])}, "
                          f"{row['difference']:+.2f} ohm.")
-    for net in result["loose"]:
-        lines.append(f"- {net} is named but held by no resistance bound: not met.")
+    for group in result["loose"]:
+        lines.append(f"- {label(group)} is named but held by no resistance bound: not met.")
     if not result["named"]:
-        lines.append("- No net is named, so no resistance bound applies.")
+        lines.append("- No group is named, so no resistance bound applies.")
     lines.append(f"- Check of the draws: the largest share of a distinct draw is {draws_share:.3f} mV against "
                  f"{RESISTIVE_BOUND_MV:g} mV ({verdict(draws_share < RESISTIVE_BOUND_MV)}), and the largest reading "
                  f"{draws_largest:.3f} mV against the offset_systematic limit of ±{result['limit_mv']:g} mV "

@@ -161,8 +161,8 @@ def netlist(params, name="boosted_comparator"):
 # FLOORPLAN
 # Block rows from the bottom, four NMOS rows below the NWell ring and three PMOS rows inside it.
 # A row is a list of shells from its two ends inward: a group's row split about its centre, two
-# units at mirror places, or the units of the middle. The first stage and its reset meet across
-# the well edge, so that DIP and DIN join four groups in three rows.
+# units at mirror places, or the units of the middle. The input pair lies below M7 and M8, and
+# its reset lies across the well edge above them, so that DIP and DIN join four groups in three rows.
 
 
 @dataclass(frozen=True)

@@ -44,7 +44,8 @@ RESOLUTION_MV = 2 * SPAN_MV / 2 ** STEPS
 SHORTED_BOUND_MV = 0.5
 RESISTIVE_BOUND_MV = 0.25
 NAMED_SHARE_MV = 0.05
-ADDED_OHMS = 50.0
+# 50 ohm behind the drains of M7 moved the offset beyond the 4 mV search span
+ADDED_OHMS = 10.0
 PER_OHM_CORNER = "tt"
 PER_OHM_VICM = 0.6
 

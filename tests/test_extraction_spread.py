@@ -533,3 +533,39 @@ def test_widths_that_do_not_add_up_fail(text):
 def test_device_without_width_fails():
     with pytest.raises(NetlistError, match="no w"):
         spread.match(spread.parse(PAIR.replace(" w=1u l=0.13u\nX1", " l=0.13u\nX1")), schematic(2.0))
+
+
+# SECOND CHECK
+# The nodal analysis against an ngspice operating point of the same resistors, on the first
+# layout's extracted netlist: 1 A into one terminal of OUTP1 with M7's drains held at 0 V.
+
+def test_driver_resistance_against_ngspice(tmp_path):
+    from kazprim.benches.spice import simulate
+
+    netlist = spread.parse((ROOT / "tests" / "cases" / "boosted_comparator_cut.spice").read_text())
+    nets = spread.joined(netlist)
+    pieces = {node for element in netlist.resistors for node in element.nodes if nets.net(node) == "OUTP1"}
+    drains = sorted({device.nodes[0] for device in netlist.devices if device.nodes[0] in pieces
+                     and device.rest[0] == "sg13_lv_nmos" and device.nodes[1].upper().startswith("DIN")})
+    targets = sorted({node for device in netlist.devices for node in device.nodes if node in pieces} - set(drains))
+    assert drains and len(targets) > 3
+    computed = spread.resistances(netlist, drains, targets[:3])
+
+    wires = [f"{element.name} {element.nodes[0]} {element.nodes[1]} {element.rest[0]}"
+             for element in netlist.resistors if nets.net(element.nodes[0]) == "OUTP1"]
+    held = [f"vdrain{index} {node} 0 0" for index, node in enumerate(drains)]
+    cell = tmp_path / "wires.spice"
+    cell.write_text("* OUTP1 resistors\n" + "\n".join(wires + held) + "\n")
+    for index, target in enumerate(targets[:3]):
+        deck = f"""OUTP1 resistance
+iprobe 0 {target} dc 1
+.control
+op
+let ohms = v({target})
+print ohms
+.endc
+.end
+"""
+        found = simulate(deck, cell, tmp_path / f"run{index}", ["ohms"])["ohms"]
+        assert computed[target] > 1.0
+        assert found == pytest.approx(computed[target], rel=1e-3)

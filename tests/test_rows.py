@@ -364,3 +364,31 @@ def test_devices_meet_at_one_metal_top(cell):
     metal1 = layout.find_layer(*LAYERS["Metal1"])
     tops = {instance.cell.bbox_per_layer(metal1).transformed(instance.trans).top for instance in cell.each_inst()}
     assert len(tops) == 1
+
+
+# SUPPLY MESH
+# A bulk terminal lands on its nearest bulk track only, and a bulk shield on one side of its ring.
+
+def via1_at(cell, y):
+    index = cell.layout().find_layer(*LAYERS["Via1"])
+    return sorted(box.center().x for box in (shape.bbox() for shape in cell.shapes(index).each())
+                  if box.bottom < y < box.top)
+
+
+def test_bulk_terminal_lands_on_its_nearest_track(cell):
+    placed = rows.place(cell, PAIR_UNITS, PAIR_PLAN, ring=True)
+    row = placed[0]
+    assert len(row.tracks["B"]) == 2
+    assert {height for height, _ in row.landings["B"]} == {min(row.tracks["B"])}
+
+    # a net that is not the bulk lands on every one of its tracks
+    assert {height for height, _ in row.landings["S"]} == set(row.tracks["S"])
+
+
+def test_bulk_shield_lands_on_one_side_of_its_ring(cell):
+    placed = rows.place(cell, PAIR_UNITS, PAIR_PLAN, ring=True)
+    row = placed[0]
+    left, right = rows.ring_sides(rows.ring_boxes(placed), row.kind)
+    landed, shield = min(row.tracks["B"]), max(row.tracks["B"])
+    assert left in via1_at(cell, landed) and right in via1_at(cell, landed)
+    assert left in via1_at(cell, shield) and right not in via1_at(cell, shield)

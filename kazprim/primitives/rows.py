@@ -246,9 +246,24 @@ def draw_gate(pen, u, device, poly, columns, geometry):
     pen.box("Metal1", middle - STUB // 2, contact, middle + STUB // 2, top + PAD_HEIGHT // 2)
     if u.gate not in geometry["gates"]:
         raise ParameterError(f"unit {u.name} has its gate on {u.gate}, which has no gate track")
-    for y in geometry["gates"][u.gate]:
+    for y in terminal_heights(geometry["gates"][u.gate], u.gate == u.bulk, contact):
         pen.via1(middle, y, u.gate)
     return bar
+
+
+# SUPPLY MESH
+# Each loop of a net adds resistors to the unsimplified extraction that the benches simulate. A
+# terminal on the bulk net lands on its nearest bulk track only, and a bulk shield, which carries
+# no current, lands on one side of its ring.
+
+def terminal_heights(heights, bulk, near):
+    return [min(heights, key=lambda y: abs(y - near))] if bulk else heights
+
+
+def ring_landings(rings, p, net, y):
+    sides = ring_sides(rings, p.kind)
+    shield = not any(height == y for height, _ in p.landings.get(net, []))
+    return sides[:1] if shield else sides
 
 
 def draw_columns(pen, u, device, columns, nets, geometry):
@@ -260,7 +275,7 @@ def draw_columns(pen, u, device, columns, nets, geometry):
             continue
         if net not in geometry["channel"]:
             raise ParameterError(f"unit {u.name} has a terminal on {net}, which has no channel track")
-        for y in geometry["channel"][net]:
+        for y in terminal_heights(geometry["channel"][net], net == u.bulk, device.activ.center().y):
             pen.via1(column, y, net)
 
 
@@ -521,7 +536,7 @@ def draw_tracks(cell, placed, rings, spans):
         for left, right in segments:
             draw.box(cell, "Metal2", left, y - TRACK // 2, right, y + TRACK // 2)
         if net == p.bulk and p.kind in rings:
-            for x in ring_sides(rings, p.kind):
+            for x in ring_landings(rings, p, net, y):
                 draw.square(cell, "Via1", x, y, draw.VIA1)
 
 

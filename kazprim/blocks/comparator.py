@@ -215,6 +215,8 @@ def plans():
 # Offsets from the axis in nm. The A side of every differential net lies left of the axis and
 # the B side right, two track pitches from its neighbours. CLK runs on the axis and CLKD and CLKB
 # beside it. TAIL joins its two tracks of the first-stage row at both ends of that row.
+# OUTP1 and OUTN1 stand inside DIN and DIP. Outside them, OUTN1's largest driver-to-terminal
+# resistance ran 0.38 ohm above OUTP1's, past its bound in the extraction spread study.
 
 INNER_NETS = ("TAIL", "DIN", "DIP", "OUTP1", "OUTN1", "LP", "LN", "LPB", "LNB", "CLKB", "CLKD")
 
@@ -223,8 +225,8 @@ STRAPS = {
     "CLK": 0, "CLKD": -PITCH // 2, "CLKB": -PITCH,
     "TAIL": (-2 * PITCH, 2 * PITCH),
     "LPB": -3 * PITCH, "LNB": 3 * PITCH,
-    "DIN": -4 * PITCH, "DIP": 4 * PITCH,
-    "OUTP1": -5 * PITCH, "OUTN1": 5 * PITCH,
+    "OUTP1": -4 * PITCH, "OUTN1": 4 * PITCH,
+    "DIN": -5 * PITCH, "DIP": 5 * PITCH,
     "LP": -6 * PITCH, "LN": 6 * PITCH,
     "OUTP": -7 * PITCH, "OUTN": 7 * PITCH,
 }

@@ -48,8 +48,8 @@ test: all
 study: all
 	$(VENV)/bin/python -m kazprim.study.offset_budget doc/offset_budget.md
 
-# The extraction spread runs outside CI. It extracts the comparator five times and takes about
-# 20 minutes with its default of 2 ngspice runs at once.
+# The extraction spread runs outside CI. It extracts the comparator five times and runs about a
+# hundred offset searches, two at a time unless --workers says otherwise.
 spread: all
 	$(VENV)/bin/python -m kazprim.study.extraction_spread doc/extraction_spread.md
 

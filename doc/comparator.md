@@ -29,7 +29,7 @@ One frozen parameter object, `BoostedComparator`, holds the parameter object of 
 | `buffer_first` | matched inverter pair | LP to LPB, LN to LNB | NMOS 1.2 um, PMOS 2.4 um | 0.13 um |
 | `buffer_second_a`, `buffer_second_b` | inverter each | LPB to OUTP, LNB to OUTN | NMOS 1 um, PMOS 2 um | 0.13 um |
 
-Every matched group has a dummy at each end of each row, tied to its bulk, and the switches also have one between the two inner units of each row (see the note *Primitives*, section Transmission gate pair). M1 and M2, and M3 and M4, are `pair_abba` groups with their gates on named nets (design review R10). The crossings run through `tgate_pair`. Ms1 and Ms2 are driven from DIN and DIP as the thesis proposes in section 3.3.2. The second buffer stage is a single inverter on each side, placed as mirror images at the two ends of the clock rows.
+Every matched group has a dummy at each end of each row, tied to its bulk, and the switches also have one between the two inner units of each row (see the note *Primitives*, section Transmission gate pair). M1 and M2, and M3 and M4, are `pair_abba` groups with their gates on named nets (design review R10). The crossings run through `tgate_pair`. Ms1 and Ms2 are driven from DIN and DIP as the thesis proposes in section 3.3.2. The second buffer stage is a single inverter on each side, its two halves placed at mirror places beside M7 and M8 and beside M3 and M4.
 
 The report *Offset budget of the boosted comparator* sized the block through the six steps of its section Sizing steps. A seventh step, extracted load, came from the layout. It stands in the study's code, but the report has not been written with it (see Not done yet). At the schematic's sizes the first layout carried 25 fF to 35 fF of wiring on each differential node, and its extracted netlist made no decision within the 2 ns compare phase at any corner (exploration runs before commit bf8a7e8, whose figures were not kept). Latch pairs about three times as wide won the speed back. `signoff run` at commit 5383b4b, with M7 and M8 still at 3 um, then read an offset sigma of 13.4 mV and 17.3 mV, so M7 and M8 went to four times their width and the tail to 1.2 um. For the same load the first buffer stage grew to four times its width, and the second stage and the clock inverters to twice theirs.
 
@@ -41,79 +41,91 @@ The 1.2 um tail keeps the first stage integrating while the latch regenerates. M
 
 ## Layout
 
-The layout is one stack of eleven rows drawn by the row placer of the note *Primitives*, each row one row of a group and centred on the block's vertical axis. The NMOS rows lie below and the PMOS rows above, inside one NWell ring, and one substrate ring surrounds the whole block. The groups' own rings are off, and their bulk tracks end on the block's rings. `make floorplan` draws the picture below from the GDS with `kazprim/views/floorplan.py`.
+The layout stands on seven device rows drawn by the row placer of the note *Primitives*: four NMOS rows below and three PMOS rows above, inside one NWell ring, with one substrate ring around the whole block. Each row holds several groups side by side, each group split about the block's vertical axis, so that the block is mirror-symmetric. The groups' own rings are off, and their bulk tracks end on the block's rings. `make floorplan` draws the picture below from the GDS with `kazprim/views/floorplan.py`.
 
 ![Floorplan of boosted_comparator](floorplan.png)
 
-| row, bottom to top | group | devices | height, um |
+| row, bottom to top | groups, from the ends inward | width, um | height, um |
 |---|---|---|---|
-| 1 | `mi` | Mi+, Mi- | 3.90 |
-| 2 | `m78` | M7, M8 | 4.90 |
-| 3 | `m12` | M1, M2 | 3.40 |
-| 4 | `ms`, NMOS | Ms3, Ms4 | 3.24 |
-| 5 | `buffer_first`, NMOS | first buffer stage | 3.24 |
-| 6 | clock, NMOS | second buffer stage, Mt, the clock inverters | 5.06 |
-| 7 | clock, PMOS | second buffer stage, the clock inverters | 4.15 |
-| 8 | `buffer_first`, PMOS | first buffer stage | 3.24 |
-| 9 | `ms`, PMOS | Ms1, Ms2 | 4.06 |
-| 10 | `m34` | M3, M4 | 3.90 |
-| 11 | `mr` | Mr+, Mr- | 2.42 |
+| 1, NMOS | `ms` NMOS half (Ms3, Ms4) | 11.48 | 3.24 |
+| 2, NMOS | `m12` (M1, M2), `buffer_first` NMOS | 15.09 | 4.47 |
+| 3, NMOS | `mi` (Mi+, Mi-) | 11.29 | 3.90 |
+| 4, NMOS | `m78` (M7, M8), second buffer NMOS, then the CLKD inverter, Mt and the CLKB inverter in the middle | 14.58 | 5.72 |
+| 5, PMOS | `mr` (Mr+, Mr-), `ms` PMOS half (Ms1, Ms2) | 13.05 | 5.29 |
+| 6, PMOS | `m34` (M3, M4), second buffer PMOS | 11.85 | 4.31 |
+| 7, PMOS | `buffer_first` PMOS, then the CLKD and CLKB inverters in the middle | 9.48 | 4.47 |
 
-- Each net of several rows is joined by vertical Metal3 straps. The A side of every differential net runs left of the axis and the B side at the mirror place on the right, and the two straps of a pair span one height. CLK and TAIL share the axis in rows that do not overlap, and CLKB and CLKD each run as a mirror pair of straps.
-- The straps stand two track pitches (0.82 um) apart. In the exploration before commit bf8a7e8 one pitch put about 30 fF on DIN and 47 fF on LP, and two pitches 24 fF and 36 fF.
-- The first buffer stage and the clock rows stand next to each other at the NWell ring, which keeps LPB and LNB short. Every other net that has both NMOS and PMOS rows crosses the ring whatever the order.
-- The ports INP, INN, CLK, OUTP and OUTN are labelled on their Metal2 tracks at the axis, and VDD and VSS on the bottom sides of their rings. The inner nets TAIL, DIN, DIP, OUTP1, OUTN1, LP, LN, LPB, LNB, CLKB and CLKD carry text labels without pins, which the extraction and the geometry check read.
+Groups that share a net stand next to each other. Mi lies below M7 and M8 and the reset Mr+ and Mr- lies just across the well edge above them, so DIP and DIN join four groups in three rows. M7 and M8 and M1 and M2 sit one row apart on OUTP1 and OUTN1, the switches lie beside the latch on OUTP1 and LP, and the first buffer shares its rows with M1, M2 and the clock cells.
+
+- A track runs only from the first to the last contact of its net in its row, plus its via landing. Where another net's contact lies between, the track falls in pieces, and each piece reaches a strap of its net.
+- The tracks of a differential pair in one row take one span, mirrored about the axis, because the A units of an ABBA group lie outside its B units. The second buffer's OUTP and OUTN share one height, one half on each side.
+- Nets of several rows are joined by vertical Metal3 straps. The A side of each differential net runs left of the axis and the B side at the mirror place, two track pitches (0.82 um) from their neighbours, and the two straps of a pair span one height. A strap joins only the rows that its net reaches. From the axis outward stand CLK, CLKD and CLKB, TAIL, LPB and LNB, OUTP1 and OUTN1, DIN and DIP, LP and LN, and OUTP and OUTN. OUTP1 and OUTN1 stand inside DIN and DIP because outside them OUTN1's largest driver-to-terminal resistance ran 0.38 ohm above OUTP1's, past its bound in the extraction spread study.
+- The ports INP, INN, CLK, OUTP and OUTN are labelled on their first Metal2 track, and VDD and VSS on their rings. The inner nets carry text labels without pins, which the extraction and the geometry check read.
 
 ### Floorplan and area
 
-Each row's box is charged to its group, and the clock rows are shared among their units in proportion to each unit's drawn width. What no row covers counts as rings and routing. `kazprim/views/floorplan.py` prints this table, at commit 41617a2.
+Each row's box is split among its units in proportion to their Activ widths, and what no row covers counts as rings and routing. `kazprim/views/floorplan.py` printed this table at commit e4e59a1.
 
 | group | area, um2 | budget, um2 |
 |---|---|---|
-| first stage | 48.41 | 90 |
-| first-stage reset | 14.30 | 35 |
-| latch inputs | 43.95 | 35, over |
-| NMOS latch pair | 30.50 | 40 |
-| PMOS latch pair | 38.26 | 40 |
-| transmission gates | 65.33 | 50, over |
-| clock cells and output buffers | 83.66 | 60, over |
-| rings and routing | 273.10 | 150, over |
-| block | 597.50 | 600, the area row |
+| first stage | 49.44 | 90 |
+| first-stage reset | 31.86 | 35 |
+| latch inputs | 52.93 | 35, over |
+| NMOS latch pair | 41.80 | 40, over |
+| PMOS latch pair | 43.10 | 40, over |
+| transmission gates | 74.37 | 50, over |
+| clock cells and output buffers | 101.06 | 60, over |
+| rings and routing | 190.51 | 150, over |
+| block | 585.07 | 600, the area row |
 
-The block is 12.88 um wide and 46.39 um tall. The rows are as tall as their track stacks, and the block is as wide as its widest rows, the NMOS switch row and the input pair, so a narrower row leaves the rest of that width to rings and routing. `tests/test_area.py` keeps the four groups over their budgets as listed misses.
+The block is 16.49 um wide and 35.48 um tall, against 12.88 um and 46.39 um for the first layout. Its aspect ratio of 2.15 to 1 misses the architecture's 2:1 (see Not done yet). The rows are as tall as their track stacks, and the groups' shares of the area grew because each row now carries the tracks of every group in it. `tests/test_area.py` keeps the six groups over their budgets as listed misses.
 
 ## Extraction
 
-`signoff` extracts the layout with Magic, with resistance and capacitance (`parasitics = "rc"` in `signoff/comparator.toml`), and every bench of the configuration runs on that netlist. At commit 3e0df43 its LVS matched 69 devices and 7 ports, and its pex check read 1,445 resistors and 223.8 fF of wiring. `make test` writes the same netlist with `signoff extract` to `build/extracted/boosted_comparator.spice` for the project's own checks.
+`signoff` extracts the layout with Magic, with resistance and capacitance (`parasitics = "rc"` in `signoff/comparator.toml`), and every bench of the configuration runs on that netlist. `make test` writes the same netlist with `signoff extract` to `build/extracted/boosted_comparator.spice` for the project's own checks. At commit de4a885 the extracted netlist holds 945 resistors, 698 of them on VDD and VSS, and 552 capacitors, against 1,445 resistors and 520 capacitors for the first layout. The seven rows first gave 1,585 resistors, 1,338 on the supplies. Each loop of a net adds resistors to Magic's unsimplified extraction, and the supply nets had one for every bulk track tied to both sides of its ring and for every terminal landed on two or three bulk tracks. A bulk terminal now lands on its nearest bulk track only, and a bulk shield, which carries no current, on one side of its ring. That cut one 66 ns pattern run at tt from 30.4 s to 20.3 s on one thread (exploration before commit 917a48b, both netlists run side by side on one core each), against 9.9 s with the supply resistors shorted.
 
-Each differential node carries far more wiring than its devices. The tracks of a row span the whole row at the minimum Metal2 space, and each net has a track in four to six rows and a strap through most of the block's height.
+### Wiring against its budget
 
-| net | extracted capacitance, fF |
-|---|---|
-| DIN, DIP | 26.4, 26.3 |
-| OUTP1, OUTN1 | 35.0, 35.0 |
-| LP, LN | 34.8, 34.8 |
-| LPB, LNB | 17.5, 17.5 |
-| CLKB, CLKD | 12.4, 18.4 |
+`kazprim/checks/wiring.py` sums the capacitors of each inner net over all its resistor pieces, with a coupling capacitor counted on both of its nets, and holds the net to the budget table of the architecture (section Floorplan, wiring and energy), kept in `kazprim/blocks/wiring_budget.toml`. A net over its budget fails unless `signoff/pending` lists it. `make test` runs it, and on the extraction of commit de4a885 it printed:
+
+| net | wiring, fF | budget, fF | first layout, fF |
+|---|---|---|---|
+| DIP, DIN | 26.61, 26.58 | 3 | 26.3, 26.4 |
+| OUTP1, OUTN1 | 33.37, 33.33 | 5 | 35.0, 35.0 |
+| LP, LN | 34.17, 34.08 | 5 | 34.8, 34.8 |
+| LPB, LNB | 13.91, 13.72 | 3 | 17.5, 17.5 |
+| OUTP, OUTN | 6.57, 6.55 | 3 | |
+| CLKB | 9.74 | 3 | 12.4 |
+| CLKD | 16.78 | 3 | 18.4 |
+| TAIL | 11.70 | 3 | |
+| CLK | 10.95 | 10 | |
+
+Every net is over its budget and stands open in `signoff/pending` with its figure, for the resizing issue to close. The first layout's figures come from its note at commit 3e0df43, which listed only the nets shown. The compact rows barely moved the differential nets, for three reasons that we measured.
+
+- The tracks of a pair lie side by side in every row of an ABBA group, since both nets reach the whole group. LP couples 13.2 fF to LN of its 34.2 fF, DIN 8.7 fF to DIP and OUTP1 7.6 fF to OUTN1. The pair's other coupling goes to the supply tracks (11.0 fF from OUTP1 to VSS) and to the same side's nets (5.3 fF from LP to OUTP1).
+- The groups themselves carry much of it. Each matched group drawn alone with its ring at the block's sizes and extracted (`make balance`, exploration before commit ac2d71d, not kept) gave about 12.6 fF on DIN, and the block adds about 14 fF through straps, longer balanced tracks and the stubs to the gate tracks.
+- Issue 8's sizes made the groups wide. M7 and M8 are 12 um a side, M1 and M2 6 um and M3 and M4 8 um, so the rows are 11 um to 15 um wide and a pair's tracks span most of them.
+
+A track pitch wider than 0.41 um would cut the pair coupling, but each extra pitch costs 0.41 um of height in a row, and the block stands at 585 of its 600 um2. The resizing issue shrinks the groups and with them every track.
 
 ### Capacitance balance
 
-`kazprim/checks/capacitance.py` sums the extracted capacitance of each differential pair and holds the difference to a bound. The bound keeps the systematic offset from that pair's wiring under a third of the offset_systematic limit, at the larger offset per 0.1 fF of the pair's two nodes in the report *Offset budget of the boosted comparator*. A pair whose shifts all lie below the study's resolution gets no bound, and the check says so. `make test` runs it on the extracted netlist, and at commit 3e0df43 it printed:
+`kazprim/checks/capacitance.py` sums the extracted capacitance of each differential pair and holds the difference to a bound. The bound keeps the systematic offset from that pair's wiring under a third of the 0.5 mV that the offset_systematic limit leaves for capacitance (design review R15), at the larger offset per 0.1 fF of the pair's two nodes in the report *Offset budget of the boosted comparator*. A pair whose shifts all lie below the study's resolution gets no bound, and the check says so. `make test` runs it on the extracted netlist, and on the extraction of commit de4a885 it printed:
 
 | pair | first, fF | second, fF | difference, fF | bound, fF | offset, mV |
 |---|---|---|---|---|---|
-| DIP, DIN | 26.296 | 26.351 | -0.055 | 0.087 | 0.209 |
-| LP, LN | 34.813 | 34.772 | +0.041 | 0.258 | 0.052 |
-| OUTP1, OUTN1 | 35.010 | 35.022 | -0.012 | 0.247 | 0.016 |
+| DIP, DIN | 26.607 | 26.580 | +0.027 | 0.044 | 0.105 |
+| LP, LN | 34.170 | 34.081 | +0.089 | 0.129 | 0.115 |
+| OUTP1, OUTN1 | 33.372 | 33.327 | +0.045 | 0.123 | 0.061 |
 
 These bounds come from the budget's run at commit 5a46420, at the sizes before the last sizing step (see Not done yet).
 
-- The two straps of a pair span one height. Before that rule the straps of a pair ended at their own tracks, one track pitch apart, and the first layout read DIP and DIN 0.157 fF apart, LP and LN 0.384 fF and OUTP1 and OUTN1 0.438 fF (exploration before commit 3e63780).
+- The two straps of a pair span one height, and a pair's tracks in one row take one span mirrored about the axis.
 - `tests/test_capacitance.py` adds a capacitor just past the bound to each of the six nets in turn and the check fails, and one just inside and it passes. A netlist without one of the nets fails. An ngspice AC run of the extracted netlist without its devices gives DIN's total within 1 % of the check's sum.
 
 ### Geometry of the placed groups
 
-`python -m kazprim.checks.geometry --blocks build/gds` runs the geometry check of the note *Primitives* on the block, with the groups DIN and DIP, OUTP1 and OUTN1, LP and LN, and LPB and LNB. Every group reads 0.0 nm between its centroids, every row that holds a member has a dummy at each end, and each ring is one closed loop around its devices. The clock rows hold no member and are left out. `tests/test_geometry.py` deletes a dummy, cuts the substrate ring and moves one unit on copies of the block, and each copy fails with its fault's words. One case is a listed miss: OUTP1 and OUTN1 join m78, m12 and the switches, so a 14 nm move of one M7 unit puts M7 and M8 7 nm apart while the joined centroids stay 4.0 nm apart.
+`python -m kazprim.checks.geometry --blocks build/gds` runs the geometry check of the note *Primitives* on the block, with the groups DIN and DIP, OUTP1 and OUTN1, LP and LN, and LPB and LNB. Every group reads 0.0 nm between its centroids, each of the seven rows has a dummy at each end, and each ring is one closed loop around its devices (60 NMOS and 38 PMOS fingers). `tests/test_geometry.py` deletes a dummy, cuts the substrate ring and moves one unit on copies of the block, and each copy fails with its fault's words. One case is a listed miss: OUTP1 and OUTN1 join m78, m12 and the switches, so a small move of one M7 unit moves the joined centroids less than M7's own.
 
 ## Results after extraction
 
@@ -157,9 +169,21 @@ Each fault is a patch in `tests/faults` that changes the unit list of one group.
 
 The pattern entry holds the Ms1 patch to a second row, which it fails at five of the six points. The last entry is the miss of design review R2. `signoff` takes sigma about the sample mean, and the fault moves the sigma by 0.6 mV while it moves the mean by about 10 mV. Each unit of the input pair is one finger and its own instance, so no instance is split by the fault. Each fault run extracts its own layout, which is why the two runs of the halved finger read means of +9.52 mV and +9.43 mV at Vicm 0.9 V.
 
-## Repeatability of the extraction
+## Systematic offset on every extraction
 
-`signoff` extracts the same GDS into netlists that differ from run to run in how each net's coupling capacitors are spread over its resistor pieces. The totals per pair of nets agree to the last digit. Of 11 extractions of the GDS of commit 3e0df43, 6 netlists differed, and the offset search at ff and Vicm 0.9 V read 0.5625 mV on three of them, 0.6875 mV on two and 1.1875 mV on one. With the resistors shorted two of them both read 0.4375 mV, so the spread comes from the resistor network. The same extraction run five times with address space randomisation off gave one netlist each time, and a clone in another folder gave another one. The run above drew a netlist that passes, but offset_systematic at ff and Vicm 0.9 V can fail on another draw. `signoff/pending` lists this as a `tool:` row of the project's own.
+`signoff` extracts one GDS into netlists that differ from run to run in which resistor piece of a net takes each device terminal and coupling capacitor. On the first layout one draw read offset_systematic 1.1875 mV at ff and Vicm 0.9 V, and a clean clone of main failed its CI on such a draw. We therefore hold the offset by two readings that repeat, and report the draws as a check (design review R13). The report *Extraction spread of the comparator's systematic offset* (`make spread`, commit de4a885) gives every figure, and these are its results over tt, ss and ff at both Vicm:
+
+| reading | bound | result |
+|---|---|---|
+| every resistor shorted | within ±0.5 mV | -0.302 mV to -0.163 mV |
+| resistive share, all resistors less all shorted | under 0.25 mV | +0.014 mV to +0.066 mV |
+| five extractions, offset with all resistors | check only | 3 distinct netlists, -0.265 mV to -0.124 mV |
+
+- A pair's share is taken by shorting both of its nets together. DIN and DIP, OUTP1 and OUTN1, LP and LN, VDD and VSS carry more than 0.05 mV at some point. The largest are 0.219 mV on VSS and 0.189 mV on LP and LN at ff and Vicm 0.9 V, and they partly cancel.
+- The offset per ohm is steepest behind the drains of M7 and M8, at 0.203 mV per ohm at ff and Vicm 0.9 V. Their largest driver-to-terminal resistances, 57.82 ohm and 57.94 ohm, differ by 0.12 ohm against a bound of 0.25 ohm.
+- With the straps of OUTP1 and OUTN1 outside those of DIN and DIP, the two sides differed by 0.38 ohm, past the bound (study at commit 2e48d9e, not kept). Moving them inside mended it and took 1.6 fF off OUTP1 and OUTN1. It also moved the offset with all resistors shorted from about -0.1 mV to about -0.2 mV, through the capacitance balance of the pairs.
+- On the first layout the draws spread offset_systematic at ff and Vicm 0.9 V from 0.5625 mV to 1.1875 mV. On the seven-row layout they lie within 0.034 mV of each other at every point.
+- As a second check the readings with all resistors agree in sign with the `signoff run` below at every point, whose search resolves 0.125 mV.
 
 ## Sign-off runs and CI time
 

@@ -12,9 +12,11 @@ One row placer, `kazprim/primitives/rows.py`, draws every primitive from its uni
 - Every stub runs to the last track of its stack, whichever track it is tied to, so that A and B carry the same wire. The drain tracks of a pair lie between two S tracks and its gate tracks between two bulk tracks, so that A and B see the same neighbours.
 - Tracks of one net in two places are joined by Metal3 straps. In a primitive of two rows both rows keep one track order, so that the straps of A and B have one length and lie as mirror pairs about the axis.
 - Two nets whose straps lie at mirror places about the axis have straps of one span, from the lower end of either to the upper end of either. A track reaches past its row to every strap of its net, which in a block may lie beyond a narrow row.
-- A dummy has its source, drain and gate joined in Metal1 and tied to a bulk track.
+- A track runs only from the first to the last contact of its net in its row, plus its landings on straps. Nets may share one height, each on its own piece between the other's contacts, and a net in pieces reaches a strap from every piece. The tracks of a differential pair in one row take one span, mirrored about the axis.
+- Units of different heights in one row are lifted so that their Metal1 tops meet, and the channel tracks reach every column.
+- A dummy has its source, drain and gate joined in Metal1 and tied to a bulk track. Every terminal on the bulk net lands on its nearest bulk track only, since each loop of a supply net adds resistors to the extracted netlist.
 - Each outer unit of A B B A has the dummy's bulk bar beside its gate bar, where the inner units have each other. Where two units of one gate net stand side by side, a bulk bar between their gate bars gives every unit one bulk neighbour.
-- With `ring` on, a substrate ring surrounds all rows and an NWell ring surrounds the PMOS rows, and the bulk tracks end on the rings. With `ring` off, the bulk tracks end at the cell's sides, where the block ties them to its own rings.
+- With `ring` on, a substrate ring surrounds all rows and an NWell ring surrounds the PMOS rows, and the bulk tracks end on the rings. A bulk track with contacts lands on both sides of its ring, and a bulk shield without contacts on the left side only. With `ring` off, the bulk tracks end at the cell's sides, where the block ties them to its own rings.
 - A cell of two rows has its NMOS row below and its PMOS row above, flipped so that one row's gates or channel face the other's.
 - Rows of one kind, which only a block stacks, stand 0.2 um apart, the Metal1 space between their via pads and a little more.
 
@@ -119,7 +121,7 @@ The kit's LVS cannot see the dummies, because its deck removes every device whos
 
 ## Comparator groups
 
-`make` also writes each group of the comparator at its own sizes, without a ring, into `build/gds/groups`. The block places the same rows in one stack, and its area by group against the floorplan's budgets is in the note *Boosted comparator*, section Floorplan and area.
+`make` also writes each group of the comparator at its own sizes, without a ring, into `build/gds/groups`. The block places the same rows, several groups side by side in a row, and its area by group against the floorplan's budgets is in the note *Boosted comparator*, section Floorplan and area.
 
 ## Balance of the groups
 

@@ -129,45 +129,44 @@ These bounds come from the budget's run at commit 5a46420, at the sizes before t
 
 ## Results after extraction
 
-The figures below come from `signoff run signoff/comparator.toml` at commit 3e0df43, on the extracted netlist, with nominal models except where samples are named. Each row holds at tt 27 C, ss 0 C and ff 85 C with VDD 0.9 V unless the row names fewer corners. The schematic figures in brackets come from the run at commit 8bb537b, at the sizes before the section Design's last step.
+The figures below come from `signoff run signoff/comparator.toml` at commit de4a885, on the extracted netlist of the seven-row layout, with nominal models except where samples are named. Each row holds at tt 27 C, ss 0 C and ff 85 C with VDD 0.9 V unless the row names fewer corners. The figures in brackets are the first layout's, from its run at commit 3e0df43 at the same sizes.
 
 | row | limit | tt 0.6 V | tt 0.9 V | ss 0.6 V | ss 0.9 V | ff 0.6 V | ff 0.9 V |
 |---|---|---|---|---|---|---|---|
-| delay (ns) | at most 1.5 | 1.126 (0.728) | 1.063 (0.709) | 1.437 (1.033) | 1.326 (0.976) | 0.916 (0.501) | 0.927 (0.499) |
+| delay (ns) | at most 1.5 | 1.097 (1.126) | 1.032 (1.063) | 1.398 (1.437) | 1.290 (1.326) | 0.872 (0.916) | 0.860 (0.927) |
 | pattern | at least 16 | 16 (16) | 16 (16) | 16 (16) | 16 (16) | 16 (16) | 16 (16) |
-| offset_systematic (mV) | within ±1 | +0.3125 (-0.0625) | +0.3125 (-0.0625) | +0.1875 (+0.0625) | +0.3125 (+0.0625) | +0.4375 (+0.0625) | +0.5625 (-0.0625) |
-| energy (fJ) | at most 150 | 443.0 (110.9), missed | 426.8 (118.4), missed | | | | |
+| offset_systematic (mV) | within ±1 | -0.1875 (+0.3125) | -0.1875 (+0.3125) | -0.1875 (+0.1875) | -0.1875 (+0.3125) | -0.1875 (+0.4375) | -0.1875 (+0.5625) |
+| energy (fJ) | at most 150 | 421.0 (443.0), missed | 405.1 (426.8), missed | | | | |
 
-The delay is the slower of +1 mV and -1 mV. After extraction the +1 mV decision is the slower one at every point, by 39 ps to 95 ps, which agrees with the positive systematic offset. The offset search resolves 0.125 mV.
+The delay is the slower of +1 mV and -1 mV. On the seven-row layout the -1 mV decision is the slower one at every point, by 33 ps to 39 ps, which agrees with the negative systematic offset. The offset search resolves 0.125 mV.
 
 | row | limit | Vicm 0.6 V | Vicm 0.9 V |
 |---|---|---|---|
-| offset, sigma of 40 samples at tt (mV) | at most 8 | 4.31 (5.17) | 5.04 (5.33) |
-| offset_mean of the same samples (mV) | within ±3 | -1.13 (+0.53) | -1.29 (+0.60) |
-| offset_stretch (mV, stretch) | at most 4 | 4.31, missed | 5.04, missed |
+| offset, sigma of 40 samples at tt (mV) | at most 8 | 5.34 (4.31) | 6.16 (5.04) |
+| offset_mean of the same samples (mV) | within ±3 | -0.79 (-1.13) | -1.21 (-1.29) |
+| offset_stretch (mV, stretch) | at most 4 | 5.34, missed | 6.16, missed |
 
-The lowvdd_yield row (tt, VDD 0.81 V, ±30 mV, window 2.0 ns) resolved 40 of 40 samples at Vicm 0.6 V and at 0.81 V, as on the schematic. The area row reads 597.5 um2 against 600 um2. The project's own row `offset_load`, with 5 fF on one output and 6 fF on the other in both orders, read from +0.1875 mV to +0.5625 mV over the corners, inside its ±1 mV bound. Noise and kickback have no bench yet.
+The lowvdd_yield row (tt, VDD 0.81 V, ±30 mV, window 2.0 ns) resolved 40 of 40 samples at Vicm 0.6 V and at 0.81 V. The area row reads 585.07 um2 against 600 um2. The project's own row `offset_load`, with 5 fF on one output and 6 fF on the other in both orders, read -0.1875 mV at every corner and Vicm, inside its ±1 mV bound. Noise and kickback have no bench yet.
+
+The sigma rose by about 1 mV at both Vicm at the same sizes. We have not traced it, and the resizing issue measures the offset budget again on this layout.
 
 ### Energy
 
-The energy row is missed by a factor of three, and it stands in `signoff/pending` with these figures.
-
-- At the schematic's sizes the extracted block made no decision within the compare phase, so the sizes had to grow. At the present sizes the schematic netlist alone draws 282 fJ at tt and Vicm 0.6 V, and the extracted netlist without its wiring capacitance 241 fJ (ngspice runs of the energy deck of the run above on those two netlists). The wiring adds the remaining 200 fJ or so.
-- The wiring is the row placer's. Every track spans its whole row at the minimum space. Drawn alone with two track pitches instead of one, `m78` lost two fifths of its drain net's capacitance (exploration before commit bf8a7e8, not kept). The area row leaves no height for wider pitches with this row style, so meeting energy needs a layout style with shorter, sparser tracks, and then a smaller sizing again.
+The energy row is missed by a factor of 2.8, and it stands in `signoff/pending` with these figures. The seven-row layout cut 22 fJ, because the wiring on the differential nets barely moved (see Wiring against its budget), and the sizes are still those that the first layout's wiring forced. The resizing issue splits the energy by group and sizes the block on this layout against the wiring budgets.
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults` that changes the unit list of one group. The netlist and the layout both take their units from that list, so both views follow the patch, and LVS matches on every faulted copy. The run at commit 3e0df43 gave:
+Each fault is a patch in `tests/faults` that changes the unit list of one group. The netlist and the layout both take their units from that list, so both views follow the patch, and LVS matches on every faulted copy. The run at commit de4a885 gave:
 
 | entry | change | row | result |
 |---|---|---|---|
 | `ms1_wide` | Ms1 at three times its width | delay | caught: +1 mV decides the wrong way, 2.0 ns printed |
-| `ms1_wide_pattern` | the same | pattern | caught: 8 of 16 at tt, Vicm 0.6 V, and 5 of 6 points below 16 |
-| `input_finger_halved` | unit a0 of Mi+, one 2 um finger, at 1 um | offset_mean | caught: mean +8.32 mV at Vicm 0.6 V and +9.52 mV at 0.9 V |
-| `input_finger_halved_systematic` | the same | offset_systematic | caught: 8.94 mV to 13.94 mV over the corners |
-| `input_finger_halved_sigma` | the same | offset | not caught, a listed miss: sigma 4.98 mV and 5.62 mV |
+| `ms1_wide_pattern` | the same | pattern | caught: 8 of 16 at tt, Vicm 0.9 V, and 5 of 6 points below 16 |
+| `input_finger_halved` | unit a0 of Mi+, one 2 um finger, at 1 um | offset_mean | caught: mean +8.28 mV at Vicm 0.6 V and +8.98 mV at 0.9 V |
+| `input_finger_halved_systematic` | the same | offset_systematic | caught: 8.44 mV to 12.94 mV over the corners |
+| `input_finger_halved_sigma` | the same | offset | not caught, a listed miss: sigma 5.49 mV and 6.33 mV |
 
-The pattern entry holds the Ms1 patch to a second row, which it fails at five of the six points. The last entry is the miss of design review R2. `signoff` takes sigma about the sample mean, and the fault moves the sigma by 0.6 mV while it moves the mean by about 10 mV. Each unit of the input pair is one finger and its own instance, so no instance is split by the fault. Each fault run extracts its own layout, which is why the two runs of the halved finger read means of +9.52 mV and +9.43 mV at Vicm 0.9 V.
+The pattern entry holds the Ms1 patch to a second row, which it fails at five of the six points. The last entry is the miss of design review R2. `signoff` takes sigma about the sample mean, and the fault moves the sigma by 0.2 mV while it moves the mean by about 9 mV. Each unit of the input pair is one finger and its own instance, so no instance is split by the fault.
 
 ## Systematic offset on every extraction
 
@@ -199,10 +198,22 @@ The comparator configuration counts its runs against the budget table of the arc
 | noise, kickback | 3, 3 | not built | |
 | faults | 172 | 178 | two Monte Carlo reruns of 80, and 6, 6 and 6 |
 
-That is about 7,100 ns of extracted transient against the architecture's 17,000 ns. On 2 cores (`taskset -c 0,1`) the run at commit 3e0df43 took 45 min 52 s: 16 min 20 s for the rows and 29 min 30 s for the faults, with the offset search's first clock edge at 1 ns. That is over the 45 minutes that the architecture allows a run, so the offset bench now starts its clock at 0.2 ns and ends each step at 2.1 ns, 1.9 ns into the compare phase as before. The reset state is the operating point with CLK low, and on the extracted netlist both forms read the same systematic offset at all six points. Each closing note gives the wall time of the runs with that bench, as the architecture asks.
+The time of an extracted transient follows the resistors of the netlist, most of them on the supplies (design review R14):
+
+| layout | resistors, on VDD and VSS | capacitors | one 66 ns pattern run, one thread | comparator configuration on 2 cores |
+|---|---|---|---|---|
+| first layout, commit a1817c8 | 1,445, 1,197 | 520 | 30.8 s | 39 min 7 s: 15 min 23 s rows, 23 min 44 s faults |
+| seven rows, commit abf689a | 1,585, 1,338 | 552 | 30.4 s | 34 min 45 s: 13 min 47 s rows, 20 min 58 s faults |
+| seven rows, one bulk landing, commit de4a885 | 945, 698 | 552 | 19.0 s | 26 min 3 s: 10 min 24 s rows, 15 min 38 s faults |
+
+- The pattern runs were timed with the project's pattern deck at tt and Vicm 0.6 V, one ngspice thread on a core of its own, while other runs used other cores. The first layout's figure is the architecture's. The time moves with the machine's load: the same deck on the netlist of commit de4a885 took 24.0 s inside the extraction spread study, with six runs at once. With the supply resistors shorted the first seven-row netlist took 9.9 s, so the supplies still cost about half of the run.
+- The configuration times are those of `signoff run signoff/comparator.toml` under `taskset -c 0,1` on a clean clone at each commit. The primitives configuration took 15 s and `make` 20 s in the same run at commit de4a885.
+- The comparator configuration now stands under the architecture's 30 minutes. The extraction misses its 600-resistor goal with 945.
 
 ## Not done yet
 
-- The energy row is missed, see above.
+- The energy row is missed, see Energy, and every inner net is over its wiring budget. Both wait for the resizing issue.
+- The aspect ratio is 2.15 to 1, against the architecture's 2:1. The height is set by the track stacks, 75 track heights of 0.41 um over the seven rows, and the width by the widest row. Inside the 600 um2 of the area row, 2:1 needs a height of at most 34.6 um, 0.8 um lower than now, with the width grown to half the height, so at least two track heights fewer. Tracks of two nets share a height only where their contacts do not interleave, which the ABBA groups prevent for every differential pair. We tried sharing CLKD and CLKB in the two clock rows, which saves two heights, but the CLKB gate track cannot then reach a strap without crossing CLK's contacts (exploration before commit e4e59a1, not kept).
+- The 600-resistor goal of the extraction is missed with 945, and the comparator configuration's wall time is given under Sign-off runs and CI time.
 - The conventional comparator, the noise and kickback benches, and the crossing corners.
-- The report *Offset budget of the boosted comparator* still holds the budget at the sizes of its run at commit 5a46420, and the capacitance bounds come from it. Its run at the final sizes, at commit 3e0df43, reached the last step with 4.61 mV for both switch-gate forms and stopped on its own check, because its tie-break by energy chose the CLKB form, which is not the block's default. We keep Ms1 and Ms2 on DIN and DIP. In an exploration with the CLKB form on the same layout, not kept, the offset at ff and Vicm 0.9 V read 0.8125 mV against 0.5625 mV, and the energy 434 fJ against 443 fJ.
+- The report *Offset budget of the boosted comparator* still holds the budget at the sizes of its run at commit 5a46420, and the capacitance bounds come from it. Its run at the final sizes, at commit 3e0df43, reached the last step with 4.61 mV for both switch-gate forms and stopped on its own check, because its tie-break by energy chose the CLKB form, which is not the block's default. We keep Ms1 and Ms2 on DIN and DIP.

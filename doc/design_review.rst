@@ -123,7 +123,7 @@ The plan was reviewed a third time after the first layout was measured, and it g
      - One 66 ns pattern run on the first extraction (1,445 resistors, 1,197 on VDD and VSS) took 30.8 s on one thread and 12.0 s with the supply resistors merged. With trnoise at 3.4 times the cost of a plain transient, the planned noise bench would have taken the comparator configuration past 30 minutes.
      - Medium
      - The noise bench is designed to its time, the layout aims at 600 resistors through shorter supply meshes, and every configuration is timed on 2 cores.
-     - The comparator note, section Sign-off runs and CI time, gives the seven-row extraction's resistor and capacitor counts, the time of one 66 ns pattern run and each configuration's wall time on 2 cores, from the runs named there. The seven rows first gave 1,585 resistors, 1,338 on VDD and VSS. With each bulk terminal landed on one bulk track and each bulk shield on one side of its ring the extraction holds 945 resistors, 698 on the supplies, so the 600-resistor goal is not met. The noise bench is not built yet.
+     - The comparator note, section Sign-off runs and CI time, gives the seven-row extraction's resistor and capacitor counts, the time of one 66 ns pattern run and each configuration's wall time on 2 cores, from the runs named there. The seven rows first gave 1,585 resistors, 1,338 on VDD and VSS. With each bulk terminal landed on one bulk track and each bulk shield on one side of its ring the extraction holds 945 resistors, 698 on the supplies, so the 600-resistor goal is not met. On 2 cores the comparator configuration took 26 min 3 s at commit de4a885, under its 30 minutes, against 39 min 7 s at commit a1817c8. The noise bench is not built yet.
    * - R15
      - Each pair's capacitance bound was a third of 1 mV, so three pairs at their bounds sum to 1.0 mV and pass the balance check while failing the ±0.75 mV margin, before any resistive share.
      - Medium

@@ -100,11 +100,11 @@ The block is 16.49 um wide and 35.48 um tall, against 12.88 um and 46.39 um for 
 | TAIL | 11.70 | 3 | |
 | CLK | 10.95 | 10 | |
 
-Every net is over its budget and stands open in `signoff/pending` with its figure, for the resizing issue to close. The first layout's figures come from its note at commit 3e0df43, which listed only the nets shown. The compact rows barely moved the differential nets, for three reasons that we measured.
+Every net is over its budget and stands open in `signoff/pending` with its figure, for the resizing issue to close. The first layout's figures come from its note at commit 3e0df43, which listed only the nets shown. The compact rows barely moved the differential nets, for three reasons.
 
 - The tracks of a pair lie side by side in every row of an ABBA group, since both nets reach the whole group. LP couples 13.2 fF to LN of its 34.2 fF, DIN 8.7 fF to DIP and OUTP1 7.6 fF to OUTN1. The pair's other coupling goes to the supply tracks (11.0 fF from OUTP1 to VSS) and to the same side's nets (5.3 fF from LP to OUTP1).
 - The groups themselves carry much of it. Each matched group drawn alone with its ring at the block's sizes and extracted (`make balance`, exploration before commit ac2d71d, not kept) gave about 12.6 fF on DIN, and the block adds about 14 fF through straps, longer balanced tracks and the stubs to the gate tracks.
-- Issue 8's sizes made the groups wide. M7 and M8 are 12 um a side, M1 and M2 6 um and M3 and M4 8 um, so the rows are 11 um to 15 um wide and a pair's tracks span most of them.
+- The sizes of commit a1817c8 made the groups wide. M7 and M8 are 12 um a side, M1 and M2 6 um and M3 and M4 8 um, so the rows are 11 um to 15 um wide and a pair's tracks span most of them.
 
 A track pitch wider than 0.41 um would cut the pair coupling, but each extra pitch costs 0.41 um of height in a row, and the block stands at 585 of its 600 um2. The resizing issue shrinks the groups and with them every track.
 

@@ -10,6 +10,7 @@ from kazprim.checks.capacitance import LimitsError
 from kazprim.study import extraction_spread as spread
 from kazprim.study.extraction_spread import (ADDED_OHMS, NAMED_SHARE_MV, RESOLUTION_MV, SPAN_MV, NetlistError,
                                              Point, Schematic, Side, StudyError)
+from kazprim.study import offset_budget
 from kazprim.study.offset_budget import Runner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -385,7 +386,7 @@ def test_all_runs_in_order(tmp_path):
 
 def test_search_without_reading_fails(tmp_path, monkeypatch):
     deck = "quiet\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
-    monkeypatch.setattr(spread, "search_deck", lambda *arguments: deck)
+    monkeypatch.setattr(offset_budget, "search_deck", lambda *arguments: deck)
     runner = Runner(tmp_path / "runs", 1)
     job = lambda: spread.search(runner, ".subckt boosted_comparator a\n.ends boosted_comparator\n", TT_06, "all")
     with pytest.raises(SimulationError, match="vos_mv printed 0 times"):
@@ -393,15 +394,26 @@ def test_search_without_reading_fails(tmp_path, monkeypatch):
 
 
 def test_search_at_the_edge_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(spread, "simulate", lambda *arguments, **settings: {"vos_mv": SPAN_MV - RESOLUTION_MV / 2})
+    monkeypatch.setattr(offset_budget, "simulate", lambda *arguments, **settings: {"vos_mv": SPAN_MV - RESOLUTION_MV / 2})
     with pytest.raises(StudyError, match="tt 27 C, Vicm 0.6 V, all"):
         spread.search(Runner(tmp_path, 1), SMALL, TT_06, "all")
 
 
 def test_search_keeps_its_cell(tmp_path, monkeypatch):
-    monkeypatch.setattr(spread, "simulate", lambda deck, cell, *arguments, **settings: {"vos_mv": 0.5})
+    calls = []
+
+    def simulated(deck, cell, folder, names, **settings):
+        calls.append(settings)
+        return {"vos_mv": 0.5}
+
+    monkeypatch.setattr(offset_budget, "simulate", simulated)
     assert spread.search(Runner(tmp_path, 1), SMALL, TT_06, "net_DIN") == 0.5
     assert (tmp_path / "00001_tt_0.6_net_DIN.spice").read_text() == SMALL
+    assert (calls[0]["process"], calls[0]["temp"]) == ("tt", 27.0)
+
+    # the corner's own temperature, not the default of 27 C
+    spread.search(Runner(tmp_path / "ss", 1), SMALL, SS_09, "all")
+    assert (calls[1]["process"], calls[1]["temp"]) == ("ss", 0.0)
 
 
 # EXTRACTIONS

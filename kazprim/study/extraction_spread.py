@@ -20,10 +20,8 @@ from ..blocks import comparator
 from ..checks.capacitance import LimitsError, read_limit
 from ..checks.extracted import NetlistError, net
 from ..primitives.device import si_number
-from .offset_budget import VDD, Runner, commit, deck, search_deck
+from .offset_budget import BLOCK, ROOT, VDD, Runner, commit, deck, run_search
 
-ROOT = Path(__file__).resolve().parents[2]
-BLOCK = "boosted_comparator"
 CONFIG = "signoff/comparator.toml"
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
 GDS = ROOT / "build" / "gds" / f"{BLOCK}.gds"
@@ -551,14 +549,9 @@ def inside_span(reading, where, span=SPAN_MV, steps=STEPS):
 
 
 def search(runner, text, point, tag):
-    folder = runner.folder_for(f"{point.tag}_{tag}")
-    # the tag holds the Vicm's decimal point, which with_suffix would take for a suffix
-    cell = folder.parent / f"{folder.name}.spice"
-    cell.parent.mkdir(parents=True, exist_ok=True)
-    cell.write_text(text)
-    found = simulate(search_deck(point.vicm, STEPS, SPAN_MV), cell, folder, ["vos_mv"],
-                     process=point.process, temp=point.temp)
-    return inside_span(found["vos_mv"], f"{point.label}, {tag}")
+    found = run_search(runner, text, point.vicm, f"{point.tag}_{tag}", process=point.process, temp=point.temp,
+                       steps=STEPS, span=SPAN_MV)
+    return inside_span(found, f"{point.label}, {tag}")
 
 
 def all_runs(runner, jobs):

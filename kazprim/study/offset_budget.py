@@ -152,19 +152,25 @@ def search_deck(vicm, steps=SEARCH_STEPS, span=SEARCH_SPAN_MV):
     return text
 
 
-def run_search(runner, netlist, vicm, tag, process="tt", seed=None, steps=SEARCH_STEPS, span=SEARCH_SPAN_MV):
+def cell_for(runner, tag, netlist):
+    """A fresh run folder and the cell netlist beside it."""
     folder = runner.folder_for(tag)
-    cell = folder.with_suffix(".spice")
+    # a tag may hold a Vicm's decimal point, which with_suffix would take for a suffix
+    cell = folder.parent / f"{folder.name}.spice"
     cell.parent.mkdir(parents=True, exist_ok=True)
     cell.write_text(netlist)
-    return simulate(search_deck(vicm, steps, span), cell, folder, ["vos_mv"], process=process, seed=seed)["vos_mv"]
+    return folder, cell
+
+
+def run_search(runner, netlist, vicm, tag, process="tt", seed=None, steps=SEARCH_STEPS, span=SEARCH_SPAN_MV,
+               temp=27):
+    folder, cell = cell_for(runner, tag, netlist)
+    return simulate(search_deck(vicm, steps, span), cell, folder, ["vos_mv"], process=process, temp=temp,
+                    seed=seed)["vos_mv"]
 
 
 def run_bench(runner, netlist, name, figure, vicm, count=1, process="tt", temp=27):
-    folder = runner.folder_for(name)
-    cell = folder.with_suffix(".spice")
-    cell.parent.mkdir(parents=True, exist_ok=True)
-    cell.write_text(netlist)
+    folder, cell = cell_for(runner, name, netlist)
     found = simulate(deck(name, vicm), cell, folder, [figure], process=process, temp=temp, counts={figure: count})
     return found[figure]
 

@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SOURCES := $(wildcard kazprim/*.py kazprim/primitives/*.py kazprim/blocks/*.py)
 DEVICE_CELLS := pair_abba pair_abba_pmos pair_abba_shared cross_pair tgate_pair inverter inverter_matched mirror moscap
 
-.PHONY: all test study spread balance floorplan clean
+.PHONY: all test study spread energy balance floorplan clean
 
 all: $(VENV)/ready build/netlist/.done build/gds/.done
 
@@ -52,6 +52,11 @@ study: all
 # hundred offset searches, two at a time unless --workers says otherwise.
 spread: all
 	$(VENV)/bin/python -m kazprim.study.extraction_spread doc/extraction_spread.md
+
+# The energy split runs outside CI and saves its run as LABEL, e.g. make energy LABEL='final sizes'.
+energy: all
+	signoff extract signoff/comparator.toml boosted_comparator
+	$(VENV)/bin/python -m kazprim.study.energy_split doc/energy_split.md --label "$(LABEL)"
 
 balance: all
 	$(VENV)/bin/python -m kazprim.study.group_balance doc/group_balance.md

@@ -80,12 +80,12 @@ def scale(text, name, prefix, key, factor):
     return "\n".join(lines) + "\n"
 
 
-def add_capacitor(text, name, net, ground, farads):
+def add_capacitor(text, name, net, ground, farads, prefix="cextra"):
     lines = statements(text)
     first, last = body(lines, name)
     nets = set(lines[first - 1].split()[2:])
     nets |= {word for line in lines[first:last] for word in line.split()[1:] if "=" not in word}
     if net not in nets:
         raise EditError(f"subcircuit {name} has no net {net}")
-    lines.insert(last, f"cextra_{net.lower()} {net} {ground} {farads!r}")
+    lines.insert(last, f"{prefix}_{net.lower()} {net} {ground} {farads!r}")
     return "\n".join(lines) + "\n"

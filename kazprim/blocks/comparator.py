@@ -22,14 +22,14 @@ class BoostedComparator:
     input_pair: PairAbba = PairAbba(width=2.0, length=0.26, fingers=1, units=4, ring=False)
     reset_pair: PairAbba = PairAbba(model="sg13_lv_pmos", width=0.5, length=0.13, fingers=1, units=2,
                                     ring=False, shared_gate=True)
-    latch_input: PairAbba = PairAbba(width=3.0, length=0.13, fingers=2, units=2, ring=False)
+    latch_input: PairAbba = PairAbba(width=2.5, length=0.13, fingers=2, units=2, ring=False)
     latch_nmos: PairAbba = PairAbba(width=1.5, length=0.13, fingers=2, units=2, ring=False)
-    latch_pmos: PairAbba = PairAbba(model="sg13_lv_pmos", width=2.0, length=0.2, fingers=2, units=2, ring=False)
-    switches: TgatePair = TgatePair(nmos_width=0.75, nmos_length=0.2, nmos_fingers=2,
+    latch_pmos: PairAbba = PairAbba(model="sg13_lv_pmos", width=1.5, length=0.2, fingers=2, units=2, ring=False)
+    switches: TgatePair = TgatePair(nmos_width=0.75, nmos_length=0.16, nmos_fingers=2,
                                     pmos_width=0.3, pmos_length=0.13, ring=False)
     switch_gate: str = "first_stage"
     clock_inverter: Inverter = Inverter(nmos_width=1.5, nmos_fingers=2, pmos_width=1.0, ring=False)
-    delay_inverter: Inverter = Inverter(nmos_width=1.0, pmos_width=1.5, pmos_fingers=4, ring=False)
+    delay_inverter: Inverter = Inverter(nmos_width=1.0, pmos_width=1.5, pmos_fingers=2, ring=False)
     buffer_first: Inverter = Inverter(nmos_width=0.6, pmos_width=1.2, matched=True, ring=False)
     buffer_second: Inverter = Inverter(nmos_width=1.0, pmos_width=2.0, ring=False)
 
@@ -194,16 +194,22 @@ ROWS = (
 )
 
 
+# TRACK PLANS
+# The latch regenerates against the coupling between LP and LN twice over. A supply track parts
+# them in the rows of M1, M2 and of the reset and PMOS switches. After extraction at these sizes
+# it took the delay at ss, Vicm 0.6 V, from 1.47 ns to 1.38 ns and the energy from 357 fJ to
+# 349 fJ. A shield in every row of LP and LN would take the block past the area row.
+
 def plans():
     from ..primitives.rows import Row
 
     return {
         0: Row(channel=("VSS", "OUTP1", "LP", "LN", "OUTN1", "VSS"), gates=("VSS", "CLKD"), flipped=True),
-        1: Row(channel=("VSS", "OUTP1", "OUTN1", "VSS", "LPB", "LNB", "VSS"), gates=("VSS", "LN", "LP", "VSS")),
+        1: Row(channel=("VSS", "OUTP1", "OUTN1", "VSS", "LPB", "LNB", "VSS"), gates=("VSS", "LN", "VSS", "LP", "VSS")),
         2: Row(channel=("TAIL", "DIN", "DIP", "TAIL"), gates=("VSS", "INP", "INN", "VSS")),
         3: Row(channel=("VSS", "OUTP1", "OUTN1", "VSS", ("OUTP", "OUTN"), "TAIL", "CLKD", "CLKB"),
                gates=("VSS", "DIN", "DIP", "VSS", ("LPB", "LNB"), ("CLKB", "CLK"))),
-        4: Row(channel=("VDD", "DIP", "OUTP1", "LP", "LN", "OUTN1", "DIN", "VDD"),
+        4: Row(channel=("VDD", "DIP", "OUTP1", "LP", "VDD", "LN", "OUTN1", "DIN", "VDD"),
                gates=("CLK", "VDD", "DIN", "DIP", "VDD"), flipped=True),
         5: Row(channel=("VDD", "LP", "LN", "VDD", ("OUTP", "OUTN")), gates=("VDD", "OUTN1", "OUTP1", "VDD", ("LPB", "LNB"))),
         6: Row(channel=("VDD", "LPB", "LNB", "VDD", "CLKD", "CLKB"), gates=("VDD", "LP", "LN", "VDD", ("CLKB", "CLK")),

@@ -136,14 +136,14 @@ def test_last_step_is_the_block_default():
     assert offset_budget.step_sizes(len(offset_budget.STEPS) - 1, "first_stage") == BoostedComparator()
 
 
-def test_first_step_is_the_architecture_probe():
+def test_first_step_is_the_first_compact_layout():
     params = offset_budget.step_sizes(0, "first_stage")
-    assert params.tail.width == 4.0
+    assert params.tail.width == 1.2
     totals = {name: getattr(params, name).width * getattr(params, name).fingers * getattr(params, name).units
               for name in ("input_pair", "latch_input", "latch_nmos", "latch_pmos")}
-    assert totals == {"input_pair": 8.0, "latch_input": 1.0, "latch_nmos": 2.0, "latch_pmos": 2.0}
-    assert params.switches.nmos_width * params.switches.nmos_units == 1.0
-    assert params.switches.pmos_width * params.switches.pmos_units == pytest.approx(0.3)
+    assert totals == {"input_pair": 8.0, "latch_input": 12.0, "latch_nmos": 6.0, "latch_pmos": 8.0}
+    assert params.switches.nmos_length == 0.2
+    assert params.delay_inverter.pmos_fingers == 4
 
 
 def test_search_deck_needs_its_lines(tmp_path, monkeypatch):
@@ -195,15 +195,18 @@ def fake_result():
     nodes = [{"node": node, "shift_mv": 0.3, "resolved": node != "LP"} for node in offset_budget.NODES]
     final = {vicm: {"nominal_mv": 0.0, "rows": rows, "nodes": nodes, "total_threshold": 8.0, "total": 8.5}
              for vicm in offset_budget.VICM}
-    figures = {vicm: {"delay_ns": 0.7, "delay_ss_ns": 1.0, "energy_fj": 110.0} for vicm in offset_budget.VICM}
+    crossings = [0.7] * (len(offset_budget.CROSSINGS) - 1) + [2.0]
+    cost = {", ".join(nets): 1.5 for nets in offset_budget.COST_NETS}
+    figures = {vicm: {"delay_ns": 0.7, "delay_ss_ns": 1.0, "energy_fj": 110.0, "crossings": crossings, "cost": cost}
+               for vicm in offset_budget.VICM}
     steps = [{"index": index, "label": label, "variant": variant, "largest": [("M7", 1.5), ("Mi+", 1.2)],
               "worst_vicm": 0.9, "total": {0.6: 5.0, 0.9: 5.5}, "total_threshold": {0.6: 4.0, 0.9: 4.5},
-              "energy": {0.6: 110.0, 0.9: 118.0}, "figures": figures}
+              "energy": {0.6: 110.0, 0.9: 118.0}, "figures": figures, "misses": ["2 undecided"]}
              for index, (label, _, _) in enumerate(offset_budget.STEPS) for variant in offset_budget.VARIANTS]
     carlo = {variant: {vicm: {"mean": 0.5, "sigma": 5.0, "values": [0.0, 1.0]} for vicm in offset_budget.VICM}
              for variant in offset_budget.VARIANTS}
-    return {"steps": steps, "chosen": "first_stage", "why": "a reason", "final": final, "carlo": carlo,
-            "commit": "abcdef0"}
+    return {"steps": steps, "chosen": "first_stage", "better": "clkb", "why": "a reason", "final": final,
+            "carlo": carlo, "commit": "abcdef0"}
 
 
 def test_results_round_trip(tmp_path):
@@ -234,3 +237,70 @@ def test_report_marks_what_is_below_resolution():
     assert "| LP | below 0.002 | below 0.002 |" in text
     assert "| DIN, DIP | 0.6 | +0.50 | 5.00 | 5.00 | 1.00 | yes |" in text
     assert "abcdef0" in text
+    assert "| ff | 85 | 0.9 | 1.2 x | 2.000 |" in text
+    assert "| 28 of 30 | 2 undecided |" in text
+    assert "belongs to the form on CLKB, because a reason" in text
+
+
+# SIZING TARGETS
+
+def figures_at(energy=130.0, delay_ss=1.2, crossing=1.5):
+    return {vicm: {"energy_fj": energy, "delay_ss_ns": delay_ss, "delay_ns": 1.0,
+                   "crossings": [crossing] * len(offset_budget.CROSSINGS)} for vicm in offset_budget.VICM}
+
+
+def test_targets_met():
+    assert offset_budget.misses({0.6: 6.0, 0.9: 6.7}, figures_at(140.0, 1.35, 1.998)) == []
+
+
+@pytest.mark.parametrize("total, figures, words", [
+    ({0.6: 6.0, 0.9: 6.71}, figures_at(), "budget over"),
+    ({0.6: 6.71, 0.9: 6.0}, figures_at(), "budget over"),
+    ({0.6: 6.0, 0.9: 6.0}, figures_at(energy=140.1), "energy over"),
+    ({0.6: 6.0, 0.9: 6.0}, figures_at(delay_ss=1.351), "delay at ss over"),
+    ({0.6: 6.0, 0.9: 6.0}, figures_at(crossing=2.0), "30 undecided"),
+])
+def test_targets_missed(total, figures, words):
+    assert any(words in miss for miss in offset_budget.misses(total, figures))
+
+
+def test_one_vicm_missing_its_target_is_a_miss():
+    figures = figures_at()
+    figures[0.9]["energy_fj"] = 141.0
+    assert offset_budget.misses({0.6: 6.0, 0.9: 6.0}, figures) == ["energy over 140 fJ"]
+    figures = figures_at()
+    figures[0.6]["crossings"][3] = 2.0
+    assert offset_budget.misses({0.6: 6.0, 0.9: 6.0}, figures) == ["1 undecided"]
+
+
+# WIRING BUDGET
+
+def test_budget_nets_of_the_block():
+    found = offset_budget.budget_nets()
+    assert found["DIN"] == 3.0 and found["LP"] == 5.0 and found["CLK"] == 10.0
+
+
+@pytest.mark.parametrize("text, words", [
+    ("[[class]]\nname = 'a'\nnets = ['DIN']\n", "no nets or no budget_ff"),
+    ("[[class]]\nnets = ['DIN']\nbudget_ff = 3\n[[class]]\nnets = ['DIN']\nbudget_ff = 5\n", "two classes"),
+    ("[[class]\n", "unreadable"),
+    ("", "no budgeted net"),
+])
+def test_bad_budget_fails(tmp_path, text, words):
+    path = tmp_path / "budget.toml"
+    path.write_text(text)
+    with pytest.raises(StudyError, match=words):
+        offset_budget.budget_nets(path)
+
+
+def test_missing_budget_fails(tmp_path):
+    with pytest.raises(StudyError, match="unreadable"):
+        offset_budget.budget_nets(tmp_path / "none.toml")
+
+
+def test_budget_capacitors_beside_an_extra_one():
+    text = offset_budget.with_capacitors(CELL.replace("block_pair", offset_budget.BLOCK), {"DA": 3.0})
+    text = netlist_edit.add_capacitor(text, offset_budget.BLOCK, "DA", "B", 1e-16)
+    lines = netlist_edit.statements(text)
+    assert "cbudget_da DA VSS 3.0000000000000002e-15" in lines
+    assert "cextra_da DA B 1e-16" in lines

@@ -4,7 +4,6 @@ import re
 import shutil
 import sys
 import time
-import tomllib
 from dataclasses import replace
 from datetime import datetime, timezone
 from pathlib import Path
@@ -14,9 +13,9 @@ from ..blocks import comparator
 from ..checks.extracted import NetlistError
 from . import extraction_spread as spread
 from . import netlist_edit, offset_budget
-from .offset_budget import BLOCK, ROOT, VDD, Runner, cell_for, commit, deck, netlist_text, run_bench
+from .offset_budget import (BLOCK, ROOT, VDD, Runner, budget_nets, cell_for, commit, deck, netlist_text, run_bench,
+                            with_capacitors)
 
-WIRING_BUDGET = ROOT / "kazprim" / "blocks" / "wiring_budget.toml"
 EXTRACTED = ROOT / "build" / "extracted" / f"{BLOCK}.spice"
 GDS = ROOT / "build" / "gds" / f"{BLOCK}.gds"
 FOLDER = ROOT / "build" / "energy_split"
@@ -60,34 +59,6 @@ NETLISTS = {
 
 class StudyError(RuntimeError):
     pass
-
-
-# WIRING BUDGET
-
-def budget_nets(path=WIRING_BUDGET):
-    """The wiring budget of every budgeted net in fF."""
-    try:
-        with open(path, "rb") as source:
-            classes = tomllib.load(source).get("class", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"unreadable wiring budget {path}: {error}") from error
-    found = {}
-    for entry in classes:
-        if "nets" not in entry or "budget_ff" not in entry:
-            raise StudyError(f"{path}: class {entry.get('name', '?')} has no nets or no budget_ff")
-        for net in entry["nets"]:
-            if net in found:
-                raise StudyError(f"{path}: net {net} stands in two classes")
-            found[net] = float(entry["budget_ff"])
-    if not found:
-        raise StudyError(f"{path}: no budgeted net")
-    return found
-
-
-def with_capacitors(text, femtofarads):
-    for net, value in femtofarads.items():
-        text = netlist_edit.add_capacitor(text, BLOCK, net, GROUND, value * 1e-15, prefix="cbudget")
-    return text
 
 
 # NETLIST EDITS

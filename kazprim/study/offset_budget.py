@@ -10,6 +10,7 @@ import subprocess
 import sys
 import tempfile
 import threading
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,6 +21,7 @@ from . import netlist_edit
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "kazprim" / "benches"
+WIRING_BUDGET = ROOT / "kazprim" / "blocks" / "wiring_budget.toml"
 BLOCK = "boosted_comparator"
 
 VICM = (0.6, 0.9)
@@ -39,6 +41,30 @@ SAMPLES = 40
 CROSS_CHECK = 0.30
 BUDGET_MV = 6.7
 LARGEST = 3
+
+# SIZING TARGETS
+# Design review R11: on the schematic with the wiring budgets, at both Vicm. A delay bench that sees
+# no decision prints the compare phase, so a decision is a delay below it.
+ENERGY_TARGET_FJ = 140.0
+DELAY_TARGET_NS = 1.35
+COMPARE_NS = 2.0
+DECIDED_BELOW_NS = COMPARE_NS - 0.001
+
+# CROSSINGS
+# Process, temperature, VDD and the scale of the budget capacitors, which stand for the wiring. The
+# first three are the corners of the specification, and tt and ss give the delays of the steps table.
+CROSSINGS = (
+    ("tt", 27, 0.9, 1.0), ("ss", 0, 0.9, 1.0), ("ff", 85, 0.9, 1.0),
+    ("ss", 0, 0.81, 1.0), ("ff", 85, 0.81, 1.0), ("ss", 85, 0.9, 1.0), ("ff", 0, 0.9, 1.0),
+    ("sf", 0, 0.81, 1.0), ("sf", 85, 0.81, 1.0), ("fs", 0, 0.81, 1.0), ("fs", 85, 0.81, 1.0),
+    ("ss", 0, 0.9, 0.8), ("ss", 0, 0.9, 1.2), ("ff", 85, 0.9, 0.8), ("ff", 85, 0.9, 1.2),
+)
+
+# COST PER NET
+# 1 fF more on both nets of a pair, per fF. On one side alone it also moves the 1 mV decision.
+EXTRA_FF = 1.0
+COST_NETS = (("DIN", "DIP"), ("OUTP1", "OUTN1"), ("LP", "LN"), ("LPB", "LNB"), ("OUTP", "OUTN"),
+             ("CLKB",), ("CLKD",), ("TAIL",))
 
 # Ordered by the table of the architecture. The second buffer stage is left out, since it
 # loads only the first stage's outputs, and so are the clock inverters, which both sides share.
@@ -118,6 +144,39 @@ def side(params, device):
     return instance, prefix, found
 
 
+# WIRING BUDGET
+
+def budget_nets(path=WIRING_BUDGET):
+    """The wiring budget of every budgeted net in fF."""
+    try:
+        with open(path, "rb") as source:
+            classes = tomllib.load(source).get("class", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"unreadable wiring budget {path}: {error}") from error
+    found = {}
+    for entry in classes:
+        if "nets" not in entry or "budget_ff" not in entry:
+            raise StudyError(f"{path}: class {entry.get('name', '?')} has no nets or no budget_ff")
+        for net in entry["nets"]:
+            if net in found:
+                raise StudyError(f"{path}: net {net} stands in two classes")
+            found[net] = float(entry["budget_ff"])
+    if not found:
+        raise StudyError(f"{path}: no budgeted net")
+    return found
+
+
+def with_capacitors(text, femtofarads):
+    for net, value in femtofarads.items():
+        text = netlist_edit.add_capacitor(text, BLOCK, net, "VSS", value * 1e-15, prefix="cbudget")
+    return text
+
+
+def loaded_text(params, scale=1.0):
+    """The schematic with every net's wiring budget, times scale, as a capacitor to VSS."""
+    return with_capacitors(netlist_text(params), {net: value * scale for net, value in budget_nets().items()})
+
+
 # RUNS
 
 class Runner:
@@ -169,9 +228,10 @@ def run_search(runner, netlist, vicm, tag, process="tt", seed=None, steps=SEARCH
                     seed=seed)["vos_mv"]
 
 
-def run_bench(runner, netlist, name, figure, vicm, count=1, process="tt", temp=27):
+def run_bench(runner, netlist, name, figure, vicm, count=1, process="tt", temp=27, vdd=VDD):
     folder, cell = cell_for(runner, name, netlist)
-    found = simulate(deck(name, vicm), cell, folder, [figure], process=process, temp=temp, counts={figure: count})
+    found = simulate(deck(name, vicm, vdd), cell, folder, [figure], process=process, temp=temp,
+                     counts={figure: count})
     return found[figure]
 
 
@@ -197,7 +257,7 @@ def sensitivity(shift_mv, per):
 
 
 def budget(runner, params, vicm, devices=BUDGET_DEVICES, nodes=()):
-    text = netlist_text(params)
+    text = loaded_text(params)
     mismatch = kit_mismatch()
     changed = perturbations(params, text, devices)
     for node in nodes:
@@ -242,20 +302,57 @@ def budget(runner, params, vicm, devices=BUDGET_DEVICES, nodes=()):
 
 
 def performance(runner, params):
-    text = netlist_text(params)
-    jobs = []
+    """Energy, delay at every crossing and cost per net, on the schematic with the wiring budgets."""
+    budget = budget_nets()
+    plain = netlist_text(params)
+    loaded = with_capacitors(plain, budget)
+    jobs = {}
     for vicm in VICM:
-        jobs.append(lambda vicm=vicm: max(run_bench(runner, text, "delay", "delay_ns", vicm, count=2)))
-        jobs.append(lambda vicm=vicm: max(run_bench(runner, text, "delay", "delay_ns", vicm, count=2,
-                                                    process="ss", temp=0)))
-        jobs.append(lambda vicm=vicm: run_bench(runner, text, "energy", "energy_fj", vicm))
-    values = runner.all(jobs)
-    return {vicm: {"delay_ns": values[3 * index], "delay_ss_ns": values[3 * index + 1],
-                   "energy_fj": values[3 * index + 2]} for index, vicm in enumerate(VICM)}
+        jobs["energy", vicm] = lambda vicm=vicm: run_bench(runner, loaded, "energy", "energy_fj", vicm)
+        for point in CROSSINGS:
+            process, temp, vdd, scale = point
+            text = with_capacitors(plain, {net: value * scale for net, value in budget.items()})
+            jobs[point, vicm] = lambda text=text, vicm=vicm, process=process, temp=temp, vdd=vdd: max(
+                run_bench(runner, text, "delay", "delay_ns", vicm, count=2, process=process, temp=temp, vdd=vdd))
+        for nets in COST_NETS:
+            more = with_capacitors(plain, {**budget, **{net: budget[net] + EXTRA_FF for net in nets}})
+            jobs[nets, vicm] = lambda more=more, vicm=vicm: run_bench(runner, more, "energy", "energy_fj", vicm)
+    values = dict(zip(jobs, runner.all(list(jobs.values()))))
+
+    found = {}
+    for vicm in VICM:
+        energy = values["energy", vicm]
+        found[vicm] = {
+            "energy_fj": energy,
+            "delay_ns": values[CROSSINGS[0], vicm],
+            "delay_ss_ns": values[CROSSINGS[1], vicm],
+            "crossings": [values[point, vicm] for point in CROSSINGS],
+            "cost": {", ".join(nets): (values[nets, vicm] - energy) / (EXTRA_FF * len(nets)) for nets in COST_NETS},
+        }
+    return found
+
+
+def decided(delay_ns):
+    return delay_ns < DECIDED_BELOW_NS
+
+
+def misses(total, figures):
+    """The sizing targets that one step misses, as text; none when it meets them all."""
+    found = []
+    if max(total[vicm] for vicm in VICM) > BUDGET_MV:
+        found.append(f"budget over {BUDGET_MV} mV")
+    if max(figures[vicm]["energy_fj"] for vicm in VICM) > ENERGY_TARGET_FJ:
+        found.append(f"energy over {ENERGY_TARGET_FJ:g} fJ")
+    if max(figures[vicm]["delay_ss_ns"] for vicm in VICM) > DELAY_TARGET_NS:
+        found.append(f"delay at ss over {DELAY_TARGET_NS} ns")
+    undecided = sum(not decided(delay) for vicm in VICM for delay in figures[vicm]["crossings"])
+    if undecided:
+        found.append(f"{undecided} undecided")
+    return found
 
 
 def monte_carlo(runner, params, vicm, samples=SAMPLES):
-    text = netlist_text(params)
+    text = loaded_text(params)
     jobs = [lambda seed=seed: run_search(runner, text, vicm, f"sample{seed}", process="tt_mismatch", seed=seed,
                                          steps=10, span=64.0) for seed in range(1, samples + 1)]
     values = runner.all(jobs)
@@ -263,37 +360,39 @@ def monte_carlo(runner, params, vicm, samples=SAMPLES):
 
 
 # SIZING STEPS
-# From the architecture's first sizes, each step moves one lever and keeps the ones before.
+# From the sizes of the first compact layout, each step moves one lever and keeps the ones before.
 
 FIRST_SIZES = {
-    "tail.width": 4.0,
-    "latch_input.width": 0.5, "latch_input.fingers": 1,
-    "latch_nmos.width": 1.0, "latch_nmos.fingers": 1,
-    "latch_pmos.width": 1.0, "latch_pmos.length": 0.13, "latch_pmos.fingers": 1,
-    "switches.nmos_width": 0.5, "switches.nmos_length": 0.13, "switches.nmos_fingers": 1,
-    "switches.pmos_width": 0.15,
+    "latch_input.width": 3.0, "latch_pmos.width": 2.0, "switches.nmos_length": 0.2, "delay_inverter.pmos_fingers": 4,
 }
 
 STEPS = [
-    ("first sizes", "the architecture's probe sizes with the block's own clock cells and buffers. "
-     "M1, M2 and M3, M4 carry the largest shares", {}),
-    ("tail 0.5 um", "a weak tail keeps the first stage integrating while the latch regenerates, "
-     "which cuts the latch devices' sensitivities", {"tail.width": 0.5}),
-    ("M7, M8 3 um", "the latch pairs still lead, and more signal current into OUTP1 and OUTN1 outweighs their mismatch",
-     {"latch_input.width": 1.5}),
-    ("Ms3, Ms4 1.5 um at 0.2 um", "M3 and M4 led at step 2, and a longer switch lowers their sensitivity until they "
-     "leave the three largest. The delay at ss passes 1.5 ns", {"switches.nmos_width": 0.75, "switches.nmos_length": 0.2}),
-    ("M3, M4 3 um at 0.2 um", "a larger PMOS latch pair brings the delay at ss back under 1.5 ns, and the total falls "
-     "a little", {"latch_pmos.width": 1.5, "latch_pmos.length": 0.2}),
-    ("two-finger units", "shared drains take diffusion capacitance off OUTP1, OUTN1, LP and LN, for energy and delay",
-     {"latch_input.width": 0.75, "latch_input.fingers": 2, "latch_nmos.width": 0.5, "latch_nmos.fingers": 2,
-      "latch_pmos.width": 0.75, "latch_pmos.fingers": 2, "switches.nmos_width": 0.375, "switches.nmos_fingers": 2}),
-    ("tail 0.7 um", "spends offset margin on energy and on the delay at ss", {"tail.width": 0.7}),
-    ("extracted load", "the layout put 25 fF to 35 fF of wiring on each differential node and tripled the delay. "
-     "Latch pairs three and about two and a half times as wide, switches and tail to match, win back the speed, "
-     "and M7 and M8 four times as wide hold the offset",
-     {"tail.width": 1.2, "latch_input.width": 3.0, "latch_nmos.width": 1.5, "latch_pmos.width": 2.0,
-      "switches.nmos_width": 0.75, "switches.pmos_width": 0.3}),
+    ("first compact layout", "the sizes of commit a1817c8, which the seven-row layout kept. They were tripled "
+     "to drive 26 fF to 35 fF of wiring on each latch node", {}),
+    ("clock cells and second buffer", "budgets of 3 fF on CLKB, CLKD, OUTP and OUTN need far smaller drivers",
+     {"clock_inverter.nmos_width": 0.5, "clock_inverter.nmos_fingers": 1, "clock_inverter.pmos_width": 0.5,
+      "delay_inverter.nmos_width": 0.5, "delay_inverter.pmos_width": 1.0, "delay_inverter.pmos_fingers": 1,
+      "buffer_second.nmos_width": 0.5, "buffer_second.pmos_width": 1.0}),
+    ("latch at the schematic sizes", "the latch, switch and tail sizes that met the rows on the schematic before "
+     "any layout (commit 432ff97), now with the budgets as their load",
+     {"tail.width": 0.7, "latch_input.width": 0.75, "latch_nmos.width": 0.5, "latch_pmos.width": 0.75,
+      "switches.nmos_width": 0.375, "switches.pmos_width": 0.15}),
+    ("Ms3, Ms4 at 0.16 um", "a shorter switch keeps the latch regenerating at fs, 0 C, 0.81 V, where it settled "
+     "at its balanced steady state", {"switches.nmos_length": 0.16}),
+    ("first buffer 0.3 um", "the first buffer is the load of LP and LN", {"buffer_first.nmos_width": 0.3,
+                                                                          "buffer_first.pmos_width": 0.6}),
+    ("CLKB inverter NMOS 0.8 um", "a faster CLKB edge shortens the CLKD inverter's crowbar current and the delay "
+     "at the low-supply crossings", {"clock_inverter.nmos_width": 0.8}),
+    ("M1, M2 0.375 um, first buffer 0.2 um", "less load on LP, LN, OUTP1 and OUTN1 brings the energy at Vicm 0.9 V "
+     "under its target", {"latch_nmos.width": 0.375, "buffer_first.nmos_width": 0.2, "buffer_first.pmos_width": 0.4}),
+    ("extracted load", "the sizes of the last step decided nothing after extraction, where the layout put 25 fF to "
+     "33 fF of wiring on each latch node. These are the sizes of the third attempt in the comparator note, "
+     "which hold every row after extraction",
+     {"tail.width": 1.2, "latch_input.width": 2.5, "latch_nmos.width": 1.5, "latch_pmos.width": 1.5,
+      "switches.nmos_width": 0.75, "switches.pmos_width": 0.3, "clock_inverter.nmos_width": 1.5,
+      "clock_inverter.nmos_fingers": 2, "clock_inverter.pmos_width": 1.0, "delay_inverter.nmos_width": 1.0,
+      "delay_inverter.pmos_width": 1.5, "delay_inverter.pmos_fingers": 2, "buffer_first.nmos_width": 0.6,
+      "buffer_first.pmos_width": 1.2, "buffer_second.nmos_width": 1.0, "buffer_second.pmos_width": 2.0}),
 ]
 
 VARIANTS = {
@@ -334,25 +433,30 @@ def study(runner, log=print):
             figures = performance(runner, params)
             worst = max(VICM, key=lambda vicm: budgets[vicm]["total"])
             largest = sorted(budgets[worst]["rows"], key=lambda row: -row["share"])[:LARGEST]
+            total = {vicm: budgets[vicm]["total"] for vicm in VICM}
             steps.append({"index": index, "label": label, "variant": variant,
                           "largest": [(row["device"], row["share"]) for row in largest], "worst_vicm": worst,
-                          "total": {vicm: budgets[vicm]["total"] for vicm in VICM},
+                          "total": total,
                           "total_threshold": {vicm: budgets[vicm]["total_threshold"] for vicm in VICM},
                           "energy": {vicm: figures[vicm]["energy_fj"] for vicm in VICM},
-                          "figures": figures})
-            log(f"step {index} {variant}: total {max(budgets[v]['total'] for v in VICM):.2f} mV")
+                          "figures": figures, "misses": misses(total, figures)})
+            log(f"step {index} {variant}: total {max(total.values()):.2f} mV, "
+                f"misses {', '.join(steps[-1]['misses']) or 'none'}")
 
+    # the block's own switch gate is sized; the other form is reported beside it and never chosen here
     last = len(STEPS) - 1
-    finals = {row["variant"]: row for row in steps if row["index"] == last}
-    chosen, why = better(finals)
+    chosen = comparator.BoostedComparator().switch_gate
     params = step_sizes(last, chosen)
     if params != comparator.BoostedComparator():
-        raise StudyError("the last sizing step of the chosen variant is not the block's default parameter object")
+        raise StudyError("the last sizing step of the block's switch gate is not the block's default parameter object")
+    finals = {row["variant"]: row for row in steps if row["index"] == last}
+    lower, why = better(finals)
 
     final = {vicm: budget(runner, params, vicm, nodes=NODES) for vicm in VICM}
     carlo = {variant: {vicm: monte_carlo(runner, step_sizes(last, variant), vicm) for vicm in VICM}
              for variant in VARIANTS}
-    return {"steps": steps, "chosen": chosen, "why": why, "final": final, "carlo": carlo, "commit": started}
+    return {"steps": steps, "chosen": chosen, "better": lower, "why": why, "final": final, "carlo": carlo,
+            "commit": started}
 
 
 # RESULTS FILE
@@ -376,7 +480,7 @@ def load(path):
         found = numbers(json.loads(Path(path).read_text()))
     except (OSError, ValueError) as error:
         raise StudyError(f"unreadable results {path}: {error}") from error
-    for key in ("steps", "chosen", "why", "final", "carlo", "commit"):
+    for key in ("steps", "chosen", "better", "why", "final", "carlo", "commit"):
         if key not in found:
             raise StudyError(f"results {path} have no {key}")
     return found
@@ -453,26 +557,36 @@ def report(result):
         "of one side, times the side's sigma of that fraction. The current factor is taken to act as width does.",
         "- A share is the sensitivity times the sigma, and the total is the root sum of squares of all shares. "
         "A sensitivity below the resolution is printed as such and enters the total at the resolution.",
-        f"- The Monte Carlo uses the offset bench as signoff runs it (10 steps over ±64 mV), with seeds 1 to "
+        "- The Monte Carlo uses the offset bench as signoff runs it (10 steps over ±64 mV), with seeds 1 to "
         f"{SAMPLES} of the kit's tt mismatch library, one fresh ngspice process a sample. It is run at the "
-        "chosen size of both switch gate forms only.",
+        "last step of both switch gate forms only.",
+        "- Every run is on the schematic with each net's wiring budget from `kazprim/blocks/wiring_budget.toml` "
+        "as a capacitor to VSS, so that the sensitivities and the sizing see the load that the layout adds.",
+        f"- The sizing targets of design review R11 hold at both Vicm. They are a budget total of at most {BUDGET_MV} "
+        f"mV, energy at tt of at most {ENERGY_TARGET_FJ:g} fJ, delay at ss and 0 C of at most {DELAY_TARGET_NS} ns, "
+        f"and a decision of ±1 mV within the {COMPARE_NS:g} ns compare phase at every crossing below. The delay "
+        "bench prints the compare phase where it sees no decision in the input's sign.",
+        f"- The cost of a net is the energy at tt with {EXTRA_FF:g} fF more on that net, less the energy without it, "
+        "per femtofarad. A differential pair takes the femtofarad on both nets, since on one side alone it also "
+        "moves the 1 mV decision.",
         "",
         "## Sizing steps",
         "",
-        "| step | lever | Ms1, Ms2 on | total at 0.6 V (mV) | total at 0.9 V (mV) | threshold only, worst (mV) "
+        "| step | lever | Ms1, Ms2 on | total at 0.6 V (mV) | total at 0.9 V (mV) "
         "| largest shares at the worse Vicm (mV) | delay tt (ns) | delay ss (ns) | energy at 0.6 V (fJ) "
-        "| energy at 0.9 V (fJ) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| energy at 0.9 V (fJ) | crossings decided | targets missed |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in result["steps"]:
         figures = row["figures"]
         largest = ", ".join(f"{device} {share:.2f}" for device, share in row["largest"])
+        count = sum(decided(delay) for v in VICM for delay in figures[v]["crossings"])
         lines.append(
             f"| {row['index']} | {row['label']} | {'DIN, DIP' if row['variant'] == 'first_stage' else 'CLKB'} "
-            f"| {row['total'][0.6]:.2f} | {row['total'][0.9]:.2f} "
-            f"| {max(row['total_threshold'].values()):.2f} | {largest} "
+            f"| {row['total'][0.6]:.2f} | {row['total'][0.9]:.2f} | {largest} "
             f"| {max(figures[v]['delay_ns'] for v in VICM):.3f} | {max(figures[v]['delay_ss_ns'] for v in VICM):.3f} "
-            f"| {figures[0.6]['energy_fj']:.1f} | {figures[0.9]['energy_fj']:.1f} |")
+            f"| {figures[0.6]['energy_fj']:.1f} | {figures[0.9]['energy_fj']:.1f} "
+            f"| {count} of {len(CROSSINGS) * len(VICM)} | {', '.join(row['misses']) or 'none'} |")
     lines += ["", "Why each lever was moved:", ""]
     for index, (label, reason, _) in enumerate(STEPS):
         lines.append(f"{index}. {label}: {reason}.")
@@ -481,12 +595,44 @@ def report(result):
         "Delays are the slower of the +1 mV and -1 mV decisions and of the two Vicm values, at tt 27 C and ss 0 C. "
         "Energies are at tt.",
         "",
+    ]
+
+    form = "DIN and DIP" if result["chosen"] == "first_stage" else "CLKB"
+    own = [row for row in result["steps"] if row["variant"] == result["chosen"]]
+    lines += [
+        "## Crossings",
+        "",
+        f"Delay in ns at ±1 mV, the slower of the two Vicm values, with Ms1 and Ms2 on {form}. "
+        f"{COMPARE_NS:.3f} is the compare phase, where the bench saw no decision.",
+        "",
+        "| process | temperature (C) | VDD (V) | wiring | " + " | ".join(f"step {row['index']}" for row in own) + " |",
+        "|---|---|---|---|" + "---|" * len(own),
+    ]
+    for index, (process, temp, vdd, scale) in enumerate(CROSSINGS):
+        cells = [f"{max(row['figures'][v]['crossings'][index] for v in VICM):.3f}" for row in own]
+        lines.append(f"| {process} | {temp} | {vdd} | {scale:g} x | " + " | ".join(cells) + " |")
+    lines += [
+        "",
+        "## Cost per net",
+        "",
+        f"Energy per femtofarad of wiring in fJ/fF at Vicm 0.6 V and 0.9 V, with Ms1 and Ms2 on {form}.",
+        "",
+        "| step | " + " | ".join(", ".join(nets) for nets in COST_NETS) + " |",
+        "|---|" + "---|" * len(COST_NETS),
+    ]
+    for row in own:
+        cells = [" / ".join(f"{row['figures'][v]['cost'][', '.join(nets)]:.2f}" for v in VICM) for nets in COST_NETS]
+        lines.append(f"| {row['index']} | " + " | ".join(cells) + " |")
+    lines += [
+        "",
         "## Switch gate",
         "",
-        f"We keep Ms1 and Ms2 on {'DIN and DIP' if result['chosen'] == 'first_stage' else 'CLKB'}, because "
-        f"{result['why']}.",
+        f"The block drives Ms1 and Ms2 from {form}, and the study sizes that form. At the last step the lower budget "
+        "total, or within 2 % the lower energy, belongs to the form on "
+        f"{'DIN and DIP' if result['better'] == 'first_stage' else 'CLKB'}, because {result['why']}. Both forms are "
+        "in the steps table and in the Monte Carlo below.",
         "",
-        "## Budget at the chosen size",
+        "## Budget at the block's sizes",
         "",
     ]
     for vicm in VICM:

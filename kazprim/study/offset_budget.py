@@ -425,9 +425,15 @@ def better(finals):
 
 def study(runner, log=print):
     started = commit()
+    chosen = comparator.BoostedComparator().switch_gate
+    last = len(STEPS) - 1
+
+    # the block's own switch gate at every step, and the other form at the last step beside it
     steps = []
     for index, (label, _, _) in enumerate(STEPS):
         for variant in VARIANTS:
+            if variant != chosen and index != last:
+                continue
             params = step_sizes(index, variant)
             budgets = {vicm: budget(runner, params, vicm) for vicm in VICM}
             figures = performance(runner, params)
@@ -443,9 +449,6 @@ def study(runner, log=print):
             log(f"step {index} {variant}: total {max(total.values()):.2f} mV, "
                 f"misses {', '.join(steps[-1]['misses']) or 'none'}")
 
-    # the block's own switch gate is sized; the other form is reported beside it and never chosen here
-    last = len(STEPS) - 1
-    chosen = comparator.BoostedComparator().switch_gate
     params = step_sizes(last, chosen)
     if params != comparator.BoostedComparator():
         raise StudyError("the last sizing step of the block's switch gate is not the block's default parameter object")
@@ -629,8 +632,8 @@ def report(result):
         "",
         f"The block drives Ms1 and Ms2 from {form}, and the study sizes that form. At the last step the lower budget "
         "total, or within 2 % the lower energy, belongs to the form on "
-        f"{'DIN and DIP' if result['better'] == 'first_stage' else 'CLKB'}, because {result['why']}. Both forms are "
-        "in the steps table and in the Monte Carlo below.",
+        f"{'DIN and DIP' if result['better'] == 'first_stage' else 'CLKB'}, because {result['why']}. The other form "
+        "is sized at the last step only, where both stand in the steps table, and in the Monte Carlo below.",
         "",
         "## Budget at the block's sizes",
         "",

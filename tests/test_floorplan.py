@@ -326,8 +326,8 @@ def test_built_gds_with_a_shape_past_its_box_fails(tmp_path):
 # HAND CHECK OF THE BUILT BLOCK
 # The NMOS latch pair shares its row with the first buffer's NMOS. Read off the drawn GDS, the row
 # holds six m12 units of 1.32 um of Activ and six buffer_first units of 0.81 um, with eleven gaps
-# of 0.21 um: 15.09 um. The generator's row is 4.47 um tall, 67.452 um2, and m12 holds 7.92 of its
-# 12.78 um of Activ: 41.802 um2.
+# of 0.21 um: 15.09 um. The generator's row is 4.88 um tall with the supply track between the LN and
+# LP gate tracks, 73.639 um2, and m12 holds 7.92 of its 12.78 um of Activ: 45.636 um2.
 
 def test_latch_pair_area_by_hand(generated):
     params, layout, cell, placed = generated
@@ -335,4 +335,4 @@ def test_latch_pair_area_by_hand(generated):
     assert found_rows[1].name == "NMOS latch pair, clock cells and output buffers NMOS row"
     assert found_rows[1].box.width() == 6 * 1320 + 6 * 810 + 11 * rows.UNIT_GAP
     found = floorplan.areas(cell.bbox(), found_rows)
-    assert floorplan.um2(found["NMOS latch pair"]) == pytest.approx(15.09 * 4.47 * 7.92 / 12.78, abs=0.0005)
+    assert floorplan.um2(found["NMOS latch pair"]) == pytest.approx(15.09 * 4.88 * 7.92 / 12.78, abs=0.0005)

@@ -197,8 +197,8 @@ ROWS = (
 # TRACK PLANS
 # The latch regenerates against the coupling between LP and LN twice over. A supply track parts
 # them in the rows of M1, M2 and of the reset and PMOS switches. After extraction at these sizes
-# it took the delay at ss, Vicm 0.6 V, from 1.47 ns to 1.38 ns and the energy from 357 fJ to
-# 349 fJ. A shield in every row of LP and LN would take the block past the area row.
+# it took the delay at ss, Vicm 0.6 V, from 1.47 ns to 1.43 ns. A shield in every row of LP and
+# LN would take the block past the area row.
 
 def plans():
     from ..primitives.rows import Row

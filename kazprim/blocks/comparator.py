@@ -199,19 +199,23 @@ ROWS = (
 # them in the rows of M1, M2 and of the reset and PMOS switches. After extraction at these sizes
 # it took the delay at ss, Vicm 0.6 V, from 1.47 ns to 1.43 ns. A shield in every row of LP and
 # LN would take the block past the area row.
+#
+# Which net of a pair lies nearer its devices sets a few tenths of an ohm between the sides. LP
+# and LN take turns over rows 0, 1 and 5, which cut the resistive share of the systematic offset
+# at tt, Vicm 0.9 V from 0.27 mV to 0.17 mV, measured as the extraction spread study does.
 
 def plans():
     from ..primitives.rows import Row
 
     return {
-        0: Row(channel=("VSS", "OUTP1", "LP", "LN", "OUTN1", "VSS"), gates=("VSS", "CLKD"), flipped=True),
-        1: Row(channel=("VSS", "OUTP1", "OUTN1", "VSS", "LPB", "LNB", "VSS"), gates=("VSS", "LN", "VSS", "LP", "VSS")),
+        0: Row(channel=("VSS", "OUTN1", "LN", "LP", "OUTP1", "VSS"), gates=("VSS", "CLKD"), flipped=True),
+        1: Row(channel=("VSS", "OUTP1", "OUTN1", "VSS", "LPB", "LNB", "VSS"), gates=("VSS", "LP", "VSS", "LN", "VSS")),
         2: Row(channel=("TAIL", "DIN", "DIP", "TAIL"), gates=("VSS", "INP", "INN", "VSS")),
         3: Row(channel=("VSS", "OUTP1", "OUTN1", "VSS", ("OUTP", "OUTN"), "TAIL", "CLKD", "CLKB"),
                gates=("VSS", "DIN", "DIP", "VSS", ("LPB", "LNB"), ("CLKB", "CLK"))),
         4: Row(channel=("VDD", "DIP", "OUTP1", "LP", "VDD", "LN", "OUTN1", "DIN", "VDD"),
                gates=("CLK", "VDD", "DIN", "DIP", "VDD"), flipped=True),
-        5: Row(channel=("VDD", "LP", "LN", "VDD", ("OUTP", "OUTN")), gates=("VDD", "OUTN1", "OUTP1", "VDD", ("LPB", "LNB"))),
+        5: Row(channel=("VDD", "LN", "LP", "VDD", ("OUTP", "OUTN")), gates=("VDD", "OUTN1", "OUTP1", "VDD", ("LPB", "LNB"))),
         6: Row(channel=("VDD", "LPB", "LNB", "VDD", "CLKD", "CLKB"), gates=("VDD", "LP", "LN", "VDD", ("CLKB", "CLK")),
                flipped=True),
     }

@@ -249,6 +249,12 @@ def test_series_of_supply():
     assert Side("VDD", "port VDD", "VDD", (), targets).series() == (targets, ADDED_OHMS)
 
 
+def test_series_of_a_shared_clock_is_at_its_gates():
+    targets = (("X0", 1), ("X1", 1))
+    assert Side("CLKD", "clkd inverter", None, (("X5", 0), ("X6", 0)), targets, shared=True).series() == (
+        targets, ADDED_OHMS)
+
+
 # PICKS
 
 @pytest.mark.parametrize("shares, worst", [
@@ -581,3 +587,18 @@ print ohms
         found = simulate(deck, cell, tmp_path / f"run{index}", ["ohms"])["ohms"]
         assert computed[target] > 1.0
         assert found == pytest.approx(computed[target], rel=1e-3)
+
+
+# CLOCK ITEM
+# On the block's own extraction, which make test writes before the tests run.
+
+def test_clock_item_holds_the_gates_of_each_half():
+    path = ROOT / "build" / "extracted" / "boosted_comparator.spice"
+    netlist = spread.read(path)
+    schematic = spread.schematic_devices()
+    roles = spread.match(netlist, schematic)
+    (clock,) = [item for item in spread.items(netlist, roles, schematic) if item.nets == ("CLKD",)]
+    found = {half: {roles[name] for name, _ in side.targets} for half, side in clock.sides.items()}
+    assert found == {"A": {("ms", "na")}, "B": {("ms", "nb")}}
+    assert {roles[name][0] for name, _ in clock.sides["A"].drivers} == {"clkd_inverter"}
+    assert clock.sides["A"].series() == (clock.sides["A"].targets, ADDED_OHMS)

@@ -285,17 +285,14 @@ def test_budget_nets_of_the_block():
     ("[[class]]\nnets = ['DIN']\nbudget_ff = 3\n[[class]]\nnets = ['DIN']\nbudget_ff = 5\n", "two classes"),
     ("[[class]\n", "unreadable"),
     ("", "no budgeted net"),
+    (None, "unreadable"),
 ])
-def test_bad_budget_fails(tmp_path, text, words):
+def test_bad_or_missing_budget_fails(tmp_path, text, words):
     path = tmp_path / "budget.toml"
-    path.write_text(text)
+    if text is not None:
+        path.write_text(text)
     with pytest.raises(StudyError, match=words):
         offset_budget.budget_nets(path)
-
-
-def test_missing_budget_fails(tmp_path):
-    with pytest.raises(StudyError, match="unreadable"):
-        offset_budget.budget_nets(tmp_path / "none.toml")
 
 
 def test_budget_capacitors_beside_an_extra_one():

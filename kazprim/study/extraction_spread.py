@@ -64,6 +64,11 @@ PAIRS = (
 )
 SUPPLIES = ("VDD", "VSS")
 
+# CLOCKS
+# A clock that both halves share, with the instance that drives it. Its item compares the largest
+# resistance from the driver's drains to the gates of each half.
+CLOCKS = (("CLKD", "clkd_inverter"),)
+
 # SHARES
 # The two nets of a pair are shorted together. Shorting one side alone leaves the whole resistance
 # of the other as an imbalance, which read beyond -4 mV for OUTN1 at ff and Vicm 0.6 V.
@@ -451,10 +456,12 @@ class Side:
     port: str | None
     drivers: tuple
     targets: tuple
+    shared: bool = False
 
     def series(self):
         """The pins that take the added resistor, and the ohms of each."""
-        if self.port:
+        # a driver that both halves share would raise both sides alike
+        if self.port or self.shared:
             return self.targets, ADDED_OHMS
         # k driver terminals each take k times the resistor, so that in parallel they add it once
         return self.drivers, ADDED_OHMS * len(self.drivers)
@@ -488,6 +495,17 @@ def items(netlist, roles, schematic):
             pins = tuple((name, terminal) for name, terminal, _ in role_pins(netlist, roles, wanted, supply))
             sides[half] = Side(supply, f"port {supply}", supply, (), pins)
         found.append(Item(supply, (supply,), sides))
+    for clock, driver in CLOCKS:
+        wanted = {role for role in schematic.nets if role[0] == driver}
+        pins = tuple((name, terminal) for name, terminal, _ in role_pins(netlist, roles, wanted, clock))
+        sides = {}
+        for half in ("A", "B"):
+            targets = tuple((device.name, 1) for device in netlist.devices if roles[device.name] is not None
+                            and schematic.half(roles[device.name]) == half and nets.net(device.nodes[1]) == clock)
+            if not targets:
+                raise StudyError(f"no gate of half {half} lies on {clock}")
+            sides[half] = Side(clock, driver.replace("_", " "), None, pins, targets, shared=True)
+        found.append(Item(clock, (clock,), sides))
     return found
 
 

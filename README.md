@@ -17,6 +17,8 @@ make test
 
 `make study` runs the comparator's offset budget and writes `doc/offset_budget.md`. It takes about half an hour on 8 cores and is not part of `make test`.
 
+`make energy LABEL='...'` extracts the comparator, splits its energy per decision by the group that draws it from VDD on the schematic, on the schematic with the wiring budgets and after extraction, and measures the cost of each budgeted net. It saves the run under its label in `doc/energy_split/` and writes `doc/energy_split.md` from every saved run. It takes a few minutes and is not part of `make test`.
+
 `make floorplan` draws the comparator's floorplan from its GDS into `doc/floorplan.png` and prints its area by group.
 
 `make spread` extracts the comparator five times with `signoff extract` and measures its systematic offset with every resistor shorted, with each net's resistors shorted in turn and on each distinct extraction, at every corner and Vicm. It writes `doc/extraction_spread.md` and is not part of `make test`.

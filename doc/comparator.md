@@ -20,24 +20,24 @@ One frozen parameter object, `BoostedComparator`, holds the parameter object of 
 | `mt` | single device | Mt | 1.2 um | 0.13 um |
 | `mi` | NMOS `pair_abba`, 4 units of one 2 um finger | Mi+ (A), Mi- (B) | 8 um | 0.26 um |
 | `mr` | PMOS `pair_abba`, shared gate | Mr+ (A), Mr- (B) | 1 um | 0.13 um |
-| `m78` | NMOS `pair_abba`, units of two fingers | M7 (A), M8 (B) | 12 um | 0.13 um |
+| `m78` | NMOS `pair_abba`, units of two fingers | M7 (A), M8 (B) | 10 um | 0.13 um |
 | `m12` | NMOS `pair_abba`, units of two fingers | M1 (A), M2 (B) | 6 um | 0.13 um |
-| `m34` | PMOS `pair_abba`, units of two fingers | M3 (A), M4 (B) | 8 um | 0.2 um |
-| `ms` | `tgate_pair` | Ms3, Ms4 (NMOS), Ms1, Ms2 (PMOS) | 3 um and 0.6 um | 0.2 um and 0.13 um |
+| `m34` | PMOS `pair_abba`, units of two fingers | M3 (A), M4 (B) | 6 um | 0.2 um |
+| `ms` | `tgate_pair` | Ms3, Ms4 (NMOS), Ms1, Ms2 (PMOS) | 3 um and 0.6 um | 0.16 um and 0.13 um |
 | `clkb_inverter` | inverter | CLKB from CLK | NMOS 3 um, PMOS 1 um | 0.13 um |
-| `clkd_inverter` | inverter | CLKD from CLKB | NMOS 1 um, PMOS 6 um | 0.13 um |
+| `clkd_inverter` | inverter | CLKD from CLKB | NMOS 1 um, PMOS 3 um | 0.13 um |
 | `buffer_first` | matched inverter pair | LP to LPB, LN to LNB | NMOS 1.2 um, PMOS 2.4 um | 0.13 um |
 | `buffer_second_a`, `buffer_second_b` | inverter each | LPB to OUTP, LNB to OUTN | NMOS 1 um, PMOS 2 um | 0.13 um |
 
 Every matched group has a dummy at each end of each row, tied to its bulk, and the switches also have one between the two inner units of each row (see the note *Primitives*, section Transmission gate pair). M1 and M2, and M3 and M4, are `pair_abba` groups with their gates on named nets (design review R10). The crossings run through `tgate_pair`. Ms1 and Ms2 are driven from DIN and DIP as the thesis proposes in section 3.3.2. The second buffer stage is a single inverter on each side, its two halves placed at mirror places beside M7 and M8 and beside M3 and M4.
 
-The report *Offset budget of the boosted comparator* sized the block through the six steps of its section Sizing steps. A seventh step, extracted load, came from the layout. It stands in the study's code, but the report has not been written with it (see Not done yet). At the schematic's sizes the first layout carried 25 fF to 35 fF of wiring on each differential node, and its extracted netlist made no decision within the 2 ns compare phase at any corner (exploration runs before commit bf8a7e8, whose figures were not kept). Latch pairs about three times as wide won the speed back. `signoff run` at commit 5383b4b, with M7 and M8 still at 3 um, then read an offset sigma of 13.4 mV and 17.3 mV, so M7 and M8 went to four times their width and the tail to 1.2 um. For the same load the first buffer stage grew to four times its width, and the second stage and the clock inverters to twice theirs.
+The block was sized twice. The report *Offset budget of the boosted comparator* sized it on the schematic, and the first layout's wiring then forced latch pairs about three times as wide and M7 and M8 four times as wide (commit a1817c8). On the compact layout the block was sized again against all of its rows at once (section Sizing on the compact layout below). The sizes above are the third sizing there. They hold every binding row after extraction except energy.
 
 ## Operation
 
 In reset, Mr+ and Mr- hold DIP and DIN at VDD. M7 and M8 then hold OUTP1 and OUTN1 at VSS, M3 and M4 pull LP and LN to VDD, and the switches are off. When CLK rises, the tail discharges DIP and DIN at rates set by the input. CLKD follows CLK through two inverters. On the schematic `tests/test_comparator.py` (`test_clock_delay`) measured its rising edge 53.0 ps after CLK at tt, at commit 56a7acc. The extracted netlist's clock wiring delays it further, which this note does not measure. CLKD turns on Ms3 and Ms4, and current from LP and LN through the switches lifts OUTP1 and OUTN1. The side whose M7 or M8 is released first wins, and the latch regenerates. When INP > INN, DIN falls first, OUTP1 rises, M4 turns off and LN falls, so OUTN falls.
 
-The 1.2 um tail keeps the first stage integrating while the latch regenerates. M7 and M8 are twice as wide as M1 and M2, so the signal current into OUTP1 and OUTN1 outweighs the latch devices' mismatch. The two buffer stages keep the user's load off LP and LN.
+The 1.2 um tail keeps the first stage integrating while the latch regenerates. M7 and M8 are 1.7 times as wide as M1 and M2, so the signal current into OUTP1 and OUTN1 outweighs the latch devices' mismatch. The two buffer stages keep the user's load off LP and LN. Ms3 and Ms4 are 0.16 um long rather than 0.2 um, which keeps the latch regenerating at the fs corner with VDD 0.81 V on the schematic (see Sizing on the compact layout).
 
 ## Layout
 
@@ -47,78 +47,81 @@ The layout stands on seven device rows drawn by the row placer of the note *Prim
 
 | row, bottom to top | groups, from the ends inward | width, um | height, um |
 |---|---|---|---|
-| 1, NMOS | `ms` NMOS half (Ms3, Ms4) | 11.48 | 3.24 |
-| 2, NMOS | `m12` (M1, M2), `buffer_first` NMOS | 15.09 | 4.47 |
+| 1, NMOS | `ms` NMOS half (Ms3, Ms4) | 10.92 | 3.24 |
+| 2, NMOS | `m12` (M1, M2), `buffer_first` NMOS | 15.09 | 4.88 |
 | 3, NMOS | `mi` (Mi+, Mi-) | 11.29 | 3.90 |
-| 4, NMOS | `m78` (M7, M8), second buffer NMOS, then the CLKD inverter, Mt and the CLKB inverter in the middle | 14.58 | 5.72 |
-| 5, PMOS | `mr` (Mr+, Mr-), `ms` PMOS half (Ms1, Ms2) | 13.05 | 5.29 |
+| 4, NMOS | `m78` (M7, M8), second buffer NMOS, then the CLKD inverter, Mt and the CLKB inverter in the middle | 14.58 | 5.70 |
+| 5, PMOS | `mr` (Mr+, Mr-), `ms` PMOS half (Ms1, Ms2) | 13.05 | 5.70 |
 | 6, PMOS | `m34` (M3, M4), second buffer PMOS | 11.85 | 4.31 |
-| 7, PMOS | `buffer_first` PMOS, then the CLKD and CLKB inverters in the middle | 9.48 | 4.47 |
+| 7, PMOS | `buffer_first` PMOS, then the CLKD and CLKB inverters in the middle | 8.46 | 4.47 |
+
+`kazprim/views/floorplan.py` printed these sizes at commit 2d354d1.
 
 Groups that share a net stand next to each other. Mi lies below M7 and M8 and the reset Mr+ and Mr- lies just across the well edge above them, so DIP and DIN join four groups in three rows. M7 and M8 and M1 and M2 sit one row apart on OUTP1 and OUTN1, the switches lie beside the latch on OUTP1 and LP, and the first buffer shares its rows with M1, M2 and the clock cells.
 
 - A track runs only from the first to the last contact of its net in its row, plus its via landing. Where another net's contact lies between, the track falls in pieces, and each piece reaches a strap of its net.
 - The tracks of a differential pair in one row take one span, mirrored about the axis, because the A units of an ABBA group lie outside its B units. The second buffer's OUTP and OUTN share one height, one half on each side.
 - Nets of several rows are joined by vertical Metal3 straps. The A side of each differential net runs left of the axis and the B side at the mirror place, two track pitches (0.82 um) from their neighbours, and the two straps of a pair span one height. A strap joins only the rows that its net reaches. From the axis outward stand CLK, CLKD and CLKB, TAIL, LPB and LNB, OUTP1 and OUTN1, DIN and DIP, LP and LN, and OUTP and OUTN. OUTP1 and OUTN1 stand inside DIN and DIP because outside them OUTN1's largest driver-to-terminal resistance ran 0.38 ohm above OUTP1's, past its bound in the extraction spread study.
+- In rows 2 and 5 a supply track lies between the tracks of LP and LN, since the latch regenerates against their coupling twice over. It cut that coupling from 13.2 fF to 8.5 fF and the delay at ss and Vicm 0.6 V from 1.47 ns to 1.43 ns (exploration at the final sizes before commit bf583ec, and the signoff run at commit bf583ec). Shields in the other three rows of LP and LN would take the block to 635 um2, past the area row.
+- Which net of a pair lies nearer its devices sets a few tenths of an ohm between the two sides. LP and LN take turns over rows 1, 2 and 6, which cut the resistive share of the systematic offset at tt and Vicm 0.9 V from 0.27 mV to 0.16 mV (report *Extraction spread of the comparator's systematic offset*, at commits 2d354d1 and 9d819b4).
 - The ports INP, INN, CLK, OUTP and OUTN are labelled on their first Metal2 track, and VDD and VSS on their rings. The inner nets carry text labels without pins, which the extraction and the geometry check read.
 
 ### Floorplan and area
 
-Each row's box is split among its units in proportion to their Activ widths, and what no row covers counts as rings and routing. `kazprim/views/floorplan.py` printed this table at commit e4e59a1.
+Each row's box is split among its units in proportion to their Activ widths, and what no row covers counts as rings and routing. `make floorplan` printed this table at commit 2d354d1.
 
 | group | area, um2 | budget, um2 |
 |---|---|---|
-| first stage | 49.44 | 90 |
-| first-stage reset | 31.86 | 35 |
-| latch inputs | 52.93 | 35, over |
-| NMOS latch pair | 41.80 | 40, over |
+| first stage | 49.42 | 90 |
+| first-stage reset | 34.33 | 35 |
+| latch inputs | 52.74 | 35, over |
+| NMOS latch pair | 45.64 | 40, over |
 | PMOS latch pair | 43.10 | 40, over |
-| transmission gates | 74.37 | 50, over |
-| clock cells and output buffers | 101.06 | 60, over |
-| rings and routing | 190.51 | 150, over |
-| block | 585.07 | 600, the area row |
+| transmission gates | 75.43 | 50, over |
+| clock cells and output buffers | 98.76 | 60, over |
+| rings and routing | 198.83 | 150, over |
+| block | 598.26 | 600, the area row |
 
-The block is 16.49 um wide and 35.48 um tall, against 12.88 um and 46.39 um for the first layout. Its aspect ratio of 2.15 to 1 misses the architecture's 2:1 (see Not done yet). The rows are as tall as their track stacks, and the groups' shares of the area grew because each row now carries the tracks of every group in it. `tests/test_area.py` keeps the six groups over their budgets as listed misses.
+The block is 16.49 um wide and 36.28 um tall, against 12.88 um and 46.39 um for the first layout. Its aspect ratio of 2.20 to 1 misses the architecture's 2:1 (see Not done yet). The rows are as tall as their track stacks, so the smaller devices of this sizing did not shrink them, and the two shield tracks added 0.82 um of height. `tests/test_area.py` keeps the six groups over their budgets as listed misses.
 
 ## Extraction
 
-`signoff` extracts the layout with Magic, with resistance and capacitance (`parasitics = "rc"` in `signoff/comparator.toml`), and every bench of the configuration runs on that netlist. `make test` writes the same netlist with `signoff extract` to `build/extracted/boosted_comparator.spice` for the project's own checks. At commit de4a885 the extracted netlist holds 945 resistors, 698 of them on VDD and VSS, and 552 capacitors, against 1,445 resistors and 520 capacitors for the first layout. The seven rows first gave 1,585 resistors, 1,338 on the supplies. Each loop of a net adds resistors to Magic's unsimplified extraction, and the supply nets had one for every bulk track tied to both sides of its ring and for every terminal landed on two or three bulk tracks. A bulk terminal now lands on its nearest bulk track only, and a bulk shield, which carries no current, on one side of its ring. That cut one 66 ns pattern run at tt from 30.4 s to 20.3 s on one thread (exploration before commit 917a48b, both netlists run side by side on one core each), against 9.9 s with the supply resistors shorted.
+`signoff` extracts the layout with Magic, with resistance and capacitance (`parasitics = "rc"` in `signoff/comparator.toml`), and every bench of the configuration runs on that netlist. `make test` writes the same netlist with `signoff extract` to `build/extracted/boosted_comparator.spice` for the project's own checks. At commit 405bc44 the extracted netlist holds 856 resistors, 614 of them on VDD and VSS, and 548 capacitors. At the sizes of commit a1817c8 the seven rows gave 945 resistors (698 on the supplies), and the first layout 1,445 resistors and 520 capacitors. The seven rows first gave 1,585 resistors, 1,338 on the supplies. Each loop of a net adds resistors to Magic's unsimplified extraction, and the supply nets had one for every bulk track tied to both sides of its ring and for every terminal landed on two or three bulk tracks. A bulk terminal now lands on its nearest bulk track only, and a bulk shield, which carries no current, on one side of its ring. That cut one 66 ns pattern run at tt from 30.4 s to 20.3 s on one thread (exploration before commit 917a48b, both netlists run side by side on one core each), against 9.9 s with the supply resistors shorted.
 
 ### Wiring against its budget
 
-`kazprim/checks/wiring.py` sums the capacitors of each inner net over all its resistor pieces, with a coupling capacitor counted on both of its nets, and holds the net to the budget table of the architecture (section Floorplan, wiring and energy), kept in `kazprim/blocks/wiring_budget.toml`. A net over its budget fails unless `signoff/pending` lists it. `make test` runs it, and on the extraction of commit de4a885 it printed:
+`kazprim/checks/wiring.py` sums the capacitors of each inner net over all its resistor pieces, with a coupling capacitor counted on both of its nets, and holds the net to the budget table of the architecture (section Floorplan, wiring and energy), kept in `kazprim/blocks/wiring_budget.toml`. A net over its budget fails unless `signoff/pending` lists it. `make test` runs it, and on the extraction of commit 405bc44 it printed:
 
-| net | wiring, fF | budget, fF | first layout, fF |
+| net | wiring, fF | budget, fF | sizes of commit a1817c8, fF |
 |---|---|---|---|
-| DIP, DIN | 26.61, 26.58 | 3 | 26.3, 26.4 |
-| OUTP1, OUTN1 | 33.37, 33.33 | 5 | 35.0, 35.0 |
-| LP, LN | 34.17, 34.08 | 5 | 34.8, 34.8 |
-| LPB, LNB | 13.91, 13.72 | 3 | 17.5, 17.5 |
-| OUTP, OUTN | 6.57, 6.55 | 3 | |
-| CLKB | 9.74 | 3 | 12.4 |
-| CLKD | 16.78 | 3 | 18.4 |
-| TAIL | 11.70 | 3 | |
-| CLK | 10.95 | 10 | |
+| DIP, DIN | 26.81, 26.78 | 3 | 26.61, 26.58 |
+| OUTP1, OUTN1 | 33.54, 33.41 | 5 | 33.37, 33.33 |
+| LP, LN | 34.63, 34.56 | 5 | 34.17, 34.08 |
+| LPB, LNB | 13.52, 13.33 | 3 | 13.91, 13.72 |
+| OUTP, OUTN | 6.63, 6.61 | 3 | 6.57, 6.55 |
+| CLKB | 9.31 | 3 | 9.74 |
+| CLKD | 15.89 | 3 | 16.78 |
+| TAIL | 11.69 | 3 | 11.70 |
+| CLK | 10.86 | 10 | 10.95 |
 
-Every net is over its budget and stands open in `signoff/pending` with its figure, for the resizing issue to close. The first layout's figures come from its note at commit 3e0df43, which listed only the nets shown. The compact rows barely moved the differential nets, for three reasons.
+Every net is over its budget and stands open in `signoff/pending` with its figure. The resizing left the wiring where it was, for two reasons.
 
-- The tracks of a pair lie side by side in every row of an ABBA group, since both nets reach the whole group. LP couples 13.2 fF to LN of its 34.2 fF, DIN 8.7 fF to DIP and OUTP1 7.6 fF to OUTN1. The pair's other coupling goes to the supply tracks (11.0 fF from OUTP1 to VSS) and to the same side's nets (5.3 fF from LP to OUTP1).
-- The groups themselves carry much of it. Each matched group drawn alone with its ring at the block's sizes and extracted (`make balance`, exploration before commit ac2d71d, not kept) gave about 12.6 fF on DIN, and the block adds about 14 fF through straps, longer balanced tracks and the stubs to the gate tracks.
-- The sizes of commit a1817c8 made the groups wide. M7 and M8 are 12 um a side, M1 and M2 6 um and M3 and M4 8 um, so the rows are 11 um to 15 um wide and a pair's tracks span most of them.
+- A unit's finger width sets the height of its row, not the row's width, and the rows are as tall as their track stacks. The tracks span the groups' fingers, which the resizing kept (two fingers a unit, two units a side), so every track kept its length.
+- The tracks of a pair lie side by side in every row of an ABBA group, since both nets reach the whole group. The shield tracks of rows 2 and 5 turned 4.7 fF of LP to LN coupling into coupling to the supplies, which speeds the regeneration but leaves each net's sum about where it was.
 
-A track pitch wider than 0.41 um would cut the pair coupling, but each extra pitch costs 0.41 um of height in a row, and the block stands at 585 of its 600 um2. The resizing issue shrinks the groups and with them every track.
+The budgets ask for about a fifth of the present wiring. A net that reaches five rows of 11 um to 15 um tracks, as LP and OUTP1 do, cannot get there by sizes, and the floorplan would need groups of fewer, taller fingers in fewer rows.
 
 ### Capacitance balance
 
-`kazprim/checks/capacitance.py` sums the extracted capacitance of each differential pair and holds the difference to a bound. The bound keeps the systematic offset from that pair's wiring under a third of the 0.5 mV that the offset_systematic limit leaves for capacitance (design review R15), at the larger offset per 0.1 fF of the pair's two nodes in the report *Offset budget of the boosted comparator*. A pair whose shifts all lie below the study's resolution gets no bound, and the check says so. `make test` runs it on the extracted netlist, and on the extraction of commit de4a885 it printed:
+`kazprim/checks/capacitance.py` sums the extracted capacitance of each differential pair and holds the difference to a bound. The bound keeps the systematic offset from that pair's wiring under a third of the 0.5 mV that the offset_systematic limit leaves for capacitance (design review R15), at the larger offset per 0.1 fF of the pair's two nodes in the report *Offset budget of the boosted comparator*. A pair whose shifts all lie below the study's resolution gets no bound, and the check says so. `make test` runs it on the extracted netlist, and on the extraction of commit 9d819b4 it printed:
 
 | pair | first, fF | second, fF | difference, fF | bound, fF | offset, mV |
 |---|---|---|---|---|---|
-| DIP, DIN | 26.607 | 26.580 | +0.027 | 0.044 | 0.105 |
-| LP, LN | 34.170 | 34.081 | +0.089 | 0.129 | 0.115 |
-| OUTP1, OUTN1 | 33.372 | 33.327 | +0.045 | 0.123 | 0.061 |
+| DIP, DIN | 26.808 | 26.782 | +0.026 | 0.067 | 0.065 |
+| LP, LN | 34.622 | 34.562 | +0.061 | 0.231 | 0.044 |
+| OUTP1, OUTN1 | 33.546 | 33.408 | +0.138 | 0.340 | 0.068 |
 
-These bounds come from the budget's run at commit 5a46420, at the sizes before the last sizing step (see Not done yet).
+These bounds come from the budget's run at commit 80f700d, on the schematic with the wiring budgets at the final sizes. There OUTP1 moves the offset by 0.049 mV per 0.1 fF against 0.135 mV in the run at commit 5a46420, so its bound is wider. The difference on OUTP1 and OUTN1 grew from 0.045 fF at the sizes of commit a1817c8 to about 0.13 fF at the final sizes, with the shields or without them (exploration before commit bf583ec). We have not traced it. The clock cells in the middle of rows 4 and 7 are not mirror images of each other, and the CLKD inverter's PMOS in four fingers instead of two took the difference to 0.092 fF (exploration, not kept).
 
 - The two straps of a pair span one height, and a pair's tracks in one row take one span mirrored about the axis.
 - `tests/test_capacitance.py` adds a capacitor just past the bound to each of the six nets in turn and the check fails, and one just inside and it passes. A netlist without one of the nets fails. An ngspice AC run of the extracted netlist without its devices gives DIN's total within 1 % of the check's sum.
@@ -129,60 +132,91 @@ These bounds come from the budget's run at commit 5a46420, at the sizes before t
 
 ## Results after extraction
 
-The figures below come from `signoff run signoff/comparator.toml` at commit de4a885, on the extracted netlist of the seven-row layout, with nominal models except where samples are named. Each row holds at tt 27 C, ss 0 C and ff 85 C with VDD 0.9 V unless the row names fewer corners. The figures in brackets are the first layout's, from its run at commit 3e0df43 at the same sizes.
+The figures below come from `signoff run signoff/comparator.toml` at commit 9d819b4, on the extracted netlist of the seven-row layout at the final sizes, with nominal models except where samples are named. Each row holds at tt 27 C, ss 0 C and ff 85 C with VDD 0.9 V unless the row names fewer corners. The figures in brackets are those of the same layout at the sizes of commit a1817c8, from its run at commit de4a885.
 
 | row | limit | tt 0.6 V | tt 0.9 V | ss 0.6 V | ss 0.9 V | ff 0.6 V | ff 0.9 V |
 |---|---|---|---|---|---|---|---|
-| delay (ns) | at most 1.5 | 1.097 (1.126) | 1.032 (1.063) | 1.398 (1.437) | 1.290 (1.326) | 0.872 (0.916) | 0.860 (0.927) |
+| delay (ns) | at most 1.5 | 1.157 (1.097) | 1.088 (1.032) | 1.428 (1.398) | 1.348 (1.290) | 0.885 (0.872) | 0.883 (0.860) |
 | pattern | at least 16 | 16 (16) | 16 (16) | 16 (16) | 16 (16) | 16 (16) | 16 (16) |
-| offset_systematic (mV) | within ±1 | -0.1875 (+0.3125) | -0.1875 (+0.3125) | -0.1875 (+0.1875) | -0.1875 (+0.3125) | -0.1875 (+0.4375) | -0.1875 (+0.5625) |
-| energy (fJ) | at most 150 | 421.0 (443.0), missed | 405.1 (426.8), missed | | | | |
+| offset_systematic (mV) | within ±1 | -0.1875 (-0.1875) | -0.1875 (-0.1875) | -0.0625 (-0.1875) | -0.1875 (-0.1875) | -0.3125 (-0.1875) | -0.1875 (-0.1875) |
+| energy (fJ) | at most 150 | 357.5 (421.0), missed | 359.6 (405.1), missed | | | | |
 
-The delay is the slower of +1 mV and -1 mV. On the seven-row layout the -1 mV decision is the slower one at every point, by 33 ps to 39 ps, which agrees with the negative systematic offset. The offset search resolves 0.125 mV.
+The delay is the slower of +1 mV and -1 mV, and the -1 mV decision is the slower one at every point. The offset search resolves 0.125 mV.
 
 | row | limit | Vicm 0.6 V | Vicm 0.9 V |
 |---|---|---|---|
-| offset, sigma of 40 samples at tt (mV) | at most 8 | 5.34 (4.31) | 6.16 (5.04) |
-| offset_mean of the same samples (mV) | within ±3 | -0.79 (-1.13) | -1.21 (-1.29) |
-| offset_stretch (mV, stretch) | at most 4 | 5.34, missed | 6.16, missed |
+| offset, sigma of 40 samples at tt (mV) | at most 8 | 3.42 (5.34) | 5.38 (6.16) |
+| offset_mean of the same samples (mV) | within ±3 | +0.29 (-0.79) | +0.41 (-1.21) |
+| offset_stretch (mV, stretch) | at most 4 | 3.42, met | 5.38, missed |
 
-The lowvdd_yield row (tt, VDD 0.81 V, ±30 mV, window 2.0 ns) resolved 40 of 40 samples at Vicm 0.6 V and at 0.81 V. The area row reads 585.07 um2 against 600 um2. The project's own row `offset_load`, with 5 fF on one output and 6 fF on the other in both orders, read -0.1875 mV at every corner and Vicm, inside its ±1 mV bound. Noise and kickback have no bench yet.
+The lowvdd_yield row (tt, VDD 0.81 V, ±30 mV, window 2.0 ns) resolved 40 of 40 samples at Vicm 0.6 V and at 0.81 V. The area row reads 598.26 um2 against 600 um2. The project's own row `offset_load`, with 5 fF on one output and 6 fF on the other in both orders, read -0.0625 mV to -0.3125 mV over the corners and Vicm, inside its ±1 mV bound. Noise and kickback have no bench yet.
 
-The sigma rose by about 1 mV at both Vicm at the same sizes. We have not traced it, and the resizing issue measures the offset budget again on this layout.
+The energy row is missed by a factor of 2.4 and stands in `signoff/pending` with these figures, after the three sizings of the next section. The final sizes cut the energy by 64 fJ and 46 fJ and the offset sigma by 1.9 mV and 0.8 mV, for 13 ps to 60 ps of delay.
 
-### Energy
+## Sizing on the compact layout
 
-The energy row is missed by a factor of 2.8, and it stands in `signoff/pending` with these figures. The seven-row layout cut 22 fJ, because the wiring on the differential nets barely moved (see Wiring against its budget), and the sizes are still those that the first layout's wiring forced. The resizing issue splits the energy by group and sizes the block on this layout against the wiring budgets.
+We sized the block against all of its rows at once, first on the schematic with every net's wiring budget as a capacitor and then after extraction. The report *Energy split of the boosted comparator* splits the energy per decision by the group that draws it from VDD, and the report *Offset budget of the boosted comparator* records each sizing step with its budget total, its energy and delay, its decisions at the crossings and its cost per net. Each sizing below was laid out on the seven-row floorplan and extracted. The schematic figures are with the budget capacitors.
+
+| sizing | sizes | energy, schematic (fJ) | delay at ss, schematic (ns) | budget total (mV) | energy after extraction (fJ) | delay at ss after extraction (ns) |
+|---|---|---|---|---|---|---|
+| first compact layout | commit a1817c8, step 0 of the offset budget | 314.1, 295.6 | 0.92 | 4.32, 4.62 | 421.0, 405.1 | 1.398 |
+| 1, the R11 targets | step 6: tail 0.7 um, M7, M8 3 um, M1, M2 1.5 um, M3, M4 3 um, Ms3, Ms4 1.5 um at 0.16 um, smaller clock cells and buffers | 125.6, 138.7 | 1.17 | 4.99, 5.77 | 253.9, 269.8 | no decision |
+| 2, shield tracks alone | commit a1817c8 with LP and LN shielded in rows 2 and 5 | as first | as first | as first | 420.8, 405.1 | 1.376 |
+| 3, final | step 7, the block's default | 255.1, 245.9 | 1.00 | 4.33, 4.70 | 357.5, 359.6 | 1.428 |
+
+Energies are at Vicm 0.6 V and 0.9 V, and delays the slower of the two. The first sizing's schematic figures come from the exploration runs before commit bf583ec, which the offset budget's step 6 repeats. The extracted figures of sizings 1 and 2 come from the same exploration, with the project's energy and delay decks on a layout built and extracted at those sizes. The third comes from the signoff run at commit 9d819b4. The schematic figures of the first compact layout and the third sizing come from the offset budget's run at commit 80f700d. With M7 and M8 at 2 um a finger the third sizing read 336 fJ and 347 fJ, but an offset sigma of 7.3 mV at Vicm 0.9 V, against 5.3 mV at 2.5 um (exploration on a layout variant, not kept).
+
+- The first sizing meets all four targets of design review R11 on the schematic. After extraction it made no decision within the compare phase at tt or ss, and its block grew to 607 um2 because its single-finger clock cells widened a row. At the sizes of step 5 the extracted latch settled at its balanced state, with LP and LN near 0.63 V and OUTP1 and OUTN1 near 0.25 V at tt, and separated only when CLK fell. The wiring on each latch node is five to seven times its budget, so the sizes that the budgets allow cannot drive it.
+- The shields speed the regeneration, and the energy does not move.
+- The third sizing is the smallest we found that holds every binding row after extraction with some margin. M3 and M4 at 1.25 um a finger made no decision at ss, M7 and M8 at 1.5 um a finger took the delay at ss past 1.5 ns, and a wider tail (1.5 um) or a later CLKD edge drew more energy, not less (exploration, not kept).
+
+### Where the energy goes
+
+The energy split at the final sizes (commit 9d819b4) gives, at Vicm 0.6 V and 0.9 V:
+
+| group | schematic (fJ) | with budget capacitors (fJ) | after extraction (fJ) |
+|---|---|---|---|
+| latch PMOS pair, M3 and M4 | 134.5, 113.7 | 147.5, 125.8 | 205.3, 195.5 |
+| first-stage reset, Mr+ and Mr- | 55.2, 68.4 | 61.0, 74.8 | 76.8, 89.8 |
+| clock cells | 19.7, 19.7 | 24.7, 24.7 | 44.9, 45.0 |
+| first buffer | 10.3, 8.9 | 12.5, 11.1 | 18.1, 17.6 |
+| second buffer | 6.9, 7.0 | 9.4, 9.5 | 12.3, 12.3 |
+| total | 226.5, 217.7 | 255.1, 245.9 | 357.3, 360.2 |
+
+- M3 and M4 draw most of the energy, and most of theirs while CLK is high. On the schematic with the budget capacitors at Vicm 0.6 V they drew 114 fJ during the compare phase and 33 fJ in reset (one run at commit 2d354d1 with the split's sources, integrated over each half of one cycle). When CLKD turns the switches on, M3 and M4 drive current through Ms3 and Ms4 into M7 and M8 until DIP and DIN have fallen, and then through M1 and M2 until the latch decides. This is the current that gives the latch its boost (thesis section 3.2), and the charging of LP, LN, OUTP1 and OUTN1 is the smaller part.
+- The reset draws the charge of DIP and DIN, which both fall each cycle. At 26.8 fF of wiring each they cost 2.2 fJ/fF and 1.6 fJ/fF, the dearest of the budgeted nets (report *Energy split of the boosted comparator*, cost per fF), because a slower first stage keeps the latch current flowing for longer.
+- Extraction adds 131 fJ and 143 fJ. Of these 71 fJ and 82 fJ are in the latch PMOS pair, which conducts for longer with 27 fF to 35 fF on each latch node, and 25 fJ in the clock cells, which charge 16 fF on CLKD and 9 fF on CLKB against their 3 fF budgets.
+- 150 fJ is out of reach on this floorplan. The final sizes draw 255 fJ and 246 fJ on the schematic even with every wiring budget met, so they would need the budgets and smaller devices both. The sizes that meet 140 fJ there decide nothing with the present wiring. Meeting the row needs a floorplan with about a fifth of the present wiring, and then the first sizing.
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults` that changes the unit list of one group. The netlist and the layout both take their units from that list, so both views follow the patch, and LVS matches on every faulted copy. The run at commit de4a885 gave:
+Each fault is a patch in `tests/faults` that changes the unit list of one group. The netlist and the layout both take their units from that list, so both views follow the patch, and LVS matches on every faulted copy. The run at commit 9d819b4 gave:
 
 | entry | change | row | result |
 |---|---|---|---|
-| `ms1_wide` | Ms1 at three times its width | delay | caught: +1 mV decides the wrong way, 2.0 ns printed |
-| `ms1_wide_pattern` | the same | pattern | caught: 8 of 16 at tt, Vicm 0.9 V, and 5 of 6 points below 16 |
-| `input_finger_halved` | unit a0 of Mi+, one 2 um finger, at 1 um | offset_mean | caught: mean +8.28 mV at Vicm 0.6 V and +8.98 mV at 0.9 V |
-| `input_finger_halved_systematic` | the same | offset_systematic | caught: 8.44 mV to 12.94 mV over the corners |
-| `input_finger_halved_sigma` | the same | offset | not caught, a listed miss: sigma 5.49 mV and 6.33 mV |
+| `ms1_wide` | Ms1 at three times its width | delay | caught: 2.0 ns printed at 6 of the 12 decisions |
+| `ms1_wide_pattern` | the same | pattern | caught: 8 or 9 of 16 at all six points |
+| `input_finger_halved` | unit a0 of Mi+, one 2 um finger, at 1 um | offset_mean | caught: mean +10.03 mV at Vicm 0.6 V and +10.72 mV at 0.9 V |
+| `input_finger_halved_systematic` | the same | offset_systematic | caught: 8.31 mV to 12.81 mV over the corners |
+| `input_finger_halved_sigma` | the same | offset | not caught, a listed miss: sigma 4.32 mV and 5.96 mV |
 
-The pattern entry holds the Ms1 patch to a second row, which it fails at five of the six points. The last entry is the miss of design review R2. `signoff` takes sigma about the sample mean, and the fault moves the sigma by 0.2 mV while it moves the mean by about 9 mV. Each unit of the input pair is one finger and its own instance, so no instance is split by the fault.
+The last entry is the miss of design review R2. `signoff` takes sigma about the sample mean, and the fault moves the sigma by 0.9 mV and 0.6 mV while it moves the mean by about 10 mV. Each unit of the input pair is one finger and its own instance, so no instance is split by the fault.
 
 ## Systematic offset on every extraction
 
-`signoff` extracts one GDS into netlists that differ from run to run in which resistor piece of a net takes each device terminal and coupling capacitor. On the first layout one draw read offset_systematic 1.1875 mV at ff and Vicm 0.9 V, and a clean clone of main failed its CI on such a draw. We therefore hold the offset by two readings that repeat, and report the draws as a check (design review R13). The report *Extraction spread of the comparator's systematic offset* (`make spread`, commit de4a885) gives every figure, and these are its results over tt, ss and ff at both Vicm:
+`signoff` extracts one GDS into netlists that differ from run to run in which resistor piece of a net takes each device terminal and coupling capacitor. On the first layout one draw read offset_systematic 1.1875 mV at ff and Vicm 0.9 V, and a clean clone of main failed its CI on such a draw. We therefore hold the offset by two readings that repeat, and report the draws as a check (design review R13). The report *Extraction spread of the comparator's systematic offset* (`make spread`, commit 2a52f7e, at the layout of commit 9d819b4) gives every figure, and these are its results over tt, ss and ff at both Vicm:
 
-| reading | bound | result |
-|---|---|---|
-| every resistor shorted | within ±0.5 mV | -0.302 mV to -0.163 mV |
-| resistive share, all resistors less all shorted | under 0.25 mV | +0.014 mV to +0.066 mV |
-| five extractions, offset with all resistors | check only | 3 distinct netlists, -0.265 mV to -0.124 mV |
+| reading | bound | result | at commit de4a885 |
+|---|---|---|---|
+| every resistor shorted | within ±0.5 mV | -0.247 mV to +0.058 mV | -0.302 mV to -0.163 mV |
+| resistive share, all resistors less all shorted | under 0.25 mV | -0.199 mV to -0.010 mV | +0.014 mV to +0.066 mV |
+| five extractions, offset with all resistors | check only | 5 distinct netlists, -0.274 mV to -0.093 mV | 3 distinct netlists |
 
-- A pair's share is taken by shorting both of its nets together. DIN and DIP, OUTP1 and OUTN1, LP and LN, VDD and VSS carry more than 0.05 mV at some point. The largest are 0.219 mV on VSS and 0.189 mV on LP and LN at ff and Vicm 0.9 V, and they partly cancel.
-- The offset per ohm is steepest behind the drains of M7 and M8, at 0.203 mV per ohm at ff and Vicm 0.9 V. Their largest driver-to-terminal resistances, 57.82 ohm and 57.94 ohm, differ by 0.12 ohm against a bound of 0.25 ohm.
-- With the straps of OUTP1 and OUTN1 outside those of DIN and DIP, the two sides differed by 0.38 ohm, past the bound (study at commit 2e48d9e, not kept). Moving them inside mended it and took 1.6 fF off OUTP1 and OUTN1. It also moved the offset with all resistors shorted from about -0.1 mV to about -0.2 mV, through the capacitance balance of the pairs.
-- On the first layout the draws spread offset_systematic at ff and Vicm 0.9 V from 0.5625 mV to 1.1875 mV. On the seven-row layout they lie within 0.034 mV of each other at every point.
-- As a second check the readings with all resistors agree in sign with the `signoff run` below at every point, whose search resolves 0.125 mV.
+- A pair's share is taken by shorting both of its nets together. DIN and DIP, LP and LN, VDD and VSS carry more than 0.05 mV at some point. The largest are -0.258 mV on LP and LN and +0.197 mV on VSS, both at ff and Vicm 0.9 V, and they partly cancel.
+- The LP and LN share grew from 0.189 mV at the old sizes. Which net of the pair lies nearer its devices in each row sets a few tenths of an ohm between the sides, and with the shield tracks LP and LN lay two pitches apart in depth. The first run at the final sizes (commit 2d354d1) read a resistive share of 0.270 mV, past the bound. LP and LN now take turns over rows 1, 2 and 6, and the largest share is 0.199 mV.
+- CLKD, which both halves share, carried 0.051 mV at ff and Vicm 0.9 V in the run at commit 9d819b4, so the study now holds it like a supply, by the largest resistance from the CLKD inverter to the Ms3 and Ms4 gates. The two sides differ by 0.70 ohm at 0.8 uV per ohm.
+- The largest driver-to-terminal resistances of each pair and supply differ by at most 2.64 ohm (DIN and DIP, against a bound of 13.44 ohm), and LP and LN by 0.07 ohm against 1.33 ohm.
+- As a second check the readings with all resistors agree in sign with the `signoff run` above at every point, whose search resolves 0.125 mV.
 
 ## Sign-off runs and CI time
 
@@ -205,15 +239,18 @@ The time of an extracted transient follows the resistors of the netlist, most of
 | first layout, commit a1817c8 | 1,445, 1,197 | 520 | 30.8 s | 39 min 7 s: 15 min 23 s rows, 23 min 44 s faults |
 | seven rows, commit abf689a | 1,585, 1,338 | 552 | 30.4 s | 34 min 45 s: 13 min 47 s rows, 20 min 58 s faults |
 | seven rows, one bulk landing, commit de4a885 | 945, 698 | 552 | 19.0 s | 26 min 3 s: 10 min 24 s rows, 15 min 38 s faults |
+| final sizes, commit 9d819b4 | 856, 614 | 552 | 19.1 s to 21.7 s | 20 min 47 s: 8 min 46 s rows, 12 min 0 s faults |
 
 - The pattern runs were timed with the project's pattern deck at tt and Vicm 0.6 V, one ngspice thread on a core of its own, while other runs used other cores. The first layout's figure is the architecture's. The time moves with the machine's load: the same deck on the netlist of commit de4a885 took 24.0 s inside the extraction spread study, with six runs at once. With the supply resistors shorted the first seven-row netlist took 9.9 s, so the supplies still cost about half of the run.
-- The configuration times are those of `signoff run signoff/comparator.toml` under `taskset -c 0,1` on a clean clone at each commit. The primitives configuration took 15 s and `make` 20 s in the same run at commit de4a885.
-- The comparator configuration now stands under the architecture's 30 minutes. The extraction misses its 600-resistor goal with 945.
+- The final sizes' pattern runs were timed inside the extraction spread study, with two runs at once, at commits 9d819b4 and 2a52f7e.
+- The configuration times are those of `signoff run signoff/comparator.toml` on 2 cores of their own (`taskset -c 0,1` up to commit de4a885, `taskset -c 6,7` at commit 9d819b4) on a clean clone at each commit. The primitives configuration took 15 s and `make` 20 s in the run at commit de4a885.
+- The comparator configuration stands under the architecture's 30 minutes. The extraction misses its 600-resistor goal with 856.
 
 ## Not done yet
 
-- The energy row is missed, see Energy, and every inner net is over its wiring budget. Both wait for the resizing issue.
-- The aspect ratio is 2.15 to 1, against the architecture's 2:1. The height is set by the track stacks, 75 track heights of 0.41 um over the seven rows, and the width by the widest row. Inside the 600 um2 of the area row, 2:1 needs a height of at most 34.6 um, 0.8 um lower than now, with the width grown to half the height, so at least two track heights fewer. Tracks of two nets share a height only where their contacts do not interleave, which the ABBA groups prevent for every differential pair. We tried sharing CLKD and CLKB in the two clock rows, which saves two heights, but the CLKB gate track cannot then reach a strap without crossing CLK's contacts (exploration before commit e4e59a1, not kept).
-- The 600-resistor goal of the extraction is missed with 945, and the comparator configuration's wall time is given under Sign-off runs and CI time.
-- The conventional comparator, the noise and kickback benches, and the crossing corners.
-- The report *Offset budget of the boosted comparator* still holds the budget at the sizes of its run at commit 5a46420, and the capacitance bounds come from it. Its run at the final sizes, at commit 3e0df43, reached the last step with 4.61 mV for both switch-gate forms and stopped on its own check, because its tie-break by energy chose the CLKB form, which is not the block's default. We keep Ms1 and Ms2 on DIN and DIP.
+- The energy row is missed, see Sizing on the compact layout. It stands in `signoff/pending` with its best figure and says why it is out of reach on this floorplan.
+- Every inner net is over its wiring budget, see Wiring against its budget. The budgets were not moved, since no sizing met the R11 targets with other numbers after extraction.
+- The aspect ratio is 2.20 to 1, against the architecture's 2:1. The height is set by the track stacks, and the two shield tracks added 0.82 um. Inside the 600 um2 of the area row, 2:1 needs a height of at most 34.6 um, 1.6 um lower than now. Tracks of two nets share a height only where their contacts do not interleave, which the ABBA groups prevent for every differential pair. We tried sharing CLKD and CLKB in the two clock rows, which saves two heights, but the CLKB gate track cannot then reach a strap without crossing CLK's contacts (exploration before commit e4e59a1, not kept).
+- The 600-resistor goal of the extraction is missed with 856.
+- On the extracted netlist the latch makes no decision within the compare phase at fs, 0 C, VDD 0.81 V, at the final sizes as at the sizes of commit a1817c8 (exploration before commit bf583ec). On the schematic with the wiring budgets it decides at every crossing. The crossing runs after extraction and their mending belong to the crossings issue.
+- The conventional comparator, the noise and kickback benches, and the thesis study.

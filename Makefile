@@ -44,7 +44,7 @@ test: all
 	signoff run signoff/primitives.toml
 	signoff run signoff/comparator.toml
 
-# The offset budget takes about half an hour on 8 cores, so it is not part of make test.
+# The offset budget takes about 20 minutes with 5 runs at once, so it is not part of make test.
 study: all
 	$(VENV)/bin/python -m kazprim.study.offset_budget doc/offset_budget.md
 

@@ -301,3 +301,17 @@ def test_budget_capacitors_beside_an_extra_one():
     lines = netlist_edit.statements(text)
     assert "cbudget_da DA VSS 3.0000000000000002e-15" in lines
     assert "cextra_da DA B 1e-16" in lines
+
+
+# COST PER NET
+
+def test_cost_of_a_pair_is_per_femtofarad_added():
+    assert offset_budget.cost_per_ff(100.0, 101.6, ("DIN", "DIP")) == pytest.approx(0.8)
+    assert offset_budget.cost_per_ff(100.0, 99.0, ("CLKB",)) == pytest.approx(-1.0)
+
+
+def test_extra_capacitance_on_the_named_nets_alone():
+    text = offset_budget.with_extra(CELL.replace("block_pair", offset_budget.BLOCK), {"DA": 3.0, "DB": 3.0}, ("DB",))
+    lines = netlist_edit.statements(text)
+    assert "cbudget_da DA VSS 3.0000000000000002e-15" in lines
+    assert "cbudget_db DB VSS 4e-15" in lines

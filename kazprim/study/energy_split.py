@@ -13,8 +13,8 @@ from ..blocks import comparator
 from ..checks.extracted import NetlistError
 from . import extraction_spread as spread
 from . import netlist_edit, offset_budget
-from .offset_budget import (BLOCK, ROOT, VDD, Runner, budget_nets, cell_for, commit, deck, netlist_text, run_bench,
-                            with_capacitors)
+from .offset_budget import (BLOCK, EXTRA_FF, ROOT, VDD, Runner, budget_nets, cell_for, commit, cost_per_ff, deck,
+                            netlist_text, run_bench, with_capacitors, with_extra)
 
 EXTRACTED = ROOT / "build" / "extracted" / f"{BLOCK}.spice"
 GDS = ROOT / "build" / "gds" / f"{BLOCK}.gds"
@@ -29,7 +29,6 @@ CORNER = "tt"
 TEMP = 27
 
 SUM_BOUND = 0.02
-EXTRA_FF = 1.0
 
 # HAND CHECK
 # INP > INN on the bench, so OUTN falls once a decision and is pulled high again in reset.
@@ -300,7 +299,7 @@ def study(runner, label, log=print):
             jobs[key, "split", vicm] = lambda text=text, sources=sources, key=key, vicm=vicm: run_split(
                 runner, text, sources, vicm, f"split_{key}_{vicm:g}")
         for nets in [(net,) for net in budget] + pairs:
-            more = with_capacitors(schematic, {**budget, **{net: budget[net] + EXTRA_FF for net in nets}})
+            more = with_extra(schematic, budget, nets)
             jobs[nets, "cost", vicm] = lambda more=more, vicm=vicm: run_bench(runner, more, "energy", "energy_fj",
                                                                                 vicm)
     log(f"{len(jobs)} energy runs, {runner.workers} at once")
@@ -317,7 +316,7 @@ def study(runner, label, log=print):
                                      "sources_fj": values[key, "split", vicm]} for vicm in VICM},
         }
     def cost(nets):
-        return {f"{vicm:g}": (values[nets, "cost", vicm] - values["budget", "bench", vicm]) / (EXTRA_FF * len(nets))
+        return {f"{vicm:g}": cost_per_ff(values["budget", "bench", vicm], values[nets, "cost", vicm], nets)
                 for vicm in VICM}
 
     return {

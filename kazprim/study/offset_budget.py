@@ -172,6 +172,15 @@ def with_capacitors(text, femtofarads):
     return text
 
 
+def with_extra(text, budget, nets):
+    """The netlist with every budget capacitor and EXTRA_FF more on each of nets."""
+    return with_capacitors(text, {**budget, **{net: budget[net] + EXTRA_FF for net in nets}})
+
+
+def cost_per_ff(loaded_fj, extra_fj, nets):
+    return (extra_fj - loaded_fj) / (EXTRA_FF * len(nets))
+
+
 def loaded_text(params, scale=1.0):
     """The schematic with every net's wiring budget, times scale, as a capacitor to VSS."""
     return with_capacitors(netlist_text(params), {net: value * scale for net, value in budget_nets().items()})
@@ -315,7 +324,7 @@ def performance(runner, params):
             jobs[point, vicm] = lambda text=text, vicm=vicm, process=process, temp=temp, vdd=vdd: max(
                 run_bench(runner, text, "delay", "delay_ns", vicm, count=2, process=process, temp=temp, vdd=vdd))
         for nets in COST_NETS:
-            more = with_capacitors(plain, {**budget, **{net: budget[net] + EXTRA_FF for net in nets}})
+            more = with_extra(plain, budget, nets)
             jobs[nets, vicm] = lambda more=more, vicm=vicm: run_bench(runner, more, "energy", "energy_fj", vicm)
     values = dict(zip(jobs, runner.all(list(jobs.values()))))
 
@@ -327,7 +336,7 @@ def performance(runner, params):
             "delay_ns": values[CROSSINGS[0], vicm],
             "delay_ss_ns": values[CROSSINGS[1], vicm],
             "crossings": [values[point, vicm] for point in CROSSINGS],
-            "cost": {", ".join(nets): (values[nets, vicm] - energy) / (EXTRA_FF * len(nets)) for nets in COST_NETS},
+            "cost": {", ".join(nets): cost_per_ff(energy, values[nets, vicm], nets) for nets in COST_NETS},
         }
     return found
 

@@ -108,7 +108,7 @@ The plan was reviewed a third time after the first layout was measured, and it g
      - The first wiring budgets (6 fF on each differential net, 5 fF on CLKB and CLKD) added as grounded capacitors to the schematic at the sizes of commit 8bb537b gave 154.1 fJ at Vicm 0.6 V, 156.9 fJ at 0.9 V and 1.550 ns at ss, 0 C. A femtofarad on DIP or DIN costs 1.4 fJ to 1.7 fJ, not the 0.81 fJ of C VDD^2, and 5 fF on CLKB costs 11.4 fJ through the crowbar current of the CLKD inverter.
      - High
      - The block is sized on the schematic with every net's budget as a capacitor, to at most 140 fJ at tt and 1.35 ns at ss. The cost of each net is measured by simulation. DIP, DIN, CLKB and CLKD get 3 fF and the latch nodes 5 fF, and a budget moves only with the sizes.
-     - Not covered yet. The energy split and the sizing with the budget capacitors belong to the resizing issue, and ``kazprim:study:energy_split`` stands in ``signoff/pending``. The wiring budget check (``kazprim/checks/wiring.py``) holds each inner net of the extracted block to the budget table in ``make test``. All 14 nets are over their budgets on the present layout at the sizes of commit a1817c8, each open in ``signoff/pending`` with its figure.
+     - The report *Energy split of the boosted comparator* (``make energy``, runs at commits dcc3ecd and 9d819b4) splits the energy by group on the schematic, with the budget capacitors and after extraction, and measures each net's cost. A pair's femtofarad costs 2.2 fJ and 1.6 fJ on DIN and DIP at the final sizes. The report *Offset budget of the boosted comparator* (run at commit 80f700d) sizes the block with the budget capacitors and records each step against the three targets and the crossings. Its step 6 meets them all (125.6 fJ and 138.7 fJ, 1.17 ns at ss, 5.77 mV), but those sizes decided nothing after extraction, and the block keeps larger sizes that meet every binding row but energy (357.5 fJ and 359.6 fJ at commit 9d819b4). All 14 nets stay over their budgets, each open in ``signoff/pending`` with its figure, and the comparator note gives the three recorded sizings.
    * - R12
      - A configuration that included the conventional limits with only stretch rows ended SIGNOFF FAIL, because ``signoff`` refuses an analog configuration in which no binding row is measured by a bench.
      - High
@@ -118,14 +118,14 @@ The plan was reviewed a third time after the first layout was measured, and it g
      - Extractions of one GDS differ in which resistor piece takes each terminal and coupling capacitor. On the first layout 22 extractions gave 6 netlists, five draws all passed ±0.75 mV at ff and Vicm 0.9 V, and another draw read 1.1875 mV. A clean clone read 1.0625 mV and its CI failed.
      - High
      - offset_systematic with every resistor shorted, which repeats, is held within ±0.5 mV. The resistive share is held under 0.25 mV by bounds on the A and B sides' largest driver-to-terminal resistance of each net that carries offset. Five draws are reported as a check.
-     - The report *Extraction spread of the comparator's systematic offset* (``make spread``) at commit de4a885, on the seven-row layout. With every resistor shorted the offset read from -0.302 mV to -0.163 mV, and the resistive share at most 0.066 mV, over tt, ss and ff at both Vicm. DIN and DIP, OUTP1 and OUTN1, LP and LN, VDD and VSS carry a share above 0.05 mV, and each holds its A - B resistance within its bound. Five extractions gave 3 distinct netlists, which read from -0.265 mV to -0.124 mV. OUTP1 and OUTN1 first missed their bound (0.38 ohm against 0.25 ohm at commit 2e48d9e) and were mended by moving their straps inside DIN and DIP. ``tests/test_extraction_spread.py`` holds the study's own code, and compares its nodal resistance with an ngspice operating point.
+     - The report *Extraction spread of the comparator's systematic offset* (``make spread``) at commit 2a52f7e, at the final sizes. With every resistor shorted the offset read from -0.247 mV to +0.058 mV, and the resistive share at most 0.199 mV, over tt, ss and ff at both Vicm. DIN and DIP, LP and LN, VDD and VSS carry a share above 0.05 mV, and each holds its A - B resistance within its bound. Five extractions gave 5 distinct netlists, which read from -0.274 mV to -0.093 mV. The first run at the final sizes (commit 2d354d1) read a resistive share of 0.270 mV and was mended by letting LP and LN take turns nearer their devices. CLKD, which both halves share, is held by its largest resistance from the CLKD inverter to each half's gates. At commit de4a885 the shorted offset read -0.302 mV to -0.163 mV and the share at most 0.066 mV. ``tests/test_extraction_spread.py`` holds the study's own code, and compares its nodal resistance with an ngspice operating point.
    * - R14
      - One 66 ns pattern run on the first extraction (1,445 resistors, 1,197 on VDD and VSS) took 30.8 s on one thread and 12.0 s with the supply resistors merged. With trnoise at 3.4 times the cost of a plain transient, the planned noise bench would have taken the comparator configuration past 30 minutes.
      - Medium
      - The noise bench is designed to its time, the layout aims at 600 resistors through shorter supply meshes, and every configuration is timed on 2 cores.
-     - The comparator note, section Sign-off runs and CI time, gives the seven-row extraction's resistor and capacitor counts, the time of one 66 ns pattern run and each configuration's wall time on 2 cores, from the runs named there. The seven rows first gave 1,585 resistors, 1,338 on VDD and VSS. With each bulk terminal landed on one bulk track and each bulk shield on one side of its ring the extraction holds 945 resistors, 698 on the supplies, so the 600-resistor goal is not met. On 2 cores the comparator configuration took 26 min 3 s at commit de4a885, under its 30 minutes, against 39 min 7 s at commit a1817c8. The noise bench is not built yet.
+     - The comparator note, section Sign-off runs and CI time, gives the seven-row extraction's resistor and capacitor counts, the time of one 66 ns pattern run and each configuration's wall time on 2 cores, from the runs named there. The seven rows first gave 1,585 resistors, 1,338 on VDD and VSS. With each bulk terminal landed on one bulk track and each bulk shield on one side of its ring the extraction holds 945 resistors, 698 on the supplies, so the 600-resistor goal is not met. On 2 cores the comparator configuration took 26 min 3 s at commit de4a885 and 20 min 47 s at the final sizes (commit 9d819b4, 856 resistors, 614 on the supplies), under its 30 minutes, against 39 min 7 s at commit a1817c8. The noise bench is not built yet.
    * - R15
      - Each pair's capacitance bound was a third of 1 mV, so three pairs at their bounds sum to 1.0 mV and pass the balance check while failing the ±0.75 mV margin, before any resistive share.
      - Medium
      - Each pair's bound is a third of the 0.5 mV left for capacitance, 0.167 mV.
-     - ``kazprim/checks/capacitance.py`` takes a third of half the limit. ``tests/test_capacitance.py`` adds a capacitor just past the new bound to each of the six nets in turn, which fails, and one just inside, which passes. On the extraction of commit de4a885 DIP and DIN differ by 0.027 fF against 0.044 fF, LP and LN by 0.089 fF against 0.129 fF, and OUTP1 and OUTN1 by 0.045 fF against 0.123 fF.
+     - ``kazprim/checks/capacitance.py`` takes a third of half the limit. ``tests/test_capacitance.py`` adds a capacitor just past the new bound to each of the six nets in turn, which fails, and one just inside, which passes. On the extraction of commit 9d819b4, with the bounds of the offset budget's run at commit 80f700d, DIP and DIN differ by 0.026 fF against 0.067 fF, LP and LN by 0.061 fF against 0.231 fF, and OUTP1 and OUTN1 by 0.138 fF against 0.340 fF.

@@ -106,10 +106,10 @@ The block is 16.49 um wide and 36.28 um tall, against 12.88 um and 46.39 um for 
 
 Every net is over its budget and stands open in `signoff/pending` with its figure. The resizing left the wiring where it was, for two reasons.
 
-- A unit's finger width sets the height of its row, not the row's width, and the rows are as tall as their track stacks. The tracks span the groups' fingers, which the resizing kept (two fingers a unit, two units a side), so every track kept its length.
+- A unit's finger width sets its height in the row, not the row's width, and the track stacks set most of each row's height. The tracks span the groups' fingers, which the resizing kept (two fingers a unit, two units a side), so every track kept its length.
 - The tracks of a pair lie side by side in every row of an ABBA group, since both nets reach the whole group. The shield tracks of rows 2 and 5 turned 4.7 fF of LP to LN coupling into coupling to the supplies, which speeds the regeneration but leaves each net's sum about where it was.
 
-The budgets ask for about a fifth of the present wiring. A net that reaches five rows of 11 um to 15 um tracks, as LP and OUTP1 do, cannot get there by sizes, and the floorplan would need groups of fewer, taller fingers in fewer rows.
+The budgets ask for about a fifth of the present wiring. A net that reaches five rows of 11 um to 15 um tracks, as LP and OUTP1 do, cannot get there by sizes. Units of one finger at twice the width narrowed the latch rows but took at most 3.3 fF off any net and slowed the delay at ss by 0.2 ns (exploration at the sizes of commit a1817c8, not kept), so the floorplan itself has to change, with fewer rows on each net.
 
 ### Capacitance balance
 
@@ -186,6 +186,7 @@ The energy split at the final sizes (commit 9d819b4) gives, at Vicm 0.6 V and 0.
 - M3 and M4 draw most of the energy, and most of theirs while CLK is high. On the schematic with the budget capacitors at Vicm 0.6 V they drew 114 fJ during the compare phase and 33 fJ in reset (one run at commit 2d354d1 with the split's sources, integrated over each half of one cycle). When CLKD turns the switches on, M3 and M4 drive current through Ms3 and Ms4 into M7 and M8 until DIP and DIN have fallen, and then through M1 and M2 until the latch decides. This is the current that gives the latch its boost (thesis section 3.2), and the charging of LP, LN, OUTP1 and OUTN1 is the smaller part.
 - The reset draws the charge of DIP and DIN, which both fall each cycle. At 26.8 fF of wiring each they cost 2.2 fJ/fF and 1.6 fJ/fF, the dearest of the budgeted nets (report *Energy split of the boosted comparator*, cost per fF), because a slower first stage keeps the latch current flowing for longer.
 - Extraction adds 131 fJ and 143 fJ. Of these 71 fJ and 82 fJ are in the latch PMOS pair, which conducts for longer with 27 fF to 35 fF on each latch node, and 25 fJ in the clock cells, which charge 16 fF on CLKD and 9 fF on CLKB against their 3 fF budgets.
+- The clock cells draw 45 fJ after extraction against 20 fJ on the schematic, as they charge CLKB and CLKD and conduct through while the CLKB edge rises through the CLKD inverter. They keep the sizes of commit a1817c8 except the CLKD inverter's PMOS, halved to two fingers. At the latch sizes of commit a1817c8 that cut 20 fJ at Vicm 0.6 V and 8 fJ at 0.9 V without slowing the delay at ss, and the clock cells of the first sizing made no decision at tt with the present wiring (exploration before commit bf583ec, not kept).
 - 150 fJ is out of reach on this floorplan. The final sizes draw 255 fJ and 246 fJ on the schematic even with every wiring budget met, so they would need the budgets and smaller devices both. The sizes that meet 140 fJ there decide nothing with the present wiring. Meeting the row needs a floorplan with about a fifth of the present wiring, and then the first sizing.
 
 ## Planted faults

@@ -205,6 +205,12 @@ def test_saved_run_off_its_checks_fails(run, words):
     assert any(words in failure for failure in split.failures(run))
 
 
+@pytest.mark.parametrize("factor, passes", [(1.24, True), (1.26, False), (0.76, True), (0.74, False)])
+def test_hand_check_at_its_bound(factor, passes):
+    found = split.failures(saved_run(outn=0.81 * factor))
+    assert (found == []) is passes
+
+
 def test_empty_runs_folder_fails(tmp_path):
     with pytest.raises(StudyError, match="no saved run"):
         split.load(tmp_path)

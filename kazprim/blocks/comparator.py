@@ -201,8 +201,8 @@ ROWS = (
 # LN would take the block past the area row.
 #
 # Which net of a pair lies nearer its devices sets a few tenths of an ohm between the sides. LP
-# and LN take turns over rows 0, 1 and 5, which cut the resistive share of the systematic offset
-# at tt, Vicm 0.9 V from 0.27 mV to 0.17 mV, measured as the extraction spread study does.
+# and LN take turns over rows 0, 1 and 5, which cut the largest resistive share of the systematic
+# offset from 0.270 mV to 0.160 mV in the extraction spread study (commits 2d354d1 and 9d819b4).
 
 def plans():
     from ..primitives.rows import Row

@@ -181,9 +181,9 @@ def cost_per_ff(loaded_fj, extra_fj, nets):
     return (extra_fj - loaded_fj) / (EXTRA_FF * len(nets))
 
 
-def loaded_text(params, scale=1.0):
-    """The schematic with every net's wiring budget, times scale, as a capacitor to VSS."""
-    return with_capacitors(netlist_text(params), {net: value * scale for net, value in budget_nets().items()})
+def loaded_text(params):
+    """The schematic with every net's wiring budget as a capacitor to VSS."""
+    return with_capacitors(netlist_text(params), budget_nets())
 
 
 # RUNS

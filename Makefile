@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SOURCES := $(wildcard kazprim/*.py kazprim/primitives/*.py kazprim/blocks/*.py)
 DEVICE_CELLS := pair_abba pair_abba_pmos pair_abba_shared cross_pair tgate_pair inverter inverter_matched mirror moscap
 
-.PHONY: all test study spread energy balance floorplan clean
+.PHONY: all test study spread energy thesis balance floorplan clean
 
 all: $(VENV)/ready build/netlist/.done build/gds/.done
 
@@ -57,6 +57,12 @@ spread: all
 energy: all
 	signoff extract signoff/comparator.toml boosted_comparator
 	$(VENV)/bin/python -m kazprim.study.energy_split doc/energy_split.md --label "$(LABEL)"
+
+# The thesis study runs outside CI, WORKERS ngspice runs at once.
+WORKERS ?= 2
+thesis: all
+	signoff extract signoff/comparator.toml boosted_comparator
+	$(VENV)/bin/python -m kazprim.study.thesis doc/thesis_study.md --workers $(WORKERS)
 
 balance: all
 	$(VENV)/bin/python -m kazprim.study.group_balance doc/group_balance.md

@@ -24,7 +24,8 @@ def statements(text):
 
 def body(lines, name):
     """First and last index of the statements inside subcircuit name."""
-    start = [index for index, line in enumerate(lines) if line.split()[:2] == [".SUBCKT", name]]
+    start = [index for index, line in enumerate(lines)
+             if line.split()[0].upper() == ".SUBCKT" and line.split()[1:2] == [name]]
     if len(start) != 1:
         raise EditError(f"subcircuit {name} is defined {len(start)} times")
     for index in range(start[0] + 1, len(lines)):
@@ -80,12 +81,30 @@ def scale(text, name, prefix, key, factor):
     return "\n".join(lines) + "\n"
 
 
-def add_capacitor(text, name, net, ground, farads, prefix="cextra"):
-    lines = statements(text)
+def spelled(lines, name, net):
+    """The net as subcircuit name spells it, found without regard to case."""
     first, last = body(lines, name)
     nets = set(lines[first - 1].split()[2:])
     nets |= {word for line in lines[first:last] for word in line.split()[1:] if "=" not in word}
-    if net not in nets:
-        raise EditError(f"subcircuit {name} has no net {net}")
-    lines.insert(last, f"{prefix}_{net.lower()} {net} {ground} {farads!r}")
+    found = sorted(word for word in nets if word.lower() == net.lower())
+    if len(found) != 1:
+        raise EditError(f"subcircuit {name} has no net {net}" if not found
+                        else f"subcircuit {name} spells net {net} as {', '.join(found)}")
+    return found[0]
+
+
+def add_capacitor(text, name, net, ground, farads, prefix="cextra"):
+    lines = statements(text)
+    found = spelled(lines, name, net)
+    _, last = body(lines, name)
+    lines.insert(last, f"{prefix}_{net.lower()} {found} {ground} {farads!r}")
+    return "\n".join(lines) + "\n"
+
+
+def add_source(text, name, source, plus, minus, value):
+    """A source named source from net plus to net minus inside subcircuit name."""
+    lines = statements(text)
+    nodes = [spelled(lines, name, net) for net in (plus, minus)]
+    _, last = body(lines, name)
+    lines.insert(last, f"{source} {nodes[0]} {nodes[1]} {value}")
     return "\n".join(lines) + "\n"

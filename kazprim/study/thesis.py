@@ -1,0 +1,821 @@
+import argparse
+import json
+import math
+import shutil
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+from ..benches.spice import SimulationError, simulate
+from ..blocks import comparator
+from . import netlist_edit, offset_budget
+from .offset_budget import BLOCK, ROOT, Runner, cell_for, commit, deck, netlist_text, side
+
+EXTRACTED = ROOT / "build" / "extracted" / f"{BLOCK}.spice"
+FOLDER = ROOT / "build" / "thesis"
+RUN = ROOT / "doc" / "thesis_study.json"
+PLOTS = {"levels": ROOT / "doc" / "thesis_levels.png", "regeneration": ROOT / "doc" / "thesis_regeneration.png"}
+WORKERS = 2
+
+CORNERS = (("tt", 27), ("ss", 0), ("ff", 85))
+SUPPLIES = (0.9, 0.81)
+X_STEPS = (0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5, 2.0)
+VICM = 0.6
+EXTRACTED_VICM = (0.6, 0.9)
+INPUT_V = 1e-3
+LOAD_F = 5e-15
+
+# The fit window of the issue: from about 10 mV to 200 mV of difference.
+FIT_LOW_V = 0.010
+FIT_HIGH_V = 0.200
+FIT_POINTS = 3
+TRANSIENT_STEP = "1p"
+TRANSIENT_STOP = "3n"
+
+AC_HZ = 1e8
+
+# About 10 uV on LP - LN, so that the latch leaves its balanced point well below the fit window.
+KICK = "pulse(0 10n 50p 1p 1p 10p)"
+KICK_STOP = "5n"
+BALANCE_V = 1e-3
+DISAGREEMENT = 0.10
+
+LATCH_DEVICES = ("M1", "M3", "Ms3", "Ms1")
+QUANTITIES_SUMMED = ("ids", "gm", "gds", "gmb")
+QUANTITIES_FIRST = ("vth", "vdss", "vds", "vgs")
+NODES = {"vx": "lp", "vy": "outp1", "vxn": "ln", "vyn": "outn1", "vdip": "dip", "vclkd": "clkd"}
+TIES = {"latch": ("LP", "LN"), "out1": ("OUTP1", "OUTN1")}
+ADMITTANCES = tuple(f"y_{measured}_{driven}_{part}" for driven in TIES for measured in TIES for part in ("re", "im"))
+
+# CROSS-CHECKS
+# Each reported kind of figure against a second simulation at the block's own X, tt, 0.9 V.
+SETTLE_NS = 20
+SETTLE_BOUND_V = 0.002
+EARLY_STEP_V = 0.005
+EARLY_BOUND = 0.05
+DELAY_BOUND = 0.03
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+# EQUATIONS
+# Thesis section 3.2. X = W(Ms3) / W(M1), one Early voltage VA and one threshold Vth for both types.
+
+def levels(x, vdd, va):
+    """Vx and Vy, the steady levels of OUTP and OUTP1, equation 3.10."""
+    if x <= 0 or va <= 0:
+        raise StudyError(f"X {x} and VA {va} must be positive")
+    vx = (va * (1 - x) + vdd * (1 + x)) / (2 * x + 1)
+    vy = (va * (x - 1) + x * vdd) / (2 * x + 1)
+    return vx, vy
+
+
+def x_range(vdd, vth, va):
+    """The X that keeps M1 and M3 in saturation, equation 3.11 as printed, first order in 1/VA."""
+    if va <= 0:
+        raise StudyError(f"VA {va} must be positive")
+    low = (vdd - 3 * vth) / (2 * va) + 1
+    high = min((2 * vdd - 3 * vth) / va + 1, vdd / (2 * va) + 1)
+    return low, high
+
+
+def x_range_exact(vdd, vth, va):
+    """The same bounds solved from equation 3.10 without the first-order step: Vx - Vy = Vth below,
+    Vx = Vth or Vx = Vy above."""
+    if va <= 0:
+        raise StudyError(f"VA {va} must be positive")
+    low = (2 * va + vdd - vth) / (2 * va + 2 * vth)
+    denominator = va - vdd + 2 * vth
+    inversion = (va + vdd - vth) / denominator if denominator > 0 else math.inf
+    return low, min(inversion, vdd / (2 * va) + 1)
+
+
+def time_constant(c, gm, go):
+    """tau = C / (Gm - Go), equation 2.5, or None where the loop gain does not exceed the losses."""
+    if c <= 0:
+        raise StudyError(f"capacitance {c} must be positive")
+    return c / (gm - go) if gm > go else None
+
+
+def tie_matrices(op, hertz=AC_HZ):
+    """Conductance and capacitance of the latch's differential mode, from the source current of each
+    tie with 1 V AC on one tie at a time. The network's admittance is the negative of the source
+    current; key (measured, driven)."""
+    omega = 2 * math.pi * hertz
+    g, c = {}, {}
+    for measured in TIES:
+        for driven in TIES:
+            name = f"y_{measured}_{driven}"
+            g[measured, driven] = -op[f"{name}_re"]
+            c[measured, driven] = -op[f"{name}_im"] / omega
+    return g, c
+
+
+def equation_terms(g, c):
+    """The bracketed terms of equation 3.18 from the tie matrices. Summing the two rows cancels the
+    switches, as in the thesis: the rows of LP and OUTP1 give (2 c_gdl + c_p) and (g_mn - g_op) in
+    the V_OUT column, (2 c_gdl + c_n) and (g_mp - g_on) in the V_OUT1 column. A tie carries the
+    full difference and each node moves by half of it, hence the factor 2."""
+    a, b = TIES
+    return {
+        "c_out": 2 * (c[a, a] + c[b, a]),
+        "c_out1": 2 * (c[a, b] + c[b, b]),
+        "g_out": -2 * (g[a, a] + g[b, a]),
+        "g_out1": -2 * (g[a, b] + g[b, b]),
+    }
+
+
+def thesis_tau(op, terms):
+    """Equation 3.18 with V_OUT1 = V_OUT, in the form of equation 2.5: the gains from the devices'
+    operating point, the capacitances from the ties."""
+    gm = op["m1_gm"] + op["m3_gm"]
+    go = op["m1_gds"] + op["m3_gds"]
+    return time_constant(terms["c_out"] + terms["c_out1"], gm, go)
+
+
+def natural_tau(g, c):
+    """The growing mode of the two-node model, det(G + sC) = 0, or None where no mode grows."""
+    a, b = TIES
+    quadratic = c[a, a] * c[b, b] - c[a, b] * c[b, a]
+    linear = g[a, a] * c[b, b] + g[b, b] * c[a, a] - g[a, b] * c[b, a] - g[b, a] * c[a, b]
+    constant = g[a, a] * g[b, b] - g[a, b] * g[b, a]
+    if quadratic <= 0:
+        raise StudyError("the ties' capacitance matrix is not positive")
+    discriminant = linear ** 2 - 4 * quadratic * constant
+    if discriminant < 0:
+        return None
+    rate = (-linear + math.sqrt(discriminant)) / (2 * quadratic)
+    return 1 / rate if rate > 0 else None
+
+
+# TRANSIENT FIT
+
+def regeneration_tau(times, values, low=FIT_LOW_V, high=FIT_HIGH_V):
+    """Time constant of |values| over its last rise from low to high before it first reaches high.
+    Returns (tau, start, end), or (None, reason)."""
+    if len(times) != len(values) or len(times) < 2:
+        raise StudyError("the record needs two or more samples and one value a time")
+    magnitudes = [abs(value) for value in values]
+    end = next((index for index, magnitude in enumerate(magnitudes) if magnitude >= high), None)
+    if end is None:
+        return None, f"the difference never grows past {high * 1e3:.0f} mV (largest {max(magnitudes) * 1e3:.1f} mV)"
+    start = end
+    while start > 0 and magnitudes[start - 1] >= low:
+        start -= 1
+    if start == 0:
+        return None, f"the difference is {magnitudes[0] * 1e3:.1f} mV at the first sample, above {low * 1e3:.0f} mV"
+    if end - start < FIT_POINTS:
+        return None, f"only {end - start} samples between {low * 1e3:.0f} mV and {high * 1e3:.0f} mV"
+
+    xs = times[start:end]
+    ys = [math.log(magnitude) for magnitude in magnitudes[start:end]]
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    if slope <= 0:
+        return None, "the difference does not grow over the fit window"
+    return 1 / slope, xs[0], xs[-1]
+
+
+def crossing(times, values, level, rising=True, after=0.0):
+    """First time after `after` at which values cross level in the given sense, interpolated."""
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        before, now = values[index - 1], values[index]
+        crossed = before < level <= now if rising else before > level >= now
+        if crossed:
+            return times[index - 1] + (level - before) * (times[index] - times[index - 1]) / (now - before)
+    return None
+
+
+def decision_delay(table, vdd, sign=1):
+    """CLK rising to sign * (OUTP - OUTN) at VDD/2 before CLK falls, as the delay bench measures it."""
+    half = vdd / 2
+    rise = crossing(table["time"], table["clk"], half)
+    if rise is None:
+        raise StudyError("CLK never rises through VDD/2")
+    fall = crossing(table["time"], table["clk"], half, rising=False, after=rise)
+    output = [sign * value for value in table["out"]]
+    decided = crossing(table["time"], output, half, after=rise)
+    if decided is None or (fall is not None and decided > fall):
+        return None
+    return decided - rise
+
+
+def sweep_bound(xs, margins, rising=True):
+    """The X at which a margin sampled over xs first crosses zero in the given sense, interpolated
+    linearly; None where it does not."""
+    pairs = sorted(zip(xs, margins))
+    for (x0, m0), (x1, m1) in zip(pairs, pairs[1:]):
+        crossed = m0 < 0 <= m1 if rising else m0 >= 0 > m1
+        if crossed:
+            return x0 + (0 - m0) * (x1 - x0) / (m1 - m0)
+    return None
+
+
+# SIZES
+# Ms3 and Ms4 scaled, M1 and M2 fixed, as the thesis's figure 3.14 sweeps X.
+
+def total_width(fingers_width, fingers, units):
+    return fingers_width * fingers * units
+
+
+def block_x(params):
+    switch = params.switches
+    latch = params.latch_nmos
+    return (total_width(switch.nmos_width, switch.nmos_fingers, switch.nmos_units)
+            / total_width(latch.width, latch.fingers, latch.units))
+
+
+def with_x(params, x):
+    latch = params.latch_nmos
+    switch = params.switches
+    width = x * total_width(latch.width, latch.fingers, latch.units) / (switch.nmos_fingers * switch.nmos_units)
+    grid = round(width / 0.005) * 0.005
+    if abs(grid - width) > 1e-9:
+        raise StudyError(f"X {x} needs an Ms3 finger of {width:.4f} um, off the 5 nm grid")
+    found = replace(params, switches=replace(switch, nmos_width=round(grid, 3)))
+    comparator.check(found)
+    return found
+
+
+# DECKS
+
+def testbench(vdd, vicm, clock):
+    return [
+        f".param vdd={vdd} vicm={vicm}",
+        "xdut inp inn clk outp outn vdd 0 boosted_comparator",
+        f"cp outp 0 {LOAD_F!r}",
+        f"cn outn 0 {LOAD_F!r}",
+        "vsupply vdd 0 {vdd}",
+        f"vclk clk 0 {clock}",
+    ]
+
+
+def device_path(instance, unit, quantity):
+    return f"@n.xdut.x{instance}.x{unit.name}.n{unit.model}[{quantity}]"
+
+
+def sum_of(paths):
+    return " + ".join(paths)
+
+
+def device_lets(params):
+    lets = []
+    for device in LATCH_DEVICES:
+        instance, _, units = side(params, device)
+        name = device.lower()
+        for quantity in QUANTITIES_SUMMED:
+            lets.append((f"{name}_{quantity}", sum_of(device_path(instance, u, quantity) for u in units)))
+        for quantity in QUANTITIES_FIRST:
+            lets.append((f"{name}_{quantity}", device_path(instance, units[0], quantity)))
+
+    return lets
+
+
+def op_names(devices):
+    names = [*NODES, "tie_latch", "tie_out1", *ADMITTANCES]
+    if devices:
+        names += [name for name, _ in device_lets(comparator.BoostedComparator())]
+    return names
+
+
+def op_deck(vdd, vicm, params=None):
+    """The block held in its phase-1 steady state: CLK high, so CLKD high and the first stage
+    discharged, both inputs at vicm, and LP tied to LN and OUTP1 to OUTN1 by 0 V sources. With
+    params, the latch devices' operating point is printed too."""
+    lines = ["thesis operating point", *testbench(vdd, vicm, "{vdd}"),
+             "vinp inp 0 {vicm}", "vinn inn 0 {vicm}", ".control", "op"]
+    lets = [(name, f"v(xdut.{node})") for name, node in NODES.items()]
+    lets += [(f"tie_{tie}", f"i(v.xdut.vtie_{tie})") for tie in TIES]
+    if params is not None:
+        lets += device_lets(params)
+    for name, expression in lets:
+        lines += [f"let {name} = {expression}", f"print {name}"]
+
+    # ADMITTANCE OF THE TIES
+    for driven in TIES:
+        lines += [f"alter @v.xdut.vtie_{other}[acmag] = {1 if other == driven else 0}" for other in TIES]
+        lines.append(f"ac lin 1 {AC_HZ:g} {AC_HZ:g}")
+        for measured in TIES:
+            name = f"y_{measured}_{driven}"
+            lines += [f"let {name}_re = real(v.xdut.vtie_{measured}#branch)", f"print {name}_re",
+                      f"let {name}_im = imag(v.xdut.vtie_{measured}#branch)", f"print {name}_im"]
+    return "\n".join([*lines, ".endc", ".end"]) + "\n"
+
+
+def tied(text):
+    for tie, (plus, minus) in TIES.items():
+        text = netlist_edit.add_source(text, BLOCK, f"vtie_{tie}", plus, minus, "dc 0 ac 0")
+    return text
+
+
+def kicked(text):
+    return netlist_edit.add_source(text, BLOCK, "ikick", "LP", "LN", KICK)
+
+
+WAVEFORMS = "waveforms.txt"
+COLUMNS = ("time", "clk", "latch", "out1", "out")
+
+
+def transient_deck(vdd, vicm, sign=1):
+    half = sign * INPUT_V / 2
+    lines = [
+        "thesis transient",
+        *testbench(vdd, vicm, "pulse(0 {vdd} 1n 30p 30p 1.97n 4n)"),
+        "vcm cm 0 {vicm}",
+        f"vdp inp cm dc {half!r}",
+        f"vdn cm inn dc {half!r}",
+        ".control",
+        f"tran {TRANSIENT_STEP} {TRANSIENT_STOP}",
+        "let points = length(time)",
+        "print points",
+        "let latch = v(xdut.lp) - v(xdut.ln)",
+        "let out1 = v(xdut.outp1) - v(xdut.outn1)",
+        "let out = v(outp) - v(outn)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {WAVEFORMS} v(clk) latch out1 out",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def kick_deck(vdd, vicm, vx, vy):
+    """The untied block started at its phase-1 steady state and nudged apart by a small current.
+    The tied operating point is the starting guess, or the untied one may settle decided."""
+    lines = [
+        "thesis kick",
+        *testbench(vdd, vicm, "{vdd}"),
+        "vinp inp 0 {vicm}",
+        "vinn inn 0 {vicm}",
+        f".nodeset v(xdut.lp)={vx!r} v(xdut.ln)={vx!r} v(xdut.outp1)={vy!r} v(xdut.outn1)={vy!r}",
+        ".control",
+        f"tran {TRANSIENT_STEP} {KICK_STOP}",
+        "let points = length(time)",
+        "print points",
+        "let latch = v(xdut.lp) - v(xdut.ln)",
+        "let out1 = v(xdut.outp1) - v(xdut.outn1)",
+        "let start = abs(latch[0])",
+        "print start",
+        "let out = v(outp) - v(outn)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {WAVEFORMS} v(clk) latch out1 out",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_waveforms(path, points):
+    """The columns of wrdata's table, which must hold points rows of numbers."""
+    try:
+        rows = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise StudyError(f"no waveform table: {error}") from error
+    if not rows:
+        raise StudyError(f"{path} is empty")
+    table = {name: [] for name in COLUMNS}
+    for number, row in enumerate(rows[1:], start=2):
+        fields = row.split()
+        if len(fields) != len(COLUMNS):
+            raise StudyError(f"{path} line {number} has {len(fields)} fields, expected {len(COLUMNS)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise StudyError(f"{path} line {number}: {error}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise StudyError(f"{path} line {number} holds a value that is not finite")
+        for name, value in zip(COLUMNS, values):
+            table[name].append(value)
+    if len(table["time"]) != points:
+        raise StudyError(f"{path} holds {len(table['time'])} rows, ngspice gave {points} points")
+    return table
+
+
+# RUNS
+
+def operating_point(runner, netlist, corner, vdd, params, tag):
+    process, temp = corner
+    folder, cell = cell_for(runner, tag, tied(netlist))
+    names = op_names(params is not None)
+    found = simulate(op_deck(vdd, VICM, params), cell, folder, names, process=process, temp=temp)
+    return {**found, **kick(runner, netlist, corner, vdd, found["vx"], found["vy"], f"{tag}_kick")}
+
+
+def transient(runner, netlist, corner, vdd, vicm, tag):
+    process, temp = corner
+    folder, cell = cell_for(runner, tag, netlist)
+    points = simulate(transient_deck(vdd, vicm), cell, folder, ["points"], process=process, temp=temp)["points"]
+    table = read_waveforms(folder / WAVEFORMS, int(points))
+    found = {"delay_ns": None, "tau_latch_ps": None, "tau_out1_ps": None}
+    delay = decision_delay(table, vdd)
+    if delay is not None:
+        found["delay_ns"] = delay * 1e9
+    for name in ("latch", "out1"):
+        fitted = regeneration_tau(table["time"], table[name])
+        if fitted[0] is None:
+            found[f"reason_{name}"] = fitted[1]
+        else:
+            found[f"tau_{name}_ps"] = fitted[0] * 1e12
+            found[f"window_{name}_ns"] = [fitted[1] * 1e9, fitted[2] * 1e9]
+    return found
+
+
+def kick(runner, netlist, corner, vdd, vx, vy, tag):
+    """Growth from the balanced point, or the reason that there is none."""
+    process, temp = corner
+    folder, cell = cell_for(runner, tag, kicked(netlist))
+    figures = simulate(kick_deck(vdd, VICM, vx, vy), cell, folder, ["points", "start"], process=process, temp=temp)
+    if figures["start"] > BALANCE_V:
+        return {"tau_kick_ps": None,
+                "reason_kick": f"the untied block starts {figures['start'] * 1e3:.1f} mV apart, not at its balanced point"}
+    table = read_waveforms(folder / WAVEFORMS, int(figures["points"]))
+    fitted = regeneration_tau(table["time"], table["latch"])
+    if fitted[0] is None:
+        return {"tau_kick_ps": None, "reason_kick": fitted[1]}
+    return {"tau_kick_ps": fitted[0] * 1e12, "window_kick_ns": [fitted[1] * 1e9, fitted[2] * 1e9]}
+
+
+def settle_deck(vdd, vicm):
+    """CLK stepped high from reset and held, the long transient beside the .op."""
+    lines = ["thesis settling", *testbench(vdd, vicm, "pwl(0 0 1n 0 1.03n {vdd})"),
+             "vinp inp 0 {vicm}", "vinn inn 0 {vicm}", ".control", f"tran 10p {SETTLE_NS}n",
+             "let vx_end = v(xdut.lp)[length(time) - 1]", "print vx_end",
+             "let vy_end = v(xdut.outp1)[length(time) - 1]", "print vy_end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def early_deck(params, vgs, vds):
+    """One M1 unit alone at the latch's bias, its drain stepped by EARLY_STEP_V either way."""
+    unit = side(params, "M1")[2][0]
+    lines = ["thesis early voltage",
+             f"xm d g 0 0 {unit.model} w={unit.total_width:.4f}u l={unit.length}u ng={unit.fingers}",
+             f"vg g 0 {vgs!r}", f"vd d 0 {vds!r}", ".control"]
+    for name, volts in (("id_low", vds - EARLY_STEP_V), ("id_mid", vds), ("id_high", vds + EARLY_STEP_V)):
+        lines += [f"alter vd dc = {volts!r}", "op", f"let {name} = -i(vd)", f"print {name}"]
+    return "\n".join([*lines, ".endc", ".end"]) + "\n"
+
+
+def early_voltage(ids, gds, vds):
+    """VA from I = K (Vgs - Vth)^2 (1 + Vds / VA), so that I / gds = VA + Vds."""
+    if gds <= 0:
+        raise StudyError(f"gds {gds} must be positive")
+    return ids / gds - vds
+
+
+def study(runner, log=print):
+    started = time.monotonic()
+    block = comparator.BoostedComparator()
+    own = block_x(block)
+    if not any(math.isclose(own, x) for x in X_STEPS):
+        raise StudyError(f"the block's X {own:g} is not a step of the sweep")
+    if not EXTRACTED.is_file():
+        raise StudyError(f"no extracted netlist at {EXTRACTED}; run signoff extract first")
+    extracted = EXTRACTED.read_text()
+
+    sized = {x: with_x(block, x) for x in X_STEPS}
+    texts = {x: netlist_text(params) for x, params in sized.items()}
+
+    # OPERATING POINTS AND TRANSIENTS
+    jobs, keys = [], []
+    for corner in CORNERS:
+        for vdd in SUPPLIES:
+            for x in X_STEPS:
+                point = (corner[0], vdd, x, "schematic")
+                tag = f"{corner[0]}_{vdd}_x{x}"
+                jobs.append(lambda c=corner, v=vdd, x=x, t=tag: operating_point(runner, texts[x], c, v, sized[x],
+                                                                                 f"op_{t}"))
+                keys.append(("op", *point, VICM))
+                jobs.append(lambda c=corner, v=vdd, x=x, t=tag: transient(runner, texts[x], c, v, VICM, f"tran_{t}"))
+                keys.append(("tran", *point, VICM))
+            tag = f"{corner[0]}_{vdd}_extracted"
+            jobs.append(lambda c=corner, v=vdd, t=tag: operating_point(runner, extracted, c, v, None, f"op_{t}"))
+            keys.append(("op", corner[0], vdd, own, "extracted", VICM))
+            for vicm in EXTRACTED_VICM:
+                jobs.append(lambda c=corner, v=vdd, m=vicm, t=tag: transient(runner, extracted, c, v, m,
+                                                                             f"tran_{t}_{m}"))
+                keys.append(("tran", corner[0], vdd, own, "extracted", vicm))
+                if vicm != VICM:
+                    jobs.append(lambda c=corner, v=vdd, m=vicm, x=own, t=f"{corner[0]}_{vdd}_x{own}":
+                                transient(runner, texts[x], c, v, m, f"tran_{t}_{m}"))
+                    keys.append(("tran", corner[0], vdd, own, "schematic", vicm))
+    log(f"{len(jobs)} runs, {runner.workers} at once")
+    results = runner.all(jobs)
+    records = [{"kind": key[0], "corner": key[1], "vdd": key[2], "x": key[3], "netlist": key[4], "vicm": key[5],
+                **result} for key, result in zip(keys, results)]
+    log(f"sweep done after {(time.monotonic() - started) / 60:.1f} minutes")
+
+    return {
+        "generated_by": "kazprim/study/thesis.py",
+        "commit": commit(),
+        "workers": runner.workers,
+        "block_x": own,
+        "records": records,
+        "checks": cross_checks(runner, block, texts[own], records),
+        "minutes": round((time.monotonic() - started) / 60, 1),
+    }
+
+
+# CROSS-CHECK RUNS
+
+def record(records, kind, corner, vdd, x, netlist="schematic", vicm=VICM):
+    found = [r for r in records if (r["kind"], r["corner"], r["vdd"], r["netlist"], r["vicm"]) ==
+             (kind, corner, vdd, netlist, vicm) and math.isclose(r["x"], x)]
+    if len(found) != 1:
+        raise StudyError(f"{len(found)} {kind} records at {corner}, {vdd} V, X {x}, {netlist}, Vicm {vicm} V")
+    return found[0]
+
+
+def cross_checks(runner, params, text, records):
+    x = block_x(params)
+    corner = CORNERS[0]
+    op = record(records, "op", corner[0], SUPPLIES[0], x)
+    tran = record(records, "tran", corner[0], SUPPLIES[0], x)
+    process, temp = corner
+
+    folder, cell = cell_for(runner, "settle", tied(text))
+    settled = simulate(settle_deck(SUPPLIES[0], VICM), cell, folder, ["vx_end", "vy_end"], process=process,
+                       temp=temp)
+
+    folder, cell = cell_for(runner, "early", "")
+    currents = simulate(early_deck(params, op["vx"], op["vy"]), cell, folder,
+                        ["id_low", "id_mid", "id_high"], process=process, temp=temp)
+    gds = (currents["id_high"] - currents["id_low"]) / (2 * EARLY_STEP_V)
+
+    folder, cell = cell_for(runner, "delay_bench", text)
+    bench = simulate(deck("delay", VICM, SUPPLIES[0]), cell, folder, ["delay_ns"], process=process, temp=temp,
+                     counts={"delay_ns": 2})["delay_ns"]
+    return {
+        "corner": corner[0], "vdd": SUPPLIES[0], "x": x,
+        "vx_op": op["vx"], "vy_op": op["vy"], "vx_settled": settled["vx_end"], "vy_settled": settled["vy_end"],
+        "va_op": early_voltage(op["m1_ids"], op["m1_gds"], op["m1_vds"]),
+        "va_stepped": early_voltage(currents["id_mid"], gds, op["vy"]),
+        "delay_study_ns": tran["delay_ns"], "delay_bench_ns": bench[0],
+    }
+
+
+def check_failures(checks):
+    found = []
+    for name in ("vx", "vy"):
+        if abs(checks[f"{name}_op"] - checks[f"{name}_settled"]) > SETTLE_BOUND_V:
+            found.append(f"{name} by .op {checks[f'{name}_op']:.4f} V against {checks[f'{name}_settled']:.4f} V "
+                         f"after {SETTLE_NS} ns, past {SETTLE_BOUND_V * 1e3:g} mV")
+    if abs(checks["va_op"] / checks["va_stepped"] - 1) > EARLY_BOUND:
+        found.append(f"VA from gds {checks['va_op']:.3f} V against {checks['va_stepped']:.3f} V from the drain "
+                     f"steps, past {EARLY_BOUND:.0%}")
+    if checks["delay_study_ns"] is None:
+        found.append("the study's transient made no decision where the delay bench did")
+    elif abs(checks["delay_study_ns"] / checks["delay_bench_ns"] - 1) > DELAY_BOUND:
+        found.append(f"delay {checks['delay_study_ns']:.3f} ns against the delay bench's "
+                     f"{checks['delay_bench_ns']:.3f} ns, past {DELAY_BOUND:.0%}")
+    return found
+
+
+# ANALYSIS
+
+def region(op, device):
+    """Saturation, triode or weak inversion by the model's own threshold and saturation voltage.
+    The kit's PMOS prints its voltages as magnitudes."""
+    vgs, vth, vds, vdss = (op[f"{device}_{quantity}"] for quantity in ("vgs", "vth", "vds", "vdss"))
+    if vgs < vth:
+        return "weak inversion"
+    return "triode" if vds < vdss else "saturation"
+
+
+def margins(op):
+    """The smaller of M1's and M3's saturation margin (Vds - Vdsat) and inversion margin (Vgs - Vth)."""
+    saturation = min(op[f"{d}_vds"] - op[f"{d}_vdss"] for d in ("m1", "m3"))
+    inversion = min(op[f"{d}_vgs"] - op[f"{d}_vth"] for d in ("m1", "m3"))
+    return saturation, inversion
+
+
+def model_parameters(op):
+    """Vth and VA of M1 and M3 at their bias in the operating point."""
+    found = {}
+    for device in ("m1", "m3"):
+        found[f"{device}_vth"] = op[f"{device}_vth"]
+        found[f"{device}_va"] = early_voltage(op[f"{device}_ids"], op[f"{device}_gds"], op[f"{device}_vds"])
+    return found
+
+
+def analysed(op, vdd, parameters=None):
+    """Levels, equation values, regions and time constants of one operating point."""
+    g, c = tie_matrices(op)
+    terms = equation_terms(g, c)
+    found = {"vx": op["vx"], "vy": op["vy"], "terms": terms}
+    capacitance = terms["c_out"] + terms["c_out1"]
+    if "m1_gm" in op:
+        found["regions"] = {"M1": region(op, "m1"), "M3": region(op, "m3")}
+        found["tau_equation_ps"] = thesis_tau(op, terms)
+        found["g_device"] = {"g_out": op["m1_gm"] - op["m3_gds"], "g_out1": op["m3_gm"] - op["m1_gds"]}
+    else:
+        found["tau_equation_ps"] = time_constant(capacitance, terms["g_out"] + terms["g_out1"], 0.0)
+    found["tau_natural_ps"] = natural_tau(g, c)
+    for key in ("tau_equation_ps", "tau_natural_ps"):
+        if found[key] is not None:
+            found[key] *= 1e12
+    if parameters is not None:
+        found["vx_equation"], found["vy_equation"] = levels(op["x"], vdd, parameters["m1_va"])
+    return found
+
+
+def records_of(run, kind, netlist="schematic", vicm=VICM):
+    return [r for r in run["records"] if r["kind"] == kind and r["netlist"] == netlist and r["vicm"] == vicm]
+
+
+def corner_parameters(run):
+    """Vth and VA at the block's own X for each corner and supply, from the schematic."""
+    found = {}
+    for r in records_of(run, "op"):
+        if math.isclose(r["x"], run["block_x"]):
+            found[r["corner"], r["vdd"]] = model_parameters(r)
+    return found
+
+
+def sweep(run, corner, vdd):
+    """Each X of the schematic sweep with its analysed operating point and transient."""
+    parameters = corner_parameters(run)[corner, vdd]
+    transients = {r["x"]: r for r in records_of(run, "tran") if (r["corner"], r["vdd"]) == (corner, vdd)}
+    rows = []
+    for r in sorted(records_of(run, "op"), key=lambda r: r["x"]):
+        if (r["corner"], r["vdd"]) != (corner, vdd):
+            continue
+        if r["x"] not in transients:
+            raise StudyError(f"no transient at {corner}, {vdd} V, X {r['x']}")
+        rows.append({"x": r["x"], "op": r, "analysed": analysed(r, vdd, parameters), "transient": transients[r["x"]]})
+    if len(rows) != len(X_STEPS):
+        raise StudyError(f"{len(rows)} operating points at {corner}, {vdd} V, expected {len(X_STEPS)}")
+    return rows
+
+
+def simulated_range(rows):
+    xs = [row["x"] for row in rows]
+    saturation = [margins(row["op"])[0] for row in rows]
+    inversion = [margins(row["op"])[1] for row in rows]
+    return sweep_bound(xs, saturation, rising=True), sweep_bound(xs, inversion, rising=False)
+
+
+def relative(value, reference):
+    return abs(value - reference) / abs(reference)
+
+
+def disagreements(run):
+    """Every comparison of equation and simulation that differs by more than DISAGREEMENT."""
+    found = []
+    for corner, _ in CORNERS:
+        for vdd in SUPPLIES:
+            for row in sweep(run, corner, vdd):
+                a = row["analysed"]
+                for name in ("vx", "vy"):
+                    if relative(a[f"{name}_equation"], a[name]) > DISAGREEMENT:
+                        found.append((corner, vdd, row["x"], name))
+    return found
+
+
+# REPORT
+
+def number(value, digits=3, unit=""):
+    return "-" if value is None else f"{value:.{digits}f}{unit}"
+
+
+def bound(value):
+    return "outside the sweep" if value is None else f"{value:.2f}"
+
+
+def parameters_table(run):
+    lines = ["| corner | VDD (V) | Vth M1 (V) | VA M1 (V) | Vth M3 (V) | VA M3 (V) | Vx (V) | Vy (V) |",
+             "|---|---|---|---|---|---|---|---|"]
+    found = corner_parameters(run)
+    for corner, _ in CORNERS:
+        for vdd in SUPPLIES:
+            p = found[corner, vdd]
+            op = next(r for r in records_of(run, "op") if (r["corner"], r["vdd"]) == (corner, vdd)
+                      and math.isclose(r["x"], run["block_x"]))
+            lines.append(f"| {corner} | {vdd} | {p['m1_vth']:.3f} | {p['m1_va']:.3f} | {p['m3_vth']:.3f} | "
+                         f"{p['m3_va']:.3f} | {op['vx']:.3f} | {op['vy']:.3f} |")
+    return lines
+
+
+def sweep_table(run, corner, vdd):
+    lines = ["| X | Vx sim (V) | Vx eq. 3.10 (V) | Vy sim (V) | Vy eq. 3.10 (V) | M1 | M3 | "
+             "tau eq. 3.18 (ps) | tau two-node (ps) | tau fit LP-LN (ps) | tau fit OUTP1-OUTN1 (ps) | delay (ns) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in sweep(run, corner, vdd):
+        a, t = row["analysed"], row["transient"]
+        mark = " (block)" if math.isclose(row["x"], run["block_x"]) else ""
+        lines.append(f"| {row['x']:g}{mark} | {a['vx']:.3f} | {a['vx_equation']:.3f} | {a['vy']:.3f} | "
+                     f"{a['vy_equation']:.3f} | {a['regions']['M1']} | {a['regions']['M3']} | "
+                     f"{number(a['tau_equation_ps'], 1)} | {number(a['tau_natural_ps'], 1)} | "
+                     f"{number(t['tau_latch_ps'], 1)} | {number(t['tau_out1_ps'], 1)} | {number(t['delay_ns'])} |")
+    return lines
+
+
+def range_table(run):
+    lines = ["| corner | VDD (V) | eq. 3.11 low | eq. 3.11 high | eq. 3.10 solved, low | eq. 3.10 solved, high | "
+             "simulation, low | simulation, high | block's X |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    parameters = corner_parameters(run)
+    for corner, _ in CORNERS:
+        for vdd in SUPPLIES:
+            p = parameters[corner, vdd]
+            printed = x_range(vdd, p["m1_vth"], p["m1_va"])
+            exact = x_range_exact(vdd, p["m1_vth"], p["m1_va"])
+            simulated = simulated_range(sweep(run, corner, vdd))
+            lines.append(f"| {corner} | {vdd} | {printed[0]:.2f} | {printed[1]:.2f} | {exact[0]:.2f} | "
+                         f"{bound(exact[1]) if math.isfinite(exact[1]) else 'none'} | {bound(simulated[0])} | "
+                         f"{bound(simulated[1])} | {run['block_x']:g} |")
+    return lines
+
+
+def own_table(run):
+    lines = ["| netlist | corner | VDD (V) | Vicm (V) | tau eq. 3.18 (ps) | tau two-node (ps) | tau fit LP-LN (ps) | "
+             "tau fit OUTP1-OUTN1 (ps) | delay (ns) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for netlist in ("schematic", "extracted"):
+        for corner, _ in CORNERS:
+            for vdd in SUPPLIES:
+                op = record(run["records"], "op", corner, vdd, run["block_x"], netlist)
+                a = analysed(op, vdd)
+                for vicm in EXTRACTED_VICM:
+                    t = record(run["records"], "tran", corner, vdd, run["block_x"], netlist, vicm)
+                    fits = [number(t[f"tau_{name}_ps"], 1) if t[f"tau_{name}_ps"] is not None
+                            else f"none: {t[f'reason_{name}']}" for name in ("latch", "out1")]
+                    lines.append(f"| {netlist} | {corner} | {vdd} | {vicm} | {number(a['tau_equation_ps'], 1)} | "
+                                 f"{number(a['tau_natural_ps'], 1)} | {fits[0]} | {fits[1]} | "
+                                 f"{number(t['delay_ns'])} |")
+    return lines
+
+
+def terms_table(run):
+    lines = ["| corner | VDD (V) | g_mn - g_op, devices (uS) | ties (uS) | g_mp - g_on, devices (uS) | ties (uS) | "
+             "2 c_gdl + c_p (fF) | 2 c_gdl + c_n (fF) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner, _ in CORNERS:
+        for vdd in SUPPLIES:
+            a = analysed(record(run["records"], "op", corner, vdd, run["block_x"]), vdd)
+            d, t = a["g_device"], a["terms"]
+            lines.append(f"| {corner} | {vdd} | {d['g_out'] * 1e6:.1f} | {t['g_out'] * 1e6:.1f} | "
+                         f"{d['g_out1'] * 1e6:.1f} | {t['g_out1'] * 1e6:.1f} | {t['c_out'] * 1e15:.2f} | "
+                         f"{t['c_out1'] * 1e15:.2f} |")
+    return lines
+
+
+# SAVED RUN
+
+KEYS = ("generated_by", "commit", "workers", "block_x", "records", "checks", "minutes")
+
+
+def save(run, path=RUN):
+    Path(path).write_text(json.dumps(run, indent=1) + "\n")
+    return path
+
+
+def load(path=RUN):
+    try:
+        run = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise StudyError(f"unreadable run {path}: {error}") from error
+    missing = [key for key in KEYS if key not in run]
+    if missing:
+        raise StudyError(f"run {path} has no {', '.join(missing)}")
+    return run
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python -m kazprim.study.thesis")
+    parser.add_argument("report")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
+    parser.add_argument("--run", default=str(RUN), help="the saved run that the report holds")
+    parser.add_argument("--render", action="store_true", help="write the report and plots from the saved run")
+    options = parser.parse_args(arguments)
+    if options.workers < 1:
+        parser.error("--workers must be at least 1")
+
+    if not options.render:
+        shutil.rmtree(FOLDER, ignore_errors=True)
+        run = study(Runner(FOLDER, options.workers), log=lambda text: print(text, flush=True))
+        print(f"saved {save(run, options.run)}")
+    run = load(options.run)
+    plots(run, PLOTS)
+    Path(options.report).write_text(report(run))
+    print(f"wrote {options.report}")
+
+    found = check_failures(run["checks"])
+    for failure in found:
+        print(f"thesis study: {failure}", file=sys.stderr)
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (StudyError, offset_budget.StudyError, SimulationError, netlist_edit.EditError, OSError) as error:
+        print(f"thesis study: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -30,6 +30,8 @@ LOAD_F = 5e-15
 FIT_LOW_V = 0.010
 FIT_HIGH_V = 0.200
 FIT_POINTS = 3
+SMALL_LOW_V = 50e-6
+SMALL_HIGH_V = 1e-3
 TRANSIENT_STEP = "1p"
 TRANSIENT_STOP = "3n"
 
@@ -193,7 +195,8 @@ def crossing(times, values, level, rising=True, after=0.0):
 
 
 def decision_delay(table, vdd, sign=1):
-    """CLK rising to sign * (OUTP - OUTN) at VDD/2 before CLK falls, as the delay bench measures it."""
+    """CLK rising to sign * (OUTP - OUTN) at VDD/2 before CLK falls, as the delay bench measures it.
+    Returns the delay and the time of the crossing."""
     half = vdd / 2
     rise = crossing(table["time"], table["clk"], half)
     if rise is None:
@@ -202,8 +205,16 @@ def decision_delay(table, vdd, sign=1):
     output = [sign * value for value in table["out"]]
     decided = crossing(table["time"], output, half, after=rise)
     if decided is None or (fall is not None and decided > fall):
-        return None
-    return decided - rise
+        return None, None
+    return decided - rise, decided
+
+
+def value_at(times, values, moment):
+    index = next(index for index, time in enumerate(times) if time >= moment)
+    if index == 0:
+        return values[0]
+    share = (moment - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
 
 
 def sweep_bound(xs, margins, rising=True):
@@ -414,10 +425,11 @@ def transient(runner, netlist, corner, vdd, vicm, tag):
     folder, cell = cell_for(runner, tag, netlist)
     points = simulate(transient_deck(vdd, vicm), cell, folder, ["points"], process=process, temp=temp)["points"]
     table = read_waveforms(folder / WAVEFORMS, int(points))
-    found = {"delay_ns": None, "tau_latch_ps": None, "tau_out1_ps": None}
-    delay = decision_delay(table, vdd)
+    found = {"delay_ns": None, "latch_at_delay_mv": None, "tau_latch_ps": None, "tau_out1_ps": None}
+    delay, moment = decision_delay(table, vdd)
     if delay is not None:
         found["delay_ns"] = delay * 1e9
+        found["latch_at_delay_mv"] = value_at(table["time"], table["latch"], moment) * 1e3
     for name in ("latch", "out1"):
         fitted = regeneration_tau(table["time"], table[name])
         if fitted[0] is None:
@@ -434,13 +446,16 @@ def kick(runner, netlist, corner, vdd, vx, vy, tag):
     folder, cell = cell_for(runner, tag, kicked(netlist))
     figures = simulate(kick_deck(vdd, VICM, vx, vy), cell, folder, ["points", "start"], process=process, temp=temp)
     if figures["start"] > BALANCE_V:
-        return {"tau_kick_ps": None,
-                "reason_kick": f"the untied block starts {figures['start'] * 1e3:.1f} mV apart, not at its balanced point"}
+        reason = f"the untied block starts {figures['start'] * 1e3:.1f} mV apart, not at its balanced point"
+        return {"tau_kick_ps": None, "reason_kick": reason, "tau_kick_small_ps": None, "reason_kick_small": reason}
     table = read_waveforms(folder / WAVEFORMS, int(figures["points"]))
-    fitted = regeneration_tau(table["time"], table["latch"])
-    if fitted[0] is None:
-        return {"tau_kick_ps": None, "reason_kick": fitted[1]}
-    return {"tau_kick_ps": fitted[0] * 1e12, "window_kick_ns": [fitted[1] * 1e9, fitted[2] * 1e9]}
+    found = {}
+    for name, low, high in (("kick", FIT_LOW_V, FIT_HIGH_V), ("kick_small", SMALL_LOW_V, SMALL_HIGH_V)):
+        fitted = regeneration_tau(table["time"], table["latch"], low, high)
+        found[f"tau_{name}_ps"] = None if fitted[0] is None else fitted[0] * 1e12
+        if fitted[0] is None:
+            found[f"reason_{name}"] = fitted[1]
+    return found
 
 
 def settle_deck(vdd, vicm):
@@ -819,3 +834,171 @@ if __name__ == "__main__":
     except (StudyError, offset_budget.StudyError, SimulationError, netlist_edit.EditError, OSError) as error:
         print(f"thesis study: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+# PLOTS
+
+def plots(run, paths):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fine = [X_STEPS[0] * (X_STEPS[-1] / X_STEPS[0]) ** (step / 100) for step in range(101)]
+    styles = {SUPPLIES[0]: ("-", "full"), SUPPLIES[1]: ("--", "none")}
+    parameters = corner_parameters(run)
+    caption = f"run at commit {run['commit']}"
+
+    # LEVELS
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(12, 4), sharey=True)
+    for axis, (corner, _) in zip(axes, CORNERS):
+        for vdd in SUPPLIES:
+            line, fill = styles[vdd]
+            rows = sweep(run, corner, vdd)
+            va = parameters[corner, vdd]["m1_va"]
+            equation = [levels(x, vdd, va) for x in fine]
+            xs = [row["x"] for row in rows]
+            axis.plot(fine, [v[0] for v in equation], line, color="tab:blue", label=f"Vx eq. 3.10, {vdd} V")
+            axis.plot(fine, [v[1] for v in equation], line, color="tab:red", label=f"Vy eq. 3.10, {vdd} V")
+            axis.plot(xs, [row["analysed"]["vx"] for row in rows], "o", color="tab:blue", fillstyle=fill,
+                      label=f"Vx sim, {vdd} V")
+            axis.plot(xs, [row["analysed"]["vy"] for row in rows], "s", color="tab:red", fillstyle=fill,
+                      label=f"Vy sim, {vdd} V")
+        axis.axvline(run["block_x"], color="gray", linestyle=":", label="block's X")
+        axis.set_xscale("log")
+        axis.set_xticks(X_STEPS, [f"{x:g}" for x in X_STEPS], fontsize=7)
+        axis.set_ylim(-0.2, 1.0)
+        axis.set_xlabel("X = W(Ms3) / W(M1)")
+        axis.set_title(f"{corner}, {dict(CORNERS)[corner]} C")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("level (V)")
+    axes[-1].legend(fontsize=6, loc="upper right")
+    figure.suptitle(f"Steady latch levels against X, equation and .op ({caption})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(paths["levels"], dpi=100)
+    plt.close(figure)
+
+    # TIME CONSTANT AND DELAY
+    figure, axes = plt.subplots(2, len(CORNERS), figsize=(12, 7), sharex=True)
+    for column, (corner, _) in enumerate(CORNERS):
+        top, bottom = axes[0][column], axes[1][column]
+        rows = sweep(run, corner, SUPPLIES[0])
+        xs = [row["x"] for row in rows]
+        series = (
+            ("eq. 3.18, V_OUT1 = V_OUT", [row["analysed"]["tau_equation_ps"] for row in rows], "-", "tab:gray"),
+            ("two-node model", [row["analysed"]["tau_natural_ps"] for row in rows], "--", "tab:green"),
+            ("kick from the balanced point", [row["op"]["tau_kick_ps"] for row in rows], "o", "tab:green"),
+            ("decision at 1 mV, LP - LN", [row["transient"]["tau_latch_ps"] for row in rows], "s-", "tab:blue"),
+            ("decision at 1 mV, OUTP1 - OUTN1", [row["transient"]["tau_out1_ps"] for row in rows], "^-",
+             "tab:purple"),
+        )
+        for label, values, style, color in series:
+            shown = [(x, value) for x, value in zip(xs, values) if value is not None]
+            top.plot([x for x, _ in shown], [value for _, value in shown], style, color=color, label=label)
+        for vdd in SUPPLIES:
+            line, fill = styles[vdd]
+            rows = sweep(run, corner, vdd)
+            shown = [(row["x"], row["transient"]["delay_ns"]) for row in rows if row["transient"]["delay_ns"] is not None]
+            bottom.plot([x for x, _ in shown], [delay for _, delay in shown], "o" + line, color="tab:blue",
+                        fillstyle=fill, label=f"delay, {vdd} V")
+        for axis in (top, bottom):
+            axis.axvline(run["block_x"], color="gray", linestyle=":")
+            axis.set_xscale("log")
+            axis.grid(True, alpha=0.3)
+        top.set_yscale("log")
+        top.set_title(f"{corner}, {dict(CORNERS)[corner]} C, tau at {SUPPLIES[0]} V")
+        bottom.set_xticks(X_STEPS, [f"{x:g}" for x in X_STEPS], fontsize=7)
+        bottom.set_xlabel("X = W(Ms3) / W(M1)")
+    axes[0][0].set_ylabel("tau (ps)")
+    axes[1][0].set_ylabel("CLK to OUTP - OUTN at VDD/2 (ns)")
+    axes[0][-1].legend(fontsize=6)
+    axes[1][-1].legend(fontsize=6)
+    figure.suptitle(f"Regeneration time constant and decision delay against X, schematic, Vicm {VICM} V ({caption})",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(paths["regeneration"], dpi=100)
+    plt.close(figure)
+
+
+# REPORT TEXT
+
+def devices_table(params):
+    rows = (
+        ("M1, M2", "latch_nmos", params.latch_nmos.width, params.latch_nmos.fingers, params.latch_nmos.units,
+         params.latch_nmos.length),
+        ("M3, M4", "latch_pmos", params.latch_pmos.width, params.latch_pmos.fingers, params.latch_pmos.units,
+         params.latch_pmos.length),
+        ("Ms3, Ms4", "switches (NMOS)", params.switches.nmos_width, params.switches.nmos_fingers,
+         params.switches.nmos_units, params.switches.nmos_length),
+        ("Ms1, Ms2", "switches (PMOS)", params.switches.pmos_width, params.switches.pmos_fingers,
+         params.switches.pmos_units, params.switches.pmos_length),
+    )
+    lines = ["| devices | parameter group | W a side (um) | units x fingers x finger W | L (um) |",
+             "|---|---|---|---|---|"]
+    for names, group, width, fingers, units, length in rows:
+        lines.append(f"| {names} | {group} | {total_width(width, fingers, units):.2f} | "
+                     f"{units} x {fingers} x {width:g} | {length:g} |")
+    return lines
+
+
+def kick_table(run):
+    lines = ["| corner | VDD (V) | " + " | ".join(f"X {x:g}" for x in X_STEPS) + " |",
+             "|---|---|" + "---|" * len(X_STEPS)]
+    for corner, _ in CORNERS:
+        for vdd in SUPPLIES:
+            cells = []
+            for row in sweep(run, corner, vdd):
+                op = row["op"]
+                cells.append(" / ".join(number(op[key], 1) for key in ("tau_kick_small_ps", "tau_kick_ps")))
+            lines.append(f"| {corner} | {vdd} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def checks_table(checks):
+    return [
+        "| figure | first simulation | second simulation | bound |",
+        "|---|---|---|---|",
+        f"| Vx | {checks['vx_op']:.4f} V by .op | {checks['vx_settled']:.4f} V after {SETTLE_NS} ns of CLK high |"
+        f" {SETTLE_BOUND_V * 1e3:g} mV |",
+        f"| Vy | {checks['vy_op']:.4f} V by .op | {checks['vy_settled']:.4f} V after {SETTLE_NS} ns of CLK high |"
+        f" {SETTLE_BOUND_V * 1e3:g} mV |",
+        f"| VA of M1 | {checks['va_op']:.3f} V from the model's gds | {checks['va_stepped']:.3f} V from the drain "
+        f"stepped by {EARLY_STEP_V * 1e3:g} mV either way, one unit alone | {EARLY_BOUND:.0%} |",
+        f"| delay at +1 mV | {number(checks['delay_study_ns'])} ns from the study's transient | "
+        f"{checks['delay_bench_ns']:.3f} ns from the delay bench | {DELAY_BOUND:.0%} |",
+    ]
+
+
+def agreement_lines(run):
+    """For each corner and supply, the X steps at which equation 3.10 holds within DISAGREEMENT."""
+    lines = []
+    for corner, _ in CORNERS:
+        for vdd in SUPPLIES:
+            rows = sweep(run, corner, vdd)
+            held = {name: [f"{row['x']:g}" for row in rows
+                           if relative(row["analysed"][f"{name}_equation"], row["analysed"][name]) <= DISAGREEMENT]
+                    for name in ("vx", "vy")}
+            lines.append(f"- {corner}, {vdd} V: Vx within 10 % at X {', '.join(held['vx']) or 'none'}; "
+                         f"Vy within 10 % at X {', '.join(held['vy']) or 'none'}.")
+    return lines
+
+
+def tau_disagreements(run):
+    """Each X at which a time constant from the operating point and its check differ by more than
+    DISAGREEMENT: equation 3.18 against the two-node model, the two-node model against the kick in
+    the small window."""
+    lines = []
+    for corner, _ in CORNERS:
+        for vdd in SUPPLIES:
+            pairs = {"eq. 3.18 against the two-node model": [], "the two-node model against the small kick": []}
+            for row in sweep(run, corner, vdd):
+                a, op = row["analysed"], row["op"]
+                if a["tau_equation_ps"] and a["tau_natural_ps"] and \
+                        relative(a["tau_equation_ps"], a["tau_natural_ps"]) > DISAGREEMENT:
+                    pairs["eq. 3.18 against the two-node model"].append(f"{row['x']:g}")
+                if a["tau_natural_ps"] and op["tau_kick_small_ps"] and \
+                        relative(a["tau_natural_ps"], op["tau_kick_small_ps"]) > DISAGREEMENT:
+                    pairs["the two-node model against the small kick"].append(f"{row['x']:g}")
+            text = "; ".join(f"{name} at X {', '.join(xs)}" for name, xs in pairs.items() if xs)
+            lines.append(f"- {corner}, {vdd} V: {text or 'none past 10 %'}.")
+    return lines

@@ -26,7 +26,7 @@ EXTRACTED_VICM = (0.6, 0.9)
 INPUT_V = 1e-3
 LOAD_F = 5e-15
 
-# The fit window of the issue: from about 10 mV to 200 mV of difference.
+# Fit window from about 10 mV to 200 mV of difference
 FIT_LOW_V = 0.010
 FIT_HIGH_V = 0.200
 FIT_POINTS = 3
@@ -35,7 +35,11 @@ SMALL_HIGH_V = 1e-3
 TRANSIENT_STEP = "1p"
 TRANSIENT_STOP = "3n"
 
-AC_HZ = 1e8
+# The ties' admittance is taken near the growth rates of the sweep, 1 / (2 pi tau) from about 0.5 GHz
+# to 4 GHz. At 100 MHz the first buffer still follows LP and adds its Miller capacitance, which it
+# cannot do at the growth rate where Vx sits near its threshold.
+AC_HZ = 2e9
+LOW_HZ = 1e8
 
 # About 10 uV on LP - LN, so that the latch leaves its balanced point well below the fit window.
 KICK = "pulse(0 10n 50p 1p 1p 10p)"
@@ -48,7 +52,8 @@ QUANTITIES_SUMMED = ("ids", "gm", "gds", "gmb")
 QUANTITIES_FIRST = ("vth", "vdss", "vds", "vgs")
 NODES = {"vx": "lp", "vy": "outp1", "vxn": "ln", "vyn": "outn1", "vdip": "dip", "vclkd": "clkd"}
 TIES = {"latch": ("LP", "LN"), "out1": ("OUTP1", "OUTN1")}
-ADMITTANCES = tuple(f"y_{measured}_{driven}_{part}" for driven in TIES for measured in TIES for part in ("re", "im"))
+ADMITTANCES = (*(f"y_{measured}_{driven}_{part}" for driven in TIES for measured in TIES for part in ("re", "im")),
+               "y_latch_latch_low_im")
 
 # CROSS-CHECKS
 # Each reported kind of figure against a second simulation at the block's own X, tt, 0.9 V.
@@ -138,8 +143,22 @@ def thesis_tau(op, terms):
     return time_constant(terms["c_out"] + terms["c_out1"], gm, go)
 
 
+def latch_capacitance(op):
+    """LP's capacitance in the differential mode at LOW_HZ and at AC_HZ, twice the tie's."""
+    low = -2 * op["y_latch_latch_low_im"] / (2 * math.pi * LOW_HZ)
+    return low, -2 * op["y_latch_latch_im"] / (2 * math.pi * AC_HZ)
+
+
+def growing_ratio(g, c, tau):
+    """V_OUT1 / V_OUT of the growing mode, from the row of LP."""
+    a, b = TIES
+    rate = 1 / tau
+    return -(g[a, a] + rate * c[a, a]) / (g[a, b] + rate * c[a, b])
+
+
 def natural_tau(g, c):
-    """The growing mode of the two-node model, det(G + sC) = 0, or None where no mode grows."""
+    """The growing mode of the two-node model, det(G + sC) = 0, or None where no mode grows. A pair
+    of complex roots gives the time constant of their envelope."""
     a, b = TIES
     quadratic = c[a, a] * c[b, b] - c[a, b] * c[b, a]
     linear = g[a, a] * c[b, b] + g[b, b] * c[a, a] - g[a, b] * c[b, a] - g[b, a] * c[a, b]
@@ -147,9 +166,7 @@ def natural_tau(g, c):
     if quadratic <= 0:
         raise StudyError("the ties' capacitance matrix is not positive")
     discriminant = linear ** 2 - 4 * quadratic * constant
-    if discriminant < 0:
-        return None
-    rate = (-linear + math.sqrt(discriminant)) / (2 * quadratic)
+    rate = (-linear + math.sqrt(max(discriminant, 0.0))) / (2 * quadratic)
     return 1 / rate if rate > 0 else None
 
 
@@ -316,6 +333,9 @@ def op_deck(vdd, vicm, params=None):
             name = f"y_{measured}_{driven}"
             lines += [f"let {name}_re = real(v.xdut.vtie_{measured}#branch)", f"print {name}_re",
                       f"let {name}_im = imag(v.xdut.vtie_{measured}#branch)", f"print {name}_im"]
+    lines += [f"alter @v.xdut.vtie_{tie}[acmag] = {1 if tie == 'latch' else 0}" for tie in TIES]
+    lines += [f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}", "let y_latch_latch_low_im = imag(v.xdut.vtie_latch#branch)",
+              "print y_latch_latch_low_im"]
     return "\n".join([*lines, ".endc", ".end"]) + "\n"
 
 
@@ -331,6 +351,7 @@ def kicked(text):
 
 WAVEFORMS = "waveforms.txt"
 COLUMNS = ("time", "clk", "latch", "out1", "out")
+HEADER = ("time", "v(clk)", "latch", "out1", "out")
 
 
 def transient_deck(vdd, vicm, sign=1):
@@ -392,6 +413,8 @@ def read_waveforms(path, points):
         raise StudyError(f"no waveform table: {error}") from error
     if not rows:
         raise StudyError(f"{path} is empty")
+    if tuple(rows[0].split()) != HEADER:
+        raise StudyError(f"{path} names its columns {rows[0].strip()!r}, expected {' '.join(HEADER)!r}")
     table = {name: [] for name in COLUMNS}
     for number, row in enumerate(rows[1:], start=2):
         fields = row.split()
@@ -577,6 +600,8 @@ def cross_checks(runner, params, text, records):
 
 
 def check_failures(checks):
+    if not checks.get("va_stepped") or not checks.get("delay_bench_ns"):
+        raise StudyError("the cross-checks hold no VA from the drain steps or no delay from the delay bench")
     found = []
     for name in ("vx", "vy"):
         if abs(checks[f"{name}_op"] - checks[f"{name}_settled"]) > SETTLE_BOUND_V:
@@ -633,6 +658,7 @@ def analysed(op, vdd, parameters=None):
     else:
         found["tau_equation_ps"] = time_constant(capacitance, terms["g_out"] + terms["g_out1"], 0.0)
     found["tau_natural_ps"] = natural_tau(g, c)
+    found["ratio"] = None if found["tau_natural_ps"] is None else growing_ratio(g, c, found["tau_natural_ps"])
     for key in ("tau_equation_ps", "tau_natural_ps"):
         if found[key] is not None:
             found[key] *= 1e12
@@ -694,7 +720,7 @@ def disagreements(run):
     return found
 
 
-# REPORT
+# REPORT TABLES
 
 def number(value, digits=3, unit=""):
     return "-" if value is None else f"{value:.{digits}f}{unit}"
@@ -719,16 +745,18 @@ def parameters_table(run):
 
 
 def sweep_table(run, corner, vdd):
-    lines = ["| X | Vx sim (V) | Vx eq. 3.10 (V) | Vy sim (V) | Vy eq. 3.10 (V) | M1 | M3 | "
-             "tau eq. 3.18 (ps) | tau two-node (ps) | tau fit LP-LN (ps) | tau fit OUTP1-OUTN1 (ps) | delay (ns) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| X | Vx sim (V) | Vx eq. 3.10 (V) | Vy sim (V) | Vy eq. 3.10 (V) | M1 | M3 | V_OUT1 / V_OUT | "
+             "tau eq. 3.18 (ps) | tau two-node (ps) | tau kick (ps) | tau decision LP-LN (ps) | "
+             "tau decision OUTP1-OUTN1 (ps) | delay (ns) | LP-LN at the delay (mV) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in sweep(run, corner, vdd):
         a, t = row["analysed"], row["transient"]
         mark = " (block)" if math.isclose(row["x"], run["block_x"]) else ""
         lines.append(f"| {row['x']:g}{mark} | {a['vx']:.3f} | {a['vx_equation']:.3f} | {a['vy']:.3f} | "
-                     f"{a['vy_equation']:.3f} | {a['regions']['M1']} | {a['regions']['M3']} | "
+                     f"{a['vy_equation']:.3f} | {a['regions']['M1']} | {a['regions']['M3']} | {number(a['ratio'], 2)} | "
                      f"{number(a['tau_equation_ps'], 1)} | {number(a['tau_natural_ps'], 1)} | "
-                     f"{number(t['tau_latch_ps'], 1)} | {number(t['tau_out1_ps'], 1)} | {number(t['delay_ns'])} |")
+                     f"{number(row['op']['tau_kick_small_ps'], 1)} | {number(t['tau_latch_ps'], 1)} | "
+                     f"{number(t['tau_out1_ps'], 1)} | {number(t['delay_ns'])} | {number(t['latch_at_delay_mv'], 0)} |")
     return lines
 
 
@@ -780,60 +808,6 @@ def terms_table(run):
                          f"{d['g_out1'] * 1e6:.1f} | {t['g_out1'] * 1e6:.1f} | {t['c_out'] * 1e15:.2f} | "
                          f"{t['c_out1'] * 1e15:.2f} |")
     return lines
-
-
-# SAVED RUN
-
-KEYS = ("generated_by", "commit", "workers", "block_x", "records", "checks", "minutes")
-
-
-def save(run, path=RUN):
-    Path(path).write_text(json.dumps(run, indent=1) + "\n")
-    return path
-
-
-def load(path=RUN):
-    try:
-        run = json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        raise StudyError(f"unreadable run {path}: {error}") from error
-    missing = [key for key in KEYS if key not in run]
-    if missing:
-        raise StudyError(f"run {path} has no {', '.join(missing)}")
-    return run
-
-
-def main(arguments):
-    parser = argparse.ArgumentParser(prog="python -m kazprim.study.thesis")
-    parser.add_argument("report")
-    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
-    parser.add_argument("--run", default=str(RUN), help="the saved run that the report holds")
-    parser.add_argument("--render", action="store_true", help="write the report and plots from the saved run")
-    options = parser.parse_args(arguments)
-    if options.workers < 1:
-        parser.error("--workers must be at least 1")
-
-    if not options.render:
-        shutil.rmtree(FOLDER, ignore_errors=True)
-        run = study(Runner(FOLDER, options.workers), log=lambda text: print(text, flush=True))
-        print(f"saved {save(run, options.run)}")
-    run = load(options.run)
-    plots(run, PLOTS)
-    Path(options.report).write_text(report(run))
-    print(f"wrote {options.report}")
-
-    found = check_failures(run["checks"])
-    for failure in found:
-        print(f"thesis study: {failure}", file=sys.stderr)
-    return 1 if found else 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except (StudyError, offset_budget.StudyError, SimulationError, netlist_edit.EditError, OSError) as error:
-        print(f"thesis study: {error}", file=sys.stderr)
-        sys.exit(1)
 
 
 # PLOTS
@@ -922,6 +896,10 @@ def plots(run, paths):
 
 # REPORT TEXT
 
+NOTES = []
+DECISION_NOTES = []
+
+
 def devices_table(params):
     rows = (
         ("M1, M2", "latch_nmos", params.latch_nmos.width, params.latch_nmos.fingers, params.latch_nmos.units,
@@ -950,6 +928,17 @@ def kick_table(run):
             for row in sweep(run, corner, vdd):
                 op = row["op"]
                 cells.append(" / ".join(number(op[key], 1) for key in ("tau_kick_small_ps", "tau_kick_ps")))
+            lines.append(f"| {corner} | {vdd} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def capacitance_table(run):
+    lines = ["| corner | VDD (V) | " + " | ".join(f"X {x:g}" for x in X_STEPS) + " |",
+             "|---|---|" + "---|" * len(X_STEPS)]
+    for corner, _ in CORNERS:
+        for vdd in SUPPLIES:
+            cells = [" / ".join(f"{value * 1e15:.1f}" for value in latch_capacitance(row["op"]))
+                     for row in sweep(run, corner, vdd)]
             lines.append(f"| {corner} | {vdd} | " + " | ".join(cells) + " |")
     return lines
 
@@ -1002,3 +991,191 @@ def tau_disagreements(run):
             text = "; ".join(f"{name} at X {', '.join(xs)}" for name, xs in pairs.items() if xs)
             lines.append(f"- {corner}, {vdd} V: {text or 'none past 10 %'}.")
     return lines
+
+
+def report(run):
+    params = comparator.BoostedComparator()
+    if not math.isclose(block_x(params), run["block_x"]):
+        raise StudyError(f"the saved run is at X {run['block_x']:g} and the block at {block_x(params):g}")
+    ties = [abs(r[f"tie_{tie}"]) for r in records_of(run, "op") for tie in TIES]
+    extracted_ties = [abs(r["tie_latch"]) for r in records_of(run, "op", "extracted")]
+    own = run["block_x"]
+    lines = [
+        "# Thesis study: the boosted latch's equations on SG13G2",
+        "",
+        f"Generated by `kazprim/study/thesis.py` (`make thesis`) from the run saved in `doc/thesis_study.json`, made "
+        f"at commit {run['commit']} with {run['workers']} ngspice runs at once in {run['minutes']} minutes. The plots "
+        "`doc/thesis_levels.png` and `doc/thesis_regeneration.png` come from the same run. Do not edit by hand; run "
+        "the study again or render the saved run with `--render`.",
+        "",
+        "## Design",
+        "",
+        "The latch is that of the thesis *Implementation of Low Voltage, High Speed Dynamic Comparators* (section "
+        "3.2, figure 3.2). Its OUTP and OUTN are LP and LN here, and OUTP1 and OUTN1 keep their names. M3 pulls LP up "
+        "with its gate on OUTN1, M1 pulls OUTP1 down with its gate on LN, and the switch Ms3 (NMOS, gate CLKD) with "
+        "Ms1 (PMOS, gate DIN) joins LP to OUTP1. The other side mirrors it.",
+        "",
+        *devices_table(params),
+        "",
+        f"X = W(Ms3) / W(M1) = {own:g}. The thesis takes one length for M1 and Ms3, and here Ms3 is "
+        f"{params.switches.nmos_length:g} um long against M1's {params.latch_nmos.length:g} um.",
+        "",
+        "## Method",
+        "",
+        f"- **Operating point.** The schematic with Ms3 and Ms4 scaled to each of {len(X_STEPS)} values of X from "
+        f"{X_STEPS[0]:g} to {X_STEPS[-1]:g}, M1 and M2 fixed, at tt 27 C, ss 0 C and ff 85 C, VDD 0.9 V and 0.81 V. "
+        f"CLK is held at VDD, so CLKD is high and the first stage has discharged DIP and DIN to VSS. Both inputs sit "
+        f"at {VICM} V. Two 0 V sources tie LP to LN and OUTP1 to OUTN1, which holds the latch at its balanced point "
+        f"without moving it: the largest tie current on the schematic is {max(ties):.1e} A.",
+        "- **Vth and VA.** The model's own vth of M1 at its bias, and VA = Id / gds - Vds of M1, both from the "
+        "operating point at the block's X at each corner and supply. The equations use M1's values for both types, "
+        "as the thesis does. M3's stand beside them.",
+        "- **Regions.** By the model's own vth and saturation voltage vdss: weak inversion where Vgs < Vth, triode "
+        "where Vds < Vdsat. The simulated range of X runs from the X where the smaller saturation margin of M1 and "
+        "M3 crosses zero to the X where the smaller inversion margin does, interpolated between steps.",
+        "- **Time constant from the operating point.** Equation 3.18 with V_OUT1 = V_OUT, in the form of equation "
+        "2.5: (c_p + c_n + 4 c_gdl) / (g_mn + g_mp - g_on - g_op). The gains come from the devices. ngspice prints "
+        "PSP's intrinsic capacitances only, without overlap and junction, so the capacitances come from the AC "
+        f"admittance of the two ties at {AC_HZ / 1e9:g} GHz, where the rows of LP and OUTP1 add up to the two "
+        "bracketed terms of equation 3.18. On the extracted netlist the gains come from the ties too.",
+        "- **Two-node model.** The growing root of det(G + sC) = 0 for the same tie admittance, and the ratio "
+        "V_OUT1 / V_OUT of its mode. It keeps the switches, M7 and M8, the buffers and, after extraction, the "
+        "wiring. With that ratio in place of 1, equation 3.18 gives the two-node time constant exactly.",
+        f"- **Frequency of the admittance.** {AC_HZ / 1e9:g} GHz lies among the growth rates of the sweep. At "
+        f"{LOW_HZ / 1e6:g} MHz the first buffer still follows LP and adds its Miller capacitance, which it cannot "
+        "do at the growth rate. The capacitance table below gives LP's capacitance at both frequencies.",
+        f"- **Kick.** The untied block started at its balanced point (the tied levels as `.nodeset`), nudged by "
+        f"10 nA for 10 ps from LP to LN, and fitted in a small-signal window from {SMALL_LOW_V * 1e6:g} uV to "
+        f"{SMALL_HIGH_V * 1e3:g} mV and in the window of the decision fit.",
+        f"- **Decision.** The delay bench's stimulus at +1 mV (250 MHz, 30 ps edges, {LOAD_F * 1e15:g} fF on each "
+        f"output) with a {TRANSIENT_STEP}s step. tau is the least-squares slope of ln|v| against time over the "
+        f"samples of the last rise from {FIT_LOW_V * 1e3:g} mV to {FIT_HIGH_V * 1e3:g} mV before |v| first reaches "
+        f"{FIT_HIGH_V * 1e3:g} mV. The delay is the delay bench's: CLK at VDD/2 to OUTP - OUTN at VDD/2. A record "
+        "that never reaches the window gives no tau and the table says why.",
+        f"- **Extracted netlist.** The block's own X only, at both Vicm. The ties carry at most "
+        f"{max(extracted_ties):.1e} A there, the small mismatch of the layout.",
+        "",
+        "## Results",
+        "",
+        "### Device parameters at the block's X",
+        "",
+        *parameters_table(run),
+        "",
+        "VA is short here. With L = 0.13 um and about 0.1 V of overdrive, the drain's pull on the channel is as "
+        "large as the gate's, and VA of M1 is below VDD at every corner.",
+        "",
+        "### Steady levels against X",
+        "",
+        "![Vx and Vy against X](thesis_levels.png)",
+        "",
+    ]
+    for corner, temp in CORNERS:
+        for vdd in SUPPLIES:
+            lines += [f"#### {corner}, {temp} C, VDD {vdd} V", "", *sweep_table(run, corner, vdd), ""]
+    lines += [
+        "### Range of X",
+        "",
+        *range_table(run),
+        "",
+        "### Time constant and delay against X",
+        "",
+        "![tau and delay against X](thesis_regeneration.png)",
+        "",
+        "The kick's time constant at each X, small window / decision window (ps):",
+        "",
+        *kick_table(run),
+        "",
+        f"LP's capacitance in the differential mode, at {LOW_HZ / 1e6:g} MHz / {AC_HZ / 1e9:g} GHz (fF):",
+        "",
+        *capacitance_table(run),
+        "",
+        "The two bracketed gains of equation 3.18, from the devices and from the ties, and its two capacitances, "
+        "at the block's X:",
+        "",
+        *terms_table(run),
+        "",
+        "### The block's X, schematic and extracted",
+        "",
+        *own_table(run),
+        "",
+        "### Cross-checks",
+        "",
+        f"Each kind of figure against a second simulation at the block's X, {run['checks']['corner']}, "
+        f"{run['checks']['vdd']} V. The study fails past a bound.",
+        "",
+        *checks_table(run["checks"]),
+        "",
+        "## Where the equations hold",
+        "",
+        *NOTES,
+        "",
+        "## Disagreements past 10 %",
+        "",
+        "Equation 3.10 against the operating point:",
+        "",
+        *agreement_lines(run),
+        "",
+        "Time constants from the operating point:",
+        "",
+        *tau_disagreements(run),
+        "",
+        *DECISION_NOTES,
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# SAVED RUN
+
+KEYS = ("generated_by", "commit", "workers", "block_x", "records", "checks", "minutes")
+
+
+def save(run, path=RUN):
+    Path(path).write_text(json.dumps(run, indent=1) + "\n")
+    return path
+
+
+def load(path=RUN):
+    try:
+        run = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise StudyError(f"unreadable run {path}: {error}") from error
+    if not isinstance(run, dict):
+        raise StudyError(f"run {path} holds no record of a run")
+    missing = [key for key in KEYS if key not in run]
+    if missing:
+        raise StudyError(f"run {path} has no {', '.join(missing)}")
+    return run
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python -m kazprim.study.thesis")
+    parser.add_argument("report")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
+    parser.add_argument("--run", default=str(RUN), help="the saved run that the report holds")
+    parser.add_argument("--render", action="store_true", help="write the report and plots from the saved run")
+    options = parser.parse_args(arguments)
+    if options.workers < 1:
+        parser.error("--workers must be at least 1")
+
+    if not options.render:
+        shutil.rmtree(FOLDER, ignore_errors=True)
+        run = study(Runner(FOLDER, options.workers), log=lambda text: print(text, flush=True))
+        print(f"saved {save(run, options.run)}")
+    run = load(options.run)
+    plots(run, PLOTS)
+    Path(options.report).write_text(report(run))
+    print(f"wrote {options.report}")
+
+    found = check_failures(run["checks"])
+    for failure in found:
+        print(f"thesis study: {failure}", file=sys.stderr)
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (StudyError, offset_budget.StudyError, SimulationError, netlist_edit.EditError, OSError) as error:
+        print(f"thesis study: {error}", file=sys.stderr)
+        sys.exit(1)

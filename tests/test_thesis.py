@@ -108,6 +108,26 @@ def test_ringing_growth_is_a_growing_mode():
     assert thesis.natural_tau(g, c) == pytest.approx(10e-12)
 
 
+def test_growing_ratio_by_hand():
+    # -C^-1 G = [[0, 1], [4, 0]] / 10 ps has roots +-2, and (1, 2) grows: tau 5 ps, V_OUT1 = 2 V_OUT
+    g, c = matrices((0.0, -1e-4, -4e-4, 0.0), (1e-15, 0.0, 0.0, 1e-15))
+    tau = thesis.natural_tau(g, c)
+    assert tau == pytest.approx(5e-12)
+    assert thesis.growing_ratio(g, c, tau) == pytest.approx(2.0)
+
+
+def test_growing_ratio_of_a_decoupled_mode_is_zero():
+    g, c = matrices((-100e-6, 0.0, 0.0, 300e-6), (5e-15, 0.0, 0.0, 8e-15))
+    assert thesis.growing_ratio(g, c, 50e-12) == pytest.approx(0.0)
+
+
+def test_latch_capacitance_by_hand():
+    # 5 fF and 4 fF on the tie are 10 fF and 8 fF on LP, since each node moves by half the difference
+    op = {"y_latch_latch_low_im": -2 * math.pi * thesis.LOW_HZ * 5e-15,
+          "y_latch_latch_im": -2 * math.pi * thesis.AC_HZ * 4e-15}
+    assert thesis.latch_capacitance(op) == pytest.approx((10e-15, 8e-15))
+
+
 def test_tie_admittance_sign_and_factor_two():
     # source currents at omega 1e9: re in S, im = -omega C
     op = {"y_latch_latch_re": 50e-6, "y_latch_latch_im": -3e-6, "y_out1_latch_re": 10e-6, "y_out1_latch_im": 1e-6,
@@ -187,6 +207,15 @@ def test_wrong_sign_or_late_decision_gives_no_delay():
     assert thesis.decision_delay(clocked(0.9, clk=(0, 0, 0.9, 0, 0, 0)), 0.9) == (None, None)
 
 
+def test_phase_one_by_hand():
+    # CLK through 0.45 V at 1.05 ns; LP and LN dip to 0.3 V at 1.5 ns, 0.45 ns after it; DIP and DIN
+    # at 0.2 V halfway between 1.5 ns and 1.6 ns
+    table = {**clocked(0.9), "common": [0.9, 0.9, 0.8, 0.3, 0.5, 0.6], "first": [0.9, 0.9, 0.9, 0.3, 0.1, 0.0]}
+    found = thesis.phase_one(table, 0.9, [1.2, 1.55])
+    assert found == pytest.approx({"common_low_v": 0.3, "common_low_ns": 0.45, "first_at_fit_end_v": 0.2})
+    assert thesis.phase_one(table, 0.9, None)["first_at_fit_end_v"] is None
+
+
 def test_clock_that_never_rises_fails():
     with pytest.raises(StudyError, match="never rises"):
         thesis.decision_delay(clocked(0.9, clk=(0, 0, 0.3, 0.3, 0.3, 0.3)), 0.9)
@@ -264,8 +293,8 @@ def test_missing_or_garbled_figure_fails(edit):
 
 # WAVEFORM TABLE
 
-HEADER = "time v(clk) latch out1 out\n"
-ROWS = "0.0 0.0 1e-4 -2e-4 0.0\n1e-12 0.1 1.1e-4 -2.2e-4 1e-6\n"
+HEADER = "time v(clk) latch out1 out common first\n"
+ROWS = "0.0 0.0 1e-4 -2e-4 0.0 0.9 0.9\n1e-12 0.1 1.1e-4 -2.2e-4 1e-6 0.9 0.9\n"
 
 
 def test_waveform_table_is_read(tmp_path):
@@ -278,11 +307,11 @@ def test_waveform_table_is_read(tmp_path):
 @pytest.mark.parametrize("text, points, words", [
     (None, 2, "no waveform table"),
     ("", 0, "empty"),
-    (HEADER + ROWS + "2e-12 0.2 1.2e-4 -2.4e-4\n", 3, "4 fields"),
-    (HEADER + ROWS + "2e-12 0.2 1.2e-4 -2.4e-4 1.x\n", 3, "line 4"),
-    (HEADER + ROWS + "2e-12 0.2 nan -2.4e-4 2e-6\n", 3, "not finite"),
+    (HEADER + ROWS + "2e-12 0.2 1.2e-4 -2.4e-4 0.9 0.9\n", 3, "6 fields"),
+    (HEADER + ROWS + "2e-12 0.2 1.2e-4 -2.4e-4 1.x 0.9 0.9\n", 3, "line 4"),
+    (HEADER + ROWS + "2e-12 0.2 nan -2.4e-4 2e-6 0.9 0.9\n", 3, "not finite"),
     (HEADER + ROWS, 3, "holds 2 rows"),
-    ("time v(clk) latch out out1\n" + ROWS, 2, "names its columns"),
+    ("time v(clk) latch out out1 common first\n" + ROWS, 2, "names its columns"),
 ])
 def test_bad_waveform_table_fails(tmp_path, text, points, words):
     path = tmp_path / thesis.WAVEFORMS

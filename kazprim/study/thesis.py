@@ -150,10 +150,14 @@ def latch_capacitance(op):
 
 
 def growing_ratio(g, c, tau):
-    """V_OUT1 / V_OUT of the growing mode, from the row of LP."""
+    """V_OUT1 / V_OUT of the growing mode, from the row whose V_OUT1 term is the larger."""
     a, b = TIES
     rate = 1 / tau
-    return -(g[a, a] + rate * c[a, a]) / (g[a, b] + rate * c[a, b])
+    rows = ((g[a, a] + rate * c[a, a], g[a, b] + rate * c[a, b]), (g[b, a] + rate * c[b, a], g[b, b] + rate * c[b, b]))
+    first, second = max(rows, key=lambda row: abs(row[1]))
+    if second == 0:
+        raise StudyError("the growing mode leaves OUTP1 - OUTN1 undefined")
+    return -first / second
 
 
 def natural_tau(g, c):
@@ -350,8 +354,8 @@ def kicked(text):
 
 
 WAVEFORMS = "waveforms.txt"
-COLUMNS = ("time", "clk", "latch", "out1", "out")
-HEADER = ("time", "v(clk)", "latch", "out1", "out")
+COLUMNS = ("time", "clk", "latch", "out1", "out", "common", "first")
+HEADER = ("time", "v(clk)", "latch", "out1", "out", "common", "first")
 
 
 def transient_deck(vdd, vicm, sign=1):
@@ -369,9 +373,11 @@ def transient_deck(vdd, vicm, sign=1):
         "let latch = v(xdut.lp) - v(xdut.ln)",
         "let out1 = v(xdut.outp1) - v(xdut.outn1)",
         "let out = v(outp) - v(outn)",
+        "let common = (v(xdut.lp) + v(xdut.ln)) / 2",
+        "let first = (v(xdut.dip) + v(xdut.din)) / 2",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {WAVEFORMS} v(clk) latch out1 out",
+        f"wrdata {WAVEFORMS} v(clk) latch out1 out common first",
         ".endc",
         ".end",
     ]
@@ -396,9 +402,11 @@ def kick_deck(vdd, vicm, vx, vy):
         "let start = abs(latch[0])",
         "print start",
         "let out = v(outp) - v(outn)",
+        "let common = (v(xdut.lp) + v(xdut.ln)) / 2",
+        "let first = (v(xdut.dip) + v(xdut.din)) / 2",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {WAVEFORMS} v(clk) latch out1 out",
+        f"wrdata {WAVEFORMS} v(clk) latch out1 out common first",
         ".endc",
         ".end",
     ]
@@ -460,6 +468,21 @@ def transient(runner, netlist, corner, vdd, vicm, tag):
         else:
             found[f"tau_{name}_ps"] = fitted[0] * 1e12
             found[f"window_{name}_ns"] = [fitted[1] * 1e9, fitted[2] * 1e9]
+    found.update(phase_one(table, vdd, found.get("window_latch_ns")))
+    return found
+
+
+def phase_one(table, vdd, window):
+    """The lowest common level of LP and LN after CLK rises, its time after CLK, and the first
+    stage's common level at the end of the LP - LN fit."""
+    rise = crossing(table["time"], table["clk"], vdd / 2)
+    if rise is None:
+        raise StudyError("CLK never rises through VDD/2")
+    after = [(value, time) for time, value in zip(table["time"], table["common"]) if time >= rise]
+    low, moment = min(after)
+    found = {"common_low_v": low, "common_low_ns": (moment - rise) * 1e9, "first_at_fit_end_v": None}
+    if window is not None:
+        found["first_at_fit_end_v"] = value_at(table["time"], table["first"], window[1] * 1e-9)
     return found
 
 
@@ -703,6 +726,18 @@ def simulated_range(rows):
     return sweep_bound(xs, saturation, rising=True), sweep_bound(xs, inversion, rising=False)
 
 
+def criterion_bound(rows):
+    """The lower bound by the thesis's own criterion Vx - Vy < Vth, applied to the simulated levels."""
+    return sweep_bound([row["x"] for row in rows],
+                       [row["op"]["m1_vth"] - (row["op"]["vx"] - row["op"]["vy"]) for row in rows], rising=True)
+
+
+def undecided(transient, vdd):
+    """The outputs crossed VDD/2 while LP - LN was below a quarter of VDD, so the buffers, not the
+    latch, made the swing."""
+    return transient["latch_at_delay_mv"] is not None and abs(transient["latch_at_delay_mv"]) < vdd / 4 * 1e3
+
+
 def relative(value, reference):
     return abs(value - reference) / abs(reference)
 
@@ -762,25 +797,27 @@ def sweep_table(run, corner, vdd):
 
 def range_table(run):
     lines = ["| corner | VDD (V) | eq. 3.11 low | eq. 3.11 high | eq. 3.10 solved, low | eq. 3.10 solved, high | "
-             "simulation, low | simulation, high | block's X |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "simulation, low | simulated levels, Vx - Vy < Vth | simulation, high | block's X |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     parameters = corner_parameters(run)
     for corner, _ in CORNERS:
         for vdd in SUPPLIES:
             p = parameters[corner, vdd]
             printed = x_range(vdd, p["m1_vth"], p["m1_va"])
             exact = x_range_exact(vdd, p["m1_vth"], p["m1_va"])
-            simulated = simulated_range(sweep(run, corner, vdd))
+            rows = sweep(run, corner, vdd)
+            simulated = simulated_range(rows)
             lines.append(f"| {corner} | {vdd} | {printed[0]:.2f} | {printed[1]:.2f} | {exact[0]:.2f} | "
                          f"{bound(exact[1]) if math.isfinite(exact[1]) else 'none'} | {bound(simulated[0])} | "
-                         f"{bound(simulated[1])} | {run['block_x']:g} |")
+                         f"{bound(criterion_bound(rows))} | {bound(simulated[1])} | {run['block_x']:g} |")
     return lines
 
 
 def own_table(run):
-    lines = ["| netlist | corner | VDD (V) | Vicm (V) | tau eq. 3.18 (ps) | tau two-node (ps) | tau fit LP-LN (ps) | "
-             "tau fit OUTP1-OUTN1 (ps) | delay (ns) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| netlist | corner | VDD (V) | Vicm (V) | tau eq. 3.18 (ps) | tau two-node (ps) | tau kick (ps) | "
+             "tau decision LP-LN (ps) | tau decision OUTP1-OUTN1 (ps) | delay (ns) | LP, LN lowest (V) | "
+             "after CLK (ns) | DIP, DIN at the fit's end (V) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for netlist in ("schematic", "extracted"):
         for corner, _ in CORNERS:
             for vdd in SUPPLIES:
@@ -791,8 +828,9 @@ def own_table(run):
                     fits = [number(t[f"tau_{name}_ps"], 1) if t[f"tau_{name}_ps"] is not None
                             else f"none: {t[f'reason_{name}']}" for name in ("latch", "out1")]
                     lines.append(f"| {netlist} | {corner} | {vdd} | {vicm} | {number(a['tau_equation_ps'], 1)} | "
-                                 f"{number(a['tau_natural_ps'], 1)} | {fits[0]} | {fits[1]} | "
-                                 f"{number(t['delay_ns'])} |")
+                                 f"{number(a['tau_natural_ps'], 1)} | {number(op['tau_kick_small_ps'], 1)} | "
+                                 f"{fits[0]} | {fits[1]} | {number(t['delay_ns'])} | {t['common_low_v']:.3f} | "
+                                 f"{t['common_low_ns']:.3f} | {number(t['first_at_fit_end_v'])} |")
     return lines
 
 
@@ -861,7 +899,8 @@ def plots(run, paths):
         series = (
             ("eq. 3.18, V_OUT1 = V_OUT", [row["analysed"]["tau_equation_ps"] for row in rows], "-", "tab:gray"),
             ("two-node model", [row["analysed"]["tau_natural_ps"] for row in rows], "--", "tab:green"),
-            ("kick from the balanced point", [row["op"]["tau_kick_ps"] for row in rows], "o", "tab:green"),
+            ("kick from the balanced point, small window", [row["op"]["tau_kick_small_ps"] for row in rows], "o",
+             "tab:green"),
             ("decision at 1 mV, LP - LN", [row["transient"]["tau_latch_ps"] for row in rows], "s-", "tab:blue"),
             ("decision at 1 mV, OUTP1 - OUTN1", [row["transient"]["tau_out1_ps"] for row in rows], "^-",
              "tab:purple"),
@@ -872,9 +911,14 @@ def plots(run, paths):
         for vdd in SUPPLIES:
             line, fill = styles[vdd]
             rows = sweep(run, corner, vdd)
-            shown = [(row["x"], row["transient"]["delay_ns"]) for row in rows if row["transient"]["delay_ns"] is not None]
+            decided = [row for row in rows if row["transient"]["delay_ns"] is not None]
+            shown = [(row["x"], row["transient"]["delay_ns"]) for row in decided if not undecided(row["transient"], vdd)]
+            crossed = [(row["x"], row["transient"]["delay_ns"]) for row in decided if undecided(row["transient"], vdd)]
             bottom.plot([x for x, _ in shown], [delay for _, delay in shown], "o" + line, color="tab:blue",
                         fillstyle=fill, label=f"delay, {vdd} V")
+            if crossed:
+                bottom.plot([x for x, _ in crossed], [delay for _, delay in crossed], "x", color="tab:red",
+                            label=f"outputs crossed before the latch decided, {vdd} V")
         for axis in (top, bottom):
             axis.axvline(run["block_x"], color="gray", linestyle=":")
             axis.set_xscale("log")
@@ -896,8 +940,231 @@ def plots(run, paths):
 
 # REPORT TEXT
 
-NOTES = []
-DECISION_NOTES = []
+def spread_of(values, digits=2, unit=""):
+    low, high = min(values), max(values)
+    return f"{low:.{digits}f}{unit}" if round(low, digits) == round(high, digits) else \
+        f"{low:.{digits}f}{unit} to {high:.{digits}f}{unit}"
+
+
+def own_rows(run):
+    """The block's row of each corner and supply's sweep."""
+    return {(corner, vdd): next(row for row in sweep(run, corner, vdd) if math.isclose(row["x"], run["block_x"]))
+            for corner, _ in CORNERS for vdd in SUPPLIES}
+
+
+def level_notes(run):
+    own = own_rows(run)
+    typical = own[CORNERS[0][0], SUPPLIES[0]]
+    sums = [row["op"]["vx"] + row["op"]["vy"] for row in own.values()]
+    drive = typical["op"]["ms3_vgs"] - typical["op"]["m1_vgs"]
+    share = typical["op"]["ms1_ids"] / typical["op"]["m1_ids"]
+    rows = sweep(run, CORNERS[0][0], SUPPLIES[0])
+    swing_simulated = rows[0]["analysed"]["vx"] - rows[-1]["analysed"]["vx"]
+    swing_equation = rows[0]["analysed"]["vx_equation"] - rows[-1]["analysed"]["vx_equation"]
+    vas = [parameters["m1_va"] for parameters in corner_parameters(run).values()]
+    held = [row["x"] for corner, _ in CORNERS for vdd in SUPPLIES for row in sweep(run, corner, vdd)
+            if relative(row["analysed"]["vx_equation"], row["analysed"]["vx"]) <= DISAGREEMENT
+            or relative(row["analysed"]["vy_equation"], row["analysed"]["vy"]) <= DISAGREEMENT]
+    return [
+        "### Levels",
+        "",
+        f"Equation 3.10 holds within 10 % only at X = {min(held):g} and above (the list below). At the block's X it puts Vx "
+        f"at {typical['analysed']['vx_equation']:.3f} V against {typical['analysed']['vx']:.3f} V at "
+        f"{CORNERS[0][0]}, {SUPPLIES[0]} V, and between X = {X_STEPS[0]:g} and {X_STEPS[-1]:g} its Vx moves by "
+        f"{swing_equation:.2f} V against {swing_simulated:.2f} V in the simulation. Three of its premises fail here.",
+        "",
+        f"- Equation 3.9 takes Vx + Vy = VDD, that is, M1 and M3 equally strong at equal overdrive. At the block's X "
+        f"the simulated sum is {spread_of(sums, 3, ' V')} over the corners and supplies, below VDD: M3, a PMOS of "
+        "M1's width at 0.2 um, needs more gate drive than M1 for the same current.",
+        f"- With Vx + Vy = VDD, Ms3's gate-source voltage VDD - Vy equals M1's Vx, the square-law terms cancel and X "
+        f"acts only through the Early terms. In the simulation Ms3's Vgs exceeds M1's by {drive * 1e3:.0f} mV at the "
+        f"block's X ({CORNERS[0][0]}, {SUPPLIES[0]} V), and Ms3 is longer than M1, so X moves the levels through the "
+        "gate drive as well, and the Early terms no longer decide them.",
+        f"- VA of M1 is {spread_of(vas, 2, ' V')}, about VDD or below. With L = 0.13 um the local Id / gds - Vds "
+        "holds drain-induced barrier lowering as well as channel-length modulation, and the equation's levels, "
+        "which move as VA / (2X + 1), swing far wider than the circuit's.",
+        "",
+        f"The PMOS switches carry {share:.1%} of M1's current at the block's X ({CORNERS[0][0]}, {SUPPLIES[0]} V). "
+        "The equations leave them out, and at that share they do not explain the gap.",
+    ]
+
+
+def range_notes(run):
+    parameters = corner_parameters(run)
+    lows, criterion, printed_lows, exact_lows, margins_low = [], [], [], [], []
+    inside = []
+    for corner, _ in CORNERS:
+        for vdd in SUPPLIES:
+            rows = sweep(run, corner, vdd)
+            low = simulated_range(rows)[0]
+            p = parameters[corner, vdd]
+            printed = x_range(vdd, p["m1_vth"], p["m1_va"])[0]
+            lows.append(low)
+            criterion.append(criterion_bound(rows))
+            printed_lows.append(printed)
+            exact_lows.append(x_range_exact(vdd, p["m1_vth"], p["m1_va"])[0])
+            margins_low.append((run["block_x"] - low, corner, vdd))
+            if run["block_x"] < printed:
+                inside.append(f"{corner} {vdd} V")
+    tightest = min(margins_low)
+    return [
+        "### Range of X",
+        "",
+        f"- The simulation keeps M1 and M3 saturated from X = {spread_of(lows)} upward, where equation 3.11 puts the "
+        f"lower bound at {spread_of(printed_lows)} and equation 3.10 solved without its first-order step at "
+        f"{spread_of(exact_lows)}.",
+        f"- The thesis's own criterion Vx - Vy < Vth, applied to the simulated levels, gives {spread_of(criterion)}, "
+        f"at most {max(low - other for low, other in zip(lows, criterion)):.2f} below the bound by the model's "
+        "saturation voltage. The lower bound moves from equation 3.11's because equation 3.10's levels are far from "
+        "the circuit's, not because the saturation criterion is.",
+        "- The upper bound, M1 leaving strong inversion, falls within the sweep at ss and at tt 0.81 V, near "
+        "equation 3.11's. At tt and ff, 0.9 V, M1 stays in strong inversion up to X = 2.",
+        f"- The block's X of {run['block_x']:g} lies above the simulated lower bound at every corner, by "
+        f"{tightest[0]:.2f} at {tightest[1]}, {tightest[2]} V at the least. Equation 3.11 would have put it in triode "
+        f"at {', '.join(inside) if inside else 'no corner'}.",
+    ]
+
+
+def tau_notes(run):
+    own = own_rows(run)
+    terms = [analysed(row["op"], vdd) for (corner, vdd), row in own.items()]
+    worst_gain = max(relative(a["terms"][key], a["g_device"][key]) for a in terms for key in ("g_out", "g_out1"))
+    saturated = [row for corner, _ in CORNERS for vdd in SUPPLIES for row in sweep(run, corner, vdd)
+                 if row["analysed"]["regions"] == {"M1": "saturation", "M3": "saturation"}
+                 and row["analysed"]["tau_equation_ps"] and row["analysed"]["tau_natural_ps"]]
+    excess = [row["analysed"]["tau_equation_ps"] / row["analysed"]["tau_natural_ps"] - 1 for row in saturated]
+    ratios = [row["analysed"]["ratio"] for row in saturated]
+    kicks = [relative(row["analysed"]["tau_natural_ps"], row["op"]["tau_kick_small_ps"])
+             for corner, _ in CORNERS for vdd in SUPPLIES for row in sweep(run, corner, vdd)
+             if row["analysed"]["tau_natural_ps"] and row["op"]["tau_kick_small_ps"]]
+    typical = own[CORNERS[0][0], SUPPLIES[0]]
+    extracted = analysed(record(run["records"], "op", CORNERS[0][0], SUPPLIES[0], run["block_x"], "extracted"),
+                         SUPPLIES[0])
+    extracted_fits = [record(run["records"], "tran", CORNERS[0][0], SUPPLIES[0], run["block_x"], "extracted", vicm)
+                      for vicm in EXTRACTED_VICM]
+    window = typical["transient"].get("window_latch_ns")
+    decision_ratios = [row["transient"]["tau_latch_ps"] / row["op"]["tau_kick_small_ps"]
+                       for corner, _ in CORNERS for vdd in SUPPLIES for row in sweep(run, corner, vdd)
+                       if row["transient"]["tau_latch_ps"] and row["op"]["tau_kick_small_ps"]]
+    close = sum(abs(ratio - 1) <= DISAGREEMENT for ratio in decision_ratios)
+    extracted_kick = record(run["records"], "op", CORNERS[0][0], SUPPLIES[0], run["block_x"],
+                            "extracted")["tau_kick_small_ps"]
+    extracted_ratios = [t["tau_latch_ps"] / extracted_kick for t in extracted_fits]
+    capacitance_gain = (extracted["terms"]["c_out"] + extracted["terms"]["c_out1"]
+                        - typical["analysed"]["terms"]["c_out"] - typical["analysed"]["terms"]["c_out1"])
+    return [
+        "### Time constant",
+        "",
+        f"- The gains of equation 3.18 from the devices and from the ties agree within {worst_gain:.1%} at the "
+        "block's X, so the switches' terms do cancel in the sum of the two rows, as the thesis derives.",
+        f"- Equation 3.18 with V_OUT1 = V_OUT lies between {-min(excess):.0%} below and {max(excess):.0%} above the "
+        f"two-node model wherever M1 and M3 are saturated. OUTP1 - OUTN1 grows at {spread_of(ratios)} of LP - LN, not at "
+        "LP - LN itself, and the equation weighs the OUTP1 row by that ratio. In deep triode (X = 0.25) g_on and "
+        "g_op outweigh the gains, and the equation gives no time constant or several times the model's.",
+        f"- The two-node model and the kick from the balanced point agree within {max(kicks):.1%} wherever both "
+        "give a figure, so the operating point predicts the small-signal growth. Taken at "
+        f"{LOW_HZ / 1e6:g} MHz instead, the admittance holds the first buffer's Miller capacitance on LP wherever "
+        "Vx lies near the buffer's threshold (the capacitance table), and overstates tau there.",
+        f"- The block's own decision does not start from the balanced point. At the block's X "
+        f"({CORNERS[0][0]}, {SUPPLIES[0]} V, schematic, Vicm {VICM} V) LP and LN fall together from VDD to "
+        f"{typical['transient']['common_low_v']:.3f} V, {typical['transient']['common_low_ns']:.3f} ns after CLK, "
+        f"below Vx = {typical['op']['vx']:.3f} V and below M1's threshold, and climb back while they part. The fit "
+        f"on LP - LN ({number(window[0] if window else None)} ns to {number(window[1] if window else None)} ns) lies "
+        f"in that climb, with DIP and DIN still at {number(typical['transient']['first_at_fit_end_v'])} V at its end, "
+        f"so M7 and M8 still conduct. It gives {number(typical['transient']['tau_latch_ps'], 1)} ps against "
+        f"{number(typical['op']['tau_kick_small_ps'], 1)} ps from the kick.",
+        f"- Over the whole sweep the decision's fit on LP - LN runs {spread_of(decision_ratios)} times the kick's. "
+        f"It comes within 10 % at {close} of {len(decision_ratios)} points.",
+        f"- After extraction the two capacitances of equation 3.18 grow by {capacitance_gain * 1e15:.1f} fF at the "
+        f"block's X ({CORNERS[0][0]}, {SUPPLIES[0]} V), and the two-node time constant goes from "
+        f"{number(typical['analysed']['tau_natural_ps'], 1)} ps to {number(extracted['tau_natural_ps'], 1)} ps. The "
+        f"decision's fits on LP - LN run {' and '.join(f'{ratio:.2f}' for ratio in extracted_ratios)} times the "
+        "extracted kick's at the two Vicm, nearer to it than on the schematic.",
+    ]
+
+
+THESIS_DELAY = (
+    "Between X = 0.45 and 0.75 all of M1 to M4 operate in saturation, but their Vgs differ and so do their "
+    "transconductances: the larger, the faster. Below 0.45 they are in triode but keep some transconductance and "
+    "still operate; smaller still, in deep triode, they have none and the latch fails. Above 0.75 they are in weak "
+    "inversion, the current is too weak and the latch slows. X = 0.45 was chosen for this design."
+)
+
+
+def delay_notes(run):
+    lines = [
+        "### Delay against X",
+        "",
+        "The thesis, in the paragraph after equation 3.11 on figure 3.15 (in translation):",
+        "",
+        f"> {THESIS_DELAY}",
+        "",
+    ]
+    fastest, losses, failures, crossed, slowdowns = [], [], [], [], []
+    for corner, _ in CORNERS:
+        for vdd in SUPPLIES:
+            rows = sweep(run, corner, vdd)
+            decided = [row for row in rows if row["transient"]["delay_ns"] is not None
+                       and not undecided(row["transient"], vdd)]
+            best = min(decided, key=lambda row: row["transient"]["delay_ns"])
+            fastest.append(f"{best['x']:g} at {corner} {vdd} V")
+            own = next(row for row in rows if math.isclose(row["x"], run["block_x"]))
+            losses.append(own["transient"]["delay_ns"] - best["transient"]["delay_ns"])
+            if rows[0]["transient"]["delay_ns"] is not None:
+                slowdowns.append(rows[0]["transient"]["delay_ns"] / best["transient"]["delay_ns"])
+            failures += [f"X {row['x']:g} at {corner} {vdd} V" for row in rows if row["transient"]["delay_ns"] is None]
+            crossed += [(row, corner, vdd) for row in rows if undecided(row["transient"], vdd)]
+    lines += [
+        f"- The simulated delay is shortest at X = {', '.join(fastest)}, at or just below the saturation edge, "
+        "and grows as X rises through the saturated range, since Vx, M1's gate drive, falls. This is the thesis's "
+        "shape: the larger Vgs, the faster.",
+        f"- At X = {X_STEPS[0]:g}, in deep triode, the delay is {spread_of(slowdowns, 1)} times the fastest step's "
+        f"where it decides, and in weak inversion at high X it grows again. No decision came within the compare "
+        f"phase at {', '.join(failures) or 'no point'}.",
+        f"- The block's X costs {spread_of([loss * 1e3 for loss in losses], 0, ' ps')} against the fastest step. "
+        "The steps below it leave M1 or M3 in triode at some corner.",
+    ]
+    for row, corner, vdd in crossed:
+        lines.append(f"- At {corner} {vdd} V, X = {row['x']:g}, the outputs crossed VDD/2 with LP - LN at "
+                     f"{row['transient']['latch_at_delay_mv']:.0f} mV. Vx = {row['op']['vx']:.3f} V lies near the "
+                     "first buffer's threshold, so the buffers amplified an undecided latch. That delay is no "
+                     "decision, and the plot marks it apart.")
+    return lines
+
+
+def summary_notes(run):
+    lows, highs = [], []
+    for corner, _ in CORNERS:
+        for vdd in SUPPLIES:
+            low, high = simulated_range(sweep(run, corner, vdd))
+            lows.append(low)
+            if high is not None:
+                highs.append((high, corner, vdd))
+    deciding = [x for x in X_STEPS if all(row["transient"]["delay_ns"] is not None
+                                          for corner, _ in CORNERS for vdd in SUPPLIES
+                                          for row in sweep(run, corner, vdd) if math.isclose(row["x"], x))]
+    lowest = min(highs) if highs else None
+    return [
+        "### For the sizing",
+        "",
+        f"- The block's X of {run['block_x']:g} sits {spread_of([run['block_x'] - low for low in lows])} above the "
+        "simulated saturation edge. A stronger M1 against Ms3, or a corner that weakens the switches, moves it "
+        f"into triode, where it still works at a cost in speed. The latch decides at every corner and supply at "
+        f"X = {', '.join(f'{x:g}' for x in deciding)}.",
+        "- Upward, M1 stays out of weak inversion up to X = "
+        + (f"{lowest[0]:.2f} at the least ({lowest[1]}, {lowest[2]} V)" if lowest else f"{X_STEPS[-1]:g} everywhere")
+        + ", at the cost of speed.",
+        f"- The extracted latch regenerates {own_ratio(run):.1f} times slower than the schematic by the two-node "
+        f"model ({CORNERS[0][0]}, {SUPPLIES[0]} V), from its wiring.",
+    ]
+
+
+def own_ratio(run):
+    schematic = analysed(record(run["records"], "op", CORNERS[0][0], SUPPLIES[0], run["block_x"]), SUPPLIES[0])
+    extracted = analysed(record(run["records"], "op", CORNERS[0][0], SUPPLIES[0], run["block_x"], "extracted"),
+                         SUPPLIES[0])
+    return extracted["tau_natural_ps"] / schematic["tau_natural_ps"]
+
 
 
 def devices_table(params):
@@ -1107,7 +1374,15 @@ def report(run):
         "",
         "## Where the equations hold",
         "",
-        *NOTES,
+        *level_notes(run),
+        "",
+        *range_notes(run),
+        "",
+        *tau_notes(run),
+        "",
+        *delay_notes(run),
+        "",
+        *summary_notes(run),
         "",
         "## Disagreements past 10 %",
         "",
@@ -1118,8 +1393,6 @@ def report(run):
         "Time constants from the operating point:",
         "",
         *tau_disagreements(run),
-        "",
-        *DECISION_NOTES,
         "",
     ]
     return "\n".join(lines)

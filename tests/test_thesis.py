@@ -210,10 +210,18 @@ def test_wrong_sign_or_late_decision_gives_no_delay():
 def test_phase_one_by_hand():
     # CLK through 0.45 V at 1.05 ns; LP and LN dip to 0.3 V at 1.5 ns, 0.45 ns after it; DIP and DIN
     # at 0.2 V halfway between 1.5 ns and 1.6 ns
-    table = {**clocked(0.9), "common": [0.9, 0.9, 0.8, 0.3, 0.5, 0.6], "first": [0.9, 0.9, 0.9, 0.3, 0.1, 0.0]}
+    table = {**clocked(0.9), "common": [0.9, 0.9, 0.8, 0.3, 0.5, 0.6], "first": [0.9, 0.9, 0.9, 0.3, 0.1, 0.0],
+             "latch": [0, 0, 0, 0.01, 0.1, 0.9]}
     found = thesis.phase_one(table, 0.9, [1.2, 1.55])
     assert found == pytest.approx({"common_low_v": 0.3, "common_low_ns": 0.45, "first_at_fit_end_v": 0.2})
     assert thesis.phase_one(table, 0.9, None)["first_at_fit_end_v"] is None
+
+
+def test_phase_one_stops_where_the_latch_has_parted():
+    # the common level falls to 0.2 V only after LP - LN has passed 200 mV, so 0.3 V stands
+    table = {**clocked(0.9), "common": [0.9, 0.9, 0.8, 0.3, 0.2, 0.6], "first": [0.9] * 6,
+             "latch": [0, 0, 0, 0.01, 0.3, 0.9]}
+    assert thesis.phase_one(table, 0.9, None)["common_low_v"] == pytest.approx(0.3)
 
 
 def test_clock_that_never_rises_fails():

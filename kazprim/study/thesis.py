@@ -473,12 +473,20 @@ def transient(runner, netlist, corner, vdd, vicm, tag):
 
 
 def phase_one(table, vdd, window):
-    """The lowest common level of LP and LN after CLK rises, its time after CLK, and the first
-    stage's common level at the end of the LP - LN fit."""
+    """The lowest common level of LP and LN from CLK rising until LP - LN first reaches FIT_HIGH_V,
+    its time after CLK, and the first stage's common level at the end of the LP - LN fit."""
     rise = crossing(table["time"], table["clk"], vdd / 2)
     if rise is None:
         raise StudyError("CLK never rises through VDD/2")
-    after = [(value, time) for time, value in zip(table["time"], table["common"]) if time >= rise]
+    after = []
+    for time, common, latch in zip(table["time"], table["common"], table["latch"]):
+        if time < rise:
+            continue
+        if abs(latch) >= FIT_HIGH_V:
+            break
+        after.append((common, time))
+    if not after:
+        raise StudyError("LP - LN is past the fit window when CLK rises")
     low, moment = min(after)
     found = {"common_low_v": low, "common_low_ns": (moment - rise) * 1e9, "first_at_fit_end_v": None}
     if window is not None:
@@ -495,9 +503,11 @@ def kick(runner, netlist, corner, vdd, vx, vy, tag):
         reason = f"the untied block starts {figures['start'] * 1e3:.1f} mV apart, not at its balanced point"
         return {"tau_kick_ps": None, "reason_kick": reason, "tau_kick_small_ps": None, "reason_kick_small": reason}
     table = read_waveforms(folder / WAVEFORMS, int(figures["points"]))
+    # The extracted block's balanced point sits a few tens of uV apart, so the growth is taken from there
+    deviation = [value - table["latch"][0] for value in table["latch"]]
     found = {}
     for name, low, high in (("kick", FIT_LOW_V, FIT_HIGH_V), ("kick_small", SMALL_LOW_V, SMALL_HIGH_V)):
-        fitted = regeneration_tau(table["time"], table["latch"], low, high)
+        fitted = regeneration_tau(table["time"], deviation, low, high)
         found[f"tau_{name}_ps"] = None if fitted[0] is None else fitted[0] * 1e12
         if fitted[0] is None:
             found[f"reason_{name}"] = fitted[1]
@@ -1312,8 +1322,9 @@ def report(run):
         f"{LOW_HZ / 1e6:g} MHz the first buffer still follows LP and adds its Miller capacitance, which it cannot "
         "do at the growth rate. The capacitance table below gives LP's capacitance at both frequencies.",
         f"- **Kick.** The untied block started at its balanced point (the tied levels as `.nodeset`), nudged by "
-        f"10 nA for 10 ps from LP to LN, and fitted in a small-signal window from {SMALL_LOW_V * 1e6:g} uV to "
-        f"{SMALL_HIGH_V * 1e3:g} mV and in the window of the decision fit.",
+        f"10 nA for 10 ps from LP to LN. The growth of LP - LN away from its starting value is fitted in a "
+        f"small-signal window from {SMALL_LOW_V * 1e6:g} uV to {SMALL_HIGH_V * 1e3:g} mV and in the window of the "
+        "decision fit.",
         f"- **Decision.** The delay bench's stimulus at +1 mV (250 MHz, 30 ps edges, {LOAD_F * 1e15:g} fF on each "
         f"output) with a {TRANSIENT_STEP}s step. tau is the least-squares slope of ln|v| against time over the "
         f"samples of the last rise from {FIT_LOW_V * 1e3:g} mV to {FIT_HIGH_V * 1e3:g} mV before |v| first reaches "
@@ -1362,6 +1373,9 @@ def report(run):
         *terms_table(run),
         "",
         "### The block's X, schematic and extracted",
+        "",
+        f"LP, LN lowest is the lowest common level of LP and LN between CLK rising and LP - LN first reaching "
+        f"{FIT_HIGH_V * 1e3:g} mV.",
         "",
         *own_table(run),
         "",

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. Besides the reference cells of `kazprim/cells.py`, it writes each reference cell without its ring to `build/gds/ringless` and each group of the comparator at its own sizes to `build/gds/groups`. The block `boosted_comparator` is written to `build/gds/boosted_comparator.gds` from the same parameter object as its netlist.
+`make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout`, `matplotlib` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. Besides the reference cells of `kazprim/cells.py`, it writes each reference cell without its ring to `build/gds/ringless` and each group of the comparator at its own sizes to `build/gds/groups`. The block `boosted_comparator` is written to `build/gds/boosted_comparator.gds` from the same parameter object as its netlist.
 
 `make test` runs `make`, extracts `pair_abba`, `moscap` and `boosted_comparator` with `signoff extract`, then runs the unit tests and the project's own checks: the kit's KLayout LVS with finger count, the ring check, the geometry check on the reference cells and on the placed comparator, the capacitance balance check and the wiring budget check on the extracted comparator, and the own rule script. It ends with `signoff run signoff/primitives.toml` and `signoff run signoff/comparator.toml`.
 
@@ -22,6 +22,8 @@ make test
 `make floorplan` draws the comparator's floorplan from its GDS into `doc/floorplan.png` and prints its area by group.
 
 `make spread` extracts the comparator five times with `signoff extract` and measures its systematic offset with every resistor shorted, with each net's resistors shorted in turn and on each distinct extraction, at every corner and Vicm. It writes `doc/extraction_spread.md` and is not part of `make test`.
+
+`make thesis` holds the boosted latch's design equations from the thesis (section 3.2) against ngspice on the block: the steady levels Vx and Vy and the range of X at eleven values of X, three corners and two supplies, and the regeneration time constant from the operating point, from a small kick and from the block's decision, on the schematic and after extraction. It writes `doc/thesis_study.md` with two plots, took 2 minutes with `WORKERS=4`, and is not part of `make test`.
 
 `make balance` draws each matched group of the comparator alone with its ring, extracts it with `signoff extract` and writes the capacitance of each differential net pair to `doc/group_balance.md`. It takes under a minute.
 

@@ -212,9 +212,10 @@ def test_phase_one_by_hand():
     # at 0.2 V halfway between 1.5 ns and 1.6 ns
     table = {**clocked(0.9), "common": [0.9, 0.9, 0.8, 0.3, 0.5, 0.6], "first": [0.9, 0.9, 0.9, 0.3, 0.1, 0.0],
              "latch": [0, 0, 0, 0.01, 0.1, 0.9]}
-    found = thesis.phase_one(table, 0.9, [1.2, 1.55])
-    assert found == pytest.approx({"common_low_v": 0.3, "common_low_ns": 0.45, "first_at_fit_end_v": 0.2})
-    assert thesis.phase_one(table, 0.9, None)["first_at_fit_end_v"] is None
+    found = thesis.phase_one(table, 0.9, [1.1, 1.55])
+    assert (found["common_low_v"], found["common_low_ns"]) == pytest.approx((0.3, 0.45))
+    assert found["first_over_fit_v"] == pytest.approx([0.9, 0.2])
+    assert thesis.phase_one(table, 0.9, None)["first_over_fit_v"] is None
 
 
 def test_phase_one_stops_where_the_latch_has_parted():

@@ -515,7 +515,8 @@ def shown(value, digits=2):
     return f"below {RESOLUTION_MV:.3f}" if value is None else f"{value:+.{digits}f}"
 
 
-def sizes_table(params):
+def sizes_table(params, names=None, note=True):
+    """The sizes of every group, or of the groups named."""
     lines = ["| group | devices | W per finger (um) | fingers | units a side | L (um) | W a side (um) |",
              "|---|---|---|---|---|---|---|"]
     rows = [
@@ -536,10 +537,13 @@ def sizes_table(params):
          params.switches.pmos_units, params.switches.pmos_length),
     ]
     for name, devices, width, fingers, count, length in rows:
-        lines.append(f"| {name} | {devices} | {width:g} | {fingers} | {count} | {length:g} | {width * fingers * count:g} |")
-    lines.append("")
-    lines.append("Each unit is one instance. The clock inverters and the two buffer stages are single inverters "
-                 "and matched pairs of inverters as `kazprim/blocks/comparator.py` gives them.")
+        if names is None or name in names:
+            lines.append(f"| {name} | {devices} | {width:g} | {fingers} | {count} | {length:g} | "
+                         f"{width * fingers * count:g} |")
+    if note:
+        lines.append("")
+        lines.append("Each unit is one instance. The clock inverters and the two buffer stages are single inverters "
+                     "and matched pairs of inverters as `kazprim/blocks/comparator.py` gives them.")
     return lines
 
 

@@ -367,21 +367,21 @@ def transient_deck(vdd, vicm, sign=1):
         f"vdp inp cm dc {half!r}",
         f"vdn cm inn dc {half!r}",
         ".control",
-        f"tran {TRANSIENT_STEP} {TRANSIENT_STOP}",
-        "let points = length(time)",
-        "print points",
-        "let latch = v(xdut.lp) - v(xdut.ln)",
-        "let out1 = v(xdut.outp1) - v(xdut.outn1)",
-        "let out = v(outp) - v(outn)",
-        "let common = (v(xdut.lp) + v(xdut.ln)) / 2",
-        "let first = (v(xdut.dip) + v(xdut.din)) / 2",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {WAVEFORMS} v(clk) latch out1 out common first",
-        ".endc",
-        ".end",
+        *waveform_lines(TRANSIENT_STOP),
     ]
     return "\n".join(lines) + "\n"
+
+
+def waveform_lines(stop, extra=()):
+    """The transient to stop and its table of waveforms, with the figures in extra printed."""
+    lines = [f"tran {TRANSIENT_STEP} {stop}", "let points = length(time)", "print points",
+             "let latch = v(xdut.lp) - v(xdut.ln)", "let out1 = v(xdut.outp1) - v(xdut.outn1)",
+             "let out = v(outp) - v(outn)", "let common = (v(xdut.lp) + v(xdut.ln)) / 2",
+             "let first = (v(xdut.dip) + v(xdut.din)) / 2"]
+    for name, expression in extra:
+        lines += [f"let {name} = {expression}", f"print {name}"]
+    return [*lines, "set wr_singlescale", "set wr_vecnames", f"wrdata {WAVEFORMS} v(clk) {' '.join(COLUMNS[2:])}",
+            ".endc", ".end"]
 
 
 def kick_deck(vdd, vicm, vx, vy):
@@ -394,21 +394,7 @@ def kick_deck(vdd, vicm, vx, vy):
         "vinn inn 0 {vicm}",
         f".nodeset v(xdut.lp)={vx!r} v(xdut.ln)={vx!r} v(xdut.outp1)={vy!r} v(xdut.outn1)={vy!r}",
         ".control",
-        f"tran {TRANSIENT_STEP} {KICK_STOP}",
-        "let points = length(time)",
-        "print points",
-        "let latch = v(xdut.lp) - v(xdut.ln)",
-        "let out1 = v(xdut.outp1) - v(xdut.outn1)",
-        "let start = abs(latch[0])",
-        "print start",
-        "let out = v(outp) - v(outn)",
-        "let common = (v(xdut.lp) + v(xdut.ln)) / 2",
-        "let first = (v(xdut.dip) + v(xdut.din)) / 2",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {WAVEFORMS} v(clk) latch out1 out common first",
-        ".endc",
-        ".end",
+        *waveform_lines(KICK_STOP, extra=(("start", "abs(latch[0])"),)),
     ]
     return "\n".join(lines) + "\n"
 
@@ -474,7 +460,7 @@ def transient(runner, netlist, corner, vdd, vicm, tag):
 
 def phase_one(table, vdd, window):
     """The lowest common level of LP and LN from CLK rising until LP - LN first reaches FIT_HIGH_V,
-    its time after CLK, and the first stage's common level at the end of the LP - LN fit."""
+    its time after CLK, and the first stage's common level at the start and end of the LP - LN fit."""
     rise = crossing(table["time"], table["clk"], vdd / 2)
     if rise is None:
         raise StudyError("CLK never rises through VDD/2")
@@ -488,9 +474,9 @@ def phase_one(table, vdd, window):
     if not after:
         raise StudyError("LP - LN is past the fit window when CLK rises")
     low, moment = min(after)
-    found = {"common_low_v": low, "common_low_ns": (moment - rise) * 1e9, "first_at_fit_end_v": None}
+    found = {"common_low_v": low, "common_low_ns": (moment - rise) * 1e9, "first_over_fit_v": None}
     if window is not None:
-        found["first_at_fit_end_v"] = value_at(table["time"], table["first"], window[1] * 1e-9)
+        found["first_over_fit_v"] = [value_at(table["time"], table["first"], end * 1e-9) for end in window]
     return found
 
 
@@ -771,6 +757,10 @@ def number(value, digits=3, unit=""):
     return "-" if value is None else f"{value:.{digits}f}{unit}"
 
 
+def span(values):
+    return "-" if values is None else f"{values[0]:.3f} to {values[1]:.3f}"
+
+
 def bound(value):
     return "outside the sweep" if value is None else f"{value:.2f}"
 
@@ -826,7 +816,7 @@ def range_table(run):
 def own_table(run):
     lines = ["| netlist | corner | VDD (V) | Vicm (V) | tau eq. 3.18 (ps) | tau two-node (ps) | tau kick (ps) | "
              "tau decision LP-LN (ps) | tau decision OUTP1-OUTN1 (ps) | delay (ns) | LP, LN lowest (V) | "
-             "after CLK (ns) | DIP, DIN at the fit's end (V) |",
+             "after CLK (ns) | DIP, DIN over the fit (V) |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for netlist in ("schematic", "extracted"):
         for corner, _ in CORNERS:
@@ -840,7 +830,7 @@ def own_table(run):
                     lines.append(f"| {netlist} | {corner} | {vdd} | {vicm} | {number(a['tau_equation_ps'], 1)} | "
                                  f"{number(a['tau_natural_ps'], 1)} | {number(op['tau_kick_small_ps'], 1)} | "
                                  f"{fits[0]} | {fits[1]} | {number(t['delay_ns'])} | {t['common_low_v']:.3f} | "
-                                 f"{t['common_low_ns']:.3f} | {number(t['first_at_fit_end_v'])} |")
+                                 f"{t['common_low_ns']:.3f} | {span(t['first_over_fit_v'])} |")
     return lines
 
 
@@ -1080,9 +1070,10 @@ def tau_notes(run):
         f"{typical['transient']['common_low_v']:.3f} V, {typical['transient']['common_low_ns']:.3f} ns after CLK, "
         f"below Vx = {typical['op']['vx']:.3f} V and below M1's threshold, and climb back while they part. The fit "
         f"on LP - LN ({number(window[0] if window else None)} ns to {number(window[1] if window else None)} ns) lies "
-        f"in that climb, with DIP and DIN still at {number(typical['transient']['first_at_fit_end_v'])} V at its end, "
-        f"so M7 and M8 still conduct. It gives {number(typical['transient']['tau_latch_ps'], 1)} ps against "
-        f"{number(typical['op']['tau_kick_small_ps'], 1)} ps from the kick.",
+        f"in that climb, while DIP and DIN fall from {span(typical['transient']['first_over_fit_v'])} V, so M7 and "
+        "M8 conduct through its first part. It gives "
+        f"{number(typical['transient']['tau_latch_ps'], 1)} ps against {number(typical['op']['tau_kick_small_ps'], 1)} "
+        "ps from the kick.",
         f"- Over the whole sweep the decision's fit on LP - LN runs {spread_of(decision_ratios)} times the kick's. "
         f"It comes within 10 % at {close} of {len(decision_ratios)} points.",
         f"- After extraction the two capacitances of equation 3.18 grow by {capacitance_gain * 1e15:.1f} fF at the "
@@ -1178,22 +1169,8 @@ def own_ratio(run):
 
 
 def devices_table(params):
-    rows = (
-        ("M1, M2", "latch_nmos", params.latch_nmos.width, params.latch_nmos.fingers, params.latch_nmos.units,
-         params.latch_nmos.length),
-        ("M3, M4", "latch_pmos", params.latch_pmos.width, params.latch_pmos.fingers, params.latch_pmos.units,
-         params.latch_pmos.length),
-        ("Ms3, Ms4", "switches (NMOS)", params.switches.nmos_width, params.switches.nmos_fingers,
-         params.switches.nmos_units, params.switches.nmos_length),
-        ("Ms1, Ms2", "switches (PMOS)", params.switches.pmos_width, params.switches.pmos_fingers,
-         params.switches.pmos_units, params.switches.pmos_length),
-    )
-    lines = ["| devices | parameter group | W a side (um) | units x fingers x finger W | L (um) |",
-             "|---|---|---|---|---|"]
-    for names, group, width, fingers, units, length in rows:
-        lines.append(f"| {names} | {group} | {total_width(width, fingers, units):.2f} | "
-                     f"{units} x {fingers} x {width:g} | {length:g} |")
-    return lines
+    return offset_budget.sizes_table(params, ("latch_nmos", "latch_pmos", "switches NMOS", "switches PMOS"),
+                                     note=False)
 
 
 def kick_table(run):

@@ -32,7 +32,7 @@ FIT_HIGH_V = 0.200
 FIT_POINTS = 3
 SMALL_LOW_V = 50e-6
 SMALL_HIGH_V = 1e-3
-TRANSIENT_STEP = "1p"
+TRANSIENT_STEP_PS = 1
 TRANSIENT_STOP = "3n"
 
 # The ties' admittance is taken near the growth rates of the sweep, 1 / (2 pi tau) from about 0.5 GHz
@@ -374,7 +374,7 @@ def transient_deck(vdd, vicm, sign=1):
 
 def waveform_lines(stop, extra=()):
     """The transient to stop and its table of waveforms, with the figures in extra printed."""
-    lines = [f"tran {TRANSIENT_STEP} {stop}", "let points = length(time)", "print points",
+    lines = [f"tran {TRANSIENT_STEP_PS}p {stop}", "let points = length(time)", "print points",
              "let latch = v(xdut.lp) - v(xdut.ln)", "let out1 = v(xdut.outp1) - v(xdut.outn1)",
              "let out = v(outp) - v(outn)", "let common = (v(xdut.lp) + v(xdut.ln)) / 2",
              "let first = (v(xdut.dip) + v(xdut.din)) / 2"]
@@ -930,7 +930,8 @@ def plots(run, paths):
     axes[0][0].set_ylabel("tau (ps)")
     axes[1][0].set_ylabel("CLK to OUTP - OUTN at VDD/2 (ns)")
     axes[0][-1].legend(fontsize=6)
-    axes[1][-1].legend(fontsize=6)
+    for axis in axes[1]:
+        axis.legend(fontsize=6)
     figure.suptitle(f"Regeneration time constant and decision delay against X, schematic, Vicm {VICM} V ({caption})",
                     fontsize=9)
     figure.tight_layout()
@@ -1303,7 +1304,7 @@ def report(run):
         f"small-signal window from {SMALL_LOW_V * 1e6:g} uV to {SMALL_HIGH_V * 1e3:g} mV and in the window of the "
         "decision fit.",
         f"- **Decision.** The delay bench's stimulus at +1 mV (250 MHz, 30 ps edges, {LOAD_F * 1e15:g} fF on each "
-        f"output) with a {TRANSIENT_STEP}s step. tau is the least-squares slope of ln|v| against time over the "
+        f"output) with a {TRANSIENT_STEP_PS} ps step. tau is the least-squares slope of ln|v| against time over the "
         f"samples of the last rise from {FIT_LOW_V * 1e3:g} mV to {FIT_HIGH_V * 1e3:g} mV before |v| first reaches "
         f"{FIT_HIGH_V * 1e3:g} mV. The delay is the delay bench's: CLK at VDD/2 to OUTP - OUTN at VDD/2. A record "
         "that never reaches the window gives no tau and the table says why.",
@@ -1316,8 +1317,8 @@ def report(run):
         "",
         *parameters_table(run),
         "",
-        "VA is short here. With L = 0.13 um and about 0.1 V of overdrive, the drain's pull on the channel is as "
-        "large as the gate's, and VA of M1 is below VDD at every corner.",
+        "VA of M1 lies below VDD at every corner. At L = 0.13 um the local figure takes in drain-induced barrier "
+        "lowering as well as channel-length modulation.",
         "",
         "### Steady levels against X",
         "",

@@ -8,7 +8,9 @@ DEVICE_CELLS := pair_abba pair_abba_pmos pair_abba_shared cross_pair tgate_pair 
 
 .PHONY: all test study spread energy thesis balance floorplan clean
 
-all: $(VENV)/ready build/netlist/.done build/gds/.done
+CONVENTIONAL_BENCHES := $(patsubst kazprim/benches/%.sp,build/benches/conventional/%.sp,$(wildcard kazprim/benches/*.sp))
+
+all: $(VENV)/ready build/netlist/.done build/gds/.done $(CONVENTIONAL_BENCHES)
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -25,6 +27,11 @@ build/gds/.done: $(SOURCES)
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -r kazprim/make_layouts.py -rd out=build/gds; \
 		status=$$?; rm -rf $$scratch; exit $$status
 	touch $@
+
+# The conventional block runs the comparator's own decks with its name in place of the boosted one's.
+build/benches/conventional/%.sp: kazprim/benches/%.sp
+	mkdir -p $(@D)
+	sed 's/boosted_comparator/conventional_comparator/g' $< > $@
 
 test: all
 	signoff extract signoff/primitives.toml pair_abba moscap

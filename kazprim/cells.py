@@ -1,4 +1,4 @@
-from .blocks import comparator
+from .blocks import comparator, conventional
 from .primitives import cross, guard, inverter, mirror, moscap, pair, tgate
 
 REFERENCE = {
@@ -17,4 +17,5 @@ REFERENCE = {
 
 BLOCKS = {
     "boosted_comparator": (comparator, comparator.BoostedComparator()),
+    "conventional_comparator": (conventional, conventional.from_boosted(comparator.BoostedComparator())),
 }

@@ -7,6 +7,7 @@ from kazprim.benches.spice import simulate
 from kazprim.primitives.device import si_number
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "primitives.limits.toml"
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 def nm(value_um):
@@ -83,8 +84,56 @@ def subcircuit_ports(text, name):
     raise AssertionError(f"no subcircuit {name} in the netlist")
 
 
+def flatten(text, top):
+    """Every MOS of the written hierarchy as (path, model, {d, g, s, b: top net}, settings)."""
+    cells, current = {}, None
+    for statement in statements(text):
+        words = statement.split()
+        if words[0].upper() == ".SUBCKT":
+            current = cells[words[1]] = {"ports": words[2:], "instances": []}
+        elif words[0].upper() == ".ENDS":
+            current = None
+        elif current is not None:
+            current["instances"].append(words)
+        else:
+            raise AssertionError(f"statement outside a subcircuit: {statement}")
+
+    found = []
+
+    def walk(cell, nets, path):
+        for words in cells[cell]["instances"]:
+            assert words[0].lower().startswith("x"), f"{words[0]} in {cell} is not a subcircuit instance"
+            terminals = [word for word in words[1:] if "=" not in word]
+            model, pins = terminals[-1], terminals[:-1]
+            mapped = [nets.get(pin, f"{path}.{pin}".lstrip(".")) for pin in pins]
+            if model in cells:
+                assert len(pins) == len(cells[model]["ports"]), f"{words[0]} of {cell} has the wrong pin count"
+                walk(model, dict(zip(cells[model]["ports"], mapped)), f"{path}.{words[0]}")
+            else:
+                assert model in MODELS, f"{words[0]} of {cell} is a {model}, not a kit MOS"
+                settings = {key.lower(): value.strip("'") for key, value in
+                            (word.split("=", 1) for word in words[1:] if "=" in word)}
+                found.append((f"{path}.{words[0]}".lstrip("."), model, dict(zip("dgsb", mapped)), settings))
+
+    walk(top, {port: port for port in cells[top]["ports"]}, "")
+    return found
+
+
 def micrometres(value):
     return si_number(value.lower()) * 1e6
+
+
+def check_block_sizes(flat, expected):
+    """Each MOS of a flattened block netlist against the block's unit: model, W, L, fingers and m = 1."""
+    assert len(flat) == len(expected)
+    for path, model, _, settings in flat:
+        instance, unit = path.split(".")
+        u = expected[(instance[1:], unit[1:])][0]
+        assert model == u.model
+        assert nm(micrometres(settings["w"])) == nm(u.total_width)
+        assert nm(micrometres(settings["l"])) == nm(u.length)
+        assert settings["ng"] == str(u.fingers)
+        assert settings["m"] == "1"
 
 
 def check_netlist(text, expected, sizes):

@@ -6,7 +6,7 @@ import pytest
 from kazprim.blocks import comparator
 from kazprim.blocks.comparator import BoostedComparator
 from kazprim.primitives.device import ParameterError
-from primitive_checks import micrometres, nm, statements, written
+from primitive_checks import check_block_sizes, flatten, statements, written
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "netlist" / "boosted_comparator.spice"
@@ -37,45 +37,9 @@ PLACES = {
     "M3": ("xm34", "xa"), "M4": ("xm34", "xb"), "Ms3": ("xms", "xna"), "Ms4": ("xms", "xnb"),
     "Ms1": ("xms", "xpa"), "Ms2": ("xms", "xpb"),
 }
-MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 # FLAT NETLIST
-
-def flatten(text, top="boosted_comparator"):
-    """Every MOS of the written hierarchy as (path, model, {d, g, s, b: top net}, settings)."""
-    cells, current = {}, None
-    for statement in statements(text):
-        words = statement.split()
-        if words[0].upper() == ".SUBCKT":
-            current = cells[words[1]] = {"ports": words[2:], "instances": []}
-        elif words[0].upper() == ".ENDS":
-            current = None
-        elif current is not None:
-            current["instances"].append(words)
-        else:
-            raise AssertionError(f"statement outside a subcircuit: {statement}")
-
-    found = []
-
-    def walk(cell, nets, path):
-        for words in cells[cell]["instances"]:
-            assert words[0].lower().startswith("x"), f"{words[0]} in {cell} is not a subcircuit instance"
-            terminals = [word for word in words[1:] if "=" not in word]
-            model, pins = terminals[-1], terminals[:-1]
-            mapped = [nets.get(pin, f"{path}.{pin}".lstrip(".")) for pin in pins]
-            if model in cells:
-                assert len(pins) == len(cells[model]["ports"]), f"{words[0]} of {cell} has the wrong pin count"
-                walk(model, dict(zip(cells[model]["ports"], mapped)), f"{path}.{words[0]}")
-            else:
-                assert model in MODELS, f"{words[0]} of {cell} is a {model}, not a kit MOS"
-                settings = {key.lower(): value.strip("'") for key, value in
-                            (word.split("=", 1) for word in words[1:] if "=" in word)}
-                found.append((f"{path}.{words[0]}".lstrip("."), model, dict(zip("dgsb", mapped)), settings))
-
-    walk(top, {port: port for port in cells[top]["ports"]}, "")
-    return found
-
 
 def devices(flat, name):
     instance, prefix = PLACES[name]
@@ -86,7 +50,7 @@ def devices(flat, name):
 
 @pytest.fixture(scope="module")
 def built():
-    return flatten(BUILT.read_text())
+    return flatten(BUILT.read_text(), "boosted_comparator")
 
 
 # CONNECTIONS
@@ -124,7 +88,7 @@ def test_cross_pair_wiring_is_caught(instance, ports):
     index = next(i for i, line in enumerate(lines) if line.split()[0] == instance)
     words = lines[index].split()
     lines[index] = " ".join([words[0], ports, words[-1]])
-    assert wrong_terminals(flatten("\n".join(lines)))
+    assert wrong_terminals(flatten("\n".join(lines), "boosted_comparator"))
 
 
 def test_latch_nodes_are_four_nets(built):
@@ -138,7 +102,7 @@ def test_latch_nodes_are_four_nets(built):
 
 
 def test_clkb_variant_gates():
-    flat = flatten(written(comparator, CLKB, "boosted_comparator"))
+    flat = flatten(written(comparator, CLKB, "boosted_comparator"), "boosted_comparator")
     for name in ("Ms1", "Ms2"):
         assert {nets["g"] for _, _, nets, _ in devices(flat, name)} == {"CLKB"}
 
@@ -163,16 +127,7 @@ def test_clock_and_buffers(built):
 # SIZES
 
 def test_sizes_follow_parameters(built):
-    expected = comparator.flat_devices(BoostedComparator())
-    assert len(built) == len(expected)
-    for path, model, _, settings in built:
-        instance, unit = path.split(".")
-        u = expected[(instance[1:], unit[1:])][0]
-        assert model == u.model
-        assert nm(micrometres(settings["w"])) == nm(u.total_width)
-        assert nm(micrometres(settings["l"])) == nm(u.length)
-        assert settings["ng"] == str(u.fingers)
-        assert settings["m"] == "1"
+    check_block_sizes(built, comparator.flat_devices(BoostedComparator()))
 
 
 def test_input_pair_area():
@@ -191,6 +146,7 @@ def test_input_pair_area():
     ({"buffer_first": replace(BoostedComparator().buffer_first, matched=False)}, "matched"),
     ({"clock_inverter": replace(BoostedComparator().clock_inverter, matched=True)}, "single"),
     ({"tail": comparator.Tail(width=0.145)}, "minimum"),
+    ({"tail": comparator.Tail(width=1.2, model="sg13_lv_pmos")}, "tail must be of model sg13_lv_nmos"),
 ])
 def test_refused(change, words):
     with pytest.raises(ParameterError, match=words):

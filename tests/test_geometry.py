@@ -648,6 +648,7 @@ def swapped(faults):
 def test_blocks_table():
     assert geometry.BLOCKS == {
         "boosted_comparator": [("DIN", "DIP"), ("OUTP1", "OUTN1"), ("LP", "LN"), ("LPB", "LNB")],
+        "conventional_comparator": [("DIN", "DIP"), ("LP", "LN"), ("LPB", "LNB")],
     }
 
 
@@ -660,10 +661,11 @@ def test_block_labels_are_text_without_pin():
     assert pins.isdisjoint(comparator.INNER_NETS)
 
 
-def test_built_block_passes():
-    faults, notes = block_verdict()
+@pytest.mark.parametrize("cell", list(geometry.BLOCKS))
+def test_built_block_passes(cell):
+    faults, notes = geometry.check(BUILT / f"{cell}.gds", cell, geometry.BLOCKS[cell])
     assert faults == []
-    for a_name, b_name in geometry.BLOCKS[BLOCK_CELL]:
+    for a_name, b_name in geometry.BLOCKS[cell]:
         for kind in geometry.KINDS:
             assert says(notes, f"{kind} group {a_name}:{b_name}: centroids 0.0 nm apart")
     assert says(notes, "substrate ring: one closed loop around")
@@ -778,6 +780,7 @@ def test_blocks_mode_passes_on_the_built_block():
     result = cli("--blocks", BUILT)
     assert result.returncode == 0, result.stdout
     assert result.stdout.startswith(f"pass: {BLOCK_CELL}")
+    assert f"pass: {CONVENTIONAL_CELL}" in result.stdout
 
 
 def test_blocks_mode_fails_on_a_damaged_or_missing_block(tmp_path):
@@ -790,6 +793,20 @@ def test_blocks_mode_fails_on_a_damaged_or_missing_block(tmp_path):
     damaged = cli("--blocks", tmp_path)
     assert damaged.returncode == 1
     assert "substrate ring: one piece with no hole, not one closed loop" in damaged.stdout
+
+
+# CONVENTIONAL BLOCK
+
+CONVENTIONAL_CELL = "conventional_comparator"
+
+
+def test_conventional_block_dummy_deleted(tmp_path):
+    path = Path(shutil.copy(BUILT / f"{CONVENTIONAL_CELL}.gds", tmp_path / f"{CONVENTIONAL_CELL}.gds"))
+    assert damage("delete_dummy.py", path, CONVENTIONAL_CELL).returncode == 0
+    faults, _ = geometry.check(path, CONVENTIONAL_CELL, geometry.BLOCKS[CONVENTIONAL_CELL])
+    assert len(faults) == 1
+    assert "no dummy at the left end" in faults[0]
+    assert faults[0].endswith("is on LP and VSS)")
 
 
 @pytest.mark.parametrize("args", [

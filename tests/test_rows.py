@@ -353,6 +353,27 @@ def test_net_in_pieces_without_strap_refused(cell):
         rows.place(cell, PAIR_UNITS, plans, ring=False)
 
 
+# GRID
+# A length of an odd number of 5 nm steps puts each gate's middle between two grid points.
+
+def off_grid(cell):
+    layout = cell.layout()
+    found = []
+    for name in ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"):
+        index = layout.find_layer(*LAYERS[name])
+        for shape in cell.shapes(index).each() if index is not None else ():
+            box = shape.bbox()
+            if any(value % 5 for value in (box.left, box.bottom, box.right, box.top)):
+                found.append((name, str(box)))
+    return found
+
+
+@pytest.mark.parametrize("length, fingers", [(0.155, 1), (0.155, 4), (0.135, 3), (0.13, 2)])
+def test_gate_contacts_stay_on_the_grid(cell, length, fingers):
+    rows.place(cell, pair.units(PairAbba(length=length, fingers=fingers)), PAIR_PLAN)
+    assert off_grid(cell) == []
+
+
 # DEVICE TOPS
 # Devices of one row meet at one Metal1 top, so that the tracks over the tallest reach every column.
 

@@ -14,6 +14,7 @@ class Tail:
     width: float = 0.5
     length: float = 0.13
     fingers: int = 1
+    model: str = "sg13_lv_nmos"
 
 
 @dataclass(frozen=True)
@@ -62,17 +63,30 @@ DEVICES = {
 def check(params):
     if params.switch_gate not in SWITCH_GATES:
         raise ParameterError(f"switch_gate must be one of {', '.join(SWITCH_GATES)}, not {params.switch_gate!r}")
-    check_mos("sg13_lv_nmos", params.tail.width, params.tail.length, params.tail.fingers, part="tail")
-    for name in ("input_pair", "latch_input", "latch_nmos"):
+    check_shared(params)
+    if params.latch_nmos.model != "sg13_lv_nmos" or params.latch_nmos.shared_gate:
+        raise ParameterError("latch_nmos must be an NMOS pair with two gates")
+    if params.latch_pmos.model != "sg13_lv_pmos" or params.latch_pmos.shared_gate:
+        raise ParameterError("latch_pmos must be a PMOS pair with two gates")
+    if params.switches.shared_pmos_gate != (params.switch_gate == "clkb"):
+        raise ParameterError("the switches share their PMOS gate exactly when switch_gate is clkb")
+
+
+def check_tail(tail, model, part):
+    if tail.model != model:
+        raise ParameterError(f"{part} must be of model {model}, not {tail.model}")
+    check_mos(tail.model, tail.width, tail.length, tail.fingers, part=part)
+
+
+def check_shared(params):
+    """The groups that the boosted and the conventional comparator both hold."""
+    check_tail(params.tail, "sg13_lv_nmos", "tail")
+    for name in ("input_pair", "latch_input"):
         pair = getattr(params, name)
         if pair.model != "sg13_lv_nmos" or pair.shared_gate:
             raise ParameterError(f"{name} must be an NMOS pair with two gates")
-    if params.latch_pmos.model != "sg13_lv_pmos" or params.latch_pmos.shared_gate:
-        raise ParameterError("latch_pmos must be a PMOS pair with two gates")
     if params.reset_pair.model != "sg13_lv_pmos" or not params.reset_pair.shared_gate:
         raise ParameterError("reset_pair must be a PMOS pair with one shared gate")
-    if params.switches.shared_pmos_gate != (params.switch_gate == "clkb"):
-        raise ParameterError("the switches share their PMOS gate exactly when switch_gate is clkb")
     for name in ("clock_inverter", "delay_inverter", "buffer_second"):
         if getattr(params, name).matched:
             raise ParameterError(f"{name} is a single inverter")
@@ -81,7 +95,7 @@ def check(params):
 
 
 def tail_units(tail):
-    return [Unit("m0", "sg13_lv_nmos", tail.width, tail.length, tail.fingers, "D", "G", "S", "B", row=0, column=0)]
+    return [Unit("m0", tail.model, tail.width, tail.length, tail.fingers, "D", "G", "S", "B", row=0, column=0)]
 
 
 # CONNECTIONS
@@ -95,14 +109,27 @@ def groups(params):
         # thesis section 3.3.2: DIN opens the switch on the side whose M7 it drives
         pmos_gates = {"GPA": "DIN", "GPB": "DIP"}
     found = {
-        "mt": ("tail", params.tail, {"D": "TAIL", "G": "CLK", "S": "VSS", "B": "VSS"}),
-        "mi": ("pair", params.input_pair, {"DA": "DIN", "DB": "DIP", "GA": "INP", "GB": "INN", "S": "TAIL", "B": "VSS"}),
-        "mr": ("pair", params.reset_pair, {"DA": "DIP", "DB": "DIN", "G": "CLK", "S": "VDD", "B": "VDD"}),
+        **first_stage(params),
         "m78": ("pair", params.latch_input, {"DA": "OUTP1", "DB": "OUTN1", "GA": "DIN", "GB": "DIP", "S": "VSS", "B": "VSS"}),
         "m12": ("pair", params.latch_nmos, {"DA": "OUTP1", "DB": "OUTN1", "GA": "LN", "GB": "LP", "S": "VSS", "B": "VSS"}),
         "m34": ("pair", params.latch_pmos, {"DA": "LP", "DB": "LN", "GA": "OUTN1", "GB": "OUTP1", "S": "VDD", "B": "VDD"}),
         "ms": ("tgate", params.switches, {"XA": "LP", "YA": "OUTP1", "XB": "LN", "YB": "OUTN1", "GN": "CLKD",
                                           **pmos_gates, "VDD": "VDD", "VSS": "VSS"}),
+        **clock_and_buffers(params),
+    }
+    return found
+
+
+def first_stage(params):
+    return {
+        "mt": ("tail", params.tail, {"D": "TAIL", "G": "CLK", "S": "VSS", "B": "VSS"}),
+        "mi": ("pair", params.input_pair, {"DA": "DIN", "DB": "DIP", "GA": "INP", "GB": "INN", "S": "TAIL", "B": "VSS"}),
+        "mr": ("pair", params.reset_pair, {"DA": "DIP", "DB": "DIN", "G": "CLK", "S": "VDD", "B": "VDD"}),
+    }
+
+
+def clock_and_buffers(params):
+    return {
         "clkb_inverter": ("inverter", params.clock_inverter, {"A": "CLK", "Y": "CLKB", "VDD": "VDD", "VSS": "VSS"}),
         "clkd_inverter": ("inverter", params.delay_inverter, {"A": "CLKB", "Y": "CLKD", "VDD": "VDD", "VSS": "VSS"}),
         "buffer_first": ("inverter", params.buffer_first, {"AA": "LP", "YA": "LPB", "AB": "LN", "YB": "LNB",
@@ -110,13 +137,12 @@ def groups(params):
         "buffer_second_a": ("inverter", params.buffer_second, {"A": "LPB", "Y": "OUTP", "VDD": "VDD", "VSS": "VSS"}),
         "buffer_second_b": ("inverter", params.buffer_second, {"A": "LNB", "Y": "OUTN", "VDD": "VDD", "VSS": "VSS"}),
     }
-    return found
 
 
 def primitive(kind):
-    from ..primitives import inverter, pair, tgate
+    from ..primitives import cross, inverter, pair, tgate
 
-    return {"pair": pair, "tgate": tgate, "inverter": inverter}[kind]
+    return {"pair": pair, "cross": cross, "tgate": tgate, "inverter": inverter}[kind]
 
 
 def group_units(kind, params):
@@ -127,33 +153,36 @@ def group_ports(kind, params):
     return ("D", "G", "S", "B") if kind == "tail" else primitive(kind).ports(params)
 
 
-def instance_units(params, instance):
-    kind, group, _ = groups(params)[instance]
-    return group_units(kind, group)
-
-
 def flat_devices(params):
     """Every unit of the block with its terminals on block nets, keyed by instance and unit name."""
+    return block_devices(groups(params))
+
+
+def block_devices(found_groups):
     found = {}
-    for instance, (kind, group, nets) in groups(params).items():
-        for u in instance_units(params, instance):
+    for instance, (kind, group, nets) in found_groups.items():
+        for u in group_units(kind, group):
             found[(instance, u.name)] = (u, {terminal: nets[getattr(u, terminal)]
                                              for terminal in ("drain", "gate", "source", "bulk")})
     return found
 
 
 def netlist(params, name="boosted_comparator"):
+    check(params)
+    return block_netlist(name, groups(params))
+
+
+def block_netlist(name, found_groups):
     import hdl21 as h
     from ..primitives.device import module
 
-    check(params)
     block = h.Module(name=name)
     nets = {port: block.add(h.Port(name=port)) for port in PORTS}
-    for instance, (kind, group, connections) in groups(params).items():
+    for instance, (kind, group, connections) in found_groups.items():
         for net in connections.values():
             if net not in nets:
                 nets[net] = block.add(h.Signal(name=net))
-        cell = module(f"{name}_{instance}", group_ports(kind, group), instance_units(params, instance))
+        cell = module(f"{name}_{instance}", group_ports(kind, group), group_units(kind, group))
         block.add(cell(**{port: nets[net] for port, net in connections.items()}), name=instance)
     return block
 
@@ -247,17 +276,20 @@ def block_unit(u, instance, nets, row, column):
                    source=nets[u.source], bulk=nets[u.bulk], row=row, column=column)
 
 
-def row_units(params, shells):
+def row_units(found_groups, shells):
     """The units of one block row left to right, each with its instance."""
-    found_groups = groups(params)
+
+    def instance_units(instance):
+        kind, group, _ = found_groups[instance]
+        return group_units(kind, group)
 
     def unit(instance, name):
-        return instance, next(u for u in instance_units(params, instance) if u.name == name)
+        return instance, next(u for u in instance_units(instance) if u.name == name)
 
     left, middle, right = [], [], []
     for index, shell in enumerate(shells):
         if isinstance(shell, Group):
-            line = [(shell.instance, u) for u in instance_units(params, shell.instance) if u.row == shell.row]
+            line = [(shell.instance, u) for u in instance_units(shell.instance) if u.row == shell.row]
             line.sort(key=lambda pair: pair[1].column)
             half = len(line) // 2
             if len(line) % 2 and index != len(shells) - 1:
@@ -275,11 +307,15 @@ def row_units(params, shells):
 
 def floorplan(params):
     """The block's units and row plans."""
+    return block_units(groups(params), ROWS), plans()
+
+
+def block_units(found_groups, block_rows):
     units = []
-    for row, shells in enumerate(ROWS):
-        for column, (instance, u, nets) in enumerate(row_units(params, shells)):
+    for row, shells in enumerate(block_rows):
+        for column, (instance, u, nets) in enumerate(row_units(found_groups, shells)):
             units.append(block_unit(u, instance, nets, row, column))
-    return units, plans()
+    return units
 
 
 def layout(params, cell):

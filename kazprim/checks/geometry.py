@@ -25,9 +25,11 @@ REFERENCE = {
 }
 
 # Matched groups of each block, as (A net, B net). Groups on one net pair are measured as one.
-# m78, m12 and the switches share OUTP1 and OUTN1, and m34 and the switches share LP and LN.
+# In the boosted block m78, m12 and the switches share OUTP1 and OUTN1, and m34 and the switches
+# share LP and LN. In the conventional block m78 and both cross pairs share LP and LN.
 BLOCKS = {
     "boosted_comparator": [("DIN", "DIP"), ("OUTP1", "OUTN1"), ("LP", "LN"), ("LPB", "LNB")],
+    "conventional_comparator": [("DIN", "DIP"), ("LP", "LN"), ("LPB", "LNB")],
 }
 
 # The distance between the two centroids, not each of its components

@@ -224,7 +224,9 @@ def draw_gate(pen, u, device, poly, columns, geometry):
     contact = geometry["contact"]
     poly_top = max(p.top for p in device.poly)
     left, right = poly[0][0], poly[-1][1]
-    centres = [(l + r) // 2 for l, r in poly]
+
+    # a length of an odd number of grid steps puts the middle of each gate between two grid points
+    centres = [snap((l + r) // 2) for l, r in poly]
     half_pad = draw.CONT // 2 + draw.CONT_POLY
     pen.box("GatPoly", min(left - STRAP_OVERHANG, centres[0] - half_pad), poly_top,
             max(right + STRAP_OVERHANG, centres[-1] + half_pad), contact + half_pad)
@@ -232,7 +234,7 @@ def draw_gate(pen, u, device, poly, columns, geometry):
         pen.square("Cont", centre, contact, draw.CONT)
 
     # the bar is as tall as a via pad, and long enough for the Metal1 minimum area
-    middle = (centres[0] + centres[-1]) // 2
+    middle = snap((centres[0] + centres[-1]) // 2)
     bar = (min(centres[0] - BAR_END, middle - BAR_MIN_HALF), max(centres[-1] + BAR_END, middle + BAR_MIN_HALF))
     if u.dummy:
         # the dummy's source and drain columns rise into its gate bar

@@ -190,9 +190,10 @@ def block_rows(params, placed, layout):
     if sorted(placed) != list(range(len(comparator.ROWS))):
         raise FloorplanError(f"the generator placed rows {sorted(placed)} for the {len(comparator.ROWS)} of the floorplan")
     found = []
+    connections = comparator.groups(params)
     for index, shells in enumerate(comparator.ROWS):
         p = placed[index]
-        line = [(instance, u) for instance, u, _ in comparator.row_units(params, shells)]
+        line = [(instance, u) for instance, u, _ in comparator.row_units(connections, shells)]
         shares = tuple((instance, rows.profile(layout, u).width) for instance, u in line)
         groups = widest_first(shares, f"row {index} of the floorplan")
         name = f"{', '.join(groups)} {p.kind.upper()} row"

@@ -11,9 +11,9 @@ make
 make test
 ```
 
-`make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout`, `matplotlib` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. Besides the reference cells of `kazprim/cells.py`, it writes each reference cell without its ring to `build/gds/ringless` and each group of the comparator at its own sizes to `build/gds/groups`. The block `boosted_comparator` is written to `build/gds/boosted_comparator.gds` from the same parameter object as its netlist.
+`make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout`, `matplotlib` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. Besides the reference cells of `kazprim/cells.py`, it writes each reference cell without its ring to `build/gds/ringless` and each group of the comparator at its own sizes to `build/gds/groups`. The block `boosted_comparator` is written to `build/gds/boosted_comparator.gds` from the same parameter object as its netlist. The comparison block `conventional_comparator`, the same first stage with a conventional double-tail latch (thesis figure 3.29), is written the same way from a parameter object derived from the boosted one.
 
-`make test` runs `make`, extracts `pair_abba`, `moscap` and `boosted_comparator` with `signoff extract`, then runs the unit tests and the project's own checks: the kit's KLayout LVS with finger count, the ring check, the geometry check on the reference cells and on the placed comparator, the capacitance balance check and the wiring budget check on the extracted comparator, and the own rule script. It ends with `signoff run signoff/primitives.toml` and `signoff run signoff/comparator.toml`.
+`make test` runs `make`, extracts `pair_abba`, `moscap` and `boosted_comparator` with `signoff extract`, then runs the unit tests and the project's own checks: the kit's KLayout LVS with finger count, the ring check, the geometry check on the reference cells and on both placed comparators, the capacitance balance check and the wiring budget check on the extracted comparator, and the own rule script. It ends with `signoff run signoff/primitives.toml` and `signoff run signoff/comparator.toml`.
 
 `make study` runs the comparator's offset budget and writes `doc/offset_budget.md`. It sizes the block in eight steps on the schematic with the wiring budgets, took 20 minutes with 5 ngspice runs at once at commit 80f700d, and is not part of `make test`.
 

@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SOURCES := $(wildcard kazprim/*.py kazprim/primitives/*.py kazprim/blocks/*.py)
 DEVICE_CELLS := pair_abba pair_abba_pmos pair_abba_shared cross_pair tgate_pair inverter inverter_matched mirror moscap
 
-.PHONY: all test study spread energy thesis balance floorplan clean
+.PHONY: all test study spread energy thesis compare balance floorplan clean
 
 CONVENTIONAL_BENCHES := $(patsubst kazprim/benches/%.sp,build/benches/conventional/%.sp,$(wildcard kazprim/benches/*.sp))
 
@@ -50,6 +50,7 @@ test: all
 	$(VENV)/bin/python -m kazprim.checks.rules build/gds/*.gds
 	signoff run signoff/primitives.toml
 	signoff run signoff/comparator.toml
+	signoff run signoff/conventional.toml
 
 # The offset budget takes about 20 minutes with 5 runs at once, so it is not part of make test.
 study: all
@@ -70,6 +71,12 @@ WORKERS ?= 2
 thesis: all
 	signoff extract signoff/comparator.toml boosted_comparator
 	$(VENV)/bin/python -m kazprim.study.thesis doc/thesis_study.md --workers $(WORKERS)
+
+# The comparison reads the sign-off values that make test leaves in build/signoff.
+compare: all
+	signoff extract signoff/comparator.toml boosted_comparator
+	signoff extract signoff/conventional.toml conventional_comparator
+	$(VENV)/bin/python -m kazprim.study.conventional doc/conventional.md --workers $(WORKERS)
 
 balance: all
 	$(VENV)/bin/python -m kazprim.study.group_balance doc/group_balance.md

@@ -382,11 +382,11 @@ class Schematic:
         return "drain" if self.nets[role]["drain"] == net else "source"
 
 
-def schematic_devices(params=None):
+def schematic_devices(params=None, flat_devices=comparator.flat_devices):
     """Per matching key the total finger width and the roles of the schematic's units, and each role's nets."""
     keys = defaultdict(lambda: [0.0, set()])
     nets_of = {}
-    for (instance, unit), (u, nets) in comparator.flat_devices(params or comparator.BoostedComparator()).items():
+    for (instance, unit), (u, nets) in flat_devices(params or comparator.BoostedComparator()).items():
         key = (u.model, round(u.width, 4), round(u.length, 4), nets["gate"],
                frozenset((nets["drain"], nets["source"])), nets["bulk"])
         keys[key][0] += u.total_width
@@ -406,17 +406,23 @@ def setting(device, key):
     raise NetlistError(f"device {device.name} has no {key}")
 
 
-def match(netlist, schematic):
-    """Each extracted device's role, or None where one key holds units of several roles."""
-    schematic = schematic.keys
+def device_keys(netlist):
+    """Each extracted device's matching key: model, finger width, length, gate, channel nets, bulk."""
     nets = joined(netlist)
-    keys, widths = {}, defaultdict(float)
+    keys = {}
     for device in netlist.devices:
         width, length = setting(device, "w"), setting(device, "l")
         drain, gate, source, bulk = (nets.net(node) for node in device.nodes)
-        key = (device.rest[0], round(width, 4), round(length, 4), gate, frozenset((drain, source)), bulk)
-        keys[device.name] = key
-        widths[key] += width
+        keys[device.name] = (device.rest[0], round(width, 4), round(length, 4), gate, frozenset((drain, source)), bulk)
+    return keys
+
+
+def match(netlist, schematic):
+    """Each extracted device's role, or None where one key holds units of several roles."""
+    schematic = schematic.keys
+    keys, widths = device_keys(netlist), defaultdict(float)
+    for device in netlist.devices:
+        widths[keys[device.name]] += setting(device, "w")
 
     differences = []
     for key in sorted(set(widths) | set(schematic), key=repr):

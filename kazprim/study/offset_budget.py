@@ -211,8 +211,8 @@ def deck(name, vicm, vdd=VDD, extra=""):
     return f"{title}\n.param vdd={vdd} vicm={vicm} {extra}\n{rest}"
 
 
-def search_deck(vicm, steps=SEARCH_STEPS, span=SEARCH_SPAN_MV):
-    text = deck("offset", vicm)
+def search_deck(vicm, steps=SEARCH_STEPS, span=SEARCH_SPAN_MV, vdd=VDD):
+    text = deck("offset", vicm, vdd)
     for key, value in (("steps", steps), ("span_mv", span)):
         text, count = re.subn(rf"^let {key} = \S+$", f"let {key} = {value:g}", text, flags=re.MULTILINE)
         if count != 1:

@@ -261,8 +261,6 @@ def blocks():
 def study(runner, log=print):
     started = time.monotonic()
     texts = {design: extracted(cell) for design, (cell, _) in DESIGNS.items()}
-    signoff = {design: signoff_rows(ROOT / "build" / "signoff" / config / "spec" / "values.csv")
-               for design, (_, config) in DESIGNS.items()}
     params = blocks()
     variants = {}
     for design, text in texts.items():
@@ -308,6 +306,10 @@ def study(runner, log=print):
             low[design].append(value)
         else:
             energy[design][f"{what:g}"] = value
+
+    # The sign-off values are read last, so that the sign-off runs may go on beside the study.
+    signoff = {design: signoff_rows(ROOT / "build" / "signoff" / config / "spec" / "values.csv")
+               for design, (_, config) in DESIGNS.items()}
     return {
         "generated_by": "kazprim/study/conventional.py",
         "commit": commit(),

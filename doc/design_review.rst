@@ -113,7 +113,7 @@ The plan was reviewed a third time after the first layout was measured, and it g
      - A configuration that included the conventional limits with only stretch rows ended SIGNOFF FAIL, because ``signoff`` refuses an analog configuration in which no binding row is measured by a bench.
      - High
      - The locked conventional limits carry one binding row, ``resolve_nominal`` (±30 mV resolved within 2.0 ns at tt, 0.9 V, both Vicm).
-     - Not covered yet. The locked file is copied, and the configuration comes with the conventional comparator, which stands in ``signoff/pending``.
+     - Covered. ``make test`` runs ``signoff run signoff/conventional.toml`` whole after the other two configurations. On a clean clone at commit 9e4858a it ended SIGNOFF PASS in 147 s on 2 cores, with ``resolve_nominal`` met at both Vicm and the stretch rows printed beside it.
    * - R13
      - Extractions of one GDS differ in which resistor piece takes each terminal and coupling capacitor. On the first layout 22 extractions gave 6 netlists, five draws all passed ±0.75 mV at ff and Vicm 0.9 V, and another draw read 1.1875 mV. A clean clone read 1.0625 mV and its CI failed.
      - High

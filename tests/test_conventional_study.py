@@ -155,3 +155,10 @@ def test_side_by_side_keeps_every_value_and_marks_a_missing_row():
     lines = study.signoff_table(run)
     assert "| delay | tt | 1.200 / 1.100 | 1.500 / 1.400 | ns |" in lines
     assert "| pattern | tt | 16.000 | - |  |" in lines
+
+
+def test_undecided_places_are_those_at_the_compare_phase():
+    run = {"signoff": {"boosted": {"delay": [("ss", 1.999, "ns"), ("ss", 2.0, "ns"), ("tt", 1.2, "ns")]},
+                       "conventional": {}}}
+    assert study.undecided_places(run, "boosted") == ["ss"]
+    assert study.undecided_places(run, "conventional") == []

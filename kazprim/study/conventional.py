@@ -1,6 +1,4 @@
-import argparse
 import csv
-import json
 import math
 import re
 import shutil
@@ -13,7 +11,7 @@ from pathlib import Path
 from ..benches.spice import SimulationError, simulate
 from ..checks.extracted import NetlistError
 from . import extraction_spread as spread
-from . import netlist_edit, offset_budget
+from . import netlist_edit, offset_budget, saved
 from .offset_budget import ROOT, Runner, cell_for, commit, search_deck
 
 RUN = ROOT / "doc" / "conventional.json"
@@ -415,21 +413,11 @@ KEYS = ("generated_by", "commit", "workers", "signoff", "sweep", "split", "low_s
 
 
 def save(run, path=RUN):
-    Path(path).write_text(json.dumps(run, indent=1) + "\n")
-    return path
+    return saved.save(run, path)
 
 
 def load(path=RUN):
-    try:
-        run = json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        raise StudyError(f"unreadable run {path}: {error}") from error
-    if not isinstance(run, dict):
-        raise StudyError(f"run {path} holds no record of a run")
-    missing = [key for key in KEYS if key not in run]
-    if missing:
-        raise StudyError(f"run {path} has no {', '.join(missing)}")
-    return run
+    return saved.load(path, KEYS, StudyError)
 
 
 # REPORT
@@ -457,6 +445,26 @@ def signoff_table(run):
     for (row, where), values in sorted(found.items()):
         cells = [" / ".join(number(value) for value in values.get(design, [])) or "-" for design in DESIGNS]
         lines.append(f"| {row} | {where} | {cells[0]} | {cells[1]} | {values['unit']} |")
+    return lines
+
+
+# The delay bench prints the length of its compare phase where no decision comes in it.
+BENCH_COMPARE_NS = 2.0
+
+
+def undecided_places(run, design):
+    """Where the sign-off's delay bench saw no decision at 1 mV in its compare phase."""
+    return sorted({where for where, value, _ in run["signoff"][design].get("delay", [])
+                   if value >= BENCH_COMPARE_NS - 0.001})
+
+
+def signoff_lines(run):
+    lines = []
+    for design in DESIGNS:
+        places = undecided_places(run, design)
+        if places:
+            lines.append(f"- The {design} block made no decision at 1 mV within the delay bench's compare phase at "
+                         f"{', '.join(places)}, where its delay row prints the phase's length.")
     return lines
 
 
@@ -563,6 +571,8 @@ def report(run):
         "",
         *signoff_table(run),
         "",
+        *signoff_lines(run),
+        "",
         "## Delay and highest rate against VDD",
         "",
         "![delay and rate against VDD](conventional_sweep.png)",
@@ -596,14 +606,7 @@ def report(run):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python -m kazprim.study.conventional")
-    parser.add_argument("report")
-    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
-    parser.add_argument("--run", default=str(RUN), help="the saved run that the report holds")
-    parser.add_argument("--render", action="store_true", help="write the report and plot from the saved run")
-    options = parser.parse_args(arguments)
-    if options.workers < 1:
-        parser.error("--workers must be at least 1")
+    options = saved.options("python -m kazprim.study.conventional", RUN, WORKERS, arguments)
 
     if not options.render:
         shutil.rmtree(FOLDER, ignore_errors=True)

@@ -1,5 +1,3 @@
-import argparse
-import json
 import math
 import shutil
 import sys
@@ -9,7 +7,7 @@ from pathlib import Path
 
 from ..benches.spice import SimulationError, simulate
 from ..blocks import comparator
-from . import netlist_edit, offset_budget
+from . import netlist_edit, offset_budget, saved
 from .offset_budget import BLOCK, ROOT, Runner, cell_for, commit, deck, netlist_text, side
 
 EXTRACTED = ROOT / "build" / "extracted" / f"{BLOCK}.spice"
@@ -1396,32 +1394,15 @@ KEYS = ("generated_by", "commit", "workers", "block_x", "records", "checks", "mi
 
 
 def save(run, path=RUN):
-    Path(path).write_text(json.dumps(run, indent=1) + "\n")
-    return path
+    return saved.save(run, path)
 
 
 def load(path=RUN):
-    try:
-        run = json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        raise StudyError(f"unreadable run {path}: {error}") from error
-    if not isinstance(run, dict):
-        raise StudyError(f"run {path} holds no record of a run")
-    missing = [key for key in KEYS if key not in run]
-    if missing:
-        raise StudyError(f"run {path} has no {', '.join(missing)}")
-    return run
+    return saved.load(path, KEYS, StudyError)
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python -m kazprim.study.thesis")
-    parser.add_argument("report")
-    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
-    parser.add_argument("--run", default=str(RUN), help="the saved run that the report holds")
-    parser.add_argument("--render", action="store_true", help="write the report and plots from the saved run")
-    options = parser.parse_args(arguments)
-    if options.workers < 1:
-        parser.error("--workers must be at least 1")
+    options = saved.options("python -m kazprim.study.thesis", RUN, WORKERS, arguments)
 
     if not options.render:
         shutil.rmtree(FOLDER, ignore_errors=True)

@@ -386,12 +386,24 @@ def test_listing_mode_keeps_its_table(tmp_path, capsys):
     assert "| dip, din | 32.000 | 32.040 | -0.040 | din |" in capsys.readouterr().out
 
 
+def test_check_of_the_pairs_given(tmp_path, capsys):
+    netlist, budget, limits = inputs(tmp_path)
+    assert main(["--budget", str(budget), "--limits", str(limits), str(netlist), "DIP:DIN"]) == 0
+    table = [line for line in capsys.readouterr().out.splitlines() if line.startswith("| ")]
+    assert len(table) == 2 and table[1].startswith("| DIP, DIN |")
+
+
+def test_check_of_a_pair_that_the_budget_lacks_fails(tmp_path):
+    netlist, budget, limits = inputs(tmp_path)
+    with pytest.raises(BudgetError, match="no row for TAIL"):
+        main(["--budget", str(budget), "--limits", str(limits), str(netlist), "DIP:TAIL"])
+
+
 @pytest.mark.parametrize("arguments", [
     ["--budget", "budget.md", "block.spice"],
-    ["--budget", "budget.md", "--limits", "limits.toml", "block.spice", "DIP:DIN"],
     ["block.spice"],
     ["block.spice", "DIP"],
-], ids=["budget_alone", "pairs_with_check", "no_pairs", "half_pair"])
+], ids=["budget_alone", "no_pairs", "half_pair"])
 def test_bad_command_line_fails(arguments):
     with pytest.raises(SystemExit) as stop:
         main(arguments)

@@ -162,3 +162,18 @@ def test_undecided_places_are_those_at_the_compare_phase():
                        "conventional": {}}}
     assert study.undecided_places(run, "boosted") == ["ss"]
     assert study.undecided_places(run, "conventional") == []
+
+
+# OFFSET PER 0.1 FF
+
+def test_node_table_reads_back_in_the_capacitance_check(tmp_path):
+    from kazprim.checks.capacitance import read_budget
+
+    shifts = {"DIP": {"0.6": -0.21, "0.9": -0.25}, "DIN": {"0.6": 0.2, "0.9": 0.24},
+              "LP": {"0.6": None, "0.9": -0.05}, "LN": {"0.6": 0.01, "0.9": 0.05}}
+    path = tmp_path / "conventional.md"
+    path.write_text("\n".join(study.node_lines({"node_shifts_mv": shifts})) + "\n")
+    found, resolution = read_budget(path, study.NODES)
+    assert found["DIP"] == {0.6: -0.21, 0.9: -0.25}
+    assert found["LP"] == {0.6: None, 0.9: -0.05}
+    assert resolution == pytest.approx(round(study.NODE_RESOLUTION_MV, 3))

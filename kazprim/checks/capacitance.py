@@ -265,7 +265,8 @@ def main(arguments):
     parser = argparse.ArgumentParser(
         prog="python -m kazprim.checks.capacitance",
         description="Total capacitance of net pairs in an extracted netlist, or with --budget and --limits "
-                    "the capacitance balance check of DIP and DIN, LP and LN, OUTP1 and OUTN1.")
+                    "the capacitance balance check of the pairs given, by default DIP and DIN, LP and LN, "
+                    "OUTP1 and OUTN1.")
     parser.add_argument("netlist")
     parser.add_argument("pairs", nargs="*", type=pair, metavar="A:B", help="net pairs to list")
     parser.add_argument("--budget", help="the offset budget report")
@@ -275,9 +276,8 @@ def main(arguments):
     if options.budget or options.limits:
         if not (options.budget and options.limits):
             parser.error("the check needs both --budget and --limits")
-        if options.pairs:
-            parser.error("the check takes its own pairs, not A:B")
-        rows, limit_mv, resolution = check(options.netlist, options.budget, options.limits)
+        rows, limit_mv, resolution = check(options.netlist, options.budget, options.limits,
+                                           tuple(options.pairs) or PAIRS)
         print_check(rows, limit_mv, resolution)
         return 0 if all(row.passed is not False for row in rows) else 1
 

@@ -44,6 +44,15 @@ SAMPLES = 40
 SEARCH_STEPS = 10
 SEARCH_SPAN_MV = 64.0
 
+# OFFSET PER 0.1 FF
+# The conventional block's own sensitivities for the capacitance balance check, on the schematic
+# with the wiring budgets of the nets that it shares with the boosted block, nominal models at tt.
+NODES = ("DIP", "DIN", "LP", "LN")
+NODE_VICM = (0.6, 0.9)
+NODE_STEPS = offset_budget.SEARCH_STEPS
+NODE_SPAN_MV = offset_budget.SEARCH_SPAN_MV
+NODE_RESOLUTION_MV = 2 * NODE_SPAN_MV / 2 ** NODE_STEPS
+
 # ENERGY AND FIGURE OF MERIT
 # Thesis table 3.6: speed x (VDD / sigma)^2 / power, with the power at the highest rate.
 MERIT_VDD = (0.9, 0.81)
@@ -248,6 +257,47 @@ def search(runner, design, text, tag, seed, vdd=0.9, vicm=SPLIT_VICM):
     return spread.inside_span(found, tag, SEARCH_SPAN_MV, SEARCH_STEPS)
 
 
+def schematic_text(params):
+    import io
+
+    import hdl21 as h
+
+    from ..blocks import conventional
+
+    out = io.StringIO()
+    h.netlist(conventional.netlist(params, DESIGNS["conventional"][0]), out, fmt="spice")
+    return out.getvalue()
+
+
+def loaded_schematic(params, flat):
+    """The conventional schematic with a capacitor of each shared net's wiring budget."""
+    nets = {net for _, terminals in flat(params).values() for net in terminals.values()}
+    budget = {net: value for net, value in offset_budget.budget_nets().items() if net in nets}
+    return offset_budget.with_capacitors(schematic_text(params), budget, DESIGNS["conventional"][0])
+
+
+def node_shifts(runner, params, flat):
+    """Offset shift in mV for 0.1 fF from each node to VSS at each Vicm, None below the resolution."""
+    cell = DESIGNS["conventional"][0]
+    text = loaded_schematic(params, flat)
+    netlists = {node: netlist_edit.add_capacitor(text, cell, node, "VSS", offset_budget.EXTRA_CAPACITANCE)
+                for node in NODES}
+    jobs, keys = [], []
+    for vicm in NODE_VICM:
+        deck = with_cell(search_deck(vicm, NODE_STEPS, NODE_SPAN_MV), cell)
+        for node, netlist in (("nominal", text), *netlists.items()):
+            keys.append((vicm, node))
+            jobs.append(lambda n=netlist, d=deck, t=f"node_{node}_{vicm}": run_figure(runner, n, d, t, "vos_mv"))
+    found = dict(zip(keys, spread.all_runs(runner, jobs)))
+    shifts = {}
+    for node in NODES:
+        shifts[node] = {}
+        for vicm in NODE_VICM:
+            shift = found[vicm, node] - found[vicm, "nominal"]
+            shifts[node][f"{vicm:g}"] = shift if abs(shift) >= NODE_RESOLUTION_MV else None
+    return shifts
+
+
 def blocks():
     from ..blocks import comparator, conventional
 
@@ -291,6 +341,7 @@ def study(runner, log=print):
     sweep_count = len(jobs) - len(keys)
     log(f"{len(jobs)} jobs, {runner.workers} at once")
     results = spread.all_runs(runner, jobs)
+    shifts = node_shifts(runner, *params["conventional"])
 
     sweep = results[:sweep_count]
     split = {design: {part: [] for part in ("total", "first stage", "latch")} for design in DESIGNS}
@@ -317,6 +368,7 @@ def study(runner, log=print):
         "split": split,
         "low_supply_offset": low,
         "energy_fj": energy,
+        "node_shifts_mv": shifts,
         "minutes": round((time.monotonic() - started) / 60, 1),
     }
 
@@ -409,7 +461,8 @@ def plot(run, path):
 
 # SAVED RUN
 
-KEYS = ("generated_by", "commit", "workers", "signoff", "sweep", "split", "low_supply_offset", "energy_fj", "minutes")
+KEYS = ("generated_by", "commit", "workers", "signoff", "sweep", "split", "low_supply_offset", "energy_fj",
+        "node_shifts_mv", "minutes")
 
 
 def save(run, path=RUN):
@@ -496,6 +549,28 @@ def split_table(run):
         gap, error = squares_gap(*(run["split"][design][part] for part in ("total", "first stage", "latch")))
         lines.append(f"| {design} | {found['total']:.2f} | {found['first stage']:.2f} | {found['latch']:.2f} | "
                      f"{math.hypot(found['first stage'], found['latch']):.2f} | {gap:+.2f} | {error:.2f} |")
+    return lines
+
+
+def shift_cell(value):
+    return f"below {NODE_RESOLUTION_MV:.3f}" if value is None else f"{value:+.3f}"
+
+
+def node_lines(run):
+    lines = [
+        "## Offset per 0.1 fF",
+        "",
+        "A capacitor of 0.1 fF from the node to VSS on the conventional schematic with the wiring budgets of the "
+        "nets that it shares with the boosted block, nominal models at tt. The capacitance balance check of `make "
+        "test` takes its bounds for the conventional block from this table. A shift below the resolution gives no "
+        "capacitance bound.",
+        "",
+        "| node | " + " | ".join(f"shift at {vicm:g} V (mV)" for vicm in NODE_VICM) + " |",
+        "|---|" + "---|" * len(NODE_VICM),
+    ]
+    for node in NODES:
+        lines.append(f"| {node} | " + " | ".join(shift_cell(run["node_shifts_mv"][node][f"{vicm:g}"])
+                                                 for vicm in NODE_VICM) + " |")
     return lines
 
 
@@ -601,6 +676,8 @@ def report(run):
         "|---|---|---|---|---|",
         *(f"| {name} | {rate:g} | {accuracy} | {power:g} | {figure:g} |"
           for name, rate, accuracy, power, figure in THESIS_MERIT),
+        "",
+        *node_lines(run),
     ]
     return "\n".join(lines) + "\n"
 

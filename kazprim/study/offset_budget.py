@@ -166,9 +166,9 @@ def budget_nets(path=WIRING_BUDGET):
     return found
 
 
-def with_capacitors(text, femtofarads):
+def with_capacitors(text, femtofarads, block=BLOCK):
     for net, value in femtofarads.items():
-        text = netlist_edit.add_capacitor(text, BLOCK, net, "VSS", value * 1e-15, prefix="cbudget")
+        text = netlist_edit.add_capacitor(text, block, net, "VSS", value * 1e-15, prefix="cbudget")
     return text
 
 

@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SOURCES := $(wildcard kazprim/*.py kazprim/primitives/*.py kazprim/blocks/*.py)
 DEVICE_CELLS := pair_abba pair_abba_pmos pair_abba_shared cross_pair tgate_pair inverter inverter_matched mirror moscap
 
-.PHONY: all test study spread energy thesis compare balance floorplan clean
+.PHONY: all test study spread energy thesis compare crossings balance floorplan clean
 
 CONVENTIONAL_BENCHES := $(patsubst kazprim/benches/%.sp,build/benches/conventional/%.sp,$(wildcard kazprim/benches/*.sp))
 
@@ -77,6 +77,12 @@ compare: all
 	signoff extract signoff/comparator.toml boosted_comparator
 	signoff extract signoff/conventional.toml conventional_comparator
 	$(VENV)/bin/python -m kazprim.study.conventional doc/conventional.md --workers $(WORKERS)
+
+crossings: all
+	signoff extract signoff/comparator.toml boosted_comparator
+	signoff extract signoff/conventional.toml conventional_comparator
+	signoff extract signoff/primitives.toml pair_abba mirror moscap
+	$(VENV)/bin/python -m kazprim.study.crossings doc/crossings.md --workers $(WORKERS)
 
 balance: all
 	$(VENV)/bin/python -m kazprim.study.group_balance doc/group_balance.md

@@ -177,3 +177,9 @@ def test_node_table_reads_back_in_the_capacitance_check(tmp_path):
     assert found["DIP"] == {0.6: -0.21, 0.9: -0.25}
     assert found["LP"] == {0.6: None, 0.9: -0.05}
     assert resolution == pytest.approx(round(study.NODE_RESOLUTION_MV, 3))
+
+
+def test_a_slower_rate_waits_longer():
+    assert study.pattern_timeout(0.04) > study.pattern_timeout(0.25) > study.TIMEOUT_S
+    # 17.5 periods of 25 ns at 2 s a simulated ns
+    assert study.pattern_timeout(0.04) == pytest.approx(study.TIMEOUT_S + 2.0 * 17.5 * 25)

@@ -149,6 +149,12 @@ def group_units(kind, params):
     return tail_units(params) if kind == "tail" else primitive(kind).units(params)
 
 
+def instance_units(instance, kind, group):
+    """The units of one instance. The netlist, the flat device list and the layout all take them
+    from here, so a planted fault that changes them reaches every view."""
+    return group_units(kind, group)
+
+
 def group_ports(kind, params):
     return ("D", "G", "S", "B") if kind == "tail" else primitive(kind).ports(params)
 
@@ -161,7 +167,7 @@ def flat_devices(params):
 def block_devices(found_groups):
     found = {}
     for instance, (kind, group, nets) in found_groups.items():
-        for u in group_units(kind, group):
+        for u in instance_units(instance, kind, group):
             found[(instance, u.name)] = (u, {terminal: nets[getattr(u, terminal)]
                                              for terminal in ("drain", "gate", "source", "bulk")})
     return found
@@ -182,7 +188,7 @@ def block_netlist(name, found_groups):
         for net in connections.values():
             if net not in nets:
                 nets[net] = block.add(h.Signal(name=net))
-        cell = module(f"{name}_{instance}", group_ports(kind, group), group_units(kind, group))
+        cell = module(f"{name}_{instance}", group_ports(kind, group), instance_units(instance, kind, group))
         block.add(cell(**{port: nets[net] for port, net in connections.items()}), name=instance)
     return block
 
@@ -279,17 +285,17 @@ def block_unit(u, instance, nets, row, column):
 def row_units(found_groups, shells):
     """The units of one block row left to right, each with its instance."""
 
-    def instance_units(instance):
+    def units_of(instance):
         kind, group, _ = found_groups[instance]
-        return group_units(kind, group)
+        return instance_units(instance, kind, group)
 
     def unit(instance, name):
-        return instance, next(u for u in instance_units(instance) if u.name == name)
+        return instance, next(u for u in units_of(instance) if u.name == name)
 
     left, middle, right = [], [], []
     for index, shell in enumerate(shells):
         if isinstance(shell, Group):
-            line = [(shell.instance, u) for u in instance_units(shell.instance) if u.row == shell.row]
+            line = [(shell.instance, u) for u in units_of(shell.instance) if u.row == shell.row]
             line.sort(key=lambda pair: pair[1].column)
             half = len(line) // 2
             if len(line) % 2 and index != len(shells) - 1:

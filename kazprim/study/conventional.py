@@ -8,7 +8,7 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
-from ..benches.spice import SimulationError, simulate
+from ..benches.spice import TIMEOUT_S, SimulationError, simulate
 from ..checks.extracted import NetlistError
 from . import extraction_spread as spread
 from . import netlist_edit, offset_budget, saved
@@ -35,6 +35,7 @@ SWEEP_CORNERS = (("tt", 27), ("ss", 0))
 DELAY_COMPARE_NS = 20.0
 RATES_GHZ = (0.04, 0.05, 0.063, 0.08, 0.1, 0.125, 0.16, 0.2, 0.25, 0.315, 0.4, 0.5, 0.63, 0.8, 1.0)
 PATTERN_CYCLES = 16
+PATTERN_SECONDS_PER_NS = 2.0
 
 # OFFSET SPLIT
 # Thesis equation 3.20 and table 3.7: the first stage is the tail, the input pair and its reset.
@@ -228,10 +229,16 @@ def extracted(cell):
     return path.read_text()
 
 
-def run_figure(runner, text, deck, tag, figure, process="tt", temp=27, seed=None, count=1):
+def run_figure(runner, text, deck, tag, figure, process="tt", temp=27, seed=None, count=1, timeout=TIMEOUT_S):
     folder, cell = cell_for(runner, tag, text)
-    found = simulate(deck, cell, folder, [figure], process=process, temp=temp, seed=seed, counts={figure: count})
+    found = simulate(deck, cell, folder, [figure], process=process, temp=temp, seed=seed, counts={figure: count},
+                     timeout=timeout)
     return found[figure]
+
+
+def pattern_timeout(rate_ghz):
+    """A slow rate's 16 periods run long on an extracted netlist, so its time-out grows with them."""
+    return TIMEOUT_S + PATTERN_SECONDS_PER_NS * (PATTERN_CYCLES + 1.5) / rate_ghz
 
 
 def sweep_point(runner, design, text, corner, vdd, vicm):
@@ -243,7 +250,7 @@ def sweep_point(runner, design, text, corner, vdd, vicm):
 
     def passes(rate):
         correct = run_figure(runner, text, pattern_deck(cell, vdd, vicm, rate), f"pattern_{tag}_{rate}", "correct",
-                             process, temp)
+                             process, temp, timeout=pattern_timeout(rate))
         return correct >= PATTERN_CYCLES
 
     rate, passed = bisect_rates(passes)

@@ -1,0 +1,30 @@
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIGURATIONS = sorted((ROOT / "signoff").glob("*.toml"))
+
+
+def patches():
+    found = set()
+    for path in CONFIGURATIONS:
+        with open(path, "rb") as source:
+            found |= {fault["patch"] for fault in tomllib.load(source).get("fault", []) if "patch" in fault}
+    return sorted(found)
+
+
+def test_the_configurations_plant_patches():
+    assert patches()
+
+
+@pytest.mark.parametrize("patch", patches())
+def test_each_planted_patch_applies_to_the_tree(patch, tmp_path):
+    # signoff applies each patch to a copy of the project; a hunk that misses fails the fault's run
+    shutil.copytree(ROOT / "kazprim", tmp_path / "kazprim")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(ROOT / patch)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr

@@ -116,6 +116,11 @@ def test_time_out_fails(tmp_path, monkeypatch):
         simulate(PROBE.format(cell="pair_abba", current="-10u"), SCHEMATIC, tmp_path / "run", ["vgs_a"])
 
 
+def test_time_out_of_the_call_fails(tmp_path):
+    with pytest.raises(SimulationError, match="did not run"):
+        simulate(PROBE.format(cell="pair_abba", current="-10u"), SCHEMATIC, tmp_path / "run", ["vgs_a"], timeout=0.001)
+
+
 def test_used_run_folder_fails(tmp_path):
     (tmp_path / "run").mkdir()
     (tmp_path / "run" / "deck.sp").write_text("old\n")

@@ -82,7 +82,7 @@ def number(name, text):
 # RUN
 
 def simulate(deck_text, cell_netlist, folder, names, process="tt", temp=27, seed=None, counts=None,
-             timeout=TIMEOUT_S):
+             timeout=None):
     """Run one deck in batch ngspice, one thread, in a fresh folder, and return the named figures."""
     cell_netlist = Path(cell_netlist)
     if not cell_netlist.is_file():
@@ -101,7 +101,7 @@ def simulate(deck_text, cell_netlist, folder, names, process="tt", temp=27, seed
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()))
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
+                                capture_output=True, text=True, timeout=timeout or TIMEOUT_S)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise SimulationError(f"ngspice did not run: {error}") from error
 

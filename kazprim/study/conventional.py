@@ -229,7 +229,7 @@ def extracted(cell):
     return path.read_text()
 
 
-def run_figure(runner, text, deck, tag, figure, process="tt", temp=27, seed=None, count=1, timeout=TIMEOUT_S):
+def run_figure(runner, text, deck, tag, figure, process="tt", temp=27, seed=None, count=1, timeout=None):
     folder, cell = cell_for(runner, tag, text)
     found = simulate(deck, cell, folder, [figure], process=process, temp=temp, seed=seed, counts={figure: count},
                      timeout=timeout)

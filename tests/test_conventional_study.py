@@ -183,3 +183,34 @@ def test_a_slower_rate_waits_longer():
     assert study.pattern_timeout(0.04) > study.pattern_timeout(0.25) > study.TIMEOUT_S
     # 17.5 periods of 25 ns at 2 s a simulated ns
     assert study.pattern_timeout(0.04) == pytest.approx(study.TIMEOUT_S + 2.0 * 17.5 * 25)
+
+
+# LOW-SUPPLY ADVANTAGE
+
+def sweep(rates):
+    rows = []
+    for design, values in rates.items():
+        for vdd, rate in values.items():
+            rows.append({"design": design, "corner": "tt", "vdd": vdd, "vicm": vdd, "rate_ghz": rate,
+                         "delay_ns": [1.0, 1.0]})
+    return {"sweep": rows}
+
+
+@pytest.mark.parametrize("boosted, conventional, found", [
+    ({0.6: 0.1, 0.65: 0.2, 0.7: 0.3}, {0.6: 0.05, 0.65: 0.1, 0.7: 0.3}, 0.65),
+    ({0.6: 0.05, 0.65: 0.2, 0.7: 0.3}, {0.6: 0.1, 0.65: 0.1, 0.7: 0.3}, None),
+    ({0.6: 0.1, 0.65: 0.2, 0.7: 0.4}, {0.6: 0.05, 0.65: 0.1, 0.7: 0.3}, 0.7),
+    ({0.6: None, 0.65: 0.2}, {0.6: None, 0.65: 0.1}, None),
+])
+def test_advantage_from_the_lowest_supply_up(boosted, conventional, found):
+    assert study.advantage_from(sweep({"boosted": boosted, "conventional": conventional}), "tt") == found
+
+
+@pytest.mark.parametrize("boosted, conventional, better", [(2.0, 1.0, "boosted"), (1.0, 2.0, "conventional")])
+def test_merit_names_the_better_design_in_either_order(monkeypatch, boosted, conventional, better):
+    rows = [{"design": "boosted", "vdd": 0.9, "merit": boosted}, {"design": "conventional", "vdd": 0.9,
+                                                                   "merit": conventional}]
+    monkeypatch.setattr(study, "merit_rows", lambda run: rows)
+    monkeypatch.setattr(study, "MERIT_VDD", (0.9,))
+    assert study.merit_lines({}) == [f"- At 0.9 V the {better} block has the higher figure of merit, 2.0 against "
+                                     "1.0 GHz per uW."]

@@ -581,6 +581,30 @@ def node_lines(run):
     return lines
 
 
+def split_lines(run):
+    lines = []
+    for design in DESIGNS:
+        found = sigmas(run, design)
+        larger = "first stage" if found["first stage"] >= found["latch"] else "latch"
+        lines.append(f"- The {design} block's offset comes mostly from its {larger}: {found['first stage']:.2f} mV "
+                     f"from the first stage and {found['latch']:.2f} mV from the latch, against "
+                     f"{found['total']:.2f} mV with mismatch everywhere.")
+    return lines
+
+
+def merit_lines(run):
+    rows = merit_rows(run)
+    lines = []
+    for vdd in MERIT_VDD:
+        pair = {row["design"]: row for row in rows if math.isclose(row["vdd"], vdd)}
+        if all(pair[design]["merit"] is not None for design in DESIGNS):
+            better = max(DESIGNS, key=lambda design: pair[design]["merit"])
+            lines.append(f"- At {vdd:g} V the {better} block has the higher figure of merit, "
+                         f"{pair[better]['merit']:.1f} against "
+                         f"{min(row['merit'] for row in pair.values()):.1f} GHz per uW.")
+    return lines
+
+
 def merit_table(run):
     lines = ["| design | VDD (V) | highest rate (GHz) | sigma (mV) | energy (fJ) | power at the rate (uW) | "
              "figure of merit (GHz / uW) |",
@@ -591,8 +615,22 @@ def merit_table(run):
     return lines
 
 
+def delay_ratios(run, corner):
+    """Conventional over boosted delay at each VDD where both decided."""
+    boosted = {row["vdd"]: worst_delay(row) for row in sweep_rows(run, "boosted", corner)}
+    conventional = {row["vdd"]: worst_delay(row) for row in sweep_rows(run, "conventional", corner)}
+    return {vdd: conventional[vdd] / boosted[vdd] for vdd in sorted(boosted)
+            if boosted[vdd] is not None and conventional.get(vdd) is not None}
+
+
 def advantage_lines(run):
     lines = []
+    for corner, _ in SWEEP_CORNERS:
+        ratios = delay_ratios(run, corner)
+        if ratios:
+            text = ", ".join(f"{ratio:.2f} at {vdd:g} V" for vdd, ratio in ratios.items())
+            lines.append(f"- At {corner} the conventional block's delay over the boosted block's is {text}, "
+                         "where both decide within the stretched compare phase.")
     for corner, _ in SWEEP_CORNERS:
         found = advantage_from(run, corner)
         if found is None:
@@ -661,11 +699,18 @@ def report(run):
         "",
         *sweep_table(run),
         "",
+        "## Low-supply advantage",
+        "",
+        "The thesis finds the boosted latch faster than the conventional one at 0.6 V in 65 nm, where the "
+        "conventional latch reaches less than half its rate (table 3.6). On SG13G2 after extraction:",
+        "",
         *advantage_lines(run),
         "",
         "## Offset split",
         "",
         *split_table(run),
+        "",
+        *split_lines(run),
         "",
         "The thesis's table 3.7 at 0.6 V in 65 nm, for comparison:",
         "",
@@ -676,6 +721,8 @@ def report(run):
         "## Energy and figure of merit",
         "",
         *merit_table(run),
+        "",
+        *merit_lines(run),
         "",
         "The thesis's table 3.6 at 0.6 V in 65 nm, for comparison:",
         "",

@@ -142,11 +142,11 @@ def test_default_comes_from_the_boosted_block():
     assert module is conventional and params == CONVENTIONAL
 
 
-def test_switch_lengths_between_grid_steps_are_refused():
-    # 6 um at 0.13 um and 1.2 um at 0.145 um have a mean length of 0.1325 um
-    switches = replace(BOOSTED.switches, nmos_length=0.13, pmos_length=0.145)
-    with pytest.raises(ParameterError, match="cannot match the boosted one: switches or latch tail .* -1.89%"):
-        conventional.from_boosted(replace(BOOSTED, switches=switches))
+def test_switch_lengths_between_grid_steps_miss_the_balance():
+    # 6 um at 0.13 um and 1.2 um at 0.145 um have a mean length of 0.1325 um, off the grid
+    boosted = replace(BOOSTED, switches=replace(BOOSTED.switches, nmos_length=0.13, pmos_length=0.145))
+    misses = conventional.size_misses(boosted, conventional.from_boosted(boosted))
+    assert len(misses) == 1 and "switches or latch tail has W times L" in misses[0] and "-1.89%" in misses[0]
 
 
 @pytest.mark.parametrize("fingers, words", [(3, "must be even"), (5, "must be even"), (7, "5 nm grid")])

@@ -66,10 +66,9 @@ def from_boosted(params, tail_fingers=LATCH_TAIL_FINGERS):
         buffer_second=params.buffer_second,
     )
 
-    # a mean length halfway between two grid steps can leave W times L outside the bound
-    misses = size_misses(params, found)
-    if misses:
-        raise ParameterError(f"the conventional block cannot match the boosted one: {'; '.join(misses)}")
+    # The size balance is held by the tests, not here: a planted fault that changes the boosted
+    # block's units must still let both blocks build.
+    check(found)
     return found
 
 

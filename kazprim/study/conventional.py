@@ -362,15 +362,10 @@ def study(runner, log=print):
             low[design].append(value)
         else:
             energy[design][f"{what:g}"] = value
-
-    # The sign-off values are read last, so that the sign-off runs may go on beside the study.
-    signoff = {design: signoff_rows(ROOT / "build" / "signoff" / config / "spec" / "values.csv")
-               for design, (_, config) in DESIGNS.items()}
     return {
         "generated_by": "kazprim/study/conventional.py",
         "commit": commit(),
         "workers": runner.workers,
-        "signoff": signoff,
         "sweep": sweep,
         "split": split,
         "low_supply_offset": low,
@@ -468,8 +463,13 @@ def plot(run, path):
 
 # SAVED RUN
 
-KEYS = ("generated_by", "commit", "workers", "signoff", "sweep", "split", "low_supply_offset", "energy_fj",
-        "node_shifts_mv", "minutes")
+KEYS = ("generated_by", "commit", "workers", "sweep", "split", "low_supply_offset", "energy_fj", "node_shifts_mv",
+        "minutes")
+
+
+def signoff_values():
+    return {design: signoff_rows(ROOT / "build" / "signoff" / config / "spec" / "values.csv")
+            for design, (_, config) in DESIGNS.items()}
 
 
 def save(run, path=RUN):
@@ -744,6 +744,11 @@ def main(arguments):
         run = study(Runner(FOLDER, options.workers), log=lambda text: print(text, flush=True))
         print(f"saved {save(run, options.run)}")
     run = load(options.run)
+
+    # The sign-off values join the saved run once, so that the sign-off runs may go on beside the study.
+    if "signoff" not in run:
+        run["signoff"] = signoff_values()
+        print(f"saved the sign-off values in {save(run, options.run)}")
     plot(run, PLOT)
     Path(options.report).write_text(report(run))
     print(f"wrote {options.report}")

@@ -36,6 +36,7 @@ build/benches/conventional/%.sp: kazprim/benches/%.sp
 test: all
 	signoff extract signoff/primitives.toml pair_abba moscap
 	signoff extract signoff/comparator.toml boosted_comparator
+	signoff extract signoff/conventional.toml conventional_comparator
 	$(VENV)/bin/python -m pytest -q tests
 	$(VENV)/bin/python -m kazprim.checks.kit_lvs $(DEVICE_CELLS)
 	$(VENV)/bin/python -m kazprim.checks.ring build/gds/guard_ring.gds guard_ring
@@ -47,6 +48,8 @@ test: all
 		--limits signoff/comparator.limits.toml build/extracted/boosted_comparator.spice
 	$(VENV)/bin/python -m kazprim.checks.wiring --budget kazprim/blocks/wiring_budget.toml \
 		--pending signoff/pending build/extracted/boosted_comparator.spice
+	$(VENV)/bin/python -m kazprim.checks.capacitance --budget doc/conventional.md \
+		--limits signoff/conventional.limits.toml build/extracted/conventional_comparator.spice DIP:DIN LP:LN
 	$(VENV)/bin/python -m kazprim.checks.rules build/gds/*.gds
 	signoff run signoff/primitives.toml
 	signoff run signoff/comparator.toml

@@ -585,11 +585,26 @@ def split_lines(run):
     lines = []
     for design in DESIGNS:
         found = sigmas(run, design)
+        samples = [run["split"][design][part] for part in ("total", "first stage", "latch")]
+        gap, error = squares_gap(*samples)
         larger = "first stage" if found["first stage"] >= found["latch"] else "latch"
+        verdict = ("within one standard error" if abs(gap) <= error
+                   else f"{abs(gap) / error:.1f} standard errors {'below' if gap < 0 else 'above'} the parts")
         lines.append(f"- The {design} block's offset comes mostly from its {larger}: {found['first stage']:.2f} mV "
                      f"from the first stage and {found['latch']:.2f} mV from the latch, against "
-                     f"{found['total']:.2f} mV with mismatch everywhere.")
+                     f"{found['total']:.2f} mV with mismatch everywhere. The total's square lies {verdict}.")
+    pairs = [statistics.correlation(run["split"][design]["total"],
+                                    [a + b for a, b in zip(run["split"][design]["first stage"],
+                                                           run["split"][design]["latch"])]) for design in DESIGNS]
+    lines.append(f"- A sample's total and the sum of its two parts under the same seed correlate at {span_of(pairs)}, "
+                 "not near 1, so the three sets are not one draw split in two. Each sigma carries its own sampling "
+                 f"error, about {1 / math.sqrt(2 * (SAMPLES - 1)):.0%} at {SAMPLES} samples.")
     return lines
+
+
+def span_of(values):
+    low, high = min(values), max(values)
+    return f"{low:+.2f}" if round(low, 2) == round(high, 2) else f"{low:+.2f} to {high:+.2f}"
 
 
 def merit_lines(run):

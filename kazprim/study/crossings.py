@@ -271,7 +271,7 @@ def plot(run, path):
                       f"{design}, Vicm 0.6 V", fillstyle="full" if vicm == 0.6 else "none")
             axis.plot(missing, [COMPARE_NS] * len(missing), "x", color=color)
     axis.axhline(limits_of(COMPARATOR_LIMITS, ["delay"])["delay"][1], color="gray", linestyle=":",
-                 label="delay row")
+                 label="delay row, held at 0.9 V")
     axis.set_xticks(range(len(labels)), labels, rotation=45, ha="right", fontsize=7)
     axis.set_ylabel("delay at 1 mV, slower sign (ns); x: no decision")
     axis.grid(True, alpha=0.3)

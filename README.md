@@ -13,7 +13,7 @@ make test
 
 `make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout`, `matplotlib` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. Besides the reference cells of `kazprim/cells.py`, it writes each reference cell without its ring to `build/gds/ringless` and each group of the comparator at its own sizes to `build/gds/groups`. The block `boosted_comparator` is written to `build/gds/boosted_comparator.gds` from the same parameter object as its netlist. The comparison block `conventional_comparator`, the same first stage with a conventional double-tail latch (thesis figure 3.29), is written the same way from a parameter object derived from the boosted one.
 
-`make test` runs `make`, extracts `pair_abba`, `moscap` and `boosted_comparator` with `signoff extract`, then runs the unit tests and the project's own checks: the kit's KLayout LVS with finger count, the ring check, the geometry check on the reference cells and on both placed comparators, the capacitance balance check and the wiring budget check on the extracted boosted comparator, and the own rule script. It ends with `signoff run signoff/primitives.toml`, `signoff run signoff/comparator.toml` and `signoff run signoff/conventional.toml`. The last runs the comparator's benches on the conventional block from copies that `make` writes to `build/benches/conventional` with the block's name in place.
+`make test` runs `make`, extracts `pair_abba`, `moscap` and `boosted_comparator` with `signoff extract`, then runs the unit tests and the project's own checks: the kit's KLayout LVS with finger count, the ring check, the geometry check on the reference cells and on both placed comparators, the capacitance balance check and the wiring budget check on the extracted boosted comparator, and the own rule script. It ends with `signoff run signoff/primitives.toml`, `signoff run signoff/comparator.toml` and `signoff run signoff/conventional.toml`. The last runs the comparator's benches on the conventional block from copies that `make` writes to `build/benches/conventional` with the block's name in place. On 2 cores at commit e9c44f8 the comparator's configuration took 1401 s and the conventional one 170 s. The capacitance balance check also runs on the extracted conventional comparator, with the bounds that `doc/conventional.md` gives for its own nodes.
 
 `make study` runs the comparator's offset budget and writes `doc/offset_budget.md`. It sizes the block in eight steps on the schematic with the wiring budgets, took 20 minutes with 5 ngspice runs at once at commit 80f700d, and is not part of `make test`.
 
@@ -26,6 +26,8 @@ make test
 `make thesis` holds the boosted latch's design equations from the thesis (section 3.2) against ngspice on the block: the steady levels Vx and Vy and the range of X at eleven values of X, three corners and two supplies, and the regeneration time constant from the operating point, from a small kick and from the block's decision, on the schematic and after extraction. It writes `doc/thesis_study.md` with two plots, took 2 minutes with `WORKERS=4`, and is not part of `make test`.
 
 `make compare` extracts both comparators and compares them on the same benches: delay and the highest clock rate against VDD from 0.6 V to 0.9 V at tt and ss, the offset sigma split into the first stage and the latch, and the energy and figure of merit of the thesis. It writes `doc/conventional.md` with its plot, reads the sign-off values that `make test` leaves in `build/signoff`, and is not part of `make test`.
+
+`make crossings` extracts both comparators and the primitives' reference cells and runs the comparators' delay and resolve benches and the primitives' characterisation benches at the crossings beyond the three corners: both temperatures at each process, the skewed processes, VDD 0.81 V and the wiring capacitance scaled by 0.8 and 1.2. It writes `doc/crossings.md` with its plot and is not part of `make test`.
 
 `make balance` draws each matched group of the comparator alone with its ring, extracts it with `signoff extract` and writes the capacitance of each differential net pair to `doc/group_balance.md`. It takes under a minute.
 

@@ -1,7 +1,6 @@
 import csv
 import math
 import re
-import shutil
 import statistics
 import sys
 import time
@@ -12,7 +11,7 @@ from ..benches.spice import TIMEOUT_S, SimulationError, simulate
 from ..checks.extracted import NetlistError
 from . import extraction_spread as spread
 from . import netlist_edit, offset_budget, saved
-from .offset_budget import ROOT, Runner, cell_for, commit, search_deck
+from .offset_budget import ROOT, cell_for, commit, search_deck
 
 RUN = ROOT / "doc" / "conventional.json"
 PLOT = ROOT / "doc" / "conventional_sweep.png"
@@ -754,10 +753,7 @@ def report(run):
 def main(arguments):
     options = saved.options("python -m kazprim.study.conventional", RUN, WORKERS, arguments)
 
-    if not options.render:
-        shutil.rmtree(FOLDER, ignore_errors=True)
-        run = study(Runner(FOLDER, options.workers), log=lambda text: print(text, flush=True))
-        print(f"saved {save(run, options.run)}")
+    saved.produce(options, FOLDER, study, save)
     run = load(options.run)
 
     # The sign-off values join the saved run once, so that the sign-off runs may go on beside the study.

@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 import time
 import tomllib
@@ -11,7 +10,7 @@ from ..checks.extracted import NetlistError
 from . import extraction_spread as spread
 from . import netlist_edit, offset_budget, saved
 from .conventional import DESIGNS, run_figure, with_cell
-from .offset_budget import ROOT, Runner, commit, deck
+from .offset_budget import ROOT, commit, deck
 
 RUN = ROOT / "doc" / "crossings.json"
 PLOT = ROOT / "doc" / "crossings.png"
@@ -347,10 +346,7 @@ def load(path=RUN):
 def main(arguments):
     options = saved.options("python -m kazprim.study.crossings", RUN, WORKERS, arguments)
 
-    if not options.render:
-        shutil.rmtree(FOLDER, ignore_errors=True)
-        run = study(Runner(FOLDER, options.workers), log=lambda text: print(text, flush=True))
-        print(f"saved {save(run, options.run)}")
+    saved.produce(options, FOLDER, study, save)
     run = load(options.run)
     plot(run, PLOT)
     Path(options.report).write_text(report(run))

@@ -1,4 +1,5 @@
 import argparse
+import shutil
 import json
 from pathlib import Path
 
@@ -33,3 +34,14 @@ def options(prog, run, workers, arguments):
     if found.workers < 1:
         parser.error("--workers must be at least 1")
     return found
+
+
+def produce(options, folder, study, save_run):
+    """Run the study in a fresh folder and save its run, unless the command only renders."""
+    if options.render:
+        return
+    from .offset_budget import Runner
+
+    shutil.rmtree(folder, ignore_errors=True)
+    run = study(Runner(folder, options.workers), log=lambda text: print(text, flush=True))
+    print(f"saved {save_run(run, options.run)}")

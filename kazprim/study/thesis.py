@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 import time
 from dataclasses import replace
@@ -8,7 +7,7 @@ from pathlib import Path
 from ..benches.spice import SimulationError, simulate
 from ..blocks import comparator
 from . import netlist_edit, offset_budget, saved
-from .offset_budget import BLOCK, ROOT, Runner, cell_for, commit, deck, netlist_text, side
+from .offset_budget import BLOCK, ROOT, cell_for, commit, deck, netlist_text, side
 
 EXTRACTED = ROOT / "build" / "extracted" / f"{BLOCK}.spice"
 FOLDER = ROOT / "build" / "thesis"
@@ -1404,10 +1403,7 @@ def load(path=RUN):
 def main(arguments):
     options = saved.options("python -m kazprim.study.thesis", RUN, WORKERS, arguments)
 
-    if not options.render:
-        shutil.rmtree(FOLDER, ignore_errors=True)
-        run = study(Runner(FOLDER, options.workers), log=lambda text: print(text, flush=True))
-        print(f"saved {save(run, options.run)}")
+    saved.produce(options, FOLDER, study, save)
     run = load(options.run)
     plots(run, PLOTS)
     Path(options.report).write_text(report(run))

@@ -541,7 +541,8 @@ def sweep_table(run):
             for design in DESIGNS:
                 row = next(r for r in sweep_rows(run, design, corner) if math.isclose(r["vdd"], vdd))
                 delay = worst_delay(row)
-                line += f" {number(delay) if delay is not None else 'no decision'} | {number(row['rate_ghz'])} |"
+                rate = number(row["rate_ghz"]) if row["rate_ghz"] else f"below {RATES_GHZ[0]:g}"
+                line += f" {number(delay) if delay is not None else 'no decision'} | {rate} |"
         lines.append(line)
     return lines
 

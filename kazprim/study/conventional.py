@@ -221,10 +221,10 @@ def merit(rate_ghz, vdd_mv, sigma_mv, energy_fj):
 
 # RUNS
 
-def extracted(cell):
+def extracted(cell, target="make compare"):
     path = ROOT / "build" / "extracted" / f"{cell}.spice"
     if not path.is_file():
-        raise StudyError(f"no extracted netlist at {path}; make compare extracts both designs first")
+        raise StudyError(f"no extracted netlist at {path}; {target} extracts it first")
     return path.read_text()
 
 
@@ -507,14 +507,10 @@ def signoff_table(run):
     return lines
 
 
-# The delay bench prints the length of its compare phase where no decision comes in it.
-BENCH_COMPARE_NS = 2.0
-
-
 def undecided_places(run, design):
     """Where the sign-off's delay bench saw no decision at 1 mV in its compare phase."""
     return sorted({where for where, value, _ in run["signoff"][design].get("delay", [])
-                   if value >= BENCH_COMPARE_NS - 0.001})
+                   if not offset_budget.decided(value)})
 
 
 def signoff_lines(run):

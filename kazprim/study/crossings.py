@@ -9,8 +9,9 @@ from ..benches.spice import SimulationError
 from ..checks.extracted import NetlistError
 from . import extraction_spread as spread
 from . import netlist_edit, offset_budget, saved
-from .conventional import DESIGNS, run_figure, with_cell
-from .offset_budget import ROOT, commit, deck
+from . import conventional
+from .conventional import DESIGNS, extracted, run_figure, with_cell
+from .offset_budget import COMPARE_NS, ROOT, commit, decided, deck
 
 RUN = ROOT / "doc" / "crossings.json"
 PLOT = ROOT / "doc" / "crossings.png"
@@ -22,8 +23,6 @@ PRIMITIVE_LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 PRIMITIVE_CELLS = {"pair_match": "pair_abba", "mirror_ratio": "mirror", "moscap_value": "moscap"}
 PRIMITIVE_FIGURES = {"pair_match": "dvgs_mv", "mirror_ratio": "error_pct", "moscap_value": "error_pct"}
 
-# The delay bench's compare phase; a delay of its length is no decision.
-COMPARE_NS = 2.0
 WINDOW_NS = 2.0
 LOW_VDD = 0.81
 
@@ -115,13 +114,6 @@ def within(value, bounds):
 
 # RUNS
 
-def extracted(cell):
-    path = ROOT / "build" / "extracted" / f"{cell}.spice"
-    if not path.is_file():
-        raise StudyError(f"no extracted netlist at {path}; make crossings extracts every cell first")
-    return path.read_text()
-
-
 def block_runs(runner, design, text, point):
     cell = DESIGNS[design][0]
     netlist = text if point.wiring == 1.0 else scaled_wiring(text, point.wiring, cell)
@@ -152,8 +144,8 @@ def primitive_runs(runner, texts, point):
 def study(runner, points=CROSSINGS, log=print):
     started = time.monotonic()
     points = checked(points)
-    blocks = {design: extracted(cell) for design, (cell, _) in DESIGNS.items()}
-    cells = {cell: extracted(cell) for cell in PRIMITIVE_CELLS.values()}
+    blocks = {design: extracted(cell, "make crossings") for design, (cell, _) in DESIGNS.items()}
+    cells = {cell: extracted(cell, "make crossings") for cell in PRIMITIVE_CELLS.values()}
 
     jobs, places = [], []
     for point in points:
@@ -186,10 +178,6 @@ def study(runner, points=CROSSINGS, log=print):
 # At 0.9 V a crossing is held to the delay row and to resolving ±30 mV; at 0.81 V to resolving
 # ±30 mV within the window, as the 0.81 V yield row does. At either, a 1 mV input must be decided
 # within the delay bench's compare phase.
-
-def decided(delay_ns):
-    return delay_ns < COMPARE_NS - 0.001
-
 
 def block_misses(point, figures, delay_max):
     found = []
@@ -357,7 +345,7 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (StudyError, spread.StudyError, offset_budget.StudyError, SimulationError, netlist_edit.EditError,
-            NetlistError, OSError) as error:
+    except (StudyError, conventional.StudyError, spread.StudyError, offset_budget.StudyError, SimulationError,
+            netlist_edit.EditError, NetlistError, OSError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from ..benches.spice import SimulationError, simulate
 from ..blocks import comparator
+from ..primitives.device import GRID
 from . import netlist_edit, offset_budget, saved
 from .offset_budget import BLOCK, ROOT, cell_for, commit, deck, netlist_text, side
 
@@ -264,7 +265,7 @@ def with_x(params, x):
     latch = params.latch_nmos
     switch = params.switches
     width = x * total_width(latch.width, latch.fingers, latch.units) / (switch.nmos_fingers * switch.nmos_units)
-    grid = round(width / 0.005) * 0.005
+    grid = round(width / GRID) * GRID
     if abs(grid - width) > 1e-9:
         raise StudyError(f"X {x} needs an Ms3 finger of {width:.4f} um, off the 5 nm grid")
     found = replace(params, switches=replace(switch, nmos_width=round(grid, 3)))

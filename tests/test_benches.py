@@ -112,6 +112,22 @@ def test_resolve_late_decision_scores_zero(tmp_path):
     assert len(delay) == 1 and 0.1 < delay[0] < COMPARE_PHASE_NS
 
 
+def with_input(text, millivolts):
+    """The deck with input_mv set after its own default, as signoff writes a row's at."""
+    body, end = text.rsplit(".end", 1)
+    return f"{body}.param input_mv={millivolts}\n.end{end}"
+
+
+@pytest.mark.parametrize("millivolts, expected", [(None, 1), (30, 1), (1, 0)], ids=["default", "30mV", "1mV"])
+def test_resolve_input_follows_the_row(tmp_path, millivolts, expected):
+    # a 5 mV shift decides 1 mV in the wrong sign and 30 mV in the right one
+    text = deck("resolve", LOW_SUPPLY, "wrapped_comparator")
+    if millivolts is not None:
+        text = with_input(text, millivolts)
+    folder = run(text, shifted(tmp_path / "cell", 5), tmp_path / "run")
+    assert printed(folder, "resolved") == [expected]
+
+
 # PATTERN
 
 def test_pattern_clean_block_is_all_correct(tmp_path):

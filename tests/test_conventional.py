@@ -89,10 +89,10 @@ def test_latch_tail_takes_the_switches_sizes(flat):
     tail, switches = active(mine, "mlt"), active(boosted, "ms")
     assert len(switches) == 8 and len(tail) == 1
 
-    # 0.75 um x 2 fingers x 2 units a side of NMOS at 0.16 um, 0.3 um x 2 units a side of PMOS at 0.13 um
+    # 0.675 um x 2 fingers x 2 units a side of NMOS at 0.16 um, 0.3 um x 2 units a side of PMOS at 0.13 um
     width = sum(u.total_width for u in switches)
     area = sum(u.total_width * u.length for u in switches)
-    assert nm(width) == 7200 and area == pytest.approx(1.116, abs=1e-9)
+    assert nm(width) == 6600 and area == pytest.approx(1.02, abs=1e-9)
     assert nm(sum(u.total_width for u in tail)) == nm(width)
     assert sum(u.total_width * u.length for u in tail) == pytest.approx(area, rel=conventional.SIZE_TOLERANCE)
     assert (tail[0].model, nm(tail[0].length)) == ("sg13_lv_pmos", 155)
@@ -102,7 +102,7 @@ def test_every_class_agrees():
     assert conventional.size_misses(BOOSTED, CONVENTIONAL) == []
 
 
-@pytest.mark.parametrize("length, words", [(0.16, "+3.23%"), (0.15, "-3.23%")], ids=["longer", "shorter"])
+@pytest.mark.parametrize("length, words", [(0.16, "+3.53%"), (0.15, "-2.94%")], ids=["longer", "shorter"])
 def test_tail_one_grid_step_off_fails(length, words):
     misses = conventional.size_misses(BOOSTED, replace(CONVENTIONAL, latch_tail=replace(TAIL, length=length)))
     assert len(misses) == 1
@@ -110,8 +110,8 @@ def test_tail_one_grid_step_off_fails(length, words):
 
 
 def test_tail_one_grid_step_wider_fails_on_width():
-    misses = conventional.size_misses(BOOSTED, replace(CONVENTIONAL, latch_tail=replace(TAIL, width=1.205)))
-    assert misses == ["the latch tail is 7.23 um wide against 7.2 um of switches"]
+    misses = conventional.size_misses(BOOSTED, replace(CONVENTIONAL, latch_tail=replace(TAIL, width=1.105)))
+    assert misses == ["the latch tail is 6.63 um wide against 6.6 um of switches"]
 
 
 # One grid step of the input pair's 2 um fingers is 0.25 % of its W times L.
@@ -143,10 +143,10 @@ def test_default_comes_from_the_boosted_block():
 
 
 def test_switch_lengths_between_grid_steps_miss_the_balance():
-    # 6 um at 0.13 um and 1.2 um at 0.145 um have a mean length of 0.1325 um, off the grid
+    # 5.4 um at 0.13 um and 1.2 um at 0.145 um have a mean length of 0.1327 um, off the grid
     boosted = replace(BOOSTED, switches=replace(BOOSTED.switches, nmos_length=0.13, pmos_length=0.145))
     misses = conventional.size_misses(boosted, conventional.from_boosted(boosted))
-    assert len(misses) == 1 and "switches or latch tail has W times L" in misses[0] and "-1.89%" in misses[0]
+    assert len(misses) == 1 and "switches or latch tail has W times L" in misses[0] and "+1.71%" in misses[0]
 
 
 @pytest.mark.parametrize("fingers, words", [(3, "must be even"), (5, "must be even"), (7, "5 nm grid")])

@@ -88,3 +88,52 @@ def test_a_bench_that_printed_nothing_fails(tmp_path):
     deck = "quiet bench\nvsupply vdd 0 {vdd}\nr1 vdd 0 1k\n.param vdd=0.9\n.control\nop\n.endc\n.end\n"
     with pytest.raises(SimulationError, match="printed 0 times"):
         crossings.run_figure(Runner(tmp_path / "runs", 1), "* empty\n", deck, "quiet", "delay_ns")
+
+
+# KEPT CROSSINGS
+
+CORNERS = {"fs_cold": {"name": "fs_cold", "process": "fs", "temp": 0, "vdd": 0.9},
+           "ss": {"name": "ss", "process": "ss", "temp": 0, "vdd": 0.9}}
+ROWS = {"low": {"name": "low", "corners": ["fs_cold"], "at": {"vdd": 0.81}},
+        "wired": {"name": "wired", "corners": ["ss"], "at": {"wiring": 1.2}},
+        "delay": {"name": "delay"}}
+KEPT = {"fs 0 C 0.81 V": ("fs_cold", ("low",)), "fs 0 C 0.9 V": ("fs_cold", ("delay",)),
+        "ss 0 C 0.9 V C x1.2": ("ss", ("wired",))}
+
+
+def test_the_project_keeps_each_mended_crossing():
+    assert crossings.kept_misses(crossings.KEPT, *crossings.configuration()) == []
+
+
+def test_kept_rows_that_run_their_crossings_pass():
+    assert crossings.kept_misses(KEPT, CORNERS, ROWS) == []
+
+
+# the corner fs_cold holds two kept crossings, so a change to it misses twice
+@pytest.mark.parametrize("change, words, count", [
+    (lambda c, r: c["fs_cold"].update(temp=85), "is fs at 85 C", 2),
+    (lambda c, r: c.pop("fs_cold"), "no corner fs_cold", 2),
+    (lambda c, r: r.pop("wired"), "no row wired", 1),
+    (lambda c, r: r["low"].update(corners=["ss"]), "does not run at fs_cold", 1),
+    (lambda c, r: r["low"].update(at={}), "runs at 0.9 V", 1),
+    (lambda c, r: r["wired"].update(at={"wiring": 0.8}), "scales the wiring by 0.8", 1),
+    (lambda c, r: r["wired"].update(at={}), "scales the wiring by 1.0", 1),
+], ids=["temperature", "corner", "row", "row-corner", "supply", "wiring", "no-wiring"])
+def test_a_kept_crossing_that_its_rows_miss_fails(change, words, count):
+    corners = {name: dict(corner) for name, corner in CORNERS.items()}
+    rows = {name: dict(row) for name, row in ROWS.items()}
+    change(corners, rows)
+    found = crossings.kept_misses(KEPT, corners, rows)
+    assert len(found) == count and all(words in item for item in found)
+
+
+def test_an_unknown_kept_crossing_fails():
+    assert crossings.kept_misses({"tt 27 C 0.9 V": ("ss", ("delay",))}, CORNERS, ROWS) == [
+        "tt 27 C 0.9 V: no such crossing"]
+
+
+def test_a_garbled_configuration_fails(tmp_path):
+    path = tmp_path / "comparator.toml"
+    path.write_text("[[corner]\nname = 'fs_cold'\n")
+    with pytest.raises(StudyError, match="unreadable configuration"):
+        crossings.configuration(path)

@@ -143,6 +143,7 @@ def test_first_step_is_the_first_compact_layout():
               for name in ("input_pair", "latch_input", "latch_nmos", "latch_pmos")}
     assert totals == {"input_pair": 8.0, "latch_input": 12.0, "latch_nmos": 6.0, "latch_pmos": 8.0}
     assert params.switches.nmos_length == 0.2
+    assert (params.switches.nmos_width, params.latch_pmos.length) == (0.75, 0.2)
     assert params.delay_inverter.pmos_fingers == 4
 
 

@@ -257,7 +257,7 @@ def test_sweep_bound(margins, rising, expected, order):
 
 def test_block_and_swept_x():
     block = BoostedComparator()
-    assert thesis.block_x(block) == pytest.approx(0.5)
+    assert thesis.block_x(block) == pytest.approx(0.45)
     sized = thesis.with_x(block, 1.0)
     assert thesis.block_x(sized) == pytest.approx(1.0)
     assert sized.switches.nmos_width == 1.5 and sized.latch_nmos == block.latch_nmos

@@ -1,4 +1,4 @@
-resolve: +30 mV and -30 mV each decided in the input's sign within window_ns of CLK rising
+resolve: +input_mv and -input_mv each decided in the input's sign within window_ns of CLK rising
 
 * COMPARATOR
 xdut inp inn clk outp outn vdd 0 boosted_comparator
@@ -11,15 +11,17 @@ vclk clk 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n)
 
 * INPUTS
 * INP = vicm + vdp and INN = vicm - vdn, so the sign is stepped by altering vdp and vdn alone
+* 30 mV unless the row's at gives input_mv, which signoff writes after this line (ngspice takes the last)
+.param input_mv = 30
 vcm cm 0 {vicm}
-vdp inp cm dc 15m
-vdn cm inn dc 15m
+vdp inp cm dc {input_mv * 0.5e-3}
+vdn cm inn dc {input_mv * 0.5e-3}
 
 * WINDOW
 vwindow window 0 {window_ns}
 
 .control
-let half_input = 15m
+let half_input = @vdp[dc]
 let resolved = 1
 let longest_ns = 0
 

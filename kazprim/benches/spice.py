@@ -87,6 +87,11 @@ def simulate(deck_text, cell_netlist, folder, names, process="tt", temp=27, seed
     cell_netlist = Path(cell_netlist)
     if not cell_netlist.is_file():
         raise SimulationError(f"no cell netlist at {cell_netlist}")
+    return run_deck(assemble(deck_text, cell_netlist, process, temp, seed), folder, names, counts, timeout)
+
+
+def run_deck(text, folder, names, counts=None, timeout=None):
+    """Run an assembled deck in batch ngspice, one thread, in a fresh folder, and return the named figures."""
     if not (kit_ngspice() / ".spiceinit").is_file():
         raise SimulationError(f"no .spiceinit in {kit_ngspice()}")
     folder = Path(folder)
@@ -96,7 +101,7 @@ def simulate(deck_text, cell_netlist, folder, names, process="tt", temp=27, seed
     # ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says; only its own option holds it to one
     spiceinit = (kit_ngspice() / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-    (folder / "deck.sp").write_text(assemble(deck_text, cell_netlist, process, temp, seed))
+    (folder / "deck.sp").write_text(text)
 
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()))
     try:

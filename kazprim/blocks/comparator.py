@@ -23,10 +23,10 @@ class BoostedComparator:
     input_pair: PairAbba = PairAbba(width=2.0, length=0.26, fingers=1, units=4, ring=False)
     reset_pair: PairAbba = PairAbba(model="sg13_lv_pmos", width=0.5, length=0.13, fingers=1, units=2,
                                     ring=False, shared_gate=True)
-    latch_input: PairAbba = PairAbba(width=2.5, length=0.13, fingers=2, units=2, ring=False)
+    latch_input: PairAbba = PairAbba(width=2.75, length=0.13, fingers=2, units=2, ring=False)
     latch_nmos: PairAbba = PairAbba(width=1.5, length=0.13, fingers=2, units=2, ring=False)
-    latch_pmos: PairAbba = PairAbba(model="sg13_lv_pmos", width=1.5, length=0.2, fingers=2, units=2, ring=False)
-    switches: TgatePair = TgatePair(nmos_width=0.75, nmos_length=0.16, nmos_fingers=2,
+    latch_pmos: PairAbba = PairAbba(model="sg13_lv_pmos", width=1.5, length=0.16, fingers=2, units=2, ring=False)
+    switches: TgatePair = TgatePair(nmos_width=0.675, nmos_length=0.16, nmos_fingers=2,
                                     pmos_width=0.3, pmos_length=0.13, ring=False)
     switch_gate: str = "first_stage"
     clock_inverter: Inverter = Inverter(nmos_width=1.5, nmos_fingers=2, pmos_width=1.0, ring=False)

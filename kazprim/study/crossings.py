@@ -14,6 +14,7 @@ from .conventional import DESIGNS, extracted, run_figure, with_cell
 from .offset_budget import COMPARE_NS, ROOT, commit, decided, deck
 
 RUN = ROOT / "doc" / "crossings.json"
+BEFORE = ROOT / "doc" / "crossings_before.json"
 PLOT = ROOT / "doc" / "crossings.png"
 FOLDER = ROOT / "build" / "crossings"
 WORKERS = 2
@@ -64,6 +65,62 @@ CROSSINGS = (
     Point("fs", 0, 0.81), Point("fs", 0, 0.9), Point("fs", 85, 0.81), Point("fs", 85, 0.9),
     Point("ff", 85, 0.9, wiring=0.8), Point("ss", 0, 0.9, wiring=1.2),
 )
+
+
+# KEPT CROSSINGS
+# Each crossing that failed in the run before the mend, with the corner and rows of the comparator
+# configuration that run it on every landing.
+CONFIGURATION = ROOT / "signoff" / "comparator.toml"
+KEPT = {
+    "fs 0 C 0.81 V": ("fs_cold", ("crossing_lowvdd",)),
+    "fs 0 C 0.9 V": ("fs_cold", ("delay",)),
+    "ss 0 C 0.9 V C x1.2": ("ss", ("crossing_wiring",)),
+}
+
+
+def configuration(path=CONFIGURATION):
+    """Corners and rows of a configuration and every file that it includes."""
+    corners, rows = {}, {}
+    try:
+        with open(path, "rb") as source:
+            found = tomllib.load(source)
+        included = found.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            more_corners, more_rows = configuration(ROOT / name)
+            corners.update(more_corners)
+            rows.update(more_rows)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"unreadable configuration {path}: {error}") from error
+    corners.update({corner["name"]: corner for corner in found.get("corner", [])})
+    rows.update({row["name"]: row for row in found.get("spec", [])})
+    return corners, rows
+
+
+def kept_misses(kept, corners, rows, points=CROSSINGS):
+    """Where a kept crossing's corner and rows do not run that crossing."""
+    by_label = {point.label: point for point in points}
+    found = []
+    for label, (corner_name, names) in kept.items():
+        point = by_label.get(label)
+        corner = corners.get(corner_name)
+        if point is None or corner is None:
+            found.append(f"{label}: {'no such crossing' if point is None else f'no corner {corner_name}'}")
+            continue
+        if (corner.get("process"), corner.get("temp")) != (point.process, point.temp):
+            found.append(f"{label}: corner {corner_name} is {corner.get('process')} at {corner.get('temp')} C")
+        for name in names:
+            row = rows.get(name)
+            if row is None:
+                found.append(f"{label}: no row {name}")
+                continue
+            if corner_name not in row.get("corners", [corner_name]):
+                found.append(f"{label}: row {name} does not run at {corner_name}")
+            at = row.get("at", {})
+            if at.get("vdd", corner.get("vdd")) != point.vdd:
+                found.append(f"{label}: row {name} runs at {at.get('vdd', corner.get('vdd'))} V")
+            if at.get("wiring", 1.0) != point.wiring:
+                found.append(f"{label}: row {name} scales the wiring by {at.get('wiring', 1.0)}")
+    return found
 
 
 def checked(points):
@@ -269,9 +326,31 @@ def plot(run, path):
     plt.close(figure)
 
 
-def report(run):
+def failing(found):
+    return sorted({label for (label, part), items in found.items() if items and part == "boosted"})
+
+
+def mended_table(before, run, found):
+    """Each crossing that failed before the mend or fails now, its verdict in both runs and what keeps it."""
+    earlier = misses(before)
+    lines = ["| crossing | before the mend | this run | kept by |", "|---|---|---|---|"]
+    for label in sorted(set(failing(earlier)) | set(failing(found))):
+        then = "; ".join(earlier.get((label, "boosted"), ["not run"])) or "met"
+        now = "; ".join(found.get((label, "boosted"), ["not run"])) or "met"
+        if label in KEPT:
+            corner, names = KEPT[label]
+            kept = f"{', '.join(names)} at the corner {corner}"
+        else:
+            kept = "nothing, listed in the pending list"
+        lines.append(f"| {label} | {then} | {now} | {kept} |")
+    return lines
+
+
+def report(run, before):
     found = misses(run)
-    failing = sorted({label for (label, part), items in found.items() if items and part == "boosted"})
+    broken = kept_misses(KEPT, *configuration())
+    if broken:
+        raise StudyError("a kept crossing is not run by its rows: " + "; ".join(broken))
     lines = [
         "# Crossings",
         "",
@@ -311,9 +390,17 @@ def report(run):
         "",
         *primitive_table(run, found),
         "",
+        "## Mended crossings",
+        "",
+        f"The run before the mend, saved in `doc/crossings_before.json`, was made at commit {before['commit']}. "
+        "Each crossing that failed there or fails in this run is given below with the row of "
+        "`signoff/comparator.toml` that runs it on every landing. The comparator note gives the mend.",
+        "",
+        *mended_table(before, run, found),
+        "",
         "## Failing crossings of the boosted comparator",
         "",
-        *([f"- {label}" for label in failing] or ["- None."]),
+        *([f"- {label}" for label in failing(found)] or ["- None."]),
     ]
     return "\n".join(lines) + "\n"
 
@@ -337,7 +424,7 @@ def main(arguments):
     saved.produce(options, FOLDER, study, save)
     run = load(options.run)
     plot(run, PLOT)
-    Path(options.report).write_text(report(run))
+    Path(options.report).write_text(report(run, load(BEFORE)))
     print(f"wrote {options.report}")
     return 0
 

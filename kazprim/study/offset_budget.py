@@ -372,7 +372,8 @@ def monte_carlo(runner, params, vicm, samples=SAMPLES):
 # From the sizes of the first compact layout, each step moves one lever and keeps the ones before.
 
 FIRST_SIZES = {
-    "latch_input.width": 3.0, "latch_pmos.width": 2.0, "switches.nmos_length": 0.2, "delay_inverter.pmos_fingers": 4,
+    "latch_input.width": 3.0, "latch_pmos.width": 2.0, "latch_pmos.length": 0.2, "switches.nmos_width": 0.75,
+    "switches.nmos_length": 0.2, "delay_inverter.pmos_fingers": 4,
 }
 
 STEPS = [
@@ -402,6 +403,11 @@ STEPS = [
       "clock_inverter.nmos_fingers": 2, "clock_inverter.pmos_width": 1.0, "delay_inverter.nmos_width": 1.0,
       "delay_inverter.pmos_width": 1.5, "delay_inverter.pmos_fingers": 2, "buffer_first.nmos_width": 0.6,
       "buffer_first.pmos_width": 1.2, "buffer_second.nmos_width": 1.0, "buffer_second.pmos_width": 2.0}),
+    ("crossings", "after extraction the block decided nothing at 1 mV at fs, 0 C, 0.81 V and missed the delay "
+     "row at fs, 0 C, 0.9 V. M3 and M4 at 0.16 um strengthen the slow PMOS half there, and Ms3 and Ms4 at "
+     "X = 0.45 give the latch more loop gain. Both raise the latch's share of the offset, which M7 and M8 "
+     "at 2.75 um take back in part",
+     {"latch_pmos.length": 0.16, "switches.nmos_width": 0.675, "latch_input.width": 2.75}),
 ]
 
 VARIANTS = {

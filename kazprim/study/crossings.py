@@ -394,7 +394,7 @@ def report(run, before):
         "",
         f"The run before the mend, saved in `doc/crossings_before.json`, was made at commit {before['commit']}. "
         "Each crossing that failed there or fails in this run is given below with the row of "
-        "`signoff/comparator.toml` that runs it on every landing. The comparator note gives the mend.",
+        "`signoff/comparator.toml` that runs it on every landing. The note *Boosted comparator*, section Crossings, gives the mend.",
         "",
         *mended_table(before, run, found),
         "",

@@ -23,7 +23,7 @@ make test
 
 `make spread` extracts the comparator five times with `signoff extract` and measures its systematic offset with every resistor shorted, with each net's resistors shorted in turn and on each distinct extraction, at every corner and Vicm. It writes `doc/extraction_spread.md` and is not part of `make test`.
 
-`make thesis` holds the boosted latch's design equations from the thesis (section 3.2) against ngspice on the block: the steady levels Vx and Vy and the range of X at eleven values of X, three corners and two supplies, and the regeneration time constant from the operating point, from a small kick and from the block's decision, on the schematic and after extraction. It writes `doc/thesis_study.md` with two plots, took 2 minutes with `WORKERS=4`, and is not part of `make test`.
+`make thesis` holds the boosted latch's design equations from the thesis (section 3.2) against ngspice on the block: the steady levels Vx and Vy and the range of X at twelve values of X, three corners and two supplies, and the regeneration time constant from the operating point, from a small kick and from the block's decision, on the schematic and after extraction. It writes `doc/thesis_study.md` with two plots, took 2 minutes with `WORKERS=4`, and is not part of `make test`.
 
 `make compare` extracts both comparators and compares them on the same benches: delay and the highest clock rate against VDD from 0.6 V to 0.9 V at tt and ss, the offset sigma split into the first stage and the latch, and the energy and figure of merit of the thesis. It writes `doc/conventional.md` with its plot, reads the sign-off values that `make test` leaves in `build/signoff`, and is not part of `make test`.
 

@@ -20,10 +20,10 @@ One frozen parameter object, `BoostedComparator`, holds the parameter object of 
 | `mt` | single device | Mt | 1.2 um | 0.13 um |
 | `mi` | NMOS `pair_abba`, 4 units of one 2 um finger | Mi+ (A), Mi- (B) | 8 um | 0.26 um |
 | `mr` | PMOS `pair_abba`, shared gate | Mr+ (A), Mr- (B) | 1 um | 0.13 um |
-| `m78` | NMOS `pair_abba`, units of two fingers | M7 (A), M8 (B) | 10 um | 0.13 um |
+| `m78` | NMOS `pair_abba`, units of two fingers | M7 (A), M8 (B) | 11 um | 0.13 um |
 | `m12` | NMOS `pair_abba`, units of two fingers | M1 (A), M2 (B) | 6 um | 0.13 um |
-| `m34` | PMOS `pair_abba`, units of two fingers | M3 (A), M4 (B) | 6 um | 0.2 um |
-| `ms` | `tgate_pair` | Ms3, Ms4 (NMOS), Ms1, Ms2 (PMOS) | 3 um and 0.6 um | 0.16 um and 0.13 um |
+| `m34` | PMOS `pair_abba`, units of two fingers | M3 (A), M4 (B) | 6 um | 0.16 um |
+| `ms` | `tgate_pair` | Ms3, Ms4 (NMOS), Ms1, Ms2 (PMOS) | 2.7 um and 0.6 um | 0.16 um and 0.13 um |
 | `clkb_inverter` | inverter | CLKB from CLK | NMOS 3 um, PMOS 1 um | 0.13 um |
 | `clkd_inverter` | inverter | CLKD from CLKB | NMOS 1 um, PMOS 3 um | 0.13 um |
 | `buffer_first` | matched inverter pair | LP to LPB, LN to LNB | NMOS 1.2 um, PMOS 2.4 um | 0.13 um |
@@ -31,13 +31,13 @@ One frozen parameter object, `BoostedComparator`, holds the parameter object of 
 
 Every matched group has a dummy at each end of each row, tied to its bulk, and the switches also have one between the two inner units of each row (see the note *Primitives*, section Transmission gate pair). M1 and M2, and M3 and M4, are `pair_abba` groups with their gates on named nets (design review R10). The crossings run through `tgate_pair`. Ms1 and Ms2 are driven from DIN and DIP as the thesis proposes in section 3.3.2. The second buffer stage is a single inverter on each side, its two halves placed at mirror places beside M7 and M8 and beside M3 and M4.
 
-The block was sized twice. The report *Offset budget of the boosted comparator* sized it on the schematic, and the first layout's wiring then forced latch pairs about three times as wide and M7 and M8 four times as wide (commit a1817c8). On the compact layout the block was sized again against all of its rows at once (section Sizing on the compact layout below). The sizes above are the third sizing there. They hold every binding row after extraction except energy.
+The block was sized twice. The report *Offset budget of the boosted comparator* sized it on the schematic, and the first layout's wiring then forced latch pairs about three times as wide and M7 and M8 four times as wide (commit a1817c8). On the compact layout the block was sized again against all of its rows at once (section Sizing on the compact layout below). The sizes above are the third sizing there, mended for the crossings beyond the three corners (section Crossings below). They hold every binding row after extraction except energy.
 
 ## Operation
 
 In reset, Mr+ and Mr- hold DIP and DIN at VDD. M7 and M8 then hold OUTP1 and OUTN1 at VSS, M3 and M4 pull LP and LN to VDD, and the switches are off. When CLK rises, the tail discharges DIP and DIN at rates set by the input. CLKD follows CLK through two inverters. On the schematic `tests/test_comparator.py` (`test_clock_delay`) measured its rising edge 53.0 ps after CLK at tt, at commit 56a7acc. The extracted netlist's clock wiring delays it further, which this note does not measure. CLKD turns on Ms3 and Ms4, and current from LP and LN through the switches lifts OUTP1 and OUTN1. The side whose M7 or M8 is released first wins, and the latch regenerates. When INP > INN, DIN falls first, OUTP1 rises, M4 turns off and LN falls, so OUTN falls.
 
-The 1.2 um tail keeps the first stage integrating while the latch regenerates. M7 and M8 are 1.7 times as wide as M1 and M2, so the signal current into OUTP1 and OUTN1 outweighs the latch devices' mismatch. The two buffer stages keep the user's load off LP and LN. Ms3 and Ms4 are 0.16 um long rather than 0.2 um, which keeps the latch regenerating at the fs corner with VDD 0.81 V on the schematic (see Sizing on the compact layout).
+The 1.2 um tail keeps the first stage integrating while the latch regenerates. M7 and M8 are 1.8 times as wide as M1 and M2, so the signal current into OUTP1 and OUTN1 outweighs the latch devices' mismatch. The two buffer stages keep the user's load off LP and LN. Ms3 and Ms4 are 0.16 um long rather than 0.2 um, which keeps the latch regenerating at the fs corner with VDD 0.81 V on the schematic (see Sizing on the compact layout). After extraction that corner also needs M3 and M4 at 0.16 um and Ms3 and Ms4 at 0.45 times the width of M1 (see Crossings).
 
 ## Layout
 
@@ -189,6 +189,50 @@ The energy split at the final sizes (commit 9d819b4) gives, at Vicm 0.6 V and 0.
 - The clock cells draw 45 fJ after extraction against 20 fJ on the schematic, as they charge CLKB and CLKD and conduct through while the CLKB edge rises through the CLKD inverter. They keep the sizes of commit a1817c8 except the CLKD inverter's PMOS, halved to two fingers. At the latch sizes of commit a1817c8 that cut 20 fJ at Vicm 0.6 V and 8 fJ at 0.9 V without slowing the delay at ss, and the clock cells of the first sizing made no decision at tt with the present wiring (exploration before commit bf583ec, not kept).
 - 150 fJ is out of reach on this floorplan. The final sizes draw 255 fJ and 246 fJ on the schematic even with every wiring budget met, so they would need the budgets and smaller devices both. The sizes that meet 140 fJ there decide nothing with the present wiring. Meeting the row needs a floorplan with about a fifth of the present wiring, and then the first sizing.
 
+## Crossings
+
+The report *Crossings* ran the delay and resolve benches after extraction beyond the three corners (run at commit e9c44f8, saved as the run before the mend). At the sizes of the third sizing the block decided nothing at 1 mV at fs, 0 C, 0.81 V, and missed the delay row at fs, 0 C, 0.9 V with 1.619 ns and at ss, 0 C, 0.9 V with the wiring scaled by 1.2 with 1.573 ns. At fs the NMOS half is fast and the PMOS half slow, and at 0 C and 0.81 V the latch settles at its balanced state with the switches on. The latch needs its NMOS and PMOS halves to pull about equally (thesis section 3.2), and the table below shows it deciding there only once M3 and M4 are stronger and Ms3 and Ms4 narrower (a lower X).
+
+We tried the levers below one at a time and then together. Each candidate was built and extracted at the sizes of commit 1e55d59 with the change named, and run with `signoff sim` on the project's benches (exploration, not kept except the last row). The 0.81 V columns give the slower 1 mV decision of the two Vicm from the resolve bench with a 1 mV input and a 2 ns window, the 0.9 V columns the delay row's figure. Energy is at tt, and the offset sigma is the offset row's 40 samples at tt.
+
+| change from the third sizing | fs 0 C 0.81 V (ns) | ss 0 C 0.81 V (ns) | sf 0 C 0.81 V (ns) | fs 0 C 0.9 V (ns) | ss 0 C 0.9 V (ns) | ss, wiring x1.2 (ns) | energy (fJ) | offset sigma (mV) |
+|---|---|---|---|---|---|---|---|---|
+| none, the crossings run | none | 1.983 | 1.546 | 1.619 | 1.428 | 1.573 | 357.5, 359.6 | 3.42, 5.38 |
+| Ms3, Ms4 0.675 um (X 0.45) | none | 1.949 | 1.688 | 1.454 | 1.368 | 1.518 | 363.1, 369.0 | 3.80, 6.10 |
+| M3, M4 at 0.16 um | none | 1.904 | 1.611 | 1.415 | 1.327 | 1.468 | 369.8, 373.5 | 5.19, 7.11 |
+| X 0.45, M3, M4 at 0.16 um | 1.905 | 1.885 | 1.877 | 1.236 | 1.304 | 1.451 | 380.8, 387.5 | 5.77, 8.00 |
+| X 0.45, M3, M4 at 0.18 um | none | 1.916 | 1.750 | 1.349 | 1.334 | 1.482 | 369.8, 376.1 | 6.42, 8.69 |
+| X 0.45, M3, M4 2 um a finger | 1.522 | none | none | 1.080 | 1.454 | 1.640 | 421.7, 432.2 | 5.11, 7.64 |
+| X 0.45, M1, M2 1.25 um a finger | none | none | 1.754 | 1.521 | 1.410 | 1.566 | 358.5, 363.1 | not run |
+| X 0.45, M1, M2 1 um a finger | none | none | 1.868 | 1.626 | 1.477 | 1.642 | 353.8, 357.4 | not run |
+| X 0.45, M3, M4 at 0.18 um, M1, M2 1.25 um | none | 1.976 | 1.811 | 1.411 | 1.373 | 1.528 | 364.8, 369.8 | not run |
+| X 0.45, Ms1, Ms2 0.45 um | none | 1.949 | 1.681 | 1.463 | 1.369 | 1.519 | 363.9, 369.3 | not run |
+| X 0.45, M3, M4 at 0.16 um, Ms1, Ms2 0.45 um | 1.926 | 1.885 | 1.847 | 1.248 | 1.305 | 1.452 | 380.8, 387.1 | 5.74, 7.98 |
+| X 0.45, M3, M4 at 0.16 um, M7, M8 3 um | none | 1.904 | 1.890 | 1.307 | 1.328 | 1.471 | 395.0, 393.9 | 4.72, 6.30 |
+| X 0.42, M3, M4 at 0.16 um, M7, M8 3 um | 1.795 | 1.933 | none | 1.196 | 1.346 | 1.495 | 405.1, 407.0 | not run |
+| X 0.44, M3, M4 at 0.16 um, M7, M8 2.75 um | 1.889 | 1.900 | 1.966 | 1.237 | 1.318 | 1.466 | 390.4, 394.3 | 5.21, 6.63 |
+| X 0.45, M3, M4 at 0.15 um, M7, M8 2.75 um | 1.901 | 1.877 | none | 1.208 | 1.302 | 1.445 | 396.0, 398.4 | 4.93, 6.76 |
+| X 0.45, M3, M4 at 0.16 um, M7, M8 2.75 um, kept | 1.955 | 1.894 | 1.883 | 1.269 | 1.315 | 1.460 | 387.3, 389.4 | 5.14, 6.49 |
+
+The first row is the crossings run's, and its energy and sigma are those of the signoff run at commit 9d819b4. The row with X 0.45 and M3, M4 at 0.16 um gives the delays of its first exploration and the energy and sigma of a `signoff run` on the same sizes.
+
+- Only a stronger PMOS half together with a lower X decides at fs, 0 C, 0.81 V. Either alone leaves the balanced state stable.
+- Both raise the latch's share of the offset. With X 0.45 and M3, M4 at 0.16 um the sigma at Vicm 0.9 V reached 8.00 mV, on the offset row's 8 mV. M3 and M4 at 0.18 um read a higher sigma still, 8.69 mV, which we did not trace. Forty samples give a sigma to about ±11 %.
+- The skewed corners pull against each other. A PMOS half strong enough for fs with margin (2 um a finger) leaves ss and sf undecided at 0.81 V, and so does a lower X with wider M7 and M8. A weaker NMOS half slows ss until it no longer decides.
+- Wider M7 and M8 carry more signal current into OUTP1 and OUTN1 and take the offset back, at some cost in the fs decision at 0.81 V. At 2.75 um a finger every crossing decides, and the sigma at Vicm 0.9 V is 6.49 mV.
+
+We kept the last row. Its slowest 1 mV decision at 0.81 V is 1.955 ns at fs, 0 C, Vicm 0.6 V, inside the 2 ns compare phase by 45 ps, so the margin at the crossings is small. It costs about 30 fJ against the third sizing, on an energy row that is missed already. The crossings report gives every point at these sizes.
+
+The three crossings are kept as rows of the comparator configuration, so that each landing runs them:
+
+| crossing | kept by | runs | transient a run |
+|---|---|---|---|
+| fs 0 C 0.81 V | row `crossing_lowvdd` at the corner `fs_cold`, ±1 mV and ±30 mV within 2 ns at both Vicm | 4 | 2 x 3.5 ns |
+| fs 0 C 0.9 V | the corner `fs_cold` (fs, 0 C, 0.9 V), where every row without corners of its own holds: delay, pattern, offset_systematic and the project's offset_load | 4, 2, 2, 4 | 2 x 3.5 ns, 66 ns, 10 x 2.1 ns, 10 x 2.1 ns |
+| ss 0 C 0.9 V, wiring x1.2 | row `crossing_wiring` at the corner ss, both Vicm | 2 | 2 x 3.5 ns |
+
+The corner also adds 4, 2 and 2 runs to the faults that fail the delay, pattern and offset_systematic rows. `signoff` cannot scale the extracted wiring itself, so `crossing_wiring` runs the delay bench through a command bench, `kazprim/benches/wiring.py`, which scales every capacitor of the extracted netlist that `signoff` hands it and leaves the devices and resistors alone. With the factor at 1.0 it read 1.2854 ns to 1.3043 ns at ss and Vicm 0.6 V, and 1.2740 ns to 1.2874 ns at Vicm 0.9 V, the same figures to the last digit as the delay bench in `signoff sim` on the same extraction (exploration at the first mended sizes).
+
 ## Planted faults
 
 Each fault is a patch in `tests/faults` that changes the unit list of one group. The netlist and the layout both take their units from that list, so both views follow the patch, and LVS matches on every faulted copy. The run at commit 9d819b4 gave:
@@ -253,5 +297,5 @@ The time of an extracted transient follows the resistors of the netlist, most of
 - Every inner net is over its wiring budget, see Wiring against its budget. The budgets were not moved, since no sizing met the R11 targets with other numbers after extraction.
 - The aspect ratio is 2.20 to 1, against the architecture's 2:1. The height is set by the track stacks, and the two shield tracks added 0.82 um. Inside the 600 um2 of the area row, 2:1 needs a height of at most 34.6 um, 1.6 um lower than now. Tracks of two nets share a height only where their contacts do not interleave, which the ABBA groups prevent for every differential pair. We tried sharing CLKD and CLKB in the two clock rows, which saves two heights, but the CLKB gate track cannot then reach a strap without crossing CLK's contacts (exploration before commit e4e59a1, not kept).
 - The 600-resistor goal of the extraction is missed with 856.
-- On the extracted netlist the latch makes no decision within the compare phase at fs, 0 C, VDD 0.81 V, at the final sizes as at the sizes of commit a1817c8 (exploration before commit bf583ec). On the schematic with the wiring budgets it decides at every crossing. The crossing runs after extraction and their mending belong to the crossings issue.
-- The conventional comparator, the noise and kickback benches, and the thesis study.
+- The 1 mV decision at fs, 0 C, 0.81 V lies 45 ps inside the compare phase, the smallest margin of the crossings (section Crossings).
+- The noise and kickback benches.

@@ -371,3 +371,23 @@ def test_bad_or_missing_run_fails(tmp_path, text, words):
         path.write_text(text)
     with pytest.raises(StudyError, match=words):
         thesis.load(path)
+
+
+# DELAY NOTES
+
+def test_deep_triode_note_with_and_without_a_decision():
+    assert thesis.deep_triode_note([1.9, 1.3]).endswith("the delay is 1.3 to 1.9 times the fastest step's where it decides")
+    assert thesis.deep_triode_note([]).endswith("the latch decided at no corner and supply")
+
+
+# BLOCK X AGAINST THE EDGE
+
+@pytest.mark.parametrize("margins", [[(0.05, "tt", 0.9), (0.01, "ss", 0.81)], [(0.01, "ss", 0.81), (0.05, "tt", 0.9)]],
+                         ids=["least-last", "least-first"])
+def test_block_x_above_the_edge_names_the_least_margin(margins):
+    assert thesis.block_x_against_edge(0.45, margins).endswith("by 0.01 at ss, 0.81 V at the least.")
+
+
+def test_block_x_below_the_edge_names_where():
+    words = thesis.block_x_against_edge(0.45, [(0.02, "tt", 0.9), (-0.06, "ff", 0.81), (-0.01, "ff", 0.9)])
+    assert "lies below the simulated lower bound at ff 0.81 V (-0.06), ff 0.9 V (-0.01)" in words

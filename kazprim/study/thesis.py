@@ -939,10 +939,22 @@ def plots(run, paths):
 
 # REPORT TEXT
 
-def spread_of(values, digits=2, unit=""):
+def spread_of(values, digits=2, unit="", sign=False):
     low, high = min(values), max(values)
-    return f"{low:.{digits}f}{unit}" if round(low, digits) == round(high, digits) else \
-        f"{low:.{digits}f}{unit} to {high:.{digits}f}{unit}"
+    form = f"+.{digits}f" if sign else f".{digits}f"
+    return f"{low:{form}}{unit}" if round(low, digits) == round(high, digits) else \
+        f"{low:{form}}{unit} to {high:{form}}{unit}"
+
+
+def block_x_against_edge(x, margins):
+    """Where the block's X lies against the simulated lower bound of each corner and supply."""
+    below = sorted((margin, corner, vdd) for margin, corner, vdd in margins if margin < 0)
+    if not below:
+        margin, corner, vdd = min(margins)
+        return (f"The block's X of {x:g} lies above the simulated lower bound at every corner, by {margin:.2f} "
+                f"at {corner}, {vdd} V at the least.")
+    places = ", ".join(f"{corner} {vdd} V ({margin:+.2f})" for margin, corner, vdd in below)
+    return f"The block's X of {x:g} lies below the simulated lower bound at {places}, so M1 or M3 is in triode there."
 
 
 def own_rows(run):
@@ -974,7 +986,8 @@ def level_notes(run):
         "",
         f"- Equation 3.9 takes Vx + Vy = VDD, that is, M1 and M3 equally strong at equal overdrive. At the block's X "
         f"the simulated sum is {spread_of(sums, 3, ' V')} over the corners and supplies, below VDD: M3, a PMOS of "
-        "M1's width at 0.2 um, needs more gate drive than M1 for the same current.",
+        f"M1's width at {comparator.BoostedComparator().latch_pmos.length:g} um, needs more gate drive than M1 for "
+        "the same current.",
         f"- With Vx + Vy = VDD, Ms3's gate-source voltage VDD - Vy equals M1's Vx, the square-law terms cancel and X "
         f"acts only through the Early terms. In the simulation Ms3's Vgs exceeds M1's by {drive * 1e3:.0f} mV at the "
         f"block's X ({CORNERS[0][0]}, {SUPPLIES[0]} V), and Ms3 is longer than M1, so X moves the levels through the "
@@ -1005,7 +1018,6 @@ def range_notes(run):
             margins_low.append((run["block_x"] - low, corner, vdd))
             if run["block_x"] < printed:
                 inside.append(f"{corner} {vdd} V")
-    tightest = min(margins_low)
     return [
         "### Range of X",
         "",
@@ -1018,8 +1030,7 @@ def range_notes(run):
         "the circuit's, not because the saturation criterion is.",
         "- The upper bound, M1 leaving strong inversion, falls within the sweep at ss and at tt 0.81 V, near "
         "equation 3.11's. At tt and ff, 0.9 V, M1 stays in strong inversion up to X = 2.",
-        f"- The block's X of {run['block_x']:g} lies above the simulated lower bound at every corner, by "
-        f"{tightest[0]:.2f} at {tightest[1]}, {tightest[2]} V at the least. Equation 3.11 would have put it in triode "
+        f"- {block_x_against_edge(run['block_x'], margins_low)} Equation 3.11 would have put it in triode "
         f"at {', '.join(inside) if inside else 'no corner'}.",
     ]
 
@@ -1091,6 +1102,14 @@ THESIS_DELAY = (
 )
 
 
+def deep_triode_note(slowdowns):
+    """The delay at the lowest X against the fastest step's, over the corners and supplies where it decided."""
+    if not slowdowns:
+        return f"At X = {X_STEPS[0]:g}, in deep triode, the latch decided at no corner and supply"
+    return f"At X = {X_STEPS[0]:g}, in deep triode, the delay is {spread_of(slowdowns, 1)} times the fastest step's " \
+           "where it decides"
+
+
 def delay_notes(run):
     lines = [
         "### Delay against X",
@@ -1118,9 +1137,8 @@ def delay_notes(run):
         f"- The simulated delay is shortest at X = {', '.join(fastest)}, at or just below the saturation edge, "
         "and grows as X rises through the saturated range, since Vx, M1's gate drive, falls. This is the thesis's "
         "shape: the larger Vgs, the faster.",
-        f"- At X = {X_STEPS[0]:g}, in deep triode, the delay is {spread_of(slowdowns, 1)} times the fastest step's "
-        f"where it decides, and in weak inversion at high X it grows again. No decision came within the compare "
-        f"phase at {', '.join(failures) or 'no point'}.",
+        f"- {deep_triode_note(slowdowns)}, and in weak inversion at high X the delay grows again. No decision came within "
+        f"the compare phase at {', '.join(failures) or 'no point'}.",
         f"- The block's X costs {spread_of([loss * 1e3 for loss in losses], 0, ' ps')} against the fastest step. "
         "The steps below it leave M1 or M3 in triode at some corner.",
     ]
@@ -1141,15 +1159,17 @@ def summary_notes(run):
             if high is not None:
                 highs.append((high, corner, vdd))
     deciding = [x for x in X_STEPS if all(row["transient"]["delay_ns"] is not None
+                                          and not undecided(row["transient"], vdd)
                                           for corner, _ in CORNERS for vdd in SUPPLIES
                                           for row in sweep(run, corner, vdd) if math.isclose(row["x"], x))]
     lowest = min(highs) if highs else None
     return [
         "### For the sizing",
         "",
-        f"- The block's X of {run['block_x']:g} sits {spread_of([run['block_x'] - low for low in lows])} above the "
-        "simulated saturation edge. A stronger M1 against Ms3, or a corner that weakens the switches, moves it "
-        f"into triode, where it still works at a cost in speed. The latch decides at every corner and supply at "
+        f"- The block's X of {run['block_x']:g} sits {spread_of([run['block_x'] - low for low in lows], sign=True)} "
+        "from the simulated saturation edge, above it where the figure is positive. A stronger M1 against Ms3, or a "
+        "corner that weakens the switches, moves it into triode, where it still works at a cost in speed. The latch "
+        "decides at every corner and supply at "
         f"X = {', '.join(f'{x:g}' for x in deciding)}.",
         "- Upward, M1 stays out of weak inversion up to X = "
         + (f"{lowest[0]:.2f} at the least ({lowest[1]}, {lowest[2]} V)" if lowest else f"{X_STEPS[-1]:g} everywhere")

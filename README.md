@@ -27,7 +27,7 @@ make test
 
 `make compare` extracts both comparators and compares them on the same benches: delay and the highest clock rate against VDD from 0.6 V to 0.9 V at tt and ss, the offset sigma split into the first stage and the latch, and the energy and figure of merit of the thesis. It writes `doc/conventional.md` with its plot, reads the sign-off values that `make test` leaves in `build/signoff`, and is not part of `make test`.
 
-`make crossings` extracts both comparators and the primitives' reference cells and runs the comparators' delay and resolve benches and the primitives' characterisation benches at the crossings beyond the three corners: both temperatures at each process, the skewed processes, VDD 0.81 V and the wiring capacitance scaled by 0.8 and 1.2. It writes `doc/crossings.md` with its plot and is not part of `make test`.
+`make crossings` extracts both comparators and the primitives' reference cells and runs the comparators' delay and resolve benches and the primitives' characterisation benches at the crossings beyond the three corners: both temperatures at each process, the skewed processes, VDD 0.81 V and the wiring capacitance scaled by 0.8 and 1.2. It writes `doc/crossings.md` with its plot, beside the run made before the crossings were mended, and is not part of `make test`. The crossings that failed before the mend are kept in the comparator's configuration, as the corner `fs_cold` and the rows `crossing_lowvdd` and `crossing_wiring`.
 
 `make balance` draws each matched group of the comparator alone with its ring, extracts it with `signoff extract` and writes the capacitance of each differential net pair to `doc/group_balance.md`. It takes under a minute.
 
@@ -49,7 +49,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 |---|---|
 | `kazprim/primitives` | the generators and their parameter objects |
 | `kazprim/blocks` | blocks built from the primitives, each with its own parameter object |
-| `kazprim/benches` | ngspice benches |
+| `kazprim/benches` | ngspice benches, and the command bench that runs one of them with the extracted wiring scaled |
 | `kazprim/study` | design studies whose reports are committed in `doc` |
 | `kazprim/checks` | the project's own checks |
 | `kazprim/views` | views drawn from the built layout, such as the floorplan picture |

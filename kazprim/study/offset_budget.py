@@ -404,9 +404,9 @@ STEPS = [
       "delay_inverter.pmos_width": 1.5, "delay_inverter.pmos_fingers": 2, "buffer_first.nmos_width": 0.6,
       "buffer_first.pmos_width": 1.2, "buffer_second.nmos_width": 1.0, "buffer_second.pmos_width": 2.0}),
     ("crossings", "after extraction the block decided nothing at 1 mV at fs, 0 C, 0.81 V and missed the delay "
-     "row at fs, 0 C, 0.9 V. M3 and M4 at 0.16 um strengthen the slow PMOS half there, and Ms3 and Ms4 at "
-     "X = 0.45 give the latch more loop gain. Both raise the latch's share of the offset, which M7 and M8 "
-     "at 2.75 um take back in part",
+     "row at fs, 0 C, 0.9 V. M3 and M4 at 0.16 um, which strengthen the slow PMOS half there, and Ms3 and Ms4 at "
+     "X = 0.45 together make it decide (comparator note, section Crossings). Both raise the latch's share of the "
+     "offset, which M7 and M8 at 2.75 um take back in part",
      {"latch_pmos.length": 0.16, "switches.nmos_width": 0.675, "latch_input.width": 2.75}),
 ]
 

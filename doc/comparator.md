@@ -132,26 +132,28 @@ These bounds come from the budget's run at commit 80f700d, on the schematic with
 
 ## Results after extraction
 
-The figures below come from `signoff run signoff/comparator.toml` at commit 9d819b4, on the extracted netlist of the seven-row layout at the final sizes, with nominal models except where samples are named. Each row holds at tt 27 C, ss 0 C and ff 85 C with VDD 0.9 V unless the row names fewer corners. The figures in brackets are those of the same layout at the sizes of commit a1817c8, from its run at commit de4a885.
+The figures below come from `signoff run signoff/comparator.toml` at commit c87c17c, on the extracted netlist of the seven-row layout at the mended sizes, with nominal models except where samples are named. Each row holds at tt 27 C, ss 0 C and ff 85 C with VDD 0.9 V unless the row names fewer corners, and at the project's corner `fs_cold` (fs, 0 C, 0.9 V) of section Crossings. The figures in brackets are those of the third sizing, before the mend, from the run at commit 9d819b4.
 
-| row | limit | tt 0.6 V | tt 0.9 V | ss 0.6 V | ss 0.9 V | ff 0.6 V | ff 0.9 V |
-|---|---|---|---|---|---|---|---|
-| delay (ns) | at most 1.5 | 1.157 (1.097) | 1.088 (1.032) | 1.428 (1.398) | 1.348 (1.290) | 0.885 (0.872) | 0.883 (0.860) |
-| pattern | at least 16 | 16 (16) | 16 (16) | 16 (16) | 16 (16) | 16 (16) | 16 (16) |
-| offset_systematic (mV) | within ±1 | -0.1875 (-0.1875) | -0.1875 (-0.1875) | -0.0625 (-0.1875) | -0.1875 (-0.1875) | -0.3125 (-0.1875) | -0.1875 (-0.1875) |
-| energy (fJ) | at most 150 | 357.5 (421.0), missed | 359.6 (405.1), missed | | | | |
+| row | limit | tt 0.6 V | tt 0.9 V | ss 0.6 V | ss 0.9 V | ff 0.6 V | ff 0.9 V | fs_cold 0.6 V | fs_cold 0.9 V |
+|---|---|---|---|---|---|---|---|---|---|
+| delay (ns) | at most 1.5 | 1.020 (1.157) | 1.000 (1.088) | 1.315 (1.428) | 1.282 (1.348) | 0.849 (0.885) | 0.854 (0.883) | 1.273 | 1.174 |
+| pattern | at least 16 | 16 (16) | 16 (16) | 16 (16) | 16 (16) | 16 (16) | 16 (16) | 16 | 16 |
+| offset_systematic (mV) | within ±1 | -0.0625 (-0.1875) | -0.0625 (-0.1875) | -0.0625 (-0.0625) | -0.0625 (-0.1875) | -0.0625 (-0.3125) | -0.0625 (-0.1875) | -0.0625 | -0.0625 |
+| energy (fJ) | at most 150 | 387.4 (357.5), missed | 390.4 (359.6), missed | | | | | | |
 
 The delay is the slower of +1 mV and -1 mV, and the -1 mV decision is the slower one at every point. The offset search resolves 0.125 mV.
 
 | row | limit | Vicm 0.6 V | Vicm 0.9 V |
 |---|---|---|---|
-| offset, sigma of 40 samples at tt (mV) | at most 8 | 3.42 (5.34) | 5.38 (6.16) |
-| offset_mean of the same samples (mV) | within ±3 | +0.29 (-0.79) | +0.41 (-1.21) |
-| offset_stretch (mV, stretch) | at most 4 | 3.42, met | 5.38, missed |
+| offset, sigma of 40 samples at tt (mV) | at most 8 | 5.14 (3.42) | 6.50 (5.38) |
+| offset_mean of the same samples (mV) | within ±3 | -0.67 (+0.29) | -0.58 (+0.41) |
+| offset_stretch (mV, stretch) | at most 4 | 5.14, missed | 6.50, missed |
 
-The lowvdd_yield row (tt, VDD 0.81 V, ±30 mV, window 2.0 ns) resolved 40 of 40 samples at Vicm 0.6 V and at 0.81 V. The area row reads 598.26 um2 against 600 um2. The project's own row `offset_load`, with 5 fF on one output and 6 fF on the other in both orders, read -0.0625 mV to -0.3125 mV over the corners and Vicm, inside its ±1 mV bound. Noise and kickback have no bench yet.
+The crossing rows of section Crossings read as follows. `crossing_lowvdd` resolved ±1 mV and ±30 mV within 2 ns at fs, 0 C, 0.81 V at both Vicm. `crossing_wiring` read 1.460 ns at Vicm 0.6 V and 1.441 ns at 0.9 V at ss with the wiring times 1.2, against the delay row's 1.5 ns.
 
-The energy row is missed by a factor of 2.4 and stands in `signoff/pending` with these figures, after the three sizings of the next section. The final sizes cut the energy by 64 fJ and 46 fJ and the offset sigma by 1.9 mV and 0.8 mV, for 13 ps to 60 ps of delay.
+The lowvdd_yield row (tt, VDD 0.81 V, ±30 mV, window 2.0 ns) resolved 40 of 40 samples at Vicm 0.6 V and at 0.81 V. The area row reads 598.26 um2 against 600 um2. The project's own row `offset_load`, with 5 fF on one output and 6 fF on the other in both orders, read -0.0625 mV at every corner and Vicm, inside its ±1 mV bound. Noise and kickback have no bench yet.
+
+The energy row is missed by a factor of 2.6 and stands in `signoff/pending` with these figures, after the three sizings of the next section. The third sizing cut the energy by 64 fJ and 46 fJ and the offset sigma by 1.9 mV and 0.8 mV, for 13 ps to 60 ps of delay. The crossings mend gave back about 30 fJ and 1.1 mV to 1.7 mV of offset sigma, and took 29 ps to 137 ps off the delay.
 
 ## Sizing on the compact layout
 

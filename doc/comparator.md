@@ -237,17 +237,17 @@ The corner also adds 4, 2 and 2 runs to the faults that fail the delay, pattern 
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults` that changes the unit list of one group. The netlist and the layout both take their units from that list, so both views follow the patch, and LVS matches on every faulted copy. The run at commit 9d819b4 gave:
+Each fault is a patch in `tests/faults` that changes the unit list of one group. The netlist and the layout both take their units from that list, so both views follow the patch, and LVS matches on every faulted copy. Each fault runs its row at every corner of the row, `fs_cold` included. The run at commit c87c17c gave:
 
 | entry | change | row | result |
 |---|---|---|---|
-| `ms1_wide` | Ms1 at three times its width | delay | caught: 2.0 ns printed at 6 of the 12 decisions |
-| `ms1_wide_pattern` | the same | pattern | caught: 8 or 9 of 16 at all six points |
-| `input_finger_halved` | unit a0 of Mi+, one 2 um finger, at 1 um | offset_mean | caught: mean +10.03 mV at Vicm 0.6 V and +10.72 mV at 0.9 V |
-| `input_finger_halved_systematic` | the same | offset_systematic | caught: 8.31 mV to 12.81 mV over the corners |
-| `input_finger_halved_sigma` | the same | offset | not caught, a listed miss: sigma 4.32 mV and 5.96 mV |
+| `ms1_wide` | Ms1 at three times its width | delay | caught: 2.0 ns printed at 8 of the 16 decisions |
+| `ms1_wide_pattern` | the same | pattern | caught: 8 of 16 at all eight points |
+| `input_finger_halved` | unit a0 of Mi+, one 2 um finger, at 1 um | offset_mean | caught: mean +9.50 mV at Vicm 0.6 V and +10.97 mV at 0.9 V |
+| `input_finger_halved_systematic` | the same | offset_systematic | caught: 8.31 mV to 13.06 mV over the corners |
+| `input_finger_halved_sigma` | the same | offset | not caught, a listed miss: sigma 5.31 mV and 7.11 mV |
 
-The last entry is the miss of design review R2. `signoff` takes sigma about the sample mean, and the fault moves the sigma by 0.9 mV and 0.6 mV while it moves the mean by about 10 mV. Each unit of the input pair is one finger and its own instance, so no instance is split by the fault.
+The last entry is the miss of design review R2. `signoff` takes sigma about the sample mean, and the fault moves the sigma by 0.2 mV and 0.6 mV while it moves the mean by about 10 mV. Each unit of the input pair is one finger and its own instance, so no instance is split by the fault.
 
 ## Systematic offset on every extraction
 

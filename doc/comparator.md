@@ -271,13 +271,16 @@ The comparator configuration counts its runs against the budget table of the arc
 
 | item | runs, architecture | runs here | transient a run |
 |---|---|---|---|
-| delay, pattern, energy | 6, 6, 2 | 6, 6, 2 | 2 x 3.5 ns, 66 ns, 40 ns |
+| delay, pattern, energy | 6, 6, 2 | 8, 8, 2 | 2 x 3.5 ns, 66 ns, 40 ns |
 | offset Monte Carlo | 80 | 80 | 10 x 2.1 ns |
-| offset_systematic | 6 | 6 | 10 x 2.1 ns |
-| offset_load, the project's row | | 12 | 10 x 2.1 ns |
+| offset_systematic | 6 | 8 | 10 x 2.1 ns |
+| offset_load, the project's row | | 16 | 10 x 2.1 ns |
 | lowvdd_yield | 80 | 80 | 2 x 3.5 ns |
+| crossing_lowvdd, crossing_wiring, the project's rows | | 4, 2 | 2 x 3.5 ns |
 | noise, kickback | 3, 3 | not built | |
-| faults | 172 | 178 | two Monte Carlo reruns of 80, and 6, 6 and 6 |
+| faults | 172 | 184 | two Monte Carlo reruns of 80, and 8, 8 and 8 |
+
+The corner `fs_cold` and the two crossing rows of section Crossings add 2 delay, 2 pattern, 2 offset_systematic, 4 offset_load and 6 crossing runs to the rows, 314 ns of transient in all, and 6 runs to the faults, 188 ns.
 
 The time of an extracted transient follows the resistors of the netlist, most of them on the supplies (design review R14):
 

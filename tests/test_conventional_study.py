@@ -1,3 +1,5 @@
+import hashlib
+import json
 import math
 
 import pytest
@@ -214,3 +216,47 @@ def test_merit_names_the_better_design_in_either_order(monkeypatch, boosted, con
     monkeypatch.setattr(study, "MERIT_VDD", (0.9,))
     assert study.merit_lines({}) == [f"- At 0.9 V the {better} block has the higher figure of merit, 2.0 against "
                                      "1.0 GHz per uW."]
+
+
+# SIGN-OFF INPUTS AGAINST THE BUILD
+
+def signoff_report(tmp_path, files, inputs):
+    for path, text in files.items():
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / path).write_text(text)
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"inputs": inputs}))
+    return report
+
+
+def digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def test_signoff_run_on_the_same_build_passes(tmp_path):
+    files = {"build/gds/block.gds": "layout", "build/netlist/block.spice": "netlist"}
+    inputs = {path: digest(text) for path, text in files.items()} | {"kazprim/benches/delay.sp": digest("other")}
+    assert study.built_misses(signoff_report(tmp_path, files, inputs), tmp_path) == []
+
+
+@pytest.mark.parametrize("changed", ["build/gds/block.gds", "build/netlist/block.spice"])
+def test_signoff_run_on_another_build_is_named(tmp_path, changed):
+    files = {"build/gds/block.gds": "layout", "build/netlist/block.spice": "netlist"}
+    inputs = {path: digest(text) for path, text in files.items()}
+    files[changed] = "rebuilt"
+    assert study.built_misses(signoff_report(tmp_path, files, inputs), tmp_path) == [changed]
+
+
+def test_signoff_run_whose_layout_is_gone_is_named(tmp_path):
+    inputs = {"build/gds/block.gds": digest("layout")}
+    assert study.built_misses(signoff_report(tmp_path, {}, inputs), tmp_path) == ["build/gds/block.gds"]
+
+
+@pytest.mark.parametrize("text, words", [("{", "no inputs"), ('{"inputs": {"kazprim/benches/delay.sp": "00"}}',
+                                                                "names no layout or netlist")],
+                         ids=["garbled", "no-build"])
+def test_signoff_report_without_built_inputs_fails(tmp_path, text, words):
+    report = tmp_path / "report.json"
+    report.write_text(text)
+    with pytest.raises(study.StudyError, match=words):
+        study.built_misses(report, tmp_path)

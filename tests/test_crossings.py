@@ -102,7 +102,7 @@ KEPT = {"fs 0 C 0.81 V": ("fs_cold", ("low",)), "fs 0 C 0.9 V": ("fs_cold", ("de
 
 
 def test_the_project_keeps_each_mended_crossing():
-    assert crossings.kept_misses(crossings.KEPT, *crossings.configuration()) == []
+    assert crossings.configuration_misses() == []
 
 
 def test_kept_rows_that_run_their_crossings_pass():
@@ -135,5 +135,20 @@ def test_an_unknown_kept_crossing_fails():
 def test_a_garbled_configuration_fails(tmp_path):
     path = tmp_path / "comparator.toml"
     path.write_text("[[corner]\nname = 'fs_cold'\n")
+    with pytest.raises(StudyError, match="unreadable configuration"):
+        crossings.configuration(path)
+
+
+def test_rows_and_corners_of_an_included_file_count(tmp_path):
+    path = tmp_path / "comparator.toml"
+    path.write_text('include = "signoff/comparator.limits.toml"\n'
+                    '[[corner]]\nname = "fs_cold"\nprocess = "fs"\nvdd = 0.9\ntemp = 0\n')
+    assert crossings.configuration_misses(path, {"fs 0 C 0.9 V": ("fs_cold", ("delay",))}) == []
+    assert crossings.configuration_misses(path, {"ss 0 C 0.9 V": ("ss", ("delay",))}) == []
+
+
+def test_a_missing_included_file_fails(tmp_path):
+    path = tmp_path / "comparator.toml"
+    path.write_text('include = "signoff/nokit.limits.toml"\n')
     with pytest.raises(StudyError, match="unreadable configuration"):
         crossings.configuration(path)

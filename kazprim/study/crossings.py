@@ -79,21 +79,24 @@ KEPT = {
 
 
 def configuration(path=CONFIGURATION):
-    """Corners and rows of a configuration and every file that it includes."""
-    corners, rows = {}, {}
+    """Corners and rows of a configuration and of every file that it includes."""
+    corners, rows = [], []
     try:
         with open(path, "rb") as source:
             found = tomllib.load(source)
         included = found.get("include", [])
         for name in [included] if isinstance(included, str) else included:
             more_corners, more_rows = configuration(ROOT / name)
-            corners.update(more_corners)
-            rows.update(more_rows)
+            corners += more_corners
+            rows += more_rows
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise StudyError(f"unreadable configuration {path}: {error}") from error
-    corners.update({corner["name"]: corner for corner in found.get("corner", [])})
-    rows.update({row["name"]: row for row in found.get("spec", [])})
-    return corners, rows
+    return corners + found.get("corner", []), rows + found.get("spec", [])
+
+
+def configuration_misses(path=CONFIGURATION, kept=KEPT):
+    corners, rows = configuration(path)
+    return kept_misses(kept, {corner["name"]: corner for corner in corners}, {row["name"]: row for row in rows})
 
 
 def kept_misses(kept, corners, rows, points=CROSSINGS):
@@ -150,11 +153,7 @@ def scaled_wiring(text, factor, path="extracted netlist"):
 
 def limits_of(path, names):
     """min and max of the named rows of a limits file, by bench figure."""
-    try:
-        with open(path, "rb") as source:
-            rows = tomllib.load(source).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"unreadable limits {path}: {error}") from error
+    rows = configuration(path)[1]
     found = {}
     for name in names:
         matching = [row for row in rows if row.get("name") == name]
@@ -348,7 +347,7 @@ def mended_table(before, run, found):
 
 def report(run, before):
     found = misses(run)
-    broken = kept_misses(KEPT, *configuration())
+    broken = configuration_misses()
     if broken:
         raise StudyError("a kept crossing is not run by its rows: " + "; ".join(broken))
     lines = [

@@ -149,6 +149,6 @@ def test_rows_and_corners_of_an_included_file_count(tmp_path):
 
 def test_a_missing_included_file_fails(tmp_path):
     path = tmp_path / "comparator.toml"
-    path.write_text('include = "signoff/nokit.limits.toml"\n')
+    path.write_text('include = "signoff/missing.limits.toml"\n')
     with pytest.raises(StudyError, match="unreadable configuration"):
         crossings.configuration(path)

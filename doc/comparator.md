@@ -230,10 +230,10 @@ The three crossings are kept as rows of the comparator configuration, so that ea
 | crossing | kept by | runs | transient a run |
 |---|---|---|---|
 | fs 0 C 0.81 V | row `crossing_lowvdd` at the corner `fs_cold`, ±1 mV and ±30 mV within 2 ns at both Vicm | 4 | 2 x 3.5 ns |
-| fs 0 C 0.9 V | the corner `fs_cold` (fs, 0 C, 0.9 V), where every row without corners of its own holds: delay, pattern, offset_systematic and the project's offset_load | 4, 2, 2, 4 | 2 x 3.5 ns, 66 ns, 10 x 2.1 ns, 10 x 2.1 ns |
+| fs 0 C 0.9 V | the corner `fs_cold` (fs, 0 C, 0.9 V), where every row without corners of its own holds: delay, pattern, offset_systematic and the project's offset_load | 2, 2, 2, 4 | 2 x 3.5 ns, 66 ns, 10 x 2.1 ns, 10 x 2.1 ns |
 | ss 0 C 0.9 V, wiring x1.2 | row `crossing_wiring` at the corner ss, both Vicm | 2 | 2 x 3.5 ns |
 
-The corner also adds 2, 2 and 2 runs to the faults that fail the delay, pattern and offset_systematic rows. With these runs the configuration took 29 min 43 s on 2 cores in the CI run at commit c426dfe, against the architecture's 30 minutes (section Sign-off runs and CI time). `signoff` cannot scale the extracted wiring itself, so `crossing_wiring` runs the delay bench through a command bench, `kazprim/benches/wiring.py`, which scales every capacitor of the extracted netlist that `signoff` hands it and leaves the devices and resistors alone. With the factor at 1.0 it read 1.2854 ns to 1.3043 ns at ss and Vicm 0.6 V, and 1.2740 ns to 1.2874 ns at Vicm 0.9 V, the same figures to the last digit as the delay bench in `signoff sim` on the same extraction (exploration at the first mended sizes).
+The corner also adds 2, 2 and 2 runs to the faults that fail the delay, pattern and offset_systematic rows. With these runs the configuration took 29 min 43 s on 2 cores in the CI run at commit c426dfe, against the architecture's 30 minutes (section Sign-off runs and CI time). `signoff` cannot scale the extracted wiring itself, so `crossing_wiring` runs the delay bench through a command bench, `kazprim/benches/wiring.py`, which scales every capacitor of the extracted netlist that `signoff` hands it and leaves the devices and resistors alone. With the factor at 1.0 it read 1.2854 ns to 1.3043 ns at ss and Vicm 0.6 V, and 1.2740 ns to 1.2874 ns at Vicm 0.9 V. The delay bench itself, in `signoff sim` at the same corner, read 1.2857 ns to 1.3040 ns and 1.2745 ns to 1.2868 ns, within 0.6 ps. Each `signoff sim` extracts the layout again, and the extractions differ in small ways (section Systematic offset on every extraction). Both were exploration runs at the first mended sizes.
 
 ## Planted faults
 

@@ -218,9 +218,9 @@ We tried the levers below one at a time and then together. Each candidate was bu
 
 The first row is the crossings run's, and its energy and sigma are those of the signoff run at commit 9d819b4. The row with X 0.45 and M3, M4 at 0.16 um gives the delays of its first exploration and the energy and sigma of a `signoff run` on the same sizes.
 
-- Only a stronger PMOS half together with a lower X decides at fs, 0 C, 0.81 V. Either alone leaves the balanced state stable.
+- Only a stronger PMOS half together with a lower X decides at fs, 0 C, 0.81 V. Either alone makes no decision there.
 - Both raise the latch's share of the offset. With X 0.45 and M3, M4 at 0.16 um the sigma at Vicm 0.9 V reached 8.00 mV, on the offset row's 8 mV. M3 and M4 at 0.18 um read a higher sigma still, 8.69 mV, which we did not trace. Forty samples give a sigma to about ±11 %.
-- The skewed corners pull against each other. A PMOS half strong enough for fs with margin (2 um a finger) leaves ss and sf undecided at 0.81 V, and so does a lower X with wider M7 and M8. A weaker NMOS half slows ss until it no longer decides.
+- The skewed corners pull against each other. A PMOS half strong enough for fs with margin (2 um a finger) leaves ss and sf undecided at 0.81 V, and a lower X with wider M7 and M8 leaves sf undecided. A weaker NMOS half slows ss until it no longer decides.
 - Wider M7 and M8 carry more signal current into OUTP1 and OUTN1 and take the offset back, at some cost in the fs decision at 0.81 V. At 2.75 um a finger every crossing decides, and the sigma at Vicm 0.9 V is 6.49 mV.
 
 We kept the last row. Its slowest 1 mV decision at 0.81 V is 1.955 ns at fs, 0 C, Vicm 0.6 V, inside the 2 ns compare phase by 45 ps, so the margin at the crossings is small. It costs about 30 fJ against the third sizing, on an energy row that is missed already. The crossings report gives every point at these sizes.

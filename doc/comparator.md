@@ -233,7 +233,7 @@ The three crossings are kept as rows of the comparator configuration, so that ea
 | fs 0 C 0.9 V | the corner `fs_cold` (fs, 0 C, 0.9 V), where every row without corners of its own holds: delay, pattern, offset_systematic and the project's offset_load | 2, 2, 2, 4 | 2 x 3.5 ns, 66 ns, 10 x 2.1 ns, 10 x 2.1 ns |
 | ss 0 C 0.9 V, wiring x1.2 | row `crossing_wiring` at the corner ss, both Vicm | 2 | 2 x 3.5 ns |
 
-The corner also adds 2, 2 and 2 runs to the faults that fail the delay, pattern and offset_systematic rows. With these runs the configuration took 29 min 43 s on 2 cores in the CI run at commit c426dfe, against the architecture's 30 minutes (section Sign-off runs and CI time). `signoff` cannot scale the extracted wiring itself, so `crossing_wiring` runs the delay bench through a command bench, `kazprim/benches/wiring.py`, which scales every capacitor of the extracted netlist that `signoff` hands it and leaves the devices and resistors alone. With the factor at 1.0 it read 1.2854 ns to 1.3043 ns at ss and Vicm 0.6 V, and 1.2740 ns to 1.2874 ns at Vicm 0.9 V. The delay bench itself, in `signoff sim` at the same corner, read 1.2857 ns to 1.3040 ns and 1.2745 ns to 1.2868 ns, within 0.6 ps. Each `signoff sim` extracts the layout again, and the extractions differ in small ways (section Systematic offset on every extraction). Both were exploration runs at the first mended sizes.
+The corner also adds 2, 2 and 2 runs to the faults that fail the delay, pattern and offset_systematic rows. With these runs the configuration took 29 min 43 s and 32 min 22 s on 2 cores in two CI runs, against the architecture's 30 minutes (section Sign-off runs and CI time). `signoff` cannot scale the extracted wiring itself, so `crossing_wiring` runs the delay bench through a command bench, `kazprim/benches/wiring.py`, which scales every capacitor of the extracted netlist that `signoff` hands it and leaves the devices and resistors alone. With the factor at 1.0 it read 1.2854 ns to 1.3043 ns at ss and Vicm 0.6 V, and 1.2740 ns to 1.2874 ns at Vicm 0.9 V. The delay bench itself, in `signoff sim` at the same corner, read 1.2857 ns to 1.3040 ns and 1.2745 ns to 1.2868 ns, within 0.6 ps. Each `signoff sim` extracts the layout again, and the extractions differ in small ways (section Systematic offset on every extraction). Both were exploration runs at the first mended sizes.
 
 ## Planted faults
 
@@ -291,12 +291,13 @@ The time of an extracted transient follows the resistors of the netlist, most of
 | seven rows, one bulk landing, commit de4a885 | 945, 698 | 552 | 19.0 s | 26 min 3 s: 10 min 24 s rows, 15 min 38 s faults |
 | final sizes, commit 9d819b4 | 856, 614 | 552 | 19.1 s to 21.7 s | 20 min 47 s: 8 min 46 s rows, 12 min 0 s faults |
 | mended for the crossings, commit c426dfe | 856, 614 | 552 | 23 s to 29 s | 29 min 43 s: 12 min 17 s rows, 17 min 26 s faults |
+| the same sizes, commit b382d7f | 856, 614 | 552 | 23 s to 33 s | 32 min 22 s: 13 min 15 s rows, 19 min 7 s faults |
 
 - The pattern runs were timed with the project's pattern deck at tt and Vicm 0.6 V, one ngspice thread on a core of its own, while other runs used other cores. The first layout's figure is the architecture's. The time moves with the machine's load: the same deck on the netlist of commit de4a885 took 24.0 s inside the extraction spread study, with six runs at once. With the supply resistors shorted the first seven-row netlist took 9.9 s, so the supplies still cost about half of the run.
-- The final sizes' pattern runs were timed inside the extraction spread study, with two runs at once, at commits 9d819b4 and 2a52f7e. The mended sizes' runs are the eight pattern runs of the CI run at commit c426dfe, two at once.
+- The final sizes' pattern runs were timed inside the extraction spread study, with two runs at once, at commits 9d819b4 and 2a52f7e. The mended sizes' runs are the eight pattern runs of the CI runs at commits c426dfe and b382d7f, two at once.
 - The configuration times are those of `signoff run signoff/comparator.toml` on 2 cores of their own (`taskset -c 0,1` up to commit de4a885, `taskset -c 6,7` at commit 9d819b4) on a clean clone at each commit. The primitives configuration took 15 s and `make` 20 s in the run at commit de4a885.
-- The configuration at commit c426dfe was timed inside `.ci/run` on a clean clone with an empty HOME, on 2 cores of its own (`taskset -c 6,7`), which took 38 min 9 s in all.
-- The comparator configuration stands 17 s under the architecture's 30 minutes. The mended sizes run each transient about 30 % longer on a netlist of the same size, and the corner `fs_cold` and the crossing rows add about a tenth to the simulated time of the rows. The extraction misses its 600-resistor goal with 856.
+- The configurations at commits c426dfe and b382d7f were timed inside `.ci/run` on a clean clone with an empty HOME, on 2 cores of their own (`taskset -c 6,7`) with the rest of the machine mostly idle, which took 38 min 9 s and 40 min 36 s in all. The two commits differ in documents and tests only, so the 2 min 39 s between them is the machine's own spread.
+- The comparator configuration took 29 min 43 s and then 32 min 22 s, so it stands at the architecture's 30 minutes and past it in the second run. This is a budget fault, left open. The mended sizes run each transient about 30 % longer on a netlist of the same size, and the corner `fs_cold` and the crossing rows add about a tenth to the simulated time of the rows. The extraction misses its 600-resistor goal with 856.
 
 ## Not done yet
 
@@ -304,6 +305,6 @@ The time of an extracted transient follows the resistors of the netlist, most of
 - Every inner net is over its wiring budget, see Wiring against its budget. The budgets were not moved, since no sizing met the R11 targets with other numbers after extraction.
 - The aspect ratio is 2.20 to 1, against the architecture's 2:1. The height is set by the track stacks, and the two shield tracks added 0.82 um. Inside the 600 um2 of the area row, 2:1 needs a height of at most 34.6 um, 1.6 um lower than now. Tracks of two nets share a height only where their contacts do not interleave, which the ABBA groups prevent for every differential pair. We tried sharing CLKD and CLKB in the two clock rows, which saves two heights, but the CLKB gate track cannot then reach a strap without crossing CLK's contacts (exploration before commit e4e59a1, not kept).
 - The 600-resistor goal of the extraction is missed with 856.
-- The comparator configuration takes 29 min 43 s on 2 cores, 17 s inside the architecture's 30 minutes, so any further row or corner needs time won back in the benches or the extraction first.
+- The comparator configuration took 29 min 43 s and 32 min 22 s on 2 cores in two CI runs of the same sizes, past the architecture's 30 minutes in the second. The budget fault is not mended. The extraction's 856 resistors, against the goal of 600, are the layout's lever, and the offset search's 2.1 ns a step, which the two Monte Carlo reruns of the faults repeat 1,600 times, the benches' largest.
 - The 1 mV decision at fs, 0 C, 0.81 V lies 45 ps inside the compare phase, the smallest margin of the crossings (section Crossings).
 - The noise and kickback benches.

@@ -152,3 +152,22 @@ def test_a_missing_included_file_fails(tmp_path):
     path.write_text('include = "signoff/missing.limits.toml"\n')
     with pytest.raises(StudyError, match="unreadable configuration"):
         crossings.configuration(path)
+
+
+# MENDED TABLE
+
+def point(label, delay):
+    primitives = {"pair_match": 0.0, "mirror_ratio": 0.0, "moscap_value": 0.0}
+    return {"label": label, "vdd": 0.9, "boosted": figures(delay), "conventional": figures(), "primitives": primitives}
+
+
+def test_mended_table_gives_both_runs_and_what_keeps_each():
+    before = {"points": [point("fs 0 C 0.9 V", (1.2, 1.619)), point("ff 0 C 0.9 V", (0.8, 0.9))]}
+    run = {"points": [point("fs 0 C 0.9 V", (1.2, 1.3)), point("ff 0 C 0.9 V", (0.8, 1.6))]}
+    rows = crossings.mended_table(before, run, crossings.misses(run))[2:]
+    assert rows == [
+        "| ff 0 C 0.9 V | met | delay 1.600 ns past 1.5 ns at Vicm 0.6 V; delay 1.600 ns past 1.5 ns at Vicm 0.9 V "
+        "| no row |",
+        "| fs 0 C 0.9 V | delay 1.619 ns past 1.5 ns at Vicm 0.6 V; delay 1.619 ns past 1.5 ns at Vicm 0.9 V | met "
+        "| delay at the corner fs_cold |",
+    ]

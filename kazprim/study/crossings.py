@@ -340,7 +340,7 @@ def mended_table(before, run, found):
             corner, names = KEPT[label]
             kept = f"{', '.join(names)} at the corner {corner}"
         else:
-            kept = "nothing, listed in the pending list"
+            kept = "no row"
         lines.append(f"| {label} | {then} | {now} | {kept} |")
     return lines
 

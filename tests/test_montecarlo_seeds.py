@@ -12,8 +12,8 @@ NETLIST = ROOT / "build" / "netlist" / "boosted_comparator.spice"
 
 PARAMETERS = ".param vdd=0.9 vicm=0.6"
 SEARCH_RESOLUTION_MV = 0.125
-PROBE = "  let thresholds[step] = @n.xdut.xmi.xa0.nsg13_lv_nmos[vto]"
-TRANSIENT = "  tran 10p 2.1n"
+PROBE = "  let thresholds[cycle] = @n.xdut.xmi.xa0.nsg13_lv_nmos[vto]"
+READING = "  let output = v(outp) - v(outn)"
 ALTER = "  alter vdp dc = $&input\n"
 FIGURES = ["vos_mv", "threshold_first", "threshold_last"]
 
@@ -99,7 +99,7 @@ def test_copy_is_the_bench_with_the_probe_added():
 
     copy_loop = loop(copy)
     assert [line for line in copy_loop if "threshold" not in line] == loop(bench)
-    assert copy_loop[copy_loop.index(TRANSIENT) + 1] == PROBE
+    assert copy_loop[copy_loop.index(READING) + 1] == PROBE
 
 
 def test_copy_finds_the_bench_offset(offsets, probed):
@@ -109,7 +109,7 @@ def test_copy_finds_the_bench_offset(offsets, probed):
 
 # THRESHOLD ACROSS THE SEARCH
 # vto is the zero-bias threshold of the PSP instance, so it carries the mismatch draw and not
-# the bias at 2.1 ns, which moves vth by a few microvolts from step to step.
+# the bias at each decision, which moves vth by a few microvolts from step to step.
 
 @pytest.mark.parametrize("seed", [1, 2])
 def test_threshold_is_the_same_at_the_first_and_last_step(probed, seed):

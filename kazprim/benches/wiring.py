@@ -11,7 +11,7 @@ from .spice import SimulationError, run_deck
 BENCHES = Path(__file__).resolve().parent
 
 # Each bench that runs with scaled wiring, with the figure it prints and how often.
-FIGURES = {"delay": ("delay_ns", 2)}
+FIGURES = {"delay_continuous": ("delay_ns", 16)}
 
 
 class BenchError(RuntimeError):

@@ -713,6 +713,8 @@ def report(run):
         "",
         "- Both designs after extraction (`signoff extract`), with the comparator's own benches and the design's "
         "cell in place.",
+        "- The delays are taken with an ideal 30 ps CLK edge at the pin, each the first decision after the DC "
+        "operating point.",
         f"- **Supply sweep.** VDD from {SWEEP_VDD[0]:g} V to {SWEEP_VDD[-1]:g} V in 0.05 V steps at "
         f"{' and '.join(f'{c} {t} C' for c, t in SWEEP_CORNERS)}, with Vicm = VDD, the thesis's condition at 0.6 V. "
         f"The delay bench runs with a compare phase of {DELAY_COMPARE_NS:g} ns so that a slow decision is still "

@@ -365,6 +365,8 @@ def report(run, before):
         "- At each crossing, for each comparator: the delay bench (±1 mV) and the resolve bench (±30 mV within "
         f"{WINDOW_NS:g} ns) at Vicm 0.6 V and at the upper Vicm, 0.9 V or VDD where VDD is lower, as the 0.81 V "
         "yield row takes it. For the primitives: their characterisation benches.",
+        "- The delays are taken with an ideal 30 ps CLK edge at the pin, each the first decision after the DC "
+        "operating point.",
         "- The blocks have no passive device of their own, so their extracted wiring capacitance stands for the "
         "passives against the transistors: every capacitor of the extracted netlist is scaled, and the devices and "
         "resistors are left alone.",
@@ -378,6 +380,10 @@ def report(run, before):
         "![delay at the crossings](crossings.png)",
         "",
         *block_table(run, "boosted", found),
+        "",
+        f"At {LOW_VDD:g} V the 1 mV figures are of the first decision after the DC operating point with a 30 ps CLK "
+        f"edge. In continuous 250 MHz operation with CLK from `sg13g2_buf_4` the 1 mV decision is not always made "
+        f"within {WINDOW_NS:g} ns at ss and sf, 0 C, and at ss, 85 C, and never at fs, 0 C.",
         "",
         "## Conventional comparator",
         "",

@@ -373,7 +373,8 @@ def monte_carlo(runner, params, vicm, samples=SAMPLES):
 
 FIRST_SIZES = {
     "latch_input.width": 3.0, "latch_pmos.width": 2.0, "latch_pmos.length": 0.2, "switches.nmos_width": 0.75,
-    "switches.nmos_length": 0.2, "delay_inverter.pmos_fingers": 4,
+    "switches.nmos_length": 0.2, "delay_inverter.pmos_fingers": 4, "tail.width": 1.2, "buffer_first.pmos_width": 1.2,
+    "buffer_second.nmos_width": 1.0,
 }
 
 STEPS = [
@@ -408,6 +409,11 @@ STEPS = [
      "X = 0.45 together make it decide (comparator note, section Crossings). Both raise the latch's share of the "
      "offset, which M7 and M8 at 2.75 um take back in part",
      {"latch_pmos.length": 0.16, "switches.nmos_width": 0.675, "latch_input.width": 2.75}),
+    ("continuous operation", "in continuous 250 MHz operation the offset at Vicm 0.9 V came near 8 mV and the 1 mV "
+     "decision at ss with the wiring times 1.2 past 1.5 ns. A narrower tail lets the first stage integrate longer "
+     "before the latch fires, which cuts the latch pairs' share of the offset, and faster buffers win back the "
+     "delay and the margin at fs, 0 C, 0.81 V (comparator note, section Operation)",
+     {"tail.width": 1.15, "buffer_first.pmos_width": 1.5, "buffer_second.nmos_width": 1.5}),
 ]
 
 VARIANTS = {

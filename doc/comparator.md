@@ -7,7 +7,7 @@
 | port | direction | description |
 |---|---|---|
 | INP, INN | input | differential input, common mode 0.6 V to 0.9 V |
-| CLK | input | comparison when high, reset when low |
+| CLK | input | comparison when high, reset when low; the delay figures are taken with an ideal 30 ps edge at the pin, and CLK must come from `sg13g2_buf_4` or a stronger driver, since from `sg13g2_buf_1` the delay at ss misses 1.5 ns |
 | OUTP, OUTN | output | buffered latch nodes, high in reset; OUTN falls when INP > INN |
 | VDD, VSS | supply | 0.9 V nominal |
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kazprim was reviewed before any design work, a second review of the plan followed, and a third after the first layout. These tables hold every finding of the three, in our own words, with the fix and the test or run that covers it. A row whose covering test is not built yet says so, and the part it needs stands in ``signoff/pending``.
+The plan of kazprim was reviewed before any design work, a second review of the plan followed, and a third after the first layout. These tables hold every finding of the three, in our own words, with the fix and the test or run that covers it, and the last table the findings raised against the signed-off block. A row whose covering test is not built yet says so, and the part it needs stands in ``signoff/pending``.
 
 First review
 ------------
@@ -129,3 +129,21 @@ The plan was reviewed a third time after the first layout was measured, and it g
      - Medium
      - Each pair's bound is a third of the 0.5 mV left for capacitance, 0.167 mV.
      - ``kazprim/checks/capacitance.py`` takes a third of half the limit. ``tests/test_capacitance.py`` adds a capacitor just past the new bound to each of the six nets in turn, which fails, and one just inside, which passes. On the extraction of commit 9d819b4, with the bounds of the offset budget's run at commit 80f700d, DIP and DIN differ by 0.026 fF against 0.067 fF, LP and LN by 0.061 fF against 0.231 fF, and OUTP1 and OUTN1 by 0.138 fF against 0.340 fF.
+
+Findings after sign-off
+-----------------------
+
+Findings raised against the signed-off block, each in one row with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Row
+     - Finding and fix
+   * - F1
+     - The offset search started each step from the operating point and read low. It now decides at 250 MHz after a warm-up cycle, ``offset_large_sample`` holds 80 samples, and a 1.15 um tail cuts the latch's share.
+   * - F2
+     - ``crossing_wiring`` timed only the first decision, and later ones at 250 MHz took 1.544 ns. It now times 16 decisions, and faster output buffers bring the slowest to 1.442 ns.
+   * - F3
+     - The delay figures named no CLK drive, and the 1 mV claims at 0.81 V held only for the first decision. The notes and reports now name the 30 ps edge, ``sg13g2_buf_4`` and the continuous-operation misses.

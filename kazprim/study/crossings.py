@@ -382,8 +382,10 @@ def report(run, before):
         *block_table(run, "boosted", found),
         "",
         f"At {LOW_VDD:g} V the 1 mV figures are of the first decision after the DC operating point with a 30 ps CLK "
-        f"edge. In continuous 250 MHz operation with CLK from `sg13g2_buf_4` the 1 mV decision is not always made "
-        f"within {WINDOW_NS:g} ns at ss and sf, 0 C, and at ss, 85 C, and never at fs, 0 C.",
+        "edge. In continuous 250 MHz operation with CLK from `sg13g2_buf_4`, the 16 decisions of the continuous "
+        "delay bench at each Vicm were made within the compare phase in every cycle at sf, 0 C, in half of the cycles "
+        "at ss, 0 C and at ss, 85 C, and only in the first cycle at fs, 0 C (exploration at commit 1057776, the sizes "
+        "of this run).",
         "",
         "## Conventional comparator",
         "",

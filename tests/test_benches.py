@@ -75,14 +75,16 @@ def test_delay_prints_both_signs(delay_clean):
     assert all(0 < value < DELAY_LIMIT_NS for value in delay_clean)
 
 
+# The inputs alternate in sign, so a shift of 20 mV turns every other decision the wrong way.
+@pytest.mark.parametrize("bench, count", [("delay", 2), ("delay_continuous", 16)])
 @pytest.mark.parametrize("millivolts, wrong", [(20, 0), (-20, 1)])
-def test_delay_of_a_wrong_decision_is_the_compare_phase(tmp_path, millivolts, wrong):
-    folder = run(deck("delay", NOMINAL, "wrapped_comparator"), shifted(tmp_path / "cell", millivolts),
+def test_a_wrong_decision_is_the_compare_phase(tmp_path, bench, count, millivolts, wrong):
+    folder = run(deck(bench, NOMINAL, "wrapped_comparator"), shifted(tmp_path / "cell", millivolts),
                  tmp_path / "run")
     values = printed(folder, "delay_ns")
-    assert len(values) == 2
-    assert values[wrong] == pytest.approx(COMPARE_PHASE_NS, abs=1e-3)
-    assert 0 < values[1 - wrong] < DELAY_LIMIT_NS
+    assert len(values) == count
+    assert values[wrong::2] == [pytest.approx(COMPARE_PHASE_NS, abs=1e-3)] * (count // 2)
+    assert all(0 < value < DELAY_LIMIT_NS for value in values[1 - wrong::2])
 
 
 # CONTINUOUS DELAY
@@ -101,16 +103,6 @@ def test_continuous_delay_prints_every_decision(continuous_clean):
 def test_continuous_first_decision_is_the_delay_benchs(continuous_clean, delay_clean):
     # Both start from the operating point with the same clock and +1 mV, so the first decisions agree.
     assert continuous_clean[0] == pytest.approx(delay_clean[0], abs=2e-3)
-
-
-@pytest.mark.parametrize("millivolts, wrong", [(20, 0), (-20, 1)])
-def test_continuous_wrong_decisions_are_the_compare_phase(tmp_path, millivolts, wrong):
-    folder = run(deck("delay_continuous", NOMINAL, "wrapped_comparator"), shifted(tmp_path / "cell", millivolts),
-                 tmp_path / "run")
-    values = printed(folder, "delay_ns")
-    assert len(values) == 16
-    assert values[wrong::2] == [pytest.approx(COMPARE_PHASE_NS, abs=1e-3)] * 8
-    assert all(0 < value < DELAY_LIMIT_NS for value in values[1 - wrong::2])
 
 
 # RESOLVE

@@ -156,7 +156,7 @@ The delay figures are taken with an ideal 30 ps CLK edge at the pin. CLK is to c
 | offset_large_sample, sigma of 80 samples at tt (mV) | at most 8 | | 6.94 |
 | offset_stretch (mV, stretch) | at most 4 | 5.43, missed | 7.28, missed |
 
-The first 40 samples of `offset_large_sample` are the offset row's own, and the second 40 read 6.67 mV in the project's own run of the same seeds (exploration before commit 1057776). A sigma from 80 samples has a standard error of about 8 %. A change of layout reorders the extracted devices and deals the samples anew, so the sigma moves by that much between layouts even where the sizes that matter are the same.
+The first 40 samples of `offset_large_sample` are the offset row's own. The project's own run of the same seeds on its own extraction gave 7.28 mV for the first 40, as `signoff` did, and 6.67 mV for the second 40 (exploration before commit 1057776). A sigma from 80 samples has a standard error of about 8 %. A change of layout reorders the extracted devices and deals the samples anew, so the sigma moves by that much between layouts even where the sizes that matter are the same.
 
 The crossing rows of section Crossings read as follows. `crossing_lowvdd` resolved ±1 mV and ±30 mV within 2 ns at fs, 0 C, 0.81 V at both Vicm. It holds only for the first decision after the DC operating point with a 30 ps CLK edge. In continuous operation at 250 MHz the 1 mV decision at fs, 0 C, 0.81 V and Vicm 0.81 V is not made within 2 ns after the first cycle; ±30 mV is. `crossing_wiring`, the slowest of 16 decisions at 250 MHz at ss with the wiring times 1.2, read 1.392 ns at Vicm 0.6 V and 1.442 ns at 0.9 V, against the delay row's 1.5 ns.
 

@@ -230,7 +230,7 @@ The first row is the crossings run's, and its energy and sigma are those of the 
 - Only a stronger PMOS half together with a lower X decides at fs, 0 C, 0.81 V. Either alone makes no decision there.
 - Both raise the latch's share of the offset. With X 0.45 and M3, M4 at 0.16 um the sigma at Vicm 0.9 V reached 8.00 mV, on the offset row's 8 mV. M3 and M4 at 0.18 um read a higher sigma still, 8.69 mV, which we did not trace. Forty samples give a sigma to about ±11 %.
 - The skewed corners pull against each other. A PMOS half strong enough for fs with margin (2 um a finger) leaves ss and sf undecided at 0.81 V, and a lower X with wider M7 and M8 leaves sf undecided. A weaker NMOS half slows ss until it no longer decides.
-- Wider M7 and M8 carry more signal current into OUTP1 and OUTN1 and take the offset back, at some cost in the fs decision at 0.81 V. At 2.75 um a finger every crossing decides, and the sigma at Vicm 0.9 V is 6.49 mV.
+- Wider M7 and M8 carry more signal current into OUTP1 and OUTN1 and take the offset back, at some cost in the fs decision at 0.81 V. At 2.75 um a finger every crossing decided, and the sigma at Vicm 0.9 V read 6.49 mV by the search from the operating point.
 
 We kept the last row, and the block now adds the tail and buffers of section Operation. `crossing_lowvdd` holds only for the first decision after the DC operating point with a 30 ps CLK edge. In continuous operation at 250 MHz with the same edge, the 1 mV decision at fs, 0 C, 0.81 V is made within 2 ns in every cycle at Vicm 0.6 V, but only in the first of 16 at Vicm 0.81 V, and ±30 mV is made in every cycle (exploration at commit 1057776). The crossings mend cost about 30 fJ against the third sizing, on an energy row that is missed already. The crossings report gives every point at these sizes.
 
@@ -240,9 +240,9 @@ The three crossings are kept as rows of the comparator configuration, so that ea
 |---|---|---|---|
 | fs 0 C 0.81 V | row `crossing_lowvdd` at the corner `fs_cold`, ±1 mV and ±30 mV within 2 ns at both Vicm | 4 | 2 x 3.5 ns |
 | fs 0 C 0.9 V | the corner `fs_cold` (fs, 0 C, 0.9 V), where every row without corners of its own holds: delay, pattern, offset_systematic and the project's offset_load | 2, 2, 2, 4 | 2 x 3.5 ns, 66 ns, 10 x 2.1 ns, 10 x 2.1 ns |
-| ss 0 C 0.9 V, wiring x1.2 | row `crossing_wiring` at the corner ss, both Vicm | 2 | 2 x 3.5 ns |
+| ss 0 C 0.9 V, wiring x1.2 | row `crossing_wiring` at the corner ss, both Vicm, every decision of 16 at 250 MHz | 2 | 64 ns |
 
-The corner also adds 2, 2 and 2 runs to the faults that fail the delay, pattern and offset_systematic rows. With these runs the configuration took 29 min 43 s and 32 min 22 s on 2 cores in two CI runs, against the architecture's 30 minutes (section Sign-off runs and CI time). `signoff` cannot scale the extracted wiring itself, so `crossing_wiring` runs the delay bench through a command bench, `kazprim/benches/wiring.py`, which scales every capacitor of the extracted netlist that `signoff` hands it and leaves the devices and resistors alone. With the factor at 1.0 it read 1.2854 ns to 1.3043 ns at ss and Vicm 0.6 V, and 1.2740 ns to 1.2874 ns at Vicm 0.9 V. The delay bench itself, in `signoff sim` at the same corner, read 1.2857 ns to 1.3040 ns and 1.2745 ns to 1.2868 ns, within 0.6 ps. Each `signoff sim` extracts the layout again, and the extractions differ in small ways (section Systematic offset on every extraction). Both were exploration runs at the first mended sizes.
+The corner also adds 2, 2 and 2 runs to the faults that fail the delay, pattern and offset_systematic rows. `signoff` cannot scale the extracted wiring itself, so `crossing_wiring` runs the continuous delay bench, `kazprim/benches/delay_continuous.sp`, through a command bench, `kazprim/benches/wiring.py`, which scales every capacitor of the extracted netlist that `signoff` hands it and leaves the devices and resistors alone. The continuous bench times each of 16 decisions at 250 MHz on alternating ±1 mV, the input switched in the middle of each reset phase. Its first decision starts from the DC operating point with the clock and input of the delay bench, and `tests/test_benches.py` holds the two within 2 ps of each other. When the command bench still ran the delay bench, at factor 1.0 it read 1.2854 ns to 1.3043 ns at ss and Vicm 0.6 V, and 1.2740 ns to 1.2874 ns at Vicm 0.9 V, against 1.2857 ns to 1.3040 ns and 1.2745 ns to 1.2868 ns from the delay bench itself in `signoff sim`, within 0.6 ps (exploration runs at the first mended sizes).
 
 ## Planted faults
 

@@ -13,6 +13,9 @@ INSTANCE = "xdut inp inn clk outp outn vdd 0 boosted_comparator"
 NOMINAL = "vdd=0.9 vicm=0.6 window_ns=2.0"
 LOW_SUPPLY = "vdd=0.81 vicm=0.6 window_ns=2.0"
 
+DRIVER = "xdriver clk pulse driver 0 sg13g2_buf_4"
+IDEAL_CLOCK = "vclk clk 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n)"
+
 DELAY_LIMIT_NS = 1.5
 COMPARE_PHASE_NS = 2.0
 SEARCH_RESOLUTION_MV = 0.125
@@ -76,14 +79,16 @@ def test_delay_prints_both_signs(delay_clean):
 
 
 # The inputs alternate in sign, so a shift of 20 mV turns every other decision the wrong way.
-@pytest.mark.parametrize("bench, count", [("delay", 2), ("delay_continuous", 16)])
+# The clock driver of the continuous bench falls sooner than it rises, so CLK is high at its pin
+# for about 16 ps less than the 2 ns of the ideal clock.
+@pytest.mark.parametrize("bench, count, tolerance", [("delay", 2, 1e-3), ("delay_continuous", 16, 0.03)])
 @pytest.mark.parametrize("millivolts, wrong", [(20, 0), (-20, 1)])
-def test_a_wrong_decision_is_the_compare_phase(tmp_path, bench, count, millivolts, wrong):
+def test_a_wrong_decision_is_the_compare_phase(tmp_path, bench, count, tolerance, millivolts, wrong):
     folder = run(deck(bench, NOMINAL, "wrapped_comparator"), shifted(tmp_path / "cell", millivolts),
                  tmp_path / "run")
     values = printed(folder, "delay_ns")
     assert len(values) == count
-    assert values[wrong::2] == [pytest.approx(COMPARE_PHASE_NS, abs=1e-3)] * (count // 2)
+    assert values[wrong::2] == [pytest.approx(COMPARE_PHASE_NS, abs=tolerance)] * (count // 2)
     assert all(0 < value < DELAY_LIMIT_NS for value in values[1 - wrong::2])
 
 
@@ -100,9 +105,21 @@ def test_continuous_delay_prints_every_decision(continuous_clean):
     assert all(0 < value < DELAY_LIMIT_NS for value in continuous_clean)
 
 
-def test_continuous_first_decision_is_the_delay_benchs(continuous_clean, delay_clean):
-    # Both start from the operating point with the same clock and +1 mV, so the first decisions agree.
-    assert continuous_clean[0] == pytest.approx(delay_clean[0], abs=2e-3)
+@pytest.fixture(scope="module")
+def continuous_ideal_clock(tmp_path_factory):
+    text = deck("delay_continuous", NOMINAL)
+    assert text.count(DRIVER) == 1, "the continuous delay bench's clock driver has changed"
+    folder = run(text.replace(DRIVER, IDEAL_CLOCK), NETLIST, tmp_path_factory.mktemp("ideal") / "run")
+    return printed(folder, "delay_ns")
+
+
+def test_continuous_first_decision_is_the_delay_benchs(continuous_ideal_clock, delay_clean):
+    # With the delay bench's clock both start from the operating point on +1 mV, so the first decisions agree.
+    assert continuous_ideal_clock[0] == pytest.approx(delay_clean[0], abs=2e-3)
+
+
+def test_the_clock_driver_slows_the_decision(continuous_clean, continuous_ideal_clock):
+    assert continuous_clean[0] > continuous_ideal_clock[0] + 0.01
 
 
 # RESOLVE

@@ -1,4 +1,4 @@
-delay_continuous: decision delay of each of 16 decisions on alternating +1 mV and -1 mV at 250 MHz
+delay_continuous: decision delay of each of 16 decisions on alternating +1 mV and -1 mV at 250 MHz, CLK from sg13g2_buf_4
 
 * COMPARATOR
 xdut inp inn clk outp outn vdd 0 boosted_comparator
@@ -6,8 +6,13 @@ cp outp 0 5f
 cn outn 0 5f
 
 * SUPPLY AND CLOCK
+* CLK comes from the kit's sg13g2_buf_4 on a supply of its own, as the Ports table asks of a user.
+* The kit's .spiceinit puts the standard cells' folder on the source path.
+.include sg13g2_stdcell.spice
 vsupply vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n)
+vdriver driver 0 {vdd}
+vpulse pulse 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+xdriver clk pulse driver 0 sg13g2_buf_4
 
 * INPUTS
 * +1 mV in even cycles and -1 mV in odd ones, switched in the middle of each reset phase

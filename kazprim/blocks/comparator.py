@@ -21,7 +21,7 @@ class Tail:
 class BoostedComparator:
     tail: Tail = Tail(width=1.15)
     input_pair: PairAbba = PairAbba(width=2.0, length=0.26, fingers=1, units=4, ring=False)
-    reset_pair: PairAbba = PairAbba(model="sg13_lv_pmos", width=0.5, length=0.13, fingers=1, units=2,
+    reset_pair: PairAbba = PairAbba(model="sg13_lv_pmos", width=0.75, length=0.13, fingers=1, units=2,
                                     ring=False, shared_gate=True)
     latch_input: PairAbba = PairAbba(width=2.75, length=0.13, fingers=2, units=2, ring=False)
     latch_nmos: PairAbba = PairAbba(width=1.5, length=0.13, fingers=2, units=2, ring=False)
@@ -32,7 +32,7 @@ class BoostedComparator:
     clock_inverter: Inverter = Inverter(nmos_width=1.5, nmos_fingers=2, pmos_width=1.0, ring=False)
     delay_inverter: Inverter = Inverter(nmos_width=1.0, pmos_width=1.5, pmos_fingers=2, ring=False)
     buffer_first: Inverter = Inverter(nmos_width=0.6, pmos_width=1.5, matched=True, ring=False)
-    buffer_second: Inverter = Inverter(nmos_width=1.5, pmos_width=2.0, ring=False)
+    buffer_second: Inverter = Inverter(nmos_width=2.75, pmos_width=2.0, ring=False)
 
 
 # DEVICE TABLE

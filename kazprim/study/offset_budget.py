@@ -374,7 +374,7 @@ def monte_carlo(runner, params, vicm, samples=SAMPLES):
 FIRST_SIZES = {
     "latch_input.width": 3.0, "latch_pmos.width": 2.0, "latch_pmos.length": 0.2, "switches.nmos_width": 0.75,
     "switches.nmos_length": 0.2, "delay_inverter.pmos_fingers": 4, "tail.width": 1.2, "buffer_first.pmos_width": 1.2,
-    "buffer_second.nmos_width": 1.0,
+    "buffer_second.nmos_width": 1.0, "reset_pair.width": 0.5,
 }
 
 STEPS = [
@@ -414,6 +414,11 @@ STEPS = [
      "before the latch fires, which cuts the latch pairs' share of the offset, and faster buffers win back the "
      "delay and the margin at fs, 0 C, 0.81 V (comparator note, section Operation)",
      {"tail.width": 1.15, "buffer_first.pmos_width": 1.5, "buffer_second.nmos_width": 1.5}),
+    ("CLK from sg13g2_buf_4", "with CLK from the kit's sg13g2_buf_4 the 1 mV decision at ss with the wiring times "
+     "1.2 came past 1.5 ns. A wider reset pair leaves DIP and DIN nearer VDD after each decision, so the next "
+     "decision starts with less of the last one's sign, and a wider second buffer NMOS pulls the deciding output "
+     "down sooner (comparator note, section Operation)",
+     {"reset_pair.width": 0.75, "buffer_second.nmos_width": 2.75}),
 ]
 
 VARIANTS = {

@@ -383,9 +383,10 @@ def report(run, before):
         "",
         f"At {LOW_VDD:g} V the 1 mV figures are of the first decision after the DC operating point with a 30 ps CLK "
         "edge. In continuous 250 MHz operation with CLK from `sg13g2_buf_4`, the 16 decisions of the continuous "
-        "delay bench at each Vicm were made within the compare phase in every cycle at sf, 0 C, in half of the cycles "
-        "at ss, 0 C and at ss, 85 C, and only in the first cycle at fs, 0 C (exploration at commit 1057776, the sizes "
-        "of this run).",
+        "delay bench at each Vicm were made within the compare phase in every cycle at sf, 0 C, at ss, 0 C and at ss, "
+        "85 C. At fs, 0 C they were made in every cycle at Vicm 0.81 V, and at 0.6 V in every cycle but the first, "
+        "which started from the DC operating point and was not made before CLK fell (exploration at commit f7e5625, "
+        "the sizes of this run).",
         "",
         "## Conventional comparator",
         "",

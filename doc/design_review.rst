@@ -147,3 +147,5 @@ Findings raised against the signed-off block, each in one row with its fix.
      - ``crossing_wiring`` timed only the first decision, and later ones at 250 MHz took 1.544 ns. It now times 16 decisions, and faster output buffers bring the slowest to 1.442 ns.
    * - F3
      - The delay figures named no CLK drive, and the 1 mV claims at 0.81 V held only for the first decision. The notes and reports now name the 30 ps edge, ``sg13g2_buf_4`` and the continuous-operation misses.
+   * - F4
+     - ``crossing_wiring`` took CLK from an ideal 30 ps edge, and from ``sg13g2_buf_4`` it read 1.516 ns. Its bench now drives CLK from ``sg13g2_buf_4``, and a wider reset pair and second buffer NMOS bring it to 1.440 ns.

@@ -19,7 +19,7 @@ One frozen parameter object, `BoostedComparator`, holds the parameter object of 
 |---|---|---|---|---|
 | `mt` | single device | Mt | 1.15 um | 0.13 um |
 | `mi` | NMOS `pair_abba`, 4 units of one 2 um finger | Mi+ (A), Mi- (B) | 8 um | 0.26 um |
-| `mr` | PMOS `pair_abba`, shared gate | Mr+ (A), Mr- (B) | 1 um | 0.13 um |
+| `mr` | PMOS `pair_abba`, shared gate | Mr+ (A), Mr- (B) | 1.5 um | 0.13 um |
 | `m78` | NMOS `pair_abba`, units of two fingers | M7 (A), M8 (B) | 11 um | 0.13 um |
 | `m12` | NMOS `pair_abba`, units of two fingers | M1 (A), M2 (B) | 6 um | 0.13 um |
 | `m34` | PMOS `pair_abba`, units of two fingers | M3 (A), M4 (B) | 6 um | 0.16 um |
@@ -27,11 +27,11 @@ One frozen parameter object, `BoostedComparator`, holds the parameter object of 
 | `clkb_inverter` | inverter | CLKB from CLK | NMOS 3 um, PMOS 1 um | 0.13 um |
 | `clkd_inverter` | inverter | CLKD from CLKB | NMOS 1 um, PMOS 3 um | 0.13 um |
 | `buffer_first` | matched inverter pair | LP to LPB, LN to LNB | NMOS 1.2 um, PMOS 3 um | 0.13 um |
-| `buffer_second_a`, `buffer_second_b` | inverter each | LPB to OUTP, LNB to OUTN | NMOS 1.5 um, PMOS 2 um | 0.13 um |
+| `buffer_second_a`, `buffer_second_b` | inverter each | LPB to OUTP, LNB to OUTN | NMOS 2.75 um, PMOS 2 um | 0.13 um |
 
 Every matched group has a dummy at each end of each row, tied to its bulk, and the switches also have one between the two inner units of each row (see the note *Primitives*, section Transmission gate pair). M1 and M2, and M3 and M4, are `pair_abba` groups with their gates on named nets (design review R10). The crossings run through `tgate_pair`. Ms1 and Ms2 are driven from DIN and DIP as the thesis proposes in section 3.3.2. The second buffer stage is a single inverter on each side, its two halves placed at mirror places beside M7 and M8 and beside M3 and M4.
 
-The block was sized twice. The report *Offset budget of the boosted comparator* sized it on the schematic, and the first layout's wiring then forced latch pairs about three times as wide and M7 and M8 four times as wide (commit a1817c8). On the compact layout the block was sized again against all of its rows at once (section Sizing on the compact layout below). The sizes above are the third sizing there, mended for the crossings beyond the three corners (section Crossings below) and then for continuous operation at 250 MHz (section Operation). They hold every binding row after extraction except energy.
+The block was sized twice. The report *Offset budget of the boosted comparator* sized it on the schematic, and the first layout's wiring then forced latch pairs about three times as wide and M7 and M8 four times as wide (commit a1817c8). On the compact layout the block was sized again against all of its rows at once (section Sizing on the compact layout below). The sizes above are the third sizing there, mended for the crossings beyond the three corners (section Crossings below) and then for continuous operation at 250 MHz with CLK from `sg13g2_buf_4` (section Operation). They hold every binding row after extraction except energy.
 
 ## Operation
 
@@ -39,9 +39,13 @@ In reset, Mr+ and Mr- hold DIP and DIN at VDD. M7 and M8 then hold OUTP1 and OUT
 
 The tail keeps the first stage integrating while the latch regenerates, and M7 and M8 are 1.8 times as wide as M1 and M2. At Vicm 0.6 V the input pair is in weak inversion, and the signal current into OUTP1 and OUTN1 outweighs the latch devices' mismatch. At Vicm 0.9 V the first stage gives less gain before the latch fires, so the latch pairs M1, M2 and Ms3, Ms4 weigh more and the offset sigma is highest there. The tail is 1.15 um wide so that the first stage integrates longer before the latch fires, which lowers the latch pairs' share at Vicm 0.9 V.
 
-TAIL floats in reset, and the input pair recharges it only part way within the 2 ns reset phase. In continuous operation each compare phase therefore starts with TAIL lower than at the DC operating point, DIP and DIN fall sooner, and the latch fires with less signal. At Vicm 0.9 V every decision after the first is slower than the first decision after the operating point. The offset bench and the row `crossing_wiring` are therefore taken in continuous 250 MHz operation, each decision after at least one clocked cycle. On an extraction at the sizes before this mend, `crossing_wiring`'s bench at ss with the wiring times 1.2 read 1.418 ns for the first decision and 1.544 ns for the slowest of the 16 at Vicm 0.9 V (exploration runs before commit 1057776).
+TAIL floats in reset, and the input pair recharges it only part way within the 2 ns reset phase. In continuous operation each compare phase therefore starts with TAIL lower than at the DC operating point, DIP and DIN fall sooner, and the latch fires with less signal. At Vicm 0.9 V every decision after the first is slower than the first decision after the operating point. The offset bench and the row `crossing_wiring` are therefore taken in continuous 250 MHz operation, each decision after at least one clocked cycle.
 
-The two buffer stages keep the user's load off LP and LN. The first buffer's PMOS (1.5 um a finger) and the second buffer's NMOS (1.5 um) make the deciding output fall sooner after its latch node, which wins back the delay that the narrower tail costs at fs, 0 C, 0.81 V. Ms3 and Ms4 are 0.16 um long rather than 0.2 um, which keeps the latch regenerating at the fs corner with VDD 0.81 V on the schematic (see Sizing on the compact layout). After extraction that corner also needs M3 and M4 at 0.16 um and Ms3 and Ms4 at 0.45 times the width of M1 (see Crossings).
+After each decision one of DIP and DIN has fallen to VSS and the other part of the way, and the reset pair brings both back to VDD within the reset phase. The reset pair is 0.75 um a finger so that the two start the next compare phase within 0.1 mV of each other at ss, 0 C, with CLK from `sg13g2_buf_4`. A narrower reset leaves the side that fell last lower, and each decision then starts against the last one's sign. At 0.5 um a finger they stood 3.6 mV apart there, and on alternating ±1 mV each decision took about 95 ps longer than on a steady input (exploration at commits 8e98c84 and f7e5625, with the wiring times 1.2).
+
+A real driver's slower CLK edge delays the whole compare phase after CLK crosses VDD/2 at the pin. With CLK from `sg13g2_buf_4` at ss, 0 C, CLK rises in 135 ps (10 to 90 %) at the pin. CLKD then rises 233 ps after CLK against 170 ps with the 30 ps edge, DIP and DIN fall 57 ps later, and the decision comes 67 ps later (exploration at commit f7e5625, with the wiring times 1.2, one decision at Vicm 0.9 V).
+
+The two buffer stages keep the user's load off LP and LN. The first buffer's PMOS (1.5 um a finger) and the second buffer's NMOS (2.75 um, as tall as M7 and M8 beside it in row 4) make the deciding output fall sooner after its latch node. They win back the delay that the narrower tail and the wider reset pair cost at fs, 0 C, 0.81 V. Ms3 and Ms4 are 0.16 um long rather than 0.2 um, which keeps the latch regenerating at the fs corner with VDD 0.81 V on the schematic (see Sizing on the compact layout). After extraction that corner also needs M3 and M4 at 0.16 um and Ms3 and Ms4 at 0.45 times the width of M1 (see Crossings).
 
 ## Layout
 
@@ -72,7 +76,7 @@ Groups that share a net stand next to each other. Mi lies below M7 and M8 and th
 
 ### Floorplan and area
 
-Each row's box is split among its units in proportion to their Activ widths, and what no row covers counts as rings and routing. `make floorplan` printed this table at commit 1057776.
+Each row's box is split among its units in proportion to their Activ widths, and what no row covers counts as rings and routing. `make floorplan` printed this table at commit 3503aa6.
 
 | group | area, um2 | budget, um2 |
 |---|---|---|
@@ -136,33 +140,33 @@ These bounds come from the budget's run at commit 80f700d, on the schematic with
 
 ## Results after extraction
 
-The figures below come from `signoff run signoff/comparator.toml` at commit 1057776, inside `.ci/run` on a clean clone, on the extracted netlist of the seven-row layout at the sizes mended for continuous operation, with nominal models except where samples are named. Each row holds at tt 27 C, ss 0 C and ff 85 C with VDD 0.9 V unless the row names fewer corners, and at the project's corner `fs_cold` (fs, 0 C, 0.9 V) of section Crossings. The figures in brackets are those of the crossings mend, from the run at commit c87c17c.
+The figures below come from `signoff run signoff/comparator.toml` at commit 4011ab5 on a clean clone, on the extracted netlist of the seven-row layout at the sizes mended for CLK from `sg13g2_buf_4`, with nominal models except where samples are named. Each row holds at tt 27 C, ss 0 C and ff 85 C with VDD 0.9 V unless the row names fewer corners, and at the project's corner `fs_cold` (fs, 0 C, 0.9 V) of section Crossings. The figures in brackets are those of the sizes before this mend, from the run at commit 1057776.
 
 | row | limit | tt 0.6 V | tt 0.9 V | ss 0.6 V | ss 0.9 V | ff 0.6 V | ff 0.9 V | fs_cold 0.6 V | fs_cold 0.9 V |
 |---|---|---|---|---|---|---|---|---|---|
-| delay (ns) | at most 1.5 | 0.993 (1.020) | 0.966 (1.000) | 1.279 (1.315) | 1.233 (1.282) | 0.830 (0.849) | 0.830 (0.854) | 1.264 (1.273) | 1.140 (1.174) |
+| delay (ns) | at most 1.5 | 0.980 (0.993) | 0.949 (0.966) | 1.263 (1.279) | 1.211 (1.233) | 0.817 (0.830) | 0.815 (0.830) | 1.257 (1.264) | 1.124 (1.140) |
 | pattern | at least 16 | 16 (16) | 16 (16) | 16 (16) | 16 (16) | 16 (16) | 16 (16) | 16 (16) | 16 (16) |
 | offset_systematic (mV) | within ±1 | -0.0625 (-0.0625) | -0.0625 (-0.0625) | -0.0625 (-0.0625) | -0.0625 (-0.0625) | -0.0625 (-0.0625) | -0.0625 (-0.0625) | -0.0625 (-0.0625) | -0.0625 (-0.0625) |
-| energy (fJ) | at most 150 | 393.0 (387.4), missed | 393.4 (390.4), missed | | | | | | |
+| energy (fJ) | at most 150 | 397.5 (393.0), missed | 397.8 (393.4), missed | | | | | | |
 
-The delay is the slower of +1 mV and -1 mV, each the first decision after the DC operating point. The offset search resolves 0.125 mV. The offsets of this run are taken in continuous 250 MHz operation and those in brackets by a search whose every step started from the DC operating point.
+The delay is the slower of +1 mV and -1 mV, each the first decision after the DC operating point. The offset search resolves 0.125 mV and runs in continuous 250 MHz operation.
 
-The delay figures are taken with an ideal 30 ps CLK edge at the pin. CLK is to come from `sg13g2_buf_4` or a stronger driver. In continuous operation at ss, 0 C, the slowest of the 16 decisions of the continuous delay bench read 1.315 ns with CLK from `sg13g2_buf_4` and 1.440 ns from `sg13g2_buf_1`, at Vicm 0.9 V, against the delay row's 1.5 ns (exploration at commit 1057776).
+Every row but `crossing_wiring` takes CLK from an ideal source with 30 ps edges. CLK is to come from `sg13g2_buf_4` or a stronger driver, and `crossing_wiring` takes it from `sg13g2_buf_4`. At plain ss, 0 C, with CLK from `sg13g2_buf_4`, the slowest of the 16 decisions of the continuous delay bench read 1.307 ns at Vicm 0.6 V and 1.266 ns at 0.9 V. From `sg13g2_buf_1` it read 1.368 ns at Vicm 0.9 V, and 1.528 ns with the wiring times 1.2, past the delay row (exploration at commit f7e5625).
 
 | row | limit | Vicm 0.6 V | Vicm 0.9 V |
 |---|---|---|---|
-| offset, sigma of 40 samples at tt (mV) | at most 8 | 5.43 (5.14) | 7.28 (6.50) |
-| offset_mean of the same samples (mV) | within ±3 | -0.74 (-0.67) | -0.88 (-0.58) |
-| offset_large_sample, sigma of 80 samples at tt (mV) | at most 8 | | 6.94 |
-| offset_stretch (mV, stretch) | at most 4 | 5.43, missed | 7.28, missed |
+| offset, sigma of 40 samples at tt (mV) | at most 8 | 5.37 (5.43) | 7.00 (7.28) |
+| offset_mean of the same samples (mV) | within ±3 | -0.60 (-0.74) | -0.53 (-0.88) |
+| offset_large_sample, sigma of 80 samples at tt (mV) | at most 8 | | 6.50 (6.94) |
+| offset_stretch (mV, stretch) | at most 4 | 5.37, missed | 7.00, missed |
 
-The first 40 samples of `offset_large_sample` are the offset row's own. The project's own run of the same seeds on its own extraction gave 7.28 mV for the first 40, as `signoff` did, and 6.67 mV for the second 40 (exploration before commit 1057776). A sigma from 80 samples has a standard error of about 8 %. A change of layout reorders the extracted devices and deals the samples anew, so the sigma moves by that much between layouts even where the sizes that matter are the same.
+The first 40 samples of `offset_large_sample` are the offset row's own. The project's own run of seeds 1 to 80 on its own extraction of the same layout gave 7.00 mV for the first 40 and 6.50 mV for all 80, as `signoff` did (exploration at commit f7e5625). A sigma from 80 samples has a standard error of about 8 %. A change of layout reorders the extracted devices and deals the samples anew, so the sigma moves by that much between layouts even where the sizes that matter are the same.
 
-The crossing rows of section Crossings read as follows. `crossing_lowvdd` resolved ±1 mV and ±30 mV within 2 ns at fs, 0 C, 0.81 V at both Vicm. It holds only for the first decision after the DC operating point with a 30 ps CLK edge. In continuous operation at 250 MHz the 1 mV decision at fs, 0 C, 0.81 V and Vicm 0.81 V is not made within 2 ns after the first cycle; ±30 mV is. `crossing_wiring`, the slowest of 16 decisions at 250 MHz at ss with the wiring times 1.2, read 1.392 ns at Vicm 0.6 V and 1.442 ns at 0.9 V, against the delay row's 1.5 ns.
+The crossing rows of section Crossings read as follows. `crossing_lowvdd` resolved ±1 mV and ±30 mV within 2 ns at fs, 0 C, 0.81 V at both Vicm, each the first decision after the DC operating point. `crossing_wiring`, the slowest of 16 decisions at 250 MHz at ss with the wiring times 1.2 and CLK from `sg13g2_buf_4`, read 1.440 ns at Vicm 0.6 V and 1.427 ns at 0.9 V, against the delay row's 1.5 ns.
 
 The lowvdd_yield row (tt, VDD 0.81 V, ±30 mV, window 2.0 ns) resolved 40 of 40 samples at Vicm 0.6 V and at 0.81 V. The area row reads 598.26 um2 against 600 um2. The project's own row `offset_load`, with 5 fF on one output and 6 fF on the other in both orders, read -0.0625 mV at every corner and Vicm, inside its ±1 mV bound. Noise and kickback have no bench yet.
 
-The energy row is missed by a factor of 2.6 and stands in `signoff/pending` with these figures, after the three sizings of the next section. The third sizing cut the energy by 64 fJ and 46 fJ and the offset sigma by 1.9 mV and 0.8 mV, for 13 ps to 60 ps of delay. The crossings mend gave back about 30 fJ and took 29 ps to 137 ps off the delay. The mend for continuous operation costs 5.6 fJ and 3.0 fJ.
+The energy row is missed by a factor of 2.7 and stands in `signoff/pending` with these figures, after the three sizings of the next section. The third sizing cut the energy by 64 fJ and 46 fJ and the offset sigma by 1.9 mV and 0.8 mV, for 13 ps to 60 ps of delay. The crossings mend gave back about 30 fJ and took 29 ps to 137 ps off the delay. The mend for continuous operation costs 5.6 fJ and 3.0 fJ, and the mend for CLK from `sg13g2_buf_4` 4.5 fJ and 4.4 fJ.
 
 ## Sizing on the compact layout
 
@@ -232,7 +236,7 @@ The first row is the crossings run's, and its energy and sigma are those of the 
 - The skewed corners pull against each other. A PMOS half strong enough for fs with margin (2 um a finger) leaves ss and sf undecided at 0.81 V, and a lower X with wider M7 and M8 leaves sf undecided. A weaker NMOS half slows ss until it no longer decides.
 - Wider M7 and M8 carry more signal current into OUTP1 and OUTN1 and take the offset back, at some cost in the fs decision at 0.81 V. At 2.75 um a finger every crossing decided, and the sigma at Vicm 0.9 V read 6.49 mV by the search from the operating point.
 
-We kept the last row, and the block now adds the tail and buffers of section Operation. `crossing_lowvdd` holds only for the first decision after the DC operating point with a 30 ps CLK edge. In continuous operation at 250 MHz with the same edge, the 1 mV decision at fs, 0 C, 0.81 V is made within 2 ns in every cycle at Vicm 0.6 V, but only in the first of 16 at Vicm 0.81 V, and ±30 mV is made in every cycle (exploration at commit 1057776). The crossings mend cost about 30 fJ against the third sizing, on an energy row that is missed already. The crossings report gives every point at these sizes.
+We kept the last row, and the block now adds the tail, reset pair and buffers of section Operation. `crossing_lowvdd` takes the first decision after the DC operating point with a 30 ps CLK edge. In continuous operation at 250 MHz with the same edge, the 1 mV decision at fs, 0 C, 0.81 V is made within 2 ns in every cycle at both Vicm, the slowest of 16 in 1.940 ns at Vicm 0.6 V and 1.804 ns at 0.81 V (exploration at commit f7e5625). With CLK from `sg13g2_buf_4` it is made in every cycle but the first at Vicm 0.6 V (report *Crossings*). The crossings mend cost about 30 fJ against the third sizing, on an energy row that is missed already. The crossings report gives every point at these sizes.
 
 The three crossings are kept as rows of the comparator configuration, so that each landing runs them:
 
@@ -240,23 +244,23 @@ The three crossings are kept as rows of the comparator configuration, so that ea
 |---|---|---|---|
 | fs 0 C 0.81 V | row `crossing_lowvdd` at the corner `fs_cold`, ±1 mV and ±30 mV within 2 ns at both Vicm | 4 | 2 x 3.5 ns |
 | fs 0 C 0.9 V | the corner `fs_cold` (fs, 0 C, 0.9 V), where every row without corners of its own holds: delay, pattern, offset_systematic and the project's offset_load | 2, 2, 2, 4 | 2 x 3.5 ns, 66 ns, 10 x 2.1 ns, 10 x 2.1 ns |
-| ss 0 C 0.9 V, wiring x1.2 | row `crossing_wiring` at the corner ss, both Vicm, every decision of 16 at 250 MHz | 2 | 64 ns |
+| ss 0 C 0.9 V, wiring x1.2 | row `crossing_wiring` at the corner ss, both Vicm, every decision of 16 at 250 MHz with CLK from `sg13g2_buf_4` | 2 | 64 ns |
 
-The corner also adds 2, 2 and 2 runs to the faults that fail the delay, pattern and offset_systematic rows. `signoff` cannot scale the extracted wiring itself, so `crossing_wiring` runs the continuous delay bench, `kazprim/benches/delay_continuous.sp`, through a command bench, `kazprim/benches/wiring.py`, which scales every capacitor of the extracted netlist that `signoff` hands it and leaves the devices and resistors alone. The continuous bench times each of 16 decisions at 250 MHz on alternating ±1 mV, the input switched in the middle of each reset phase. Its first decision starts from the DC operating point with the clock and input of the delay bench, and `tests/test_benches.py` holds the two within 2 ps of each other. When the command bench still ran the delay bench, at factor 1.0 it read 1.2854 ns to 1.3043 ns at ss and Vicm 0.6 V, and 1.2740 ns to 1.2874 ns at Vicm 0.9 V, against 1.2857 ns to 1.3040 ns and 1.2745 ns to 1.2868 ns from the delay bench itself in `signoff sim`, within 0.6 ps (exploration runs at the first mended sizes).
+The corner also adds 2, 2 and 2 runs to the faults that fail the delay, pattern and offset_systematic rows. `signoff` cannot scale the extracted wiring itself, so `crossing_wiring` runs the continuous delay bench, `kazprim/benches/delay_continuous.sp`, through a command bench, `kazprim/benches/wiring.py`, which scales every capacitor of the extracted netlist that `signoff` hands it and leaves the devices and resistors alone. The continuous bench drives CLK from the kit's `sg13g2_buf_4` on a supply of its own, from an ideal pulse with 50 ps edges, and times each of 16 decisions at 250 MHz on alternating ±1 mV, the input switched in the middle of each reset phase. With the delay bench's ideal clock in place of the driver, its first decision starts from the DC operating point as the delay bench's does, and `tests/test_benches.py` holds the two within 2 ps of each other. When the command bench still ran the delay bench, at factor 1.0 it read 1.2854 ns to 1.3043 ns at ss and Vicm 0.6 V, and 1.2740 ns to 1.2874 ns at Vicm 0.9 V, against 1.2857 ns to 1.3040 ns and 1.2745 ns to 1.2868 ns from the delay bench itself in `signoff sim`, within 0.6 ps (exploration runs at the first mended sizes).
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults` that changes the unit list of one group. The netlist and the layout both take their units from that list, so both views follow the patch, and LVS matches on every faulted copy. Each fault runs its row at every corner of the row, `fs_cold` included. The run at commit 1057776 gave:
+Each fault is a patch in `tests/faults` that changes the unit list of one group. The netlist and the layout both take their units from that list, so both views follow the patch, and LVS matches on every faulted copy. Each fault runs its row at every corner of the row, `fs_cold` included. The run at commit 4011ab5 gave:
 
 | entry | change | row | result |
 |---|---|---|---|
 | `ms1_wide` | Ms1 at three times its width | delay | caught: 2.0 ns printed at 8 of the 16 decisions |
-| `ms1_wide_pattern` | the same | pattern | caught: 8 or 9 of 16 at all eight points |
-| `input_finger_halved` | unit a0 of Mi+, one 2 um finger, at 1 um | offset_mean | caught: mean +9.33 mV at Vicm 0.6 V and +10.68 mV at 0.9 V |
-| `input_finger_halved_systematic` | the same | offset_systematic | caught: 8.44 mV to 12.94 mV over the corners |
-| `input_finger_halved_sigma` | the same | offset | not caught, a listed miss: sigma 4.61 mV and 6.48 mV |
+| `ms1_wide_pattern` | the same | pattern | caught: 8 of 16 at seven of the eight points, 16 at ss and Vicm 0.6 V |
+| `input_finger_halved` | unit a0 of Mi+, one 2 um finger, at 1 um | offset_mean | caught: mean +9.55 mV at Vicm 0.6 V and +11.08 mV at 0.9 V |
+| `input_finger_halved_systematic` | the same | offset_systematic | caught: 8.44 mV to 13.06 mV over the corners |
+| `input_finger_halved_sigma` | the same | offset | not caught, a listed miss: sigma 4.16 mV and 5.28 mV |
 
-The last entry is the miss of design review R2. `signoff` takes sigma about the sample mean, and with the fault the sigma reads 0.8 mV lower at both Vicm while the mean moves by about 10 mV. The fault changes the layout, which can deal the samples anew (section Results after extraction). Each unit of the input pair is one finger and its own instance, so no instance is split by the fault.
+The last entry is the miss of design review R2. `signoff` takes sigma about the sample mean, and with the fault the sigma reads 1.2 mV lower at Vicm 0.6 V and 1.7 mV lower at 0.9 V while the mean moves by about 10 mV. The fault changes the layout, which can deal the samples anew (section Results after extraction). Each unit of the input pair is one finger and its own instance, so no instance is split by the fault.
 
 ## Systematic offset on every extraction
 
@@ -308,7 +312,7 @@ The time of an extracted transient follows the resistors of the netlist, most of
 - The configurations at commits c426dfe and b382d7f were timed inside `.ci/run` on a clean clone with an empty HOME, on 2 cores of their own (`taskset -c 6,7`) with the rest of the machine mostly idle, which took 38 min 9 s and 40 min 36 s in all. The two commits differ in documents and tests only, so the 2 min 39 s between them is the machine's own spread.
 - The comparator configuration took 29 min 43 s and then 32 min 22 s, so it stands at the architecture's 30 minutes and past it in the second run. This is a budget fault, left open. The mended sizes run each transient about 30 % longer on a netlist of the same size, and the corner `fs_cold` and the crossing rows add about a tenth to the simulated time of the rows. The extraction misses its 600-resistor goal with 856.
 
-The offset search in continuous operation runs one transient of 42.9 ns, a warm-up cycle and ten decisions at 250 MHz, where the search from the operating point ran ten transients of 2.1 ns. With `offset_large_sample` the rows run 144 offset searches and the faults 168. In the run at commit 1057776, inside `.ci/run` on a clean clone with an empty HOME and all 8 cores of the machine, the comparator configuration took 608 s for its rows and 1569 s for its faults, and `.ci/run` reached its end 43 min 23 s after it started. The configuration failed there on the pending row of `crossing_wiring`, whose row now holds, so the conventional configuration did not run in it. Its ngspice runs, timed from the files of each run folder, add up to 4,564 s for the rows and 6,912 s for the faults on one core each, while eight ran at once. On 2 cores the configuration would therefore take well over an hour. It was not timed on 2 cores at this commit. This is a budget fault, past the architecture's 30 minutes and past the hour that `.ci/run` is allowed on 2 cores, and it is left open.
+The offset search in continuous operation runs one transient of 42.9 ns, a warm-up cycle and ten decisions at 250 MHz, where the search from the operating point ran ten transients of 2.1 ns. With `offset_large_sample` the rows run 144 offset searches and the faults 168. In the run at commit 1057776, inside `.ci/run` on a clean clone with an empty HOME and all 8 cores of the machine, the comparator configuration took 608 s for its rows and 1569 s for its faults, and `.ci/run` reached its end 43 min 23 s after it started. The configuration failed there on the pending row of `crossing_wiring`, whose row now holds, so the conventional configuration did not run in it. Its ngspice runs, timed from the files of each run folder, add up to 4,564 s for the rows and 6,912 s for the faults on one core each, while eight ran at once. On 2 cores the configuration would therefore take well over an hour. It was not timed on 2 cores at this commit. The run at commit 4011ab5, on a clean clone with all 8 cores shared with exploration runs, took 784 s for the rows and 2027 s for the faults. This is a budget fault, past the architecture's 30 minutes and past the hour that `.ci/run` is allowed on 2 cores, and it is left open.
 
 ## Not done yet
 
@@ -317,5 +321,4 @@ The offset search in continuous operation runs one transient of 42.9 ns, a warm-
 - The aspect ratio is 2.20 to 1, against the architecture's 2:1. The height is set by the track stacks, and the two shield tracks added 0.82 um. Inside the 600 um2 of the area row, 2:1 needs a height of at most 34.6 um, 1.6 um lower than now. Tracks of two nets share a height only where their contacts do not interleave, which the ABBA groups prevent for every differential pair. We tried sharing CLKD and CLKB in the two clock rows, which saves two heights, but the CLKB gate track cannot then reach a strap without crossing CLK's contacts (exploration before commit e4e59a1, not kept).
 - The 600-resistor goal of the extraction is missed with 856.
 - The comparator configuration is past the architecture's 30 minutes on 2 cores, and with the offset search in continuous operation its ngspice runs add up to about 3 hours on one core (section Sign-off runs and CI time). The budget fault is not mended. The extraction's 856 resistors, against the goal of 600, are the layout's lever, and the offset search's 42.9 ns, which the two Monte Carlo reruns of the faults repeat 160 times, the benches' largest.
-- `crossing_lowvdd` holds only for the first decision after the DC operating point with a 30 ps CLK edge. In continuous operation at 250 MHz the 1 mV decision at fs, 0 C, 0.81 V and Vicm 0.81 V is not made within 2 ns after the first cycle; ±30 mV is (section Crossings).
 - The noise and kickback benches.

@@ -149,3 +149,5 @@ Findings raised against the signed-off block, each in one row with its fix.
      - The delay figures named no CLK drive, and the 1 mV claims at 0.81 V held only for the first decision. The notes and reports now name the 30 ps edge, ``sg13g2_buf_4`` and the continuous-operation misses.
    * - F4
      - ``crossing_wiring`` took CLK from an ideal 30 ps edge, and from ``sg13g2_buf_4`` it read 1.516 ns. Its bench now drives CLK from ``sg13g2_buf_4``, and a wider reset pair and second buffer NMOS bring it to 1.440 ns.
+   * - F5
+     - The offset figures named no input source and gave one draw. The note now gives the sigma with 1 kOhm sources and over 200 samples, and asks for low-impedance sources on INP and INN.

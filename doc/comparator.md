@@ -6,7 +6,7 @@
 
 | port | direction | description |
 |---|---|---|
-| INP, INN | input | differential input, common mode 0.6 V to 0.9 V |
+| INP, INN | input | differential input, common mode 0.6 V to 0.9 V, to be driven from low-impedance sources (section Results after extraction) |
 | CLK | input | comparison when high, reset when low; to be driven by `sg13g2_buf_4` or a stronger driver (section Results after extraction) |
 | OUTP, OUTN | output | buffered latch nodes, high in reset; OUTN falls when INP > INN |
 | VDD, VSS | supply | 0.9 V nominal |
@@ -160,7 +160,9 @@ Every row but `crossing_wiring` takes CLK from an ideal source with 30 ps edges.
 | offset_large_sample, sigma of 80 samples at tt (mV) | at most 8 | | 6.50 (6.94) |
 | offset_stretch (mV, stretch) | at most 4 | 5.37, missed | 7.00, missed |
 
-The first 40 samples of `offset_large_sample` are the offset row's own. The project's own run of seeds 1 to 80 on its own extraction of the same layout gave 7.00 mV for the first 40 and 6.50 mV for all 80, as `signoff` did (exploration at commit f7e5625). A sigma from 80 samples has a standard error of about 8 %. A change of layout reorders the extracted devices and deals the samples anew, so the sigma moves by that much between layouts even where the sizes that matter are the same.
+The first 40 samples of `offset_large_sample` are the offset row's own. The project's own run of seeds 1 to 80 on its own extraction of the same layout gave 7.00 mV for the first 40 and 6.50 mV for all 80, as `signoff` did (exploration at commit f7e5625). A sigma from 80 samples has a standard error of about 8 %. Over seeds 1 to 200 the sigma at Vicm 0.9 V read 6.61 mV, and the five draws of 40 samples in it read 5.96 mV to 7.00 mV (exploration at commit f7e5625). A change of layout reorders the extracted devices and deals the samples anew, so the sigma moves by that much between layouts even where the sizes that matter are the same.
+
+The offset figures are taken with ideal sources on INP and INN. Through the kickback a source impedance moves the trip points. With 1 kOhm in series with each input the sigma at Vicm 0.9 V read about 4 % higher, 7.28 mV over seeds 1 to 40 and 6.78 mV over seeds 1 to 80, against 7.00 mV and 6.50 mV with ideal sources (exploration at commit f7e5625).
 
 The crossing rows of section Crossings read as follows. `crossing_lowvdd` resolved ±1 mV and ±30 mV within 2 ns at fs, 0 C, 0.81 V at both Vicm, each the first decision after the DC operating point. `crossing_wiring`, the slowest of 16 decisions at 250 MHz at ss with the wiring times 1.2 and CLK from `sg13g2_buf_4`, read 1.440 ns at Vicm 0.6 V and 1.427 ns at 0.9 V, against the delay row's 1.5 ns.
 

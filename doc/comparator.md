@@ -41,7 +41,7 @@ The tail keeps the first stage integrating while the latch regenerates, and M7 a
 
 TAIL floats in reset, and the input pair recharges it only part way within the 2 ns reset phase. In continuous operation each compare phase therefore starts with TAIL lower than at the DC operating point, DIP and DIN fall sooner, and the latch fires with less signal. At Vicm 0.9 V every decision after the first is slower than the first decision after the operating point. The offset bench and the row `crossing_wiring` are therefore taken in continuous 250 MHz operation, each decision after at least one clocked cycle.
 
-After each decision one of DIP and DIN has fallen to VSS and the other part of the way, and the reset pair brings both back to VDD within the reset phase. The reset pair is 0.75 um a finger so that the two start the next compare phase within 0.1 mV of each other at ss, 0 C, with CLK from `sg13g2_buf_4`. A narrower reset leaves the side that fell last lower, and each decision then starts against the last one's sign. At 0.5 um a finger they stood 3.6 mV apart there, and on alternating ±1 mV each decision took about 95 ps longer than on a steady input (exploration at commits 8e98c84 and f7e5625, with the wiring times 1.2).
+After each decision one of DIP and DIN has fallen to VSS and the other part of the way, and the reset pair brings both back to VDD within the reset phase. The reset pair is 0.75 um a finger so that the two start the next compare phase within 0.1 mV of each other at ss, 0 C, with CLK from `sg13g2_buf_4`. A narrower reset leaves the side that fell last lower, and each decision then starts against the last one's sign. At 0.5 um a finger they stood 3.3 mV to 3.8 mV apart there, and on alternating ±1 mV each decision took about 95 ps longer than on a steady input (exploration at commits 8e98c84 and f7e5625, with the wiring times 1.2).
 
 A real driver's slower CLK edge delays the whole compare phase after CLK crosses VDD/2 at the pin. With CLK from `sg13g2_buf_4` at ss, 0 C, CLK rises in 135 ps (10 to 90 %) at the pin. CLKD then rises 233 ps after CLK against 170 ps with the 30 ps edge, DIP and DIN fall 57 ps later, and the decision comes 67 ps later (exploration at commit f7e5625, with the wiring times 1.2, one decision at Vicm 0.9 V).
 

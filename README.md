@@ -13,7 +13,7 @@ make test
 
 `make` creates `.venv` (Python 3.11 with the pinned `ihp-hdl21`, `klayout`, `matplotlib` and `pytest`) and writes every netlist to `build/netlist` and every layout to `build/gds`. Besides the reference cells of `kazprim/cells.py`, it writes each reference cell without its ring to `build/gds/ringless` and each group of the comparator at its own sizes to `build/gds/groups`. The block `boosted_comparator` is written to `build/gds/boosted_comparator.gds` from the same parameter object as its netlist. The comparison block `conventional_comparator`, the same first stage with a conventional double-tail latch (thesis figure 3.29), is written the same way from a parameter object derived from the boosted one.
 
-`make test` runs `make`, extracts `pair_abba`, `moscap` and `boosted_comparator` with `signoff extract`, then runs the unit tests and the project's own checks: the kit's KLayout LVS with finger count, the ring check, the geometry check on the reference cells and on both placed comparators, the capacitance balance check and the wiring budget check on the extracted boosted comparator, and the own rule script. It ends with `signoff run signoff/primitives.toml`, `signoff run signoff/comparator.toml` and `signoff run signoff/conventional.toml`. The last runs the comparator's benches on the conventional block from copies that `make` writes to `build/benches/conventional` with the block's name in place. On 2 cores at commit b382d7f the comparator's configuration took 1942 s, the conventional one 232 s and all of `.ci/run` 2436 s. Since commit 1057776 the offset bench runs in continuous operation, and on 8 cores the comparator's configuration took 2177 s. On 2 cores it would take well over an hour, which was not timed and is past both the architecture's 30 minutes for a configuration and the hour for `.ci/run` (comparator note, section Sign-off runs and CI time). The capacitance balance check also runs on the extracted conventional comparator, with the bounds that `doc/conventional.md` gives for its own nodes.
+`make test` runs `make`, extracts `pair_abba`, `moscap` and `boosted_comparator` with `signoff extract`, then runs the unit tests and the project's own checks: the kit's KLayout LVS with finger count, the ring check, the geometry check on the reference cells and on both placed comparators, the capacitance balance check and the wiring budget check on the extracted boosted comparator, and the own rule script. It ends with `signoff run signoff/primitives.toml`, `signoff run signoff/comparator.toml` and `signoff run signoff/conventional.toml`. The last runs the comparator's benches on the conventional block from copies that `make` writes to `build/benches/conventional` with the block's name in place. On 2 cores at commit b382d7f the comparator's configuration took 1942 s, the conventional one 232 s and all of `.ci/run` 2436 s. Since commit 1057776 the offset bench runs in continuous operation, and on 8 cores the comparator's configuration took 2177 s. At commit 85b97b6, whose extraction ngspice factors more slowly, it took 2934 s and all of `.ci/run` 3663 s on 8 cores. On 2 cores it would take well over an hour, which was not timed and is past both the architecture's 30 minutes for a configuration and the hour for `.ci/run` (comparator note, section Sign-off runs and CI time). The capacitance balance check also runs on the extracted conventional comparator, with the bounds that `doc/conventional.md` gives for its own nodes.
 
 `make study` runs the comparator's offset budget and writes `doc/offset_budget.md`. It sizes the block in eleven steps on the schematic with the wiring budgets, took 28 minutes with 4 ngspice runs at once at commit c87c17c with nine steps, and is not part of `make test`. The committed report is that run's. It was not run again for the tenth and eleventh steps, the mends of commits 1057776 and f7e5625 for continuous operation and for CLK from `sg13g2_buf_4`, and its offset searches now run in continuous operation, each about twice as long.
 

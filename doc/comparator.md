@@ -314,7 +314,7 @@ The time of an extracted transient follows the resistors of the netlist, most of
 - The configurations at commits c426dfe and b382d7f were timed inside `.ci/run` on a clean clone with an empty HOME, on 2 cores of their own (`taskset -c 6,7`) with the rest of the machine mostly idle, which took 38 min 9 s and 40 min 36 s in all. The two commits differ in documents and tests only, so the 2 min 39 s between them is the machine's own spread.
 - The comparator configuration took 29 min 43 s and then 32 min 22 s, so it stands at the architecture's 30 minutes and past it in the second run. This is a budget fault, left open. The mended sizes run each transient about 30 % longer on a netlist of the same size, and the corner `fs_cold` and the crossing rows add about a tenth to the simulated time of the rows. The extraction misses its 600-resistor goal with 856.
 
-The offset search in continuous operation runs one transient of 42.9 ns, a warm-up cycle and ten decisions at 250 MHz, where the search from the operating point ran ten transients of 2.1 ns. With `offset_large_sample` the rows run 144 offset searches and the faults 168. In the run at commit 1057776, inside `.ci/run` on a clean clone with an empty HOME and all 8 cores of the machine, the comparator configuration took 608 s for its rows and 1569 s for its faults, and `.ci/run` reached its end 43 min 23 s after it started. The configuration failed there on the pending row of `crossing_wiring`, whose row now holds, so the conventional configuration did not run in it. Its ngspice runs, timed from the files of each run folder, add up to 4,564 s for the rows and 6,912 s for the faults on one core each, while eight ran at once. On 2 cores the configuration would therefore take well over an hour. It was not timed on 2 cores at this commit. The run at commit 4011ab5, on a clean clone with all 8 cores shared with exploration runs, took 784 s for the rows and 2027 s for the faults. This is a budget fault, past the architecture's 30 minutes and past the hour that `.ci/run` is allowed on 2 cores, and it is left open.
+The offset search in continuous operation runs one transient of 42.9 ns, a warm-up cycle and ten decisions at 250 MHz, where the search from the operating point ran ten transients of 2.1 ns. With `offset_large_sample` the rows run 144 offset searches and the faults 168. In the run at commit 1057776, inside `.ci/run` on a clean clone with an empty HOME and all 8 cores of the machine, the comparator configuration took 608 s for its rows and 1569 s for its faults, and `.ci/run` reached its end 43 min 23 s after it started. The configuration failed there on the pending row of `crossing_wiring`, whose row now holds, so the conventional configuration did not run in it. Its ngspice runs, timed from the files of each run folder, add up to 4,564 s for the rows and 6,912 s for the faults on one core each, while eight ran at once. On 2 cores the configuration would therefore take well over an hour. It was not timed on 2 cores at this commit. The run at commit 4011ab5, on a clean clone with all 8 cores shared with exploration runs, took 784 s for the rows and 2027 s for the faults. Inside `.ci/run` on a clean clone at commit 85b97b6, with an empty HOME and all 8 cores, it took 756 s for the rows and 2178 s for the faults, and `.ci/run` took 61 min 3 s, past its hour even on 8 cores. The extraction of the mended layout holds as many resistors and capacitors as the one before (856 and 556), and one offset search takes as many time points (4,484) and about as many iterations, but ngspice spends 47 % longer factoring its matrix, 16.2 s against 11.0 s, so the search takes 33 s against 26 s (one search at tt and Vicm 0.9 V on each extraction, exploration at commit f7e5625). This is a budget fault, past the architecture's 30 minutes and past the hour that `.ci/run` is allowed on 2 cores, and it is left open.
 
 ## Not done yet
 
@@ -322,5 +322,5 @@ The offset search in continuous operation runs one transient of 42.9 ns, a warm-
 - Every inner net is over its wiring budget, see Wiring against its budget. The budgets were not moved, since no sizing met the R11 targets with other numbers after extraction.
 - The aspect ratio is 2.20 to 1, against the architecture's 2:1. The height is set by the track stacks, and the two shield tracks added 0.82 um. Inside the 600 um2 of the area row, 2:1 needs a height of at most 34.6 um, 1.6 um lower than now. Tracks of two nets share a height only where their contacts do not interleave, which the ABBA groups prevent for every differential pair. We tried sharing CLKD and CLKB in the two clock rows, which saves two heights, but the CLKB gate track cannot then reach a strap without crossing CLK's contacts (exploration before commit e4e59a1, not kept).
 - The 600-resistor goal of the extraction is missed with 856.
-- The comparator configuration is past the architecture's 30 minutes on 2 cores, and with the offset search in continuous operation its ngspice runs add up to about 3 hours on one core (section Sign-off runs and CI time). The budget fault is not mended. The extraction's 856 resistors, against the goal of 600, are the layout's lever, and the offset search's 42.9 ns, which the two Monte Carlo reruns of the faults repeat 160 times, the benches' largest.
+- The comparator configuration is past the architecture's 30 minutes on 2 cores, and with the offset search in continuous operation its ngspice runs add up to about 3 hours on one core (section Sign-off runs and CI time). At commit 85b97b6 `.ci/run` took 61 min on 8 cores. The budget fault is not mended. The extraction's 856 resistors, against the goal of 600, are the layout's lever, and the offset search's 42.9 ns, which the two Monte Carlo reruns of the faults repeat 160 times, the benches' largest.
 - The noise and kickback benches.
